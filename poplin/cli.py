@@ -1,0 +1,197 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from poplin import config
+from poplin.char import assemble, function, plan as planning
+from poplin.kit import asap7, header as kit_header
+from poplin.liberty import parse_file, write
+from poplin.liberty.merge import MergeError, merge
+from poplin.spice import runner
+
+BUILD = Path("build")
+WANTED = {
+    "timing": ["delay", "transition"],
+    "capacitance": ["whole", "first", "second"],
+    "series": ["ret_first", "ret_last"],
+}
+
+
+def write_if_changed(path, text):
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
+    temporary.write_text(text)
+    temporary.replace(path)
+    return True
+
+
+def split_target(target):
+    corner, _, cell = target.partition("/")
+    if corner not in asap7.CORNERS or not cell:
+        raise SystemExit(f"poplin: expected CORNER/CELL, got {target!r}")
+    return corner, cell
+
+
+def plan_folder(corner, cell):
+    return BUILD / "plan" / corner / cell
+
+
+def cache():
+    return runner.Cache(BUILD / "cache")
+
+
+# PLAN
+
+def prepare(cell_name, corner, data):
+    cell_plan = config.cell_plan(data, cell_name)
+    view = asap7.load_cell(cell_name)
+    netlist = BUILD / "netlist" / f"{cell_name}.sp"
+    write_if_changed(netlist, view.netlist)
+    shipped = kit_header.shipped_header(cell_plan.family, cell_plan.flavour, corner)
+    return cell_plan, view, netlist, shipped
+
+
+def function_of(cell_plan, view, corner, netlist):
+    cell = planning.cell_dict(view)
+    spec = planning.walk_spec(cell_plan, cell, corner, str(netlist))
+    folder = plan_folder(corner, view.name)
+    results = runner.simulate(spec, ".", BUILD / "run" / corner / view.name / "walk", cache(),
+                              wanted=view.outputs)
+    table = function.truth_table(cell, results, asap7.CORNERS[corner].vdd)
+    arcs = function.arcs(cell, table)
+    if not arcs:
+        raise SystemExit(f"poplin: {view.name} has no output that follows an input")
+    record = {"table": {out: {"".join(map(str, k)): v for k, v in column.items()}
+                        for out, column in table.items()}}
+    write_if_changed(folder / "function.json", json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return cell, table, arcs
+
+
+def command_plan(arguments):
+    data = config.load(arguments.list)
+    corner, cell_name = split_target(arguments.target)
+    cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
+    cell, table, arcs = function_of(cell_plan, view, corner, netlist)
+    thresholds = kit_header.thresholds(shipped)
+    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
+             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
+    digest = asap7.file_digest(netlist)
+    folder = plan_folder(corner, cell_name)
+    names = []
+    for spec in specs:
+        spec["netlist_digest"] = digest
+        write_if_changed(folder / "specs" / f"{spec['name']}.json",
+                         json.dumps(spec, indent=1, sort_keys=True) + "\n")
+        names.append(spec["name"])
+    for stale in (folder / "specs").glob("*.json"):
+        if stale.stem not in names:
+            stale.unlink()
+
+    results = " ".join(f"{folder}/results/{name}.json" for name in names)
+    makefile = (
+        f"all: {results}\n\n"
+        f"{folder}/results/%.json: {folder}/specs/%.json\n"
+        f"\t$(PYTHON) -m poplin.cli run $< $@\n"
+    )
+    write_if_changed(folder / "decks.mk", makefile)
+
+
+def command_run(arguments):
+    spec = json.loads(Path(arguments.spec).read_text())
+    folder = BUILD / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"]
+    points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]])
+    write_if_changed(arguments.out, json.dumps({str(k): v for k, v in points.items()},
+                                               indent=1, sort_keys=True) + "\n")
+
+
+# CELL LIBRARY
+
+def load_plan(corner, cell_name):
+    folder = plan_folder(corner, cell_name)
+    specs = [json.loads(path.read_text()) for path in sorted((folder / "specs").glob("*.json"))]
+    results = {}
+    for spec in specs:
+        path = folder / "results" / f"{spec['name']}.json"
+        if not path.is_file():
+            raise SystemExit(f"poplin: {path} is missing; run the decks first")
+        results[spec["name"]] = {int(k): v for k, v in json.loads(path.read_text()).items()}
+    return specs, results
+
+
+def command_cell(arguments):
+    data = config.load(arguments.list)
+    corner, cell_name = split_target(arguments.target)
+    cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
+    cell, table, arcs = function_of(cell_plan, view, corner, netlist)
+    specs, results = load_plan(corner, cell_name)
+    library, provenance = assemble.cell_library(cell_plan, view, corner, shipped, table, arcs,
+                                                specs, results)
+    out = BUILD / "cells" / corner
+    write_if_changed(out / f"{cell_name}.lib", write(library))
+    write_if_changed(out / f"{cell_name}.json", json.dumps(provenance, indent=1, sort_keys=True) + "\n")
+
+
+def command_merge(arguments):
+    data = config.load(arguments.list)
+    names = config.cells(data, arguments.which)
+    for corner in data["corners"]:
+        families = {}
+        for cell_name in names:
+            cell_plan = config.cell_plan(data, cell_name)
+            key = (cell_plan.family, cell_plan.flavour)
+            families.setdefault(key, []).append(BUILD / "cells" / corner / f"{cell_name}.lib")
+        for (family, flavour), paths in sorted(families.items()):
+            shipped = kit_header.shipped_header(family, flavour, corner)
+            name = f"{kit_header.library_name(shipped)}_poplin"
+            merged = merge([parse_file(path) for path in paths], name=name)
+            write_if_changed(BUILD / "lib" / corner / f"{name}.lib", write(merged))
+
+
+def command_list(arguments):
+    data = config.load(arguments.list)
+    print(" ".join(config.cells(data, arguments.which)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="poplin")
+    parser.add_argument("--list", default=config.DEFAULT_LIST, help="cell list (cells/asap7.toml)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("plan", help="prepare the netlist, walk the function, write deck specs")
+    step.add_argument("target", help="CORNER/CELL")
+    step.set_defaults(handler=command_plan)
+
+    step = commands.add_parser("run", help="run one deck spec through the cache")
+    step.add_argument("spec")
+    step.add_argument("out")
+    step.set_defaults(handler=command_run)
+
+    step = commands.add_parser("cell", help="write one cell's Liberty at one corner")
+    step.add_argument("target", help="CORNER/CELL")
+    step.set_defaults(handler=command_cell)
+
+    step = commands.add_parser("merge", help="merge per-cell files into one library per shipped library")
+    step.add_argument("which", choices=["default", "sample"])
+    step.set_defaults(handler=command_merge)
+
+    step = commands.add_parser("list", help="print a cell list")
+    step.add_argument("which", choices=["default", "sample"])
+    step.set_defaults(handler=command_list)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except (asap7.KitError, config.ConfigError, runner.SimulationError, kit_header.HeaderError,
+            function.FunctionError, assemble.AssemblyError, MergeError) as error:
+        print(f"poplin: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,264 @@
+from dataclasses import dataclass
+from importlib import resources
+from string import Template
+
+from poplin.kit import asap7
+
+PS = 1e-12
+FF = 1e-15
+
+START_PS = 10.0          # input held at its first level before the edge
+SERIES_C_FF = 100.0
+SERIES_R = 1e10
+
+# Iteration counts bound every search so that a stalled operating point or time step
+# ends the run with an error instead of hanging it. gminsteps and srcsteps are left at
+# ngspice's own bounded defaults, because naming both made the BUFx8 operating point fail.
+SEARCH_LIMITS = "itl1=100 itl2=50 itl4=10"
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float = 50.0
+    input_fall: float = 50.0
+    output_rise: float = 50.0
+    output_fall: float = 50.0
+    lower_rise: float = 10.0
+    upper_rise: float = 90.0
+    lower_fall: float = 10.0
+    upper_fall: float = 90.0
+    derate: float = 1.0
+
+    def lower(self, edge):
+        return self.lower_rise if edge == "rise" else self.lower_fall
+
+    def upper(self, edge):
+        return self.upper_rise if edge == "rise" else self.upper_fall
+
+    def input(self, edge):
+        return self.input_rise if edge == "rise" else self.input_fall
+
+    def output(self, edge):
+        return self.output_rise if edge == "rise" else self.output_fall
+
+
+def template(name):
+    return Template(resources.files("poplin.spice").joinpath("templates", name).read_text())
+
+
+def seconds(value_ps):
+    return f"{value_ps * PS:.6g}"
+
+
+def farads(value_ff):
+    return f"{value_ff * FF:.6g}"
+
+
+# STIMULUS
+
+class Ramp:
+    """A straight input edge whose lower-to-upper threshold time is the index slew times the derate."""
+
+    def __init__(self, slew_ps, edge, thresholds, vdd, start_ps=START_PS):
+        self.edge = edge
+        self.vdd = vdd
+        self.start = start_ps
+        span = (thresholds.upper(edge) - thresholds.lower(edge)) / 100.0
+        self.full = slew_ps * thresholds.derate / span
+        self.end = start_ps + self.full
+
+    def level(self, fraction):
+        return fraction * self.vdd
+
+    def time_at(self, percent):
+        share = percent / 100.0
+        if self.edge == "fall":
+            share = 1.0 - share
+        return self.start + self.full * share
+
+    def pwl(self):
+        low, high = (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
+        return (f"0 {low:g} {seconds(self.start)} {low:g} {seconds(self.end)} {high:g} "
+                f"1 {high:g}")
+
+
+def level_source(pin, value, vdd):
+    return f"v{pin.lower()} {pin.lower()} 0 pwl(0 {value * vdd:g} 1 {value * vdd:g})"
+
+
+def instance(cell):
+    return " ".join(port.lower() for port in cell["ports"]) + " " + cell["name"]
+
+
+def loads(cell, value_ff):
+    return "\n".join(f"cload_{out.lower()} {out.lower()} 0 {farads(value_ff)}" for out in cell["outputs"])
+
+
+def common(spec, netlist_path, model_card):
+    corner = asap7.CORNERS[spec["corner"]]
+    return {
+        "title": f"{spec['name']} {spec['cell']['name']} {spec['corner']}",
+        "model_card": model_card,
+        "netlist": netlist_path,
+        "temperature": f"{corner.temperature:g}",
+        "options": " ".join(filter(None, [SEARCH_LIMITS, spec.get("options", "")])),
+        "instance": instance(spec["cell"]),
+        "vdd": f"{corner.vdd:g}",
+    }
+
+
+def transient(point, ramp):
+    stop = ramp.end + point["settle"]
+    step = max(0.05, min(ramp.full / 20.0, point["settle"] / 100.0))
+    return f"tran {seconds(step / 10)} {seconds(stop)} 0 {seconds(step)}"
+
+
+# TIMING
+
+def render_timing(spec, netlist_path, model_card):
+    cell = spec["cell"]
+    vdd = asap7.CORNERS[spec["corner"]].vdd
+    thresholds = Thresholds(**spec["thresholds"])
+    pin = spec["pin"].lower()
+    out = spec["output"].lower()
+    edge, out_edge = spec["edge"], spec["output_edge"]
+    first = Ramp(spec["points"][0]["slew"], edge, thresholds, vdd)
+    sources = [f"v{pin} {pin} 0 pwl({first.pwl()})"]
+    sources += [level_source(name, value, vdd) for name, value in sorted(spec["side"].items())]
+
+    in_level = thresholds.input(edge) / 100 * vdd
+    out_level = thresholds.output(out_edge) / 100 * vdd
+    lower = thresholds.lower(out_edge) / 100 * vdd
+    upper = thresholds.upper(out_edge) / 100 * vdd
+    slew_from, slew_to = (lower, upper) if out_edge == "rise" else (upper, lower)
+    lines = []
+    for point in spec["points"]:
+        ramp = Ramp(point["slew"], edge, thresholds, vdd)
+        index = point["id"]
+        lines += [
+            f"alter @v{pin}[pwl] = [ {ramp.pwl()} ]",
+            *(f"alter cload_{o.lower()} = {farads(point['load'])}" for o in cell["outputs"]),
+            transient(point, ramp),
+            # The last crossing is taken so that a glitch ahead of the real edge is passed over.
+            f"meas tran d{index} trig v({pin}) val={in_level:g} {edge}=1 "
+            f"targ v({out}) val={out_level:g} {out_edge}=last",
+            f"meas tran t{index} trig v({out}) val={slew_from:g} {out_edge}=last "
+            f"targ v({out}) val={slew_to:g} {out_edge}=last",
+            f'echo "poplin {index} delay $&d{index} transition $&t{index}"',
+            "destroy all",
+        ]
+    fields = common(spec, netlist_path, model_card)
+    fields.update(sources="\n".join(sources), loads=loads(cell, spec["points"][0]["load"]),
+                  points="\n".join(lines))
+    return template("cell.sp").substitute(fields)
+
+
+# CAPACITANCE
+
+def charge_windows(ramp, thresholds, edge):
+    """Lower-to-upper threshold window and its two halves split at the delay threshold,
+    each half in the order the edge crosses them."""
+    lower, upper, middle = thresholds.lower(edge), thresholds.upper(edge), thresholds.input(edge)
+    first, last = (lower, upper) if edge == "rise" else (upper, lower)
+    return {
+        "whole": (ramp.time_at(first), ramp.time_at(last), (last - first) / 100.0),
+        "first": (ramp.time_at(first), ramp.time_at(middle), (middle - first) / 100.0),
+        "second": (ramp.time_at(middle), ramp.time_at(last), (last - middle) / 100.0),
+    }
+
+
+def render_capacitance(spec, netlist_path, model_card):
+    cell = spec["cell"]
+    vdd = asap7.CORNERS[spec["corner"]].vdd
+    thresholds = Thresholds(**spec["thresholds"])
+    pin = spec["pin"].lower()
+    edge = spec["edge"]
+    first = Ramp(spec["points"][0]["slew"], edge, thresholds, vdd)
+    sources = [f"v{pin} {pin} 0 pwl({first.pwl()})"]
+    sources += [level_source(name, value, vdd) for name, value in sorted(spec["side"].items())]
+    lines = []
+    for point in spec["points"]:
+        ramp = Ramp(point["slew"], edge, thresholds, vdd)
+        index = point["id"]
+        lines += [f"alter @v{pin}[pwl] = [ {ramp.pwl()} ]", transient(point, ramp)]
+        echo = [f"poplin {index}"]
+        for part, (start, stop, _) in charge_windows(ramp, thresholds, edge).items():
+            lines.append(f"meas tran q{part}{index} integ i(v{pin}) from={seconds(start)} to={seconds(stop)}")
+            echo.append(f"{part} $&q{part}{index}")
+        lines += [f'echo "{" ".join(echo)}"', "destroy all"]
+    fields = common(spec, netlist_path, model_card)
+    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points="\n".join(lines))
+    return template("cell.sp").substitute(fields)
+
+
+def render_series(spec, netlist_path, model_card):
+    cell = spec["cell"]
+    vdd = asap7.CORNERS[spec["corner"]].vdd
+    thresholds = Thresholds(**spec["thresholds"])
+    pin = spec["pin"].lower()
+    edge = spec["edge"]
+    point = spec["points"][0]
+    ramp = Ramp(point["slew"], edge, thresholds, vdd)
+    sources = [level_source(name, value, vdd) for name, value in sorted(spec["side"].items())]
+    first, last = (thresholds.lower(edge), thresholds.upper(edge))
+    if edge == "fall":
+        first, last = last, first
+    direction = edge
+    lines = [
+        transient(point, ramp),
+        f"meas tran ra find v(ret) when v({pin})={first / 100 * vdd:g} {direction}=1",
+        f"meas tran rb find v(ret) when v({pin})={last / 100 * vdd:g} {direction}=1",
+        f'echo "poplin 0 ret_first $&ra ret_last $&rb"',
+    ]
+    fields = common(spec, netlist_path, model_card)
+    fields.update(
+        sources="\n".join(sources),
+        drive=f"v{pin} {pin} ret pwl({ramp.pwl()})",
+        series_c=farads(SERIES_C_FF), series_r=f"{SERIES_R:g}",
+        series_tau=f"{SERIES_C_FF * FF * SERIES_R * 1e6:g} us",
+        loads=loads(cell, spec["load"]), points="\n".join(lines))
+    return template("series.sp").substitute(fields)
+
+
+# FUNCTION WALK
+
+def render_walk(spec, netlist_path, model_card):
+    cell = spec["cell"]
+    vdd = asap7.CORNERS[spec["corner"]].vdd
+    inputs = cell["inputs"]
+    hold, edge = spec["hold_ps"], spec["edge_ps"]
+    vectors = spec["vectors"]
+    sources = []
+    for position, pin in enumerate(inputs):
+        points = []
+        for index, vector in enumerate(vectors):
+            level = vector[position] * vdd
+            start = index * hold
+            points.append(f"{seconds(start + (edge if index else 0))} {level:g}")
+            points.append(f"{seconds(start + hold)} {level:g}")
+        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+    stop = len(vectors) * hold
+    lines = [f"tran {seconds(edge / 10)} {seconds(stop)} 0 {seconds(edge)}"]
+    for index in range(len(vectors)):
+        at = seconds((index + 1) * hold - edge)
+        echo = [f"poplin {index}"]
+        for out in cell["outputs"]:
+            name = out.lower()
+            lines.append(f"meas tran w{name}{index} find v({name}) at={at}")
+            echo.append(f"{out} $&w{name}{index}")
+        lines.append(f'echo "{" ".join(echo)}"')
+    fields = common(spec, netlist_path, model_card)
+    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points="\n".join(lines))
+    return template("cell.sp").substitute(fields)
+
+
+RENDERERS = {
+    "timing": render_timing,
+    "capacitance": render_capacitance,
+    "series": render_series,
+    "walk": render_walk,
+}
+
+
+def render(spec, netlist_path, model_card):
+    return RENDERERS[spec["kind"]](spec, netlist_path, model_card)

@@ -1,0 +1,172 @@
+import copy
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+from poplin.kit import asap7
+from poplin.spice import deck
+
+RETRIES = 3              # window growths for a point whose measurement did not cross
+GROWTH = 4.0
+INCLUDE = re.compile(r'^(\.include\s+")([^"]+)(")', re.M | re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise SimulationError("ngspice -v printed no version line")
+
+
+def spiceinit_text():
+    return (
+        "set num_threads=1\n"
+        "set numdgt=10\n"
+        f"osdi {asap7.osdi_path()}\n"
+    )
+
+
+@lru_cache(maxsize=None)
+def _digest(path, size, mtime):
+    return asap7.file_digest(path)
+
+
+def content_digest(path):
+    stat = os.stat(path)
+    return _digest(str(path), stat.st_size, stat.st_mtime_ns)
+
+
+def deck_key(text):
+    """Hash of the deck with every include path replaced by the hash of its file, so that a
+    copy of the project under another root finds the same key."""
+    keyed = INCLUDE.sub(lambda m: m.group(1) + content_digest(m.group(2)) + m.group(3), text)
+    init = spiceinit_text().replace(str(asap7.osdi_path()), content_digest(asap7.osdi_path()))
+    digest = hashlib.sha256()
+    for part in (keyed, init, ngspice_version()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+# CACHE
+
+class Cache:
+    def __init__(self, root):
+        self.root = Path(root)
+
+    def path(self, key):
+        return self.root / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if path.is_file():
+            return json.loads(path.read_text())
+        return None
+
+    def put(self, key, record):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".tmp{os.getpid()}")
+        temporary.write_text(json.dumps(record, sort_keys=True, indent=1))
+        temporary.replace(path)
+
+
+# RUNS
+
+def parse_output(text):
+    """Values echoed as 'poplin POINT name value ...'; a value ngspice could not measure is None."""
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("poplin "):
+            continue
+        words = line.split()[1:]
+        index = int(words[0])
+        values = points.setdefault(index, {})
+        pairs = words[1:]
+        position = 0
+        while position < len(pairs):
+            name = pairs[position]
+            following = pairs[position + 1] if position + 1 < len(pairs) else None
+            try:
+                values[name] = float(following)
+                position += 2
+            except (TypeError, ValueError):
+                values[name] = None
+                position += 1
+    return points
+
+
+def run_ngspice(text, folder, name):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder.resolve()))
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                            text=True, env=environment, check=False)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(log)
+    fatal = [line for line in log.splitlines()
+             if re.search(r"timestep too small|op failed|fatal error|Simulation interrupted|"
+                          r"Could not find include|aborted|Error on line|no such vector", line, re.I)]
+    if result.returncode != 0 or fatal:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise SimulationError(f"deck {name} failed in ngspice (exit {result.returncode})\n{tail}")
+    return parse_output(log)
+
+
+def missing(values, wanted):
+    return [name for name in wanted if values is None or values.get(name) is None]
+
+
+def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
+    """Runs a deck spec, growing the window of any point whose measurement did not cross.
+    Returns {point id: {name: value}}; stores in the cache only a complete result."""
+    project_root = Path(project_root)
+    netlist = str((project_root / spec["netlist"]).resolve())
+    model_card = str(asap7.model_card(spec["corner"]))
+    text = deck.render(spec, netlist, model_card)
+    key = deck_key(text)
+    if use_cache:
+        record = cache.get(key)
+        if record is not None:
+            return {int(k): v for k, v in record["points"].items()}
+
+    results = run_ngspice(text, run_folder, spec["name"])
+    pending = [p for p in spec["points"] if missing(results.get(p["id"]), wanted)]
+    for attempt in range(RETRIES):
+        if not pending:
+            break
+        retry = copy.deepcopy(spec)
+        retry["points"] = [dict(p, settle=p["settle"] * GROWTH ** (attempt + 1)) for p in pending]
+        retry_text = deck.render(retry, netlist, model_card)
+        more = run_ngspice(retry_text, Path(run_folder) / f"retry{attempt + 1}", spec["name"])
+        results.update({k: v for k, v in more.items() if not missing(v, wanted)})
+        pending = [p for p in pending if missing(results.get(p["id"]), wanted)]
+    if pending:
+        names = ", ".join(f"point {p['id']} (slew {p['slew']} ps, load {p.get('load')} fF)" for p in pending)
+        raise SimulationError(f"deck {spec['name']}: {'/'.join(wanted)} not measured at {names} "
+                              f"after {RETRIES} window growths")
+
+    points = {p["id"]: results[p["id"]] for p in spec["points"]}
+    if use_cache:
+        cache.put(key, {"deck": spec["name"], "cell": spec["cell"]["name"], "corner": spec["corner"],
+                        "points": {str(k): v for k, v in points.items()}})
+    return points

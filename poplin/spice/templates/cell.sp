@@ -1,0 +1,22 @@
+* ${title}
+.include "${model_card}"
+.include "${netlist}"
+.temp ${temperature}
+.options ${options}
+
+* CELL AND SUPPLIES
+xdut ${instance}
+vvdd vdd 0 ${vdd}
+vvss vss 0 0
+
+* INPUTS
+${sources}
+
+* LOADS
+${loads}
+
+.control
+set wr_singlescale
+${points}
+.endc
+.end

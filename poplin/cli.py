@@ -4,10 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from poplin import config
-from poplin.char import assemble, function, plan as planning
+from poplin import config, pending
+from poplin.char import assemble, checks, function, plan as planning
 from poplin.kit import asap7, header as kit_header
-from poplin.liberty import parse_file, write
+from poplin.liberty import LibertyError, parse_file, write
 from poplin.liberty.merge import MergeError, merge
 from poplin.spice import runner
 
@@ -152,6 +152,44 @@ def command_merge(arguments):
             write_if_changed(BUILD / "lib" / corner / f"{name}.lib", write(merged))
 
 
+def command_check(arguments):
+    data = config.load(arguments.list)
+    names = config.cells(data, arguments.which)
+    only = set(arguments.only.split(",")) if arguments.only else {"scalar", "series", "unseen", "kit"}
+    families = {}
+    for cell_name in names:
+        cell_plan = config.cell_plan(data, cell_name)
+        families[cell_name] = (cell_plan.family, cell_plan.flavour)
+    rows = []
+    for corner in data["corners"]:
+        for cell_name in names:
+            if "scalar" in only:
+                rows += checks.scalar_rows(corner, cell_name)
+            if "series" in only:
+                rows += checks.series_rows(corner, cell_name)
+            if "unseen" in only:
+                rows += checks.unseen_rows(corner, cell_name, cache())
+        if "kit" in only:
+            rows += checks.kit_rows(corner, names, families)
+    lines = [row.line() for row in rows]
+    failed = [row for row in rows if not row.passed]
+    lines.append(f"{len(rows) - len(failed)} passed, {len(failed)} failed")
+    write_if_changed(BUILD / "checks" / f"{arguments.which}.txt", "\n".join(lines) + "\n")
+    print("\n".join(line for line in lines if arguments.verbose or not line.startswith("pass ")))
+    return 1 if failed or not rows else 0
+
+
+def command_pending(arguments):
+    rows = pending.read_rows(arguments.file)
+    for key, reason in rows:
+        print(f"{key}  {reason}")
+    print(f"{len(rows)} open rows in {arguments.file}")
+    blocked = pending.accuracy_rows(rows)
+    for key, _ in blocked:
+        print(f"poplin: accuracy check {key} stands on the pending list", file=sys.stderr)
+    return 1 if blocked else 0
+
+
 def command_list(arguments):
     data = config.load(arguments.list)
     print(" ".join(config.cells(data, arguments.which)))
@@ -179,18 +217,28 @@ def main(argv=None):
     step.add_argument("which", choices=["default", "sample"])
     step.set_defaults(handler=command_merge)
 
+    step = commands.add_parser("check", help="own checks of the written libraries")
+    step.add_argument("which", choices=["default", "sample"])
+    step.add_argument("--only", help="comma list of scalar, series, unseen, kit")
+    step.add_argument("-v", "--verbose", action="store_true")
+    step.set_defaults(handler=command_check)
+
+    step = commands.add_parser("pending", help="print the pending list, failing on an accuracy row")
+    step.add_argument("file", nargs="?", default="signoff/pending")
+    step.set_defaults(handler=command_pending)
+
     step = commands.add_parser("list", help="print a cell list")
     step.add_argument("which", choices=["default", "sample"])
     step.set_defaults(handler=command_list)
 
     arguments = parser.parse_args(argv)
     try:
-        arguments.handler(arguments)
+        return arguments.handler(arguments) or 0
     except (asap7.KitError, config.ConfigError, runner.SimulationError, kit_header.HeaderError,
-            function.FunctionError, assemble.AssemblyError, MergeError) as error:
+            function.FunctionError, assemble.AssemblyError, MergeError, checks.CheckError,
+            LibertyError, pending.PendingError) as error:
         print(f"poplin: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

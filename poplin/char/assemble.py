@@ -22,9 +22,19 @@ def receiver_template_name(plan):
     return f"receiver_template_{len(plan.slews)}"
 
 
-def templates(plan, time_unit, cap_unit):
-    slews = [s * 1e-12 / time_unit for s in plan.slews]
-    loads = [c * 1e-15 / cap_unit for c in plan.loads]
+def femtofarad(shipped):
+    """Library capacitance units per fF."""
+    return 1e-15 / kit_header.capacitance_scale(shipped)
+
+
+def picosecond(shipped):
+    """Library time units per ps."""
+    return 1e-12 / kit_header.time_scale(shipped)
+
+
+def templates(plan, shipped):
+    slews = [s * picosecond(shipped) for s in plan.slews]
+    loads = [c * femtofarad(shipped) for c in plan.loads]
     delay = Group("lu_table_template", [delay_template_name(plan)], [
         Attr.simple("variable_1", "input_net_transition"),
         Attr.simple("variable_2", "total_output_net_capacitance"),
@@ -114,7 +124,7 @@ def pin_capacitance(cell, pin, truth, by_edge, slews):
 
 # TIMING TABLES
 
-def timing_tables(plan, arc, specs, results, time_unit):
+def timing_tables(plan, arc, specs, results, time_factor):
     """Per state and for the arc as a whole: {output edge: (delay rows, transition rows)}, the
     whole taking the slowest state point by point."""
     per_state = {}
@@ -129,8 +139,8 @@ def timing_tables(plan, arc, specs, results, time_unit):
             for point in spec["points"]:
                 row, column = divmod(point["id"], len(plan.loads))
                 record = points[point["id"]]
-                delay[row][column] = measure.picoseconds(record["delay"]) * 1e-12 / time_unit
-                transition[row][column] = (measure.picoseconds(record["transition"]) * 1e-12 / time_unit
+                delay[row][column] = measure.picoseconds(record["delay"]) * time_factor
+                transition[row][column] = (measure.picoseconds(record["transition"]) * time_factor
                                            / spec["thresholds"]["derate"])
             tables[output_edge(edge, sense)] = (delay, transition)
         per_state[state_tag(side)] = tables
@@ -168,16 +178,15 @@ def timing_group(plan, arc, sense, tables, when, slews, loads):
 # CELL
 
 def cell_group(plan, view, corner, shipped, truth, arcs, specs, results):
-    time_unit = kit_header.time_scale(shipped)
-    cap_unit = kit_header.capacitance_scale(shipped)
+    time_factor = picosecond(shipped)
+    scale = femtofarad(shipped)
     vdd = asap7.CORNERS[corner].vdd
     thresholds = kit_header.thresholds(shipped)
     cell = {"name": view.name, "ports": view.ports, "inputs": view.inputs, "outputs": view.outputs}
-    slews = [s * 1e-12 / time_unit for s in plan.slews]
-    loads = [c * 1e-15 / cap_unit for c in plan.loads]
+    slews = [s * time_factor for s in plan.slews]
+    loads = [c * scale for c in plan.loads]
     spec_by_name = {spec["name"]: spec for spec in specs}
     caps = capacitance_results(cell, truth, specs, results, vdd, thresholds)
-    scale = 1e-15 / cap_unit
 
     group = Group("cell", [view.name])
     group.add(Attr.simple("area", number_text(view.area)))
@@ -219,7 +228,7 @@ def cell_group(plan, view, corner, shipped, truth, arcs, specs, results):
         node.add(Attr.simple("related_power_pin", "VDD"))
         node.add(Attr.simple("related_ground_pin", "VSS"))
         for arc in (a for a in arcs if a.output == out):
-            per_state, whole = timing_tables(plan, arc, spec_by_name, results, time_unit)
+            per_state, whole = timing_tables(plan, arc, spec_by_name, results, time_factor)
             if len(arc.states) > 1:
                 for side, sense in arc.states:
                     node.add(timing_group(plan, arc, sense, per_state[state_tag(side)],
@@ -230,10 +239,8 @@ def cell_group(plan, view, corner, shipped, truth, arcs, specs, results):
 
 
 def cell_library(plan, view, corner, shipped, truth, arcs, specs, results):
-    time_unit = kit_header.time_scale(shipped)
-    cap_unit = kit_header.capacitance_scale(shipped)
     library = library_header(f"{kit_header.library_name(shipped)}_{view.name}", shipped)
-    for template in templates(plan, time_unit, cap_unit):
+    for template in templates(plan, shipped):
         library.add(template)
     cell, provenance = cell_group(plan, view, corner, shipped, truth, arcs, specs, results)
     library.add(cell)

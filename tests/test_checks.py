@@ -1,0 +1,97 @@
+import json
+
+import pytest
+
+from poplin.char import checks
+
+
+# SCALAR AND SERIES BOUNDS
+
+def test_scalar_bound_just_inside_and_just_past():
+    assert checks.within_relative(1.00499, 1.0, checks.SCALAR_BOUND)
+    assert not checks.within_relative(1.00501, 1.0, checks.SCALAR_BOUND)
+    assert not checks.within_relative(0.99499, 1.0, checks.SCALAR_BOUND)
+
+
+def test_series_bound_catches_factor_two_and_swap():
+    # rise and fall of one pin 12 % apart: the swapped value is far outside 2 %
+    rise, fall = 0.969, 0.859
+    assert checks.within_relative(rise * 1.019, rise, checks.SERIES_BOUND)
+    assert not checks.within_relative(rise * 1.021, rise, checks.SERIES_BOUND)
+    assert not checks.within_relative(fall, rise, checks.SERIES_BOUND)
+    assert not checks.within_relative(2 * rise, rise, checks.SERIES_BOUND)
+
+
+def test_relative_needs_a_reference():
+    with pytest.raises(checks.CheckError):
+        checks.relative(1.0, 0.0)
+
+
+# UNSEEN SLEWS
+
+def test_unseen_percentage_bound_on_large_values():
+    # 5 % of 1.0 fF is 0.05 fF, larger than 0.02 fF
+    assert checks.within_unseen(1.049, 1.0)
+    assert not checks.within_unseen(1.051, 1.0)
+    assert not checks.within_unseen(0.949, 1.0)
+
+
+def test_unseen_absolute_bound_on_small_values():
+    # 5 % of 0.2 fF is 0.01 fF, so 0.02 fF applies
+    assert checks.within_unseen(0.219, 0.2)
+    assert not checks.within_unseen(0.221, 0.2)
+    assert not checks.within_unseen(0.179, 0.2)
+
+
+def test_midpoints():
+    assert checks.midpoints([5, 10, 20, 320]) == [7.5, 15, 170]
+
+
+# KIT MEDIAN
+
+def test_median_of_three_rows_worked_by_hand():
+    # |+10 %|, |-30 %|, |+20 %| sorted 10, 20, 30: median 20 %
+    assert checks.median_abs_pct([0.10, -0.30, 0.20]) == pytest.approx(20.0)
+
+
+def test_median_just_past_the_bound():
+    assert checks.median_abs_pct([0.2499, -0.2499, 0.30]) <= checks.KIT_MEDIAN_PCT
+    assert checks.median_abs_pct([0.2501, -0.2501, 0.10]) > checks.KIT_MEDIAN_PCT
+
+
+def test_median_of_nothing_fails():
+    with pytest.raises(checks.CheckError):
+        checks.median_abs_pct([])
+
+
+# SERIES PIN CHOICE
+
+def record(values):
+    return {"pins": {pin: {"rise": {"value": rise}, "fall": {"value": fall}}
+                     for pin, (rise, fall) in values.items()}}
+
+
+def test_widest_pin_edge_in_both_orders():
+    assert checks.widest_pin_edge(record({"A": (1.0, 1.01), "B": (0.9, 1.2)})) == ("B", "fall")
+    assert checks.widest_pin_edge(record({"A": (0.9, 1.2), "B": (1.0, 1.01)})) == ("A", "fall")
+    assert checks.widest_pin_edge(record({"A": (1.3, 1.0), "B": (1.0, 1.01)})) == ("A", "rise")
+
+
+# MISSING INPUTS
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(checks.CheckError):
+        checks.find_cell("tt", "NAND3xp33_ASAP7_75t_R", build=tmp_path)
+
+
+def test_missing_provenance_fails(tmp_path):
+    with pytest.raises(checks.CheckError):
+        checks.provenance("tt", "NAND3xp33_ASAP7_75t_R", build=tmp_path)
+
+
+def test_garbled_provenance_fails(tmp_path):
+    path = tmp_path / "cells" / "tt" / "NAND3xp33_ASAP7_75t_R.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"cell": "NAND3')
+    with pytest.raises(json.JSONDecodeError):
+        checks.provenance("tt", "NAND3xp33_ASAP7_75t_R", build=tmp_path)

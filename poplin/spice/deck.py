@@ -156,14 +156,14 @@ def render_timing(spec, netlist_path, model_card):
 # CAPACITANCE
 
 def charge_windows(ramp, thresholds, edge):
-    """Lower-to-upper threshold window and its two halves split at the delay threshold,
-    each half in the order the edge crosses them."""
+    """Lower-to-upper threshold window and its two halves split at the delay threshold, each
+    in the order the edge crosses them, with the share of the swing it covers."""
     lower, upper, middle = thresholds.lower(edge), thresholds.upper(edge), thresholds.input(edge)
     first, last = (lower, upper) if edge == "rise" else (upper, lower)
     return {
-        "whole": (ramp.time_at(first), ramp.time_at(last), (last - first) / 100.0),
-        "first": (ramp.time_at(first), ramp.time_at(middle), (middle - first) / 100.0),
-        "second": (ramp.time_at(middle), ramp.time_at(last), (last - middle) / 100.0),
+        "whole": (ramp.time_at(first), ramp.time_at(last), abs(last - first) / 100.0),
+        "first": (ramp.time_at(first), ramp.time_at(middle), abs(middle - first) / 100.0),
+        "second": (ramp.time_at(middle), ramp.time_at(last), abs(last - middle) / 100.0),
     }
 
 

@@ -88,18 +88,22 @@ class Cache:
 # RUNS
 
 def parse_output(text):
-    """Values echoed as 'poplin POINT name value ...'; a value ngspice could not measure is None."""
+    """Values echoed as 'poplin POINT name value ...'; a value ngspice could not measure is None.
+    A line that does not read that way stops the run."""
     points = {}
     for line in text.splitlines():
         if not line.startswith("poplin "):
             continue
         words = line.split()[1:]
-        index = int(words[0])
-        values = points.setdefault(index, {})
+        if not words or not re.fullmatch(r"\d+", words[0]):
+            raise SimulationError(f"garbled result line: {line!r}")
+        values = points.setdefault(int(words[0]), {})
         pairs = words[1:]
         position = 0
         while position < len(pairs):
             name = pairs[position]
+            if not re.fullmatch(r"[A-Za-z_]\w*", name):
+                raise SimulationError(f"garbled result line: {line!r}")
             following = pairs[position + 1] if position + 1 < len(pairs) else None
             try:
                 values[name] = float(following)

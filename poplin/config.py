@@ -20,6 +20,7 @@ class CellPlan:
     slews: tuple
     loads: tuple
     settle_ps_per_ff: float
+    capacitance_slews: tuple
 
 
 def load(path=DEFAULT_LIST):
@@ -40,7 +41,8 @@ def cell_plan(data, cell):
     first = float(entry["first_load_ff"])
     loads = tuple(round(first * 2 ** step, 6) for step in range(int(data["load_steps"])))
     return CellPlan(cell, base, flavour, entry["family"], tuple(float(s) for s in data["slews_ps"]),
-                    loads, float(entry["settle_ps_per_ff"]))
+                    loads, float(entry["settle_ps_per_ff"]),
+                    tuple(float(s) for s in data["capacitance_slews_ps"]))
 
 
 def cells(data, which):

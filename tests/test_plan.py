@@ -26,7 +26,8 @@ def xor2():
 @pytest.fixture
 def cell_plan():
     return CellPlan("NAND3xp33_ASAP7_75t_R", "NAND3xp33", "R", "SIMPLE",
-                    slews=(20.0, 40.0), loads=(1.44, 2.88, 5.76), settle_ps_per_ff=10.0)
+                    slews=(20.0, 40.0), loads=(1.44, 2.88, 5.76), settle_ps_per_ff=10.0,
+                    capacitance_slews=(20.0, 30.0, 40.0))
 
 
 # SIDE STATES
@@ -110,7 +111,7 @@ def test_timing_specs(cell_plan):
 
 def test_timing_specs_non_unate():
     cell, table = xor2()
-    cell_plan = CellPlan(cell["name"], "XOR2xp5", "R", "SIMPLE", (20.0,), (1.44,), 10.0)
+    cell_plan = CellPlan(cell["name"], "XOR2xp5", "R", "SIMPLE", (20.0,), (1.44,), 10.0, (20.0,))
     specs = plan.timing_specs(cell_plan, cell, "tt", "x.sp", THRESHOLDS, function.arcs(cell, table))
     edges = {spec["name"]: spec["output_edge"] for spec in specs if spec["pin"] == "A"}
     assert edges == {"timing_Y_A_rise_B0": "rise", "timing_Y_A_fall_B0": "fall",
@@ -127,7 +128,8 @@ def test_capacitance_specs(cell_plan):
     spec = specs[0]
     assert spec["load"] == 1.44
     assert spec["points"] == [{"id": 0, "slew": 20.0, "settle": 20.0},
-                              {"id": 1, "slew": 40.0, "settle": 20.0}]
+                              {"id": 1, "slew": 30.0, "settle": 20.0},
+                              {"id": 2, "slew": 40.0, "settle": 20.0}]
 
 
 def test_walk_spec(cell_plan):

@@ -19,7 +19,7 @@ def delay_template_name(plan):
 
 
 def receiver_template_name(plan):
-    return f"receiver_template_{len(plan.slews)}"
+    return f"receiver_template_{len(plan.capacitance_slews)}"
 
 
 def femtofarad(shipped):
@@ -43,7 +43,7 @@ def templates(plan, shipped):
     ])
     receiver = Group("lu_table_template", [receiver_template_name(plan)], [
         Attr.simple("variable_1", "input_net_transition"),
-        Attr.complex_("index_1", slews, quoted=True),
+        Attr.complex_("index_1", [s * picosecond(shipped) for s in plan.capacitance_slews], quoted=True),
     ])
     return [delay, receiver]
 
@@ -198,7 +198,7 @@ def cell_group(plan, view, corner, shipped, truth, arcs, specs, results):
 
     provenance = {"cell": view.name, "corner": corner, "load_ff": plan.loads[0], "pins": {}}
     for pin in view.inputs:
-        written, record = pin_capacitance(cell, pin, truth, caps, plan.slews)
+        written, record = pin_capacitance(cell, pin, truth, caps, plan.capacitance_slews)
         provenance["pins"][pin] = record
         rise, fall = written["rise"], written["fall"]
         node = Group("pin", [pin])
@@ -217,7 +217,8 @@ def cell_group(plan, view, corner, shipped, truth, arcs, specs, results):
         for part in (1, 2):
             for edge, entry in (("rise", rise), ("fall", fall)):
                 receiver.add(table(f"receiver_capacitance{part}_{edge}", receiver_template_name(plan),
-                                   [v * scale for v in entry["receiver"][part - 1]], slews))
+                                   [v * scale for v in entry["receiver"][part - 1]],
+                                   [s * time_factor for s in plan.capacitance_slews]))
         node.add(receiver)
         group.add(node)
 

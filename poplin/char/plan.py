@@ -92,7 +92,7 @@ def capacitance_specs(plan, cell, corner, netlist, thresholds, table):
                         "cell": cell, "corner": corner, "netlist": netlist, "thresholds": thresholds,
                         "pin": pin, "edge": edge, "side": side, "load": plan.loads[0],
                         "points": [{"id": index, "slew": slew, "settle": CAPACITANCE_SETTLE_PS}
-                                   for index, slew in enumerate(plan.slews)],
+                                   for index, slew in enumerate(plan.capacitance_slews)],
                     })
     return specs
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from poplin import config, pending
-from poplin.char import assemble, checks, function, plan as planning
+from poplin.char import assemble, checks, function, paths, plan as planning
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, parse_file, write
 from poplin.liberty.merge import MergeError, merge
@@ -155,7 +155,8 @@ def command_merge(arguments):
 def command_check(arguments):
     data = config.load(arguments.list)
     names = config.cells(data, arguments.which)
-    only = set(arguments.only.split(",")) if arguments.only else {"scalar", "series", "unseen", "kit"}
+    only = (set(arguments.only.split(",")) if arguments.only
+            else {"scalar", "series", "unseen", "kit", "paths"})
     families = {}
     for cell_name in names:
         cell_plan = config.cell_plan(data, cell_name)
@@ -171,6 +172,9 @@ def command_check(arguments):
                 rows += checks.unseen_rows(corner, cell_name, cache())
         if "kit" in only:
             rows += checks.kit_rows(corner, names, families)
+        if "paths" in only:
+            libraries = sorted((BUILD / "lib" / corner).glob("*.lib"))
+            rows += paths.path_rows(paths.read_chain(arguments.chain), corner, libraries)
     lines = [row.line() for row in rows]
     failed = [row for row in rows if not row.passed]
     lines.append(f"{len(rows) - len(failed)} passed, {len(failed)} failed")
@@ -219,7 +223,8 @@ def main(argv=None):
 
     step = commands.add_parser("check", help="own checks of the written libraries")
     step.add_argument("which", choices=["default", "sample"])
-    step.add_argument("--only", help="comma list of scalar, series, unseen, kit")
+    step.add_argument("--only", help="comma list of scalar, series, unseen, kit, paths")
+    step.add_argument("--chain", default="sta/chain.toml", help="timed path description")
     step.add_argument("-v", "--verbose", action="store_true")
     step.set_defaults(handler=command_check)
 

@@ -95,3 +95,15 @@ def test_garbled_provenance_fails(tmp_path):
     path.write_text('{"cell": "NAND3')
     with pytest.raises(json.JSONDecodeError):
         checks.provenance("tt", "NAND3xp33_ASAP7_75t_R", build=tmp_path)
+
+
+# MILLER PART
+
+def test_miller_floor_and_share():
+    # 2 % of 0.12 fF is 0.0024 fF, so the 0.005 fF floor applies
+    assert checks.within_miller(0.1249, 0.12)
+    assert not checks.within_miller(0.1251, 0.12)
+    assert not checks.within_miller(0.1149, 0.12)
+    # 2 % of 0.5 fF is 0.01 fF
+    assert checks.within_miller(0.5099, 0.5)
+    assert not checks.within_miller(0.5101, 0.5)

@@ -12,6 +12,7 @@ from poplin.spice import runner
 
 SCALAR_BOUND = 0.005          # written scalar against its own rerun
 SERIES_BOUND = 0.02           # written scalar against the series-capacitor transient
+MILLER_FF = 0.005            # floor on the Miller part against the series-capacitor pair
 UNSEEN_PCT = 5.0              # receiver tables against direct runs at unseen slews
 UNSEEN_FF = 0.02
 KIT_MEDIAN_PCT = 25.0         # pin capacitance against the shipped tables
@@ -149,25 +150,47 @@ def widest_pin_edge(record):
     return best[1], best[2]
 
 
+def series_capacitance(base, pin, edge, side, slew, name, build="build"):
+    spec = copy.deepcopy(base)
+    spec.update(kind="series", name=name, pin=pin, edge=edge, side=side,
+                points=[{"id": 0, "slew": slew, "settle": base["points"][0]["settle"]}])
+    folder = Path(build, "run", spec["corner"], spec["cell"]["name"], "checks", name)
+    points = runner.simulate(spec, ".", folder, None, ["ret_first", "ret_last"], use_cache=False)
+    thresholds = spec["thresholds"]
+    share = (thresholds["upper_" + edge] - thresholds["lower_" + edge]) / 100
+    return measure.series_capacitance_ff(points[0]["ret_first"], points[0]["ret_last"], share,
+                                         asap7.CORNERS[spec["corner"]].vdd, edge)
+
+
 def series_rows(corner, cell_name, build="build"):
+    """The written scalar, and the Miller part where the pin has a holding state, against the
+    series-capacitor transient of the same edge, slew and side states."""
     library, cell = find_cell(corner, cell_name, build)
     record = provenance(corner, cell_name, build)
     base = base_spec(corner, cell_name, build)
     pin, edge = widest_pin_edge(record)
     source = record["pins"][pin][edge]
-    spec = copy.deepcopy(base)
-    spec.update(kind="series", name=f"series_{pin}_{edge}", pin=pin, edge=edge, side=source["side"],
-                points=[{"id": 0, "slew": source["slew_ps"], "settle": base["points"][0]["settle"]}])
-    folder = Path(build, "run", corner, cell_name, "checks", spec["name"])
-    points = runner.simulate(spec, ".", folder, None, ["ret_first", "ret_last"], use_cache=False)
-    thresholds = spec["thresholds"]
-    share = (thresholds["upper_" + edge] - thresholds["lower_" + edge]) / 100
-    second = measure.series_capacitance_ff(points[0]["ret_first"], points[0]["ret_last"], share,
-                                           asap7.CORNERS[corner].vdd, edge)
+    slew = source["slew_ps"]
+    where = f"at {slew:g} ps, {state_tag(source['side'])}"
+    switching = series_capacitance(base, pin, edge, source["side"], slew, f"series_{pin}_{edge}", build)
     written = written_capacitance_ff(library, cell, pin, f"{edge}_capacitance")
-    return [Row("series", f"{cell_name}/{corner}/{pin}/{edge}", written, second,
-                relative(written, second), SERIES_BOUND, within_relative(written, second, SERIES_BOUND),
-                f"at {source['slew_ps']:g} ps, {state_tag(source['side'])}")]
+    rows = [Row("series", f"{cell_name}/{corner}/{pin}/{edge}", written, switching,
+                relative(written, switching), SERIES_BOUND, within_relative(written, switching, SERIES_BOUND),
+                where)]
+    if source["held_side"] is not None:
+        held = series_capacitance(base, pin, edge, source["held_side"], slew,
+                                  f"series_{pin}_{edge}_held", build)
+        miller = written_capacitance_ff(library, cell, pin, f"miller_{edge}_capacitance")
+        second = switching - held
+        rows.append(Row("series", f"{cell_name}/{corner}/{pin}/miller_{edge}", miller, second,
+                        relative(miller, second), SERIES_BOUND, within_miller(miller, second),
+                        f"{where}, held {state_tag(source['held_side'])}, floor {MILLER_FF:g} fF"))
+    return rows
+
+
+def within_miller(ours, other, share=SERIES_BOUND, absolute_ff=MILLER_FF):
+    """A difference of two runs, so an absolute floor covers the error of each."""
+    return abs(ours - other) <= max(abs(other) * share, absolute_ff)
 
 
 # UNSEEN SLEWS

@@ -1,0 +1,109 @@
+import gzip
+from pathlib import Path
+
+import pytest
+
+from poplin.liberty import Attr, Group, LibertyError, Value, parse, parse_file, read_header
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+def test_small_library():
+    library = parse_file(CASES / "small.lib")
+    assert library.kind == "library" and library.args == ["poplin_small"]
+
+    assert library.value("delay_model") == Value("table_lookup")
+    assert library.value("leakage_power_unit") == Value("1pW")
+    assert library.value("nom_voltage") == Value("0.7")
+    assert library.value("nom_temperature").number == -40.0
+    assert library.value("default_max_transition").number == 320.0
+    assert library.value("vdd_scaled").text == "0.7*1.0"
+    assert library.value("input_threshold").text == "0.5 * VDD"
+    assert library.attr("define") == Attr("define", [Value("drive_class"), Value("cell"), Value("string")], True)
+
+    conditions = library.group("operating_conditions")
+    assert conditions.args == ["PVT_0P7V_25C"] and conditions.quoted_arg(0)
+
+    cell = library.group("cell", "INVx1_POPLIN")
+    assert cell.items[0] == Attr("area", [Value("0.04374")])
+    assert cell.items[1] == Attr("drive_class", [Value("x1", True)])
+    assert cell.group("pin", "Y").value("function") == Value("!A", True)
+
+    table = cell.group("pin", "Y").group("timing").group("cell_rise")
+    assert [value.numbers for value in table.attr("values").values] == [
+        [10, 12, 16], [11, 13, 17], [14, 16, 20]]
+    assert library.group("cell", "BUFx2_POPLIN").group("bus").group("pin").args == ["D[3:0]"]
+
+
+def test_layout_does_not_matter():
+    assert parse_file(CASES / "spread.lib") == parse_file(CASES / "compact.lib")
+
+
+def test_no_space_needed():
+    tree = parse('library(x){a:1;b(2,"c");g(){}}')
+    assert tree == Group("library", ["x"], [
+        Attr("a", [Value("1")]),
+        Attr("b", [Value("2"), Value("c", True)], True),
+        Group("g"),
+    ])
+
+
+def test_every_truncation_fails():
+    lines = (CASES / "small.lib").read_text().splitlines(keepends=True)
+    for count in range(len(lines) - 1):
+        with pytest.raises(LibertyError):
+            parse("".join(lines[:count]))
+
+
+@pytest.mark.parametrize("bad, line", [
+    ("      direction input;\n", 42),
+    ("      capacitance : 0.55 {\n", 43),
+    ("      pin (B {\n", 42),
+    ('      function : "!A" "B";\n', 47),
+])
+def test_garbled_line_fails_with_its_line(bad, line):
+    lines = (CASES / "small.lib").read_text().splitlines(keepends=True)
+    lines[line - 1] = bad
+    with pytest.raises(LibertyError, match=f"line {line}\\b"):
+        parse("".join(lines))
+
+
+def test_unclosed_comment_fails():
+    with pytest.raises(LibertyError):
+        parse("library (x) {\n  /* never closed\n  a : 1;\n}\n")
+
+
+def test_error_is_value_error_with_source(tmp_path):
+    path = tmp_path / "broken.lib"
+    path.write_text("library (x) {\n  a : 1;\n")
+    with pytest.raises(ValueError, match="broken.lib, line 2"):
+        parse_file(path)
+
+
+def test_gzip_file(tmp_path):
+    path = tmp_path / "small.lib.gz"
+    path.write_bytes(gzip.compress((CASES / "small.lib").read_bytes()))
+    assert parse_file(path) == parse_file(CASES / "small.lib")
+
+
+def test_header_stops_at_first_cell():
+    library = parse_file(CASES / "small.lib")
+    first_cell = library.items.index(library.group("cell"))
+    header = read_header(CASES / "small.lib")
+    assert header.kind == "library" and header.args == ["poplin_small"]
+    assert header.items == library.items[:first_cell]
+
+
+def test_header_skips_cell_in_comment_and_string(tmp_path):
+    path = tmp_path / "decoy.lib.gz"
+    text = ('library (decoy) {\n  /* old layout:\n  cell (FAKE) { */\n  comment : "cell (NOT) {";\n'
+            "  time_unit : 1ps;\n  cell (REAL) {\n    area : 1;\n  }\n}\n")
+    path.write_bytes(gzip.compress(text.encode()))
+    header = read_header(path)
+    assert [item.name for item in header.items] == ["comment", "time_unit"]
+
+
+def test_header_without_cells(tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text("library (empty) {\n  time_unit : 1ps;\n}\n")
+    assert read_header(path) == parse_file(path)

@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 POPLIN := $(PYTHON) -m poplin.cli
 LIST ?= default
 CORNERS := tt ss ff
@@ -6,15 +7,15 @@ JOBS ?= $(shell nproc)
 MAKEFLAGS += -j$(JOBS) --no-print-directory
 export PYTHON
 
-CELLS := $(shell $(POPLIN) list $(LIST))
+CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('cells/asap7.toml', 'rb'))['$(LIST)']))")
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own clean FORCE
+.PHONY: all sample libs check check-own pending clean FORCE
 
-all:
+all: | $(PYTHON)
 	$(MAKE) libs LIST=default
 
-sample:
+sample: | $(PYTHON)
 	$(MAKE) libs LIST=sample
 
 libs: $(TARGETS)
@@ -22,16 +23,23 @@ libs: $(TARGETS)
 
 # One recursive make per cell and corner runs its decks, one target each, under the
 # shared job server.
-build/cells/%.lib: FORCE
+build/cells/%.lib: FORCE | $(PYTHON)
 	$(POPLIN) plan $*
 	$(MAKE) -f build/plan/$*/decks.mk
 	$(POPLIN) cell $*
 
-check:
+check: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-check-own:
+check-own: | $(PYTHON)
 	$(POPLIN) check $(LIST)
+
+pending: | $(PYTHON)
+	$(POPLIN) pending signoff/pending
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -e ".[test]"
 
 clean:
 	rm -rf build

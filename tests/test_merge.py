@@ -1,0 +1,73 @@
+import pytest
+
+from poplin.liberty import Attr, Group, parse, write
+from poplin.liberty.merge import MergeError, merge
+
+
+def library(name, cells, threshold="50", template_index="5, 10"):
+    text = f"""library ({name}) {{
+  time_unit : "1ps";
+  input_threshold_pct_rise : {threshold};
+  lu_table_template (delay_template_2) {{
+    variable_1 : input_net_transition;
+    index_1 ("{template_index}");
+  }}
+"""
+    for cell in cells:
+        text += f"""  cell ({cell}) {{
+    area : 1;
+    pin (Y) {{
+      direction : output;
+      function : "!A";
+      timing () {{
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "B";
+      }}
+    }}
+  }}
+"""
+    return parse(text + "}\n")
+
+
+def test_merge_keeps_header_template_and_cells():
+    merged = merge([library("one", ["NAND3xp33_ASAP7_75t_R"]), library("two", ["BUFx8_ASAP7_75t_R"])], "both")
+    assert merged.args == ["both"]
+    assert [cell.args[0] for cell in merged.groups("cell")] == ["BUFx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"]
+    assert len(merged.groups("lu_table_template")) == 1
+    assert merged.value("input_threshold_pct_rise").text == "50"
+
+
+def test_merge_keeps_arc_strings():
+    merged = merge([library("one", ["NAND3xp33_ASAP7_75t_R"])], "both")
+    timing = merged.group("cell").group("pin", "Y").group("timing")
+    for name, text in (("related_pin", "A"), ("timing_sense", "negative_unate"),
+                       ("timing_type", "combinational"), ("when", "B")):
+        assert timing.value(name).text == text
+    assert merged.group("cell").group("pin", "Y").value("function").text == "!A"
+
+
+def test_merge_is_byte_stable():
+    parts = [library("one", ["NAND3xp33_ASAP7_75t_R"]), library("two", ["BUFx8_ASAP7_75t_R"])]
+    assert write(merge(parts, "both")) == write(merge(parts, "both"))
+
+
+def test_header_difference_fails():
+    with pytest.raises(MergeError):
+        merge([library("one", ["A1"]), library("two", ["B1"], threshold="40")], "both")
+
+
+def test_template_difference_fails():
+    with pytest.raises(MergeError):
+        merge([library("one", ["A1"]), library("two", ["B1"], template_index="5, 20")], "both")
+
+
+def test_repeated_cell_fails():
+    with pytest.raises(MergeError):
+        merge([library("one", ["A1"]), library("two", ["A1"])], "both")
+
+
+def test_nothing_to_merge_fails():
+    with pytest.raises(MergeError):
+        merge([], "both")

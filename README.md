@@ -1,0 +1,89 @@
+# Poplin
+
+Poplin characterises standard cells with ngspice and writes Liberty that OpenSTA and Yosys read. The
+first kit is ASAP7. Every number in a written table comes from our own ngspice runs on the kit's
+transistor netlists. The shipped NLDM Liberty is read for its header (thresholds, derate, units and
+operating conditions) and as the reference our error is measured against, never as a source of values.
+
+## Set-up and use
+
+On a fresh machine with the tools listed below, two commands do all the set-up and work:
+
+```
+make                                           # characterise the default cell list, all corners
+python3 -m pip install -e ".[test]" && make check   # install the package and pass the tests
+```
+
+`make sample` builds the CI sample instead of the default list, and `make check-own LIST=sample` runs our
+own checks on it. `make` uses every core (`JOBS=N` sets another count).
+
+| output | contents |
+|---|---|
+| `build/cells/CORNER/CELL.lib` | one cell at one corner, with `CELL.json` recording where each pin capacitance came from |
+| `build/lib/CORNER/*_poplin.lib` | one library per shipped library (for example `asap7sc7p5t_SIMPLE_RVT_TT_poplin`) |
+| `build/checks/LIST.txt` | every row of our own checks |
+| `build/cache/` | measurements keyed by the hash of each deck and its included files |
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with OSDI | every simulation (BSIM-CMG from `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`) |
+| OpenSTA (`sta`) | the timed path check |
+| `signoff` | the project's sign-off: `signoff run signoff/poplin.toml` |
+| Python 3.11 | lark, numpy, pandas, matplotlib; pytest and liberty-parser for the tests |
+
+`$PDK_ROOT` must hold `asap7` and `$FLOW_HOME` the ORFS flow with `platforms/asap7`. Only a last line
+`SIGNOFF PASS` from `signoff run` counts as signed off. `.ci/run` installs what it needs, runs the tests,
+builds the sample, runs our own checks and `signoff run signoff/poplin.toml` whole, and prints
+`signoff/pending`, the list of what is not built or not met yet.
+
+## Method
+
+A cell is prepared from the kit's `.sp` netlist, the same netlist `signoff` simulates. Preparation keeps the
+cell and its `PM_` parasitic subcircuits, renames `M` devices to `N` for the OSDI model and drops `W`,
+which BSIM-CMG does not take. One ngspice transient walks the inputs through every vector to give the truth
+table, the Liberty `function` and the arcs with their side states and senses.
+
+Each timing deck covers one arc, side state and input edge, and steps through the grid with one `.tran`
+per point after one model load. Inputs are straight ramps whose lower-to-upper threshold time is the index
+slew, each input on its own source. Delay runs from the input's delay threshold to the output's last
+crossing of its own, and transition between the slew thresholds, all read from the shipped header. A
+point whose output does not cross is rerun with a window four times longer, up to three times, and then
+fails the run. Grids are in `cells/asap7.toml`.
+
+Pin capacitance is the input charge between the slew thresholds over the voltage swing between them. It is
+run at the smallest load of the cell's grid, once with side inputs that switch an output and once with side
+inputs that hold every output. We write on every input pin:
+
+| Liberty item | value |
+|---|---|
+| `rise_capacitance`, `fall_capacitance` | largest switching value over slews and switching side states |
+| `capacitance` | the larger of the two |
+| `rise_capacitance_range`, `fall_capacitance_range` | smallest and largest value over slews and all side states |
+| `receiver_capacitance1_rise` and the other three | switching capacitance against slew, group 1 from the first slew threshold the edge crosses to the delay threshold, group 2 from there to the last |
+| `miller_rise_capacitance`, `miller_fall_capacitance` | switching value less the value in the nearest holding state, at the slew of the scalar |
+
+The Miller attributes are declared with `define`. A pin with no holding state (BUFx8 A) has no Miller
+figure yet and stands in `signoff/pending`.
+
+## Checks
+
+`signoff` reads the libraries with OpenSTA and Yosys, simulates delays and slews on and off the grid, and
+compares them with the kit's tables. Our own checks cover what it does not judge, and each fails CI:
+
+| check | bound |
+|---|---|
+| written `rise_capacitance` and `fall_capacitance` against a fresh run of their own edge, slew and side state | 0.5 % |
+| pin capacitance and Miller part against a transient that reads the charge on a series capacitor | 2 % (Miller: 2 % or 0.005 fF) |
+| receiver tables against direct runs at the midpoints of their slew grid | 5 % or 0.02 fF |
+| median pin-capacitance error against the shipped tables, per library and corner | 25 % |
+| OpenSTA delay of a chain of the sample cells (`sta/chain.v`) against ngspice of the same chain | 10 % |
+| median delay and slew error against the kit's tables (a `[[goal]]` on signoff's figure) | 10 % |
+
+## Limits
+
+- FAx1 drives its sum stage from CON, so the SN delay depends on the CON load. NLDM cannot carry that, so
+  every output carries the index load in each run, the kit's convention, and a user who loads CON
+  differently gets another delay. FAx1 is not built yet.
+- The cells in `signoff/pending` are not written. Each row there says why.

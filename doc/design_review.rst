@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
+finding below is a failing case they showed, with the fix we carry and the test or run that covers it.
+Later cases from a second reading of the plan are listed as S1 and S2. Rows whose part is not built yet
+name the step of the plan's order of work that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - FAx1_ASAP7_75t_R at tt with A=0, B=1, CI=0: the plain operating point did not finish in 100 s,
+       so a sample build would hang until CI's limit.
+     - high
+     - The truth table comes from a transient walk. Every deck states ngspice's iteration counts
+       (``itl1``, ``itl2``, ``itl4``), and a run whose search runs out fails with the deck's name and the
+       log's tail. FAx1's convergence recipe is not built yet.
+     - ``tests/test_runner.py`` (a deck with no operating point fails by name). FAx1: step 3.
+   * - DR2
+     - The run-time budget was taken from NAND3xp33. FAx1 costs 10 to 25 times as much per point.
+     - high
+     - Make runs one target per deck, one single-threaded ngspice each, under one job server. FAx1 joins
+       the CI sample only when its measured cost fits.
+     - ``Makefile``; the CI time on two cores is measured on every change of the sample.
+   * - DR3
+     - The round trip of 106 shipped files (558 MB) was missing from the CI budget.
+     - medium
+     - The parser lexes attribute runs as single tokens and reaches 3.8 MB/s on one core. The round trip
+       of every header and of the two smallest whole files runs in the tests.
+     - ``tests/test_liberty_kit.py``. Whole files in CI: step 2, on the pending list.
+   * - DR4
+     - ``signoff`` plants faults in a copy under another root, and a cache key holding absolute include
+       paths missed for every deck there.
+     - medium
+     - The key hashes the deck with every include path replaced by the hash of the file's contents, the
+       ``.spiceinit`` with the OSDI path replaced likewise, and the ngspice version line.
+     - ``tests/test_runner.py`` (same file under two folders, same key; changed content, other key);
+       the ``signoff`` fault runs.
+   * - DR5
+     - XOR2xp5_ASAP7_75t_R B at tt: rise 0.969 fF and fall 0.859 fF. A swap of the two scalars passed
+       every planned check.
+     - high
+     - Each written ``rise_capacitance`` and ``fall_capacitance`` is rerun at its own edge, slew and side
+       state in a single-point deck that bypasses the cache, within 0.5 %.
+     - ``poplin check`` (scalar rows) in CI. The planted swap on XOR2xp5 B: step 3, on the pending list.
+   * - DR6
+     - NAND3xp33 A at tt: small-signal AC gave 0.36 to 2.2 fF against a written 0.539 fF, with no edge.
+     - medium
+     - The second simulation is a transient of the same edge, slew and side state that reads the charge
+       as the voltage step on a 100 fF capacitor in the source's ground return.
+     - ``poplin check`` (series rows, 2 %); ``tests/test_measure.py`` (hand case).
+   * - DR7
+     - BUFx8 A, XOR2xp5 A and B and FAx1 A, B and CI have no side state that holds every output, so their
+       Miller part could not be measured.
+     - medium
+     - A clamp method, validated against the side-state method on NAND3xp33 A and AOI22xp5 A1. Not built
+       yet.
+     - Step 5. BUFx8 A stands on the pending list.
+   * - DR8
+     - Two fins and two capacitors with 100 Ω branches gave 75.0 Ω in ngspice against 88.9 Ω from the
+       recursion.
+     - high
+     - An n-fin device has n+1 trenches, each a branch ending in an equal capacitor. Not built yet.
+     - Step 6, on the pending list.
+   * - DR9
+     - FAx1 at tt, SN at 5.76 fF: 129.6 ps with CON at 5.76 fF, 78.2 ps with CON at 0.72 fF.
+     - medium
+     - Every output carries the index load in every timing point, and the timed path loads every output
+       by the same rule. The README states the limit.
+     - ``tests/test_deck.py`` (every output loaded); FAx1 itself: step 3.
+   * - DR10
+     - XOR2xp5 B at tt: rise and fall 12 % apart with 0.72 fF on Y, 5.7 % apart with 1.44 fF.
+     - medium
+     - Every output carries the smallest load of the cell's grid in the capacitance runs.
+     - ``tests/test_plan.py`` (capacitance specs carry the first load).
+   * - DR11
+     - ``method=gear`` cut one FAx1 point from 5.7 s to 0.24 s and raised another from 1.3 s to 181 s.
+     - medium
+     - No option is taken on general grounds. The transient settings are measured against a fine
+       reference on NAND3xp33 and BUFx8 at every corner.
+     - ``python3 -m poplin.spice.settings``; figures in ``doc/simulation_settings.md``.
+   * - S1
+     - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two
+       falling receiver tables are exchanged, and no planned check would see it.
+     - medium
+     - Group 1 runs from the first slew threshold the edge crosses to the delay threshold, group 2 from
+       there to the last.
+     - ``tests/test_deck.py`` (falling windows on 20/50/90 thresholds, whose halves differ).
+   * - S2
+     - The kit's ``.sp`` netlists carry extracted R and C, but only the 25 % bound for plain netlists was
+       applied to the timing tables. A median delay error of 18 % would have passed.
+     - medium
+     - A ``[[goal]]`` bounds ``kit_median_error_CORNER_plain_pct`` from ``signoff`` at 10 % for every
+       corner. Pin capacitance keeps 25 %.
+     - ``signoff/poplin.toml``; ``signoff run`` in CI.
+
+One more case came up while building. On the doubling slew grid, linear interpolation of
+``receiver_capacitance2_rise`` on NAND3xp33 A at ss missed a direct run at 120 ps by 0.0335 fF against a
+bound of 0.0318 fF. Pin capacitance runs now take a grid with midpoints (5, 7.5, 10, 15 up to 320 ps), and
+the worst unseen point is at 55 % of its bound (``make check-own LIST=sample``).

@@ -194,6 +194,26 @@ def command_pending(arguments):
     return 1 if blocked else 0
 
 
+def command_budget(arguments):
+    data = config.load(arguments.list)
+    names = config.cells(data, arguments.which)
+    print("| cell | corner | decks | points | CPU s | s per point |")
+    print("|---|---|---|---|---|---|")
+    for cell_name in names:
+        for corner in data["corners"]:
+            specs, _ = load_plan(corner, cell_name)
+            decks = points = 0
+            cpu = 0.0
+            for spec in specs:
+                record = runner.cached_record(spec, ".", cache())
+                if record is None or "cpu_s" not in record:
+                    raise SystemExit(f"poplin: no timed cache record for {spec['name']} of {cell_name}")
+                decks += 1
+                points += len(record["points"])
+                cpu += record["cpu_s"]
+            print(f"| {cell_name} | {corner} | {decks} | {points} | {cpu:.1f} | {cpu / points:.3f} |")
+
+
 def command_list(arguments):
     data = config.load(arguments.list)
     print(" ".join(config.cells(data, arguments.which)))
@@ -231,6 +251,10 @@ def main(argv=None):
     step = commands.add_parser("pending", help="print the pending list, failing on an accuracy row")
     step.add_argument("file", nargs="?", default="signoff/pending")
     step.set_defaults(handler=command_pending)
+
+    step = commands.add_parser("budget", help="points and CPU time per cell and corner, from the cache")
+    step.add_argument("which", choices=["default", "sample"])
+    step.set_defaults(handler=command_budget)
 
     step = commands.add_parser("list", help="print a cell list")
     step.add_argument("which", choices=["default", "sample"])

@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 from functools import lru_cache
@@ -140,6 +141,12 @@ def missing(values, wanted):
     return [name for name in wanted if values is None or values.get(name) is None]
 
 
+def cached_record(spec, project_root, cache):
+    netlist = str((Path(project_root) / spec["netlist"]).resolve())
+    text = deck.render(spec, netlist, str(asap7.model_card(spec["corner"])))
+    return cache.get(deck_key(text))
+
+
 def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
     """Runs a deck spec, growing the window of any point whose measurement did not cross.
     Returns {point id: {name: value}}; stores in the cache only a complete result."""
@@ -153,6 +160,7 @@ def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
         if record is not None:
             return {int(k): v for k, v in record["points"].items()}
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = run_ngspice(text, run_folder, spec["name"])
     pending = [p for p in spec["points"] if missing(results.get(p["id"]), wanted)]
     for attempt in range(RETRIES):
@@ -170,7 +178,9 @@ def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
                               f"after {RETRIES} window growths")
 
     points = {p["id"]: results[p["id"]] for p in spec["points"]}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - used.ru_utime) + (after.ru_stime - used.ru_stime)
     if use_cache:
         cache.put(key, {"deck": spec["name"], "cell": spec["cell"]["name"], "corner": spec["corner"],
-                        "points": {str(k): v for k, v in points.items()}})
+                        "cpu_s": round(cpu, 3), "points": {str(k): v for k, v in points.items()}})
     return points

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
-finding below is a failing case they showed, with the fix we carry and the test or run that covers it.
+Before design work, readers who had only the specification and the plan worked concrete cases through it.
+Each finding below is a failing case they showed, with the fix we carry and the test or run that covers it.
 Later cases from a second reading of the plan are listed as S1 and S2. Rows whose part is not built yet
 name the step of the plan's order of work that will cover them.
 

@@ -1,0 +1,94 @@
+import pytest
+
+from poplin.char import assemble, function
+from poplin.config import CellPlan
+
+# An AND2-like truth table: A follows Y only with B=1; B follows only with A=1.
+AND2 = {"name": "AND2", "ports": ["VSS", "VDD", "A", "B", "Y"], "inputs": ["A", "B"], "outputs": ["Y"]}
+AND2_TABLE = {"Y": {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1}}
+
+# XOR2: both side states of A switch Y, with opposite senses.
+XOR2 = {"name": "XOR2", "ports": ["VSS", "VDD", "A", "B", "Y"], "inputs": ["A", "B"], "outputs": ["Y"]}
+XOR2_TABLE = {"Y": {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}}
+
+
+def runs(switching, holding=None):
+    """{(role, tag): {slew: (whole, first, second)}} from per-slew whole values."""
+    out = {("switching", tag): {slew: (value, value * 0.9, value * 1.1) for slew, value in values.items()}
+           for tag, values in switching.items()}
+    for tag, values in (holding or {}).items():
+        out[("holding", tag)] = {slew: (value, value, value) for slew, value in values.items()}
+    return out
+
+
+# PIN CAPACITANCE
+
+def test_largest_switching_value_over_slews_and_states_in_both_orders():
+    first = {"B0": {5.0: 0.30, 20.0: 0.52}, "B1": {5.0: 0.31, 20.0: 0.50}}
+    second = {"B0": {5.0: 0.30, 20.0: 0.50}, "B1": {5.0: 0.31, 20.0: 0.52}}
+    for switching, state in ((first, "B0"), (second, "B1")):
+        by_edge = {("A", edge): runs(switching) for edge in ("rise", "fall")}
+        written, record = assemble.pin_capacitance(XOR2, "A", XOR2_TABLE, by_edge, (5.0, 20.0))
+        assert written["rise"]["value"] == 0.52
+        assert record["rise"]["slew_ps"] == 20.0
+        assert assemble.state_tag(record["rise"]["side"]) == state
+        assert written["rise"]["miller"] is None
+
+
+def test_range_spans_switching_and_holding_states():
+    by_edge = {("A", edge): runs({"B1": {5.0: 0.40, 20.0: 0.55}}, {"B0": {5.0: 0.28, 20.0: 0.29}})
+               for edge in ("rise", "fall")}
+    written, record = assemble.pin_capacitance(AND2, "A", AND2_TABLE, by_edge, (5.0, 20.0))
+    assert written["rise"]["range"] == (0.28, 0.55)
+    # Miller part at the scalar's slew: 0.55 - 0.29
+    assert written["rise"]["miller"] == pytest.approx(0.26)
+    assert record["rise"]["held_side"] == {"B": 0}
+
+
+def test_receiver_tables_take_the_largest_state_per_slew():
+    switching = {"B0": {5.0: 0.30, 20.0: 0.50}, "B1": {5.0: 0.40, 20.0: 0.45}}
+    by_edge = {("A", edge): runs(switching) for edge in ("rise", "fall")}
+    written, _ = assemble.pin_capacitance(XOR2, "A", XOR2_TABLE, by_edge, (5.0, 20.0))
+    assert written["rise"]["receiver"][0] == pytest.approx([0.36, 0.45])
+    assert written["rise"]["receiver"][1] == pytest.approx([0.44, 0.55])
+
+
+# TIMING TABLES
+
+def plan():
+    return CellPlan("XOR2", "XOR2", "R", "SIMPLE", (5.0, 20.0), (1.0, 2.0), 10.0, (5.0, 20.0))
+
+
+THRESHOLDS = {"derate": 1.0}
+
+
+def timing_results(delays_b0, delays_b1):
+    """Four points per deck; delay in seconds and transition twice the delay."""
+    specs, results = {}, {}
+    for tag, delays in (("B0", delays_b0), ("B1", delays_b1)):
+        for edge in ("rise", "fall"):
+            name = f"timing_Y_A_{edge}_{tag}"
+            specs[name] = {"name": name, "thresholds": THRESHOLDS,
+                           "points": [{"id": index} for index in range(4)]}
+            results[name] = {index: {"delay": value * 1e-12, "transition": 2 * value * 1e-12}
+                             for index, value in enumerate(delays)}
+    return specs, results
+
+
+def test_slowest_state_point_by_point_in_both_orders():
+    arc = function.arcs(XOR2, XOR2_TABLE)[0]
+    for b0, b1 in (([10, 20, 30, 40], [11, 19, 31, 39]), ([11, 19, 31, 39], [10, 20, 30, 40])):
+        specs, results = timing_results(b0, b1)
+        per_state, whole = assemble.timing_tables(plan(), arc, specs, results, 1.0)
+        delay, transition = whole["rise"]
+        assert sum(delay, []) == pytest.approx([11, 20, 31, 40])
+        assert sum(transition, []) == pytest.approx([22, 40, 62, 80])
+        assert sum(per_state["B0"]["rise"][0], []) == pytest.approx(b0)
+
+
+def test_missing_delay_fails():
+    arc = function.arcs(XOR2, XOR2_TABLE)[0]
+    specs, results = timing_results([10, 20, 30, 40], [11, 19, 31, 39])
+    results["timing_Y_A_rise_B0"][2]["delay"] = None
+    with pytest.raises(ValueError):
+        assemble.timing_tables(plan(), arc, specs, results, 1.0)

@@ -1,6 +1,7 @@
 VENV := .venv
 PYTHON ?= $(VENV)/bin/python
 POPLIN := $(PYTHON) -m poplin.cli
+SETUP := $(filter $(VENV)/bin/python,$(PYTHON))
 LIST ?= default
 CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
@@ -12,10 +13,10 @@ TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(cor
 
 .PHONY: all sample libs check check-own pending clean FORCE
 
-all: | $(PYTHON)
+all: | $(SETUP)
 	$(MAKE) libs LIST=default
 
-sample: | $(PYTHON)
+sample: | $(SETUP)
 	$(MAKE) libs LIST=sample
 
 libs: $(TARGETS)
@@ -23,18 +24,18 @@ libs: $(TARGETS)
 
 # One recursive make per cell and corner runs its decks, one target each, under the
 # shared job server.
-build/cells/%.lib: FORCE | $(PYTHON)
+build/cells/%.lib: FORCE | $(SETUP)
 	$(POPLIN) plan $*
 	$(MAKE) -f build/plan/$*/decks.mk
 	$(POPLIN) cell $*
 
-check: | $(PYTHON)
+check: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-check-own: | $(PYTHON)
+check-own: | $(SETUP)
 	$(POPLIN) check $(LIST)
 
-pending: | $(PYTHON)
+pending: | $(SETUP)
 	$(POPLIN) pending signoff/pending
 
 $(VENV)/bin/python:

@@ -2,6 +2,9 @@ from poplin.char import function, measure
 from poplin.char.plan import EDGES, nearest_holding, output_edge, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import Attr, Group, number_text
+from poplin.spice.deck import Thresholds, charge_shares
+
+CHARGE = ("whole", "first", "second")
 
 MILLER = ("miller_rise_capacitance", "miller_fall_capacitance")
 
@@ -78,18 +81,13 @@ def capacitance_results(cell, truth, specs, results, vdd, thresholds):
         if spec["kind"] != "capacitance":
             continue
         points = results[spec["name"]]
+        edge = spec["edge"]
+        shares = charge_shares(Thresholds(**thresholds), edge)
         values = {}
         for point in spec["points"]:
             record = points[point["id"]]
-            edge = spec["edge"]
-            lower, upper = thresholds["lower_" + edge], thresholds["upper_" + edge]
-            middle = thresholds["input_" + edge]
-            first, last = (lower, upper) if edge == "rise" else (upper, lower)
-            values[point["slew"]] = (
-                measure.capacitance_ff(record["whole"], abs(last - first) / 100, vdd, edge),
-                measure.capacitance_ff(record["first"], abs(middle - first) / 100, vdd, edge),
-                measure.capacitance_ff(record["second"], abs(last - middle) / 100, vdd, edge),
-            )
+            values[point["slew"]] = tuple(measure.capacitance_ff(record[part], share, vdd, edge)
+                                          for part, share in zip(CHARGE, shares))
         out.setdefault((spec["pin"], spec["edge"]), {})[(spec["role"], state_tag(spec["side"]))] = values
     return out
 

@@ -9,6 +9,7 @@ from poplin.char.plan import EDGES, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import lookup, parse_file
 from poplin.spice import runner
+from poplin.spice.deck import Thresholds, charge_shares
 
 SCALAR_BOUND = 0.005          # written scalar against its own rerun
 SERIES_BOUND = 0.02           # written scalar against the series-capacitor transient
@@ -104,11 +105,7 @@ def capacitance_run(base, pin, edge, side, slews, name, cache, use_cache, build=
     folder = Path(build, "run", spec["corner"], spec["cell"]["name"], "checks", name)
     points = runner.simulate(spec, ".", folder, cache, CHARGE, use_cache=use_cache)
     vdd = asap7.CORNERS[spec["corner"]].vdd
-    thresholds = spec["thresholds"]
-    lower, upper, middle = (thresholds["lower_" + edge], thresholds["upper_" + edge],
-                            thresholds["input_" + edge])
-    first, last = (lower, upper) if edge == "rise" else (upper, lower)
-    shares = (abs(last - first) / 100, abs(middle - first) / 100, abs(last - middle) / 100)
+    shares = charge_shares(Thresholds(**spec["thresholds"]), edge)
     return {slew: tuple(measure.capacitance_ff(points[index][part], share, vdd, edge)
                         for part, share in zip(CHARGE, shares))
             for index, slew in enumerate(slews)}

@@ -167,12 +167,19 @@ def charge_windows(ramp, thresholds, edge):
     }
 
 
+def charge_shares(thresholds, edge):
+    """Shares of the swing covered by the whole, first and second charge windows."""
+    windows = charge_windows(Ramp(1.0, edge, thresholds, 1.0), thresholds, edge)
+    return tuple(windows[part][2] for part in ("whole", "first", "second"))
+
+
+def edge_setup(spec):
+    return (spec["cell"], asap7.CORNERS[spec["corner"]].vdd, Thresholds(**spec["thresholds"]),
+            spec["pin"].lower(), spec["edge"])
+
+
 def render_capacitance(spec, netlist_path, model_card):
-    cell = spec["cell"]
-    vdd = asap7.CORNERS[spec["corner"]].vdd
-    thresholds = Thresholds(**spec["thresholds"])
-    pin = spec["pin"].lower()
-    edge = spec["edge"]
+    cell, vdd, thresholds, pin, edge = edge_setup(spec)
     first = Ramp(spec["points"][0]["slew"], edge, thresholds, vdd)
     sources = [f"v{pin} {pin} 0 pwl({first.pwl()})"]
     sources += [level_source(name, value, vdd) for name, value in sorted(spec["side"].items())]
@@ -192,11 +199,7 @@ def render_capacitance(spec, netlist_path, model_card):
 
 
 def render_series(spec, netlist_path, model_card):
-    cell = spec["cell"]
-    vdd = asap7.CORNERS[spec["corner"]].vdd
-    thresholds = Thresholds(**spec["thresholds"])
-    pin = spec["pin"].lower()
-    edge = spec["edge"]
+    cell, vdd, thresholds, pin, edge = edge_setup(spec)
     point = spec["points"][0]
     ramp = Ramp(point["slew"], edge, thresholds, vdd)
     sources = [level_source(name, value, vdd) for name, value in sorted(spec["side"].items())]

@@ -20,7 +20,10 @@ PS = 1e-12
 RELATIVE_BOUND = 0.002
 ABSOLUTE_BOUND_PS = 0.1
 REFINE = 10.0
-FINE_OPTIONS = {"reltol": "1e-5", "abstol": "1e-15", "vntol": "1e-8", "chgtol": "1e-18"}
+# The reference leaves abstol at the ngspice default of 1e-12. Tighter values stop some decks
+# with "timestep too small" at a supply branch once the output has settled, even with itl4
+# raised to 100, and where they ran they moved no delay or transition by more than 0.002 ps.
+FINE_OPTIONS = {"reltol": "1e-5", "abstol": "1e-12", "vntol": "1e-8", "chgtol": "1e-18"}
 
 TRAN = re.compile(r"^(\s*\.?tran)\s+(.*)$", re.I)
 OPTIONS = re.compile(r"^(\s*\.options?)\b(.*)$", re.I)
@@ -77,26 +80,26 @@ def refine_tran(line):
     return " ".join([match.group(1)] + [f"{value:.6g}" for value in values] + words[len(numbers):])
 
 
-def refine_options(line, last):
+def refine_options(line, options, last=True):
     match = OPTIONS.match(line)
-    kept = [word for word in match.group(2).split() if word.split("=")[0].lower() not in FINE_OPTIONS]
+    kept = [word for word in match.group(2).split() if word.split("=")[0].lower() not in options]
     if last:
-        kept += [f"{name}={value}" for name, value in FINE_OPTIONS.items()]
+        kept += [f"{name}={value}" for name, value in options.items()]
     return " ".join([match.group(1)] + kept)
 
 
-def fine(text):
+def fine(text, options=FINE_OPTIONS):
     lines = text.split("\n")
-    options = [i for i, line in enumerate(lines) if OPTIONS.match(line)]
-    trans = [i for i, line in enumerate(lines) if TRAN.match(line)]
-    if not options:
+    option_lines = [i for i, line in enumerate(lines) if OPTIONS.match(line)]
+    tran_lines = [i for i, line in enumerate(lines) if TRAN.match(line)]
+    if not option_lines:
         raise ValueError("deck has no .options line")
-    if not trans:
+    if not tran_lines:
         raise ValueError("deck has no tran line")
 
-    for i in options:
-        lines[i] = refine_options(lines[i], i == options[-1])
-    for i in trans:
+    for i in option_lines:
+        lines[i] = refine_options(lines[i], options, last=i == option_lines[-1])
+    for i in tran_lines:
         lines[i] = refine_tran(lines[i])
     return "\n".join(lines)
 
@@ -131,7 +134,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(spec, variant):
+def run_deck(spec, variant, options=FINE_OPTIONS):
     """Runs the chosen points of one deck as rendered or as the fine reference, growing the
     window of a point that did not cross the way the runner does."""
     folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / variant
@@ -148,7 +151,7 @@ def run_deck(spec, variant):
             trial = dict(spec, points=[dict(p, settle=p["settle"] * factor) for p in pending])
             text = deck.render(trial, netlist, model_card)
             if variant == "fine":
-                text = fine(text)
+                text = fine(text, options)
             found = runner.run_ngspice(text, folder / f"window{attempt}", spec["name"])
             for point in pending:
                 if not runner.missing(found.get(point["id"]), MEASURES):
@@ -259,6 +262,7 @@ def main(argv=None):
     parser.add_argument("--points", nargs="*", type=int, default=[],
                         help="grid point ids to run besides the corners and the centre")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--abstol", default=FINE_OPTIONS["abstol"], help="abstol of the fine reference")
     arguments = parser.parse_args(argv)
 
     problems, decks = [], []
@@ -279,11 +283,13 @@ def main(argv=None):
         print("\n".join(f"settings: {problem}" for problem in problems), file=sys.stderr)
         return 1
 
+    options = dict(FINE_OPTIONS, abstol=arguments.abstol)
+
     # Fine runs go first because they are the long ones.
     jobs = [(spec, variant) for variant in ("fine", "ours") for _, _, spec in decks]
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {(spec["corner"], spec["cell"]["name"], spec["name"], variant): pool.submit(run_deck, spec, variant)
-                   for spec, variant in jobs}
+        futures = {(spec["corner"], spec["cell"]["name"], spec["name"], variant):
+                   pool.submit(run_deck, spec, variant, options) for spec, variant in jobs}
         runs = {key: future.result() for key, future in futures.items()}
 
     rows = []

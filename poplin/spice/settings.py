@@ -21,7 +21,7 @@ RELATIVE_BOUND = 0.002
 ABSOLUTE_BOUND_PS = 0.1
 REFINE = 10.0
 # The reference leaves abstol at the ngspice default of 1e-12. Tighter values stop some decks
-# with "timestep too small" at a supply branch once the output has settled, even with itl4
+# with "timestep too small" at a source branch, some once the output has settled, even with itl4
 # raised to 100, and where they ran they moved no delay or transition by more than 0.002 ps.
 FINE_OPTIONS = {"reltol": "1e-5", "abstol": "1e-12", "vntol": "1e-8", "chgtol": "1e-18"}
 
@@ -159,7 +159,9 @@ def run_deck(spec, variant, options=FINE_OPTIONS):
                     growths[point["id"]] = attempt
             pending = [p for p in pending if p["id"] not in values]
     except (runner.SimulationError, ValueError) as failure:
-        error = str(failure).splitlines()[0]
+        lines = str(failure).splitlines()
+        causes = [line.strip() for line in lines[1:] if re.search(r"too small|op failed|aborted", line, re.I)]
+        error = "; ".join(lines[:1] + causes[:1])
     return {"spec": spec["name"], "variant": variant, "values": values, "growths": growths,
             "error": error, "cpu": children_cpu() - before}
 
@@ -263,6 +265,7 @@ def main(argv=None):
                         help="grid point ids to run besides the corners and the centre")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--abstol", default=FINE_OPTIONS["abstol"], help="abstol of the fine reference")
+    parser.add_argument("--csv", type=Path, default=OUT / "settings.csv")
     arguments = parser.parse_args(argv)
 
     problems, decks = [], []
@@ -297,8 +300,8 @@ def main(argv=None):
         key = (corner, cell, spec["name"])
         rows += compare(cell, corner, spec, runs[key + ("ours",)], runs[key + ("fine",)])
     summary = summarise(rows)
-    write_csv(OUT / "settings.csv", rows, POINT_COLUMNS)
-    write_csv(OUT / "summary.csv", summary, SUMMARY_COLUMNS)
+    write_csv(arguments.csv, rows, POINT_COLUMNS)
+    write_csv(arguments.csv.with_name(arguments.csv.stem + "_summary.csv"), summary, SUMMARY_COLUMNS)
 
     print(table(rows, POINT_COLUMNS))
     print()

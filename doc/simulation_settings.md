@@ -1,0 +1,113 @@
+# Transient settings
+
+Each timing deck covers one arc, side state and input edge. It loads the models once and
+runs one `tran` per slew and load point. `deck.transient()` sets the step limit tmax to
+max(0.05 ps, min(full ramp / 20, settle / 100)), the print step to a tenth of tmax and the
+window to the end of the input ramp plus the settle time. The options line holds only the
+iteration bounds in `deck.SEARCH_LIMITS`, so ngspice runs with its default tolerances and
+trapezoidal integration. A point whose output has not finished inside the window is run
+again with the window grown fourfold, up to three times.
+
+## Reference and bound
+
+`python3 -m poplin.spice.settings` measures these settings against a fine reference. For
+every timing deck of a cell at a corner it takes the four corners and the centre of the
+slew and load grid, and any further points given with `--points`. It renders the deck as
+the flow does and runs it twice with the same window growth as the runner, without the
+cache. The second run is the reference. Its text is rewritten so that every `tran` line has
+a tenth of our step limit and print step, and the options line gains tighter tolerances.
+
+| Setting | Ours | Reference |
+|---|---|---|
+| tmax | max(0.05 ps, min(full ramp / 20, settle / 100)) | a tenth of ours |
+| tstep | tmax / 10 | a tenth of ours |
+| reltol | 1e-3 (default) | 1e-5 |
+| abstol | 1e-12 (default) | 1e-12 |
+| vntol | 1e-6 (default) | 1e-8 |
+| chgtol | 1e-14 (default) | 1e-18 |
+| method | trap (default) | trap |
+| itl1, itl2, itl4 | 100, 50, 10 | 100, 50, 10 |
+
+The reference leaves abstol at the default because tighter values stop ngspice. With
+abstol at 1e-15, 1e-14 or 1e-13 the reference runs of some decks end with "timestep too
+small" at a source branch, which the runner treats as a failed deck.
+
+| Reference abstol | Decks whose reference run failed |
+|---|---|
+| 1e-15 | 20 of 24 |
+| 1e-14 | 4 of 24 |
+| 1e-13 | 3 of 24 |
+| 1e-12 | 0 of 24 |
+
+Where the tighter runs finished, their delays and transitions differ from the reference at
+1e-12 by no more than 0.002 ps.
+
+A point passes when |ours - fine| <= max(0.2 % of fine, 0.1 ps) for both delay and
+transition. A point fails when either run stops with an error or leaves a measurement
+missing. CPU time is the user and system time of the ngspice processes of a deck,
+window growths included, divided by the number of points in the deck. It therefore
+carries a share of one model load per deck, which is larger with five points per deck
+than with the whole grid.
+
+## Results
+
+We ran the check on NAND3xp33_ASAP7_75t_R and BUFx8_ASAP7_75t_R at tt, ss and ff, on
+24 decks. The first table covers the default points, five per deck. The worst difference
+in ps and the worst in per cent may come from different points.
+
+| Cell | Corner | Points | Failed | Worst delay difference | Worst transition difference | CPU per point, ours | CPU per point, fine |
+|---|---|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | tt | 30 | 6 | 0.050 ps (0.13 %) | 0.463 ps (0.84 %) | 0.35 s | 3.78 s |
+| NAND3xp33_ASAP7_75t_R | ss | 30 | 6 | 0.160 ps (0.07 %) | 0.339 ps (0.51 %) | 0.36 s | 3.38 s |
+| NAND3xp33_ASAP7_75t_R | ff | 30 | 6 | 0.097 ps (0.27 %) | 0.594 ps (1.28 %) | 0.26 s | 2.25 s |
+| BUFx8_ASAP7_75t_R | tt | 10 | 2 | 0.113 ps (0.04 %) | 0.529 ps (2.37 %) | 0.38 s | 4.36 s |
+| BUFx8_ASAP7_75t_R | ss | 10 | 2 | 0.071 ps (0.02 %) | 0.696 ps (2.27 %) | 1.22 s | 10.79 s |
+| BUFx8_ASAP7_75t_R | ff | 10 | 2 | 0.165 ps (0.09 %) | 1.304 ps (7.87 %) | 0.35 s | 3.32 s |
+
+All 24 failures are the transition at the point with the largest slew, 320 ps, and the
+smallest load. Our transition is longer than the reference there in every deck, by 0.22
+to 1.30 ps (0.31 to 7.9 %). No delay fails. Every reference run finished.
+
+The second run covers the whole grid, 56 points per deck.
+
+| Cell | Corner | Points | Failed | Worst delay difference | Worst transition difference | CPU per point, ours | CPU per point, fine |
+|---|---|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | tt | 336 | 31 | 0.063 ps (0.13 %) | 0.463 ps (0.84 %) | 0.15 s | 1.55 s |
+| NAND3xp33_ASAP7_75t_R | ss | 336 | 19 | 0.160 ps (0.07 %) | 0.339 ps (0.51 %) | 0.18 s | 1.74 s |
+| NAND3xp33_ASAP7_75t_R | ff | 336 | 44 | 0.097 ps (0.27 %) | 0.594 ps (1.28 %) | 0.09 s | 0.89 s |
+| BUFx8_ASAP7_75t_R | tt | 112 | 21 | 0.113 ps (0.07 %) | 0.882 ps (3.57 %) | 0.21 s | 2.27 s |
+| BUFx8_ASAP7_75t_R | ss | 112 | 16 | 0.071 ps (0.04 %) | 0.696 ps (2.27 %) | 0.51 s | 4.55 s |
+| BUFx8_ASAP7_75t_R | ff | 112 | 29 | 0.165 ps (0.12 %) | 1.304 ps (7.87 %) | 0.19 s | 1.78 s |
+
+Of the 1344 points, 160 fail, all on transition and all with our value the longer one.
+They lie at input slews of 80 ps and above and at the smaller loads. At every one of them
+the step limit comes from settle / 100 and lies between 1.3 and 7.1 ps, while the
+reference output transition spans only 3.8 to 24 such steps.
+
+| Input slew | Load 1 | Load 2 | Load 3 | Load 4 | Load 5 | Load 6 | Load 7 | Load 8 |
+|---|---|---|---|---|---|---|---|---|
+| 80 ps | 3 | 2 | 1 | 1 | 0 | 0 | 0 | 0 |
+| 160 ps | 21 | 19 | 11 | 6 | 2 | 1 | 0 | 0 |
+| 320 ps | 24 | 23 | 21 | 13 | 8 | 3 | 1 | 0 |
+
+Loads are numbered from the smallest in each cell's grid, and the counts are over the
+24 decks.
+
+The settings in use therefore do not meet the bound. Delays are within it everywhere, but
+transition tables at large input slews and small loads are too long by up to 1.3 ps
+(7.9 %).
+
+## Commands
+
+All figures come from these runs at commit 6463197, with ngspice-45 and 4 parallel jobs.
+
+```
+python3 -m poplin.spice.settings
+python3 -m poplin.spice.settings --points $(seq 0 55) --csv build/settings/full.csv
+python3 -m poplin.spice.settings --abstol 1e-15 --csv build/settings/abstol15.csv
+python3 -m poplin.spice.settings --abstol 1e-14 --csv build/settings/abstol14.csv
+python3 -m poplin.spice.settings --abstol 1e-13 --csv build/settings/abstol13.csv
+```
+
+Each run prints its table and writes it, one row per point, to the CSV file named, with
+the summary beside it. The command exits non-zero when any point fails.

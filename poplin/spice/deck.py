@@ -107,9 +107,14 @@ def common(spec, netlist_path, model_card):
     }
 
 
+# A step of settle/100 alone left transitions at large slews and small loads up to 1.3 ps
+# long against a fine reference, so the step is also held below 0.75 ps.
+STEP_CEILING_PS = 0.75
+
+
 def transient(point, ramp):
     stop = ramp.end + point["settle"]
-    step = max(0.05, min(ramp.full / 20.0, point["settle"] / 100.0))
+    step = max(0.05, min(ramp.full / 20.0, point["settle"] / 100.0, STEP_CEILING_PS))
     return f"tran {seconds(step / 10)} {seconds(stop)} 0 {seconds(step)}"
 
 

@@ -2,8 +2,9 @@
 
 Each timing deck covers one arc, side state and input edge. It loads the models once and
 runs one `tran` per slew and load point. `deck.transient()` sets the step limit tmax to
-max(0.05 ps, min(full ramp / 20, settle / 100)), the print step to a tenth of tmax and the
-window to the end of the input ramp plus the settle time. The options line holds only the
+max(0.05 ps, min(full ramp / 20, settle / 100, 0.75 ps)), the print step to a tenth of tmax
+and the window to the end of the input ramp plus the settle time. The 0.75 ps ceiling was
+added after the first measurement below, which failed without it. The options line holds only the
 iteration bounds in `deck.SEARCH_LIMITS`, so ngspice runs with its default tolerances and
 trapezoidal integration. A point whose output has not finished inside the window is run
 again with the window grown fourfold, up to three times.
@@ -19,7 +20,7 @@ a tenth of our step limit and print step, and the options line gains tighter tol
 
 | Setting | Ours | Reference |
 |---|---|---|
-| tmax | max(0.05 ps, min(full ramp / 20, settle / 100)) | a tenth of ours |
+| tmax | max(0.05 ps, min(full ramp / 20, settle / 100, 0.75 ps)) | a tenth of ours |
 | tstep | tmax / 10 | a tenth of ours |
 | reltol | 1e-3 (default) | 1e-5 |
 | abstol | 1e-12 (default) | 1e-12 |
@@ -49,10 +50,28 @@ window growths included, divided by the number of points in the deck. It therefo
 carries a share of one model load per deck, which is larger with five points per deck
 than with the whole grid.
 
-## Results
+## Results with the step ceiling
 
-We ran the check on NAND3xp33_ASAP7_75t_R and BUFx8_ASAP7_75t_R at tt, ss and ff, on
-24 decks. The first table covers the default points, five per deck. The worst difference
+With the ceiling in place, every point of the whole grid passes, 1344 of 1344 on the 24
+decks of NAND3xp33_ASAP7_75t_R and BUFx8_ASAP7_75t_R at tt, ss and ff.
+
+| Cell | Corner | Points | Failed | Worst delay difference | Worst transition difference | CPU per point, ours | CPU per point, fine |
+|---|---|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | tt | 336 | 0 | 0.006 ps (0.03 %) | 0.032 ps (0.20 %) | 0.25 s | 2.59 s |
+| NAND3xp33_ASAP7_75t_R | ss | 336 | 0 | 0.006 ps (0.02 %) | 0.021 ps (0.10 %) | 0.31 s | 2.95 s |
+| NAND3xp33_ASAP7_75t_R | ff | 336 | 0 | 0.007 ps (0.07 %) | 0.038 ps (0.32 %) | 0.13 s | 1.61 s |
+| BUFx8_ASAP7_75t_R | tt | 112 | 0 | 0.007 ps (0.02 %) | 0.048 ps (0.39 %) | 0.29 s | 4.58 s |
+| BUFx8_ASAP7_75t_R | ss | 112 | 0 | 0.008 ps (0.01 %) | 0.030 ps (0.18 %) | 0.63 s | 7.44 s |
+| BUFx8_ASAP7_75t_R | ff | 112 | 0 | 0.005 ps (0.02 %) | 0.078 ps (0.98 %) | 0.34 s | 4.03 s |
+
+A transition difference above 0.2 % passes where it is below 0.1 ps. This run was made at
+commit 0329437 with `python3 -m poplin.spice.settings --jobs 4 --points $(seq 0 55)`, while
+other builds shared the machine, so its CPU times run higher than a quiet machine gives.
+
+## Results without the ceiling
+
+We first ran the check with tmax = max(0.05 ps, min(full ramp / 20, settle / 100)). The
+first table covers the default points, five per deck. The worst difference
 in ps and the worst in per cent may come from different points.
 
 | Cell | Corner | Points | Failed | Worst delay difference | Worst transition difference | CPU per point, ours | CPU per point, fine |
@@ -93,13 +112,26 @@ reference output transition spans only 3.8 to 24 such steps.
 Loads are numbered from the smallest in each cell's grid, and the counts are over the
 24 decks.
 
-The settings in use therefore do not meet the bound. Delays are within it everywhere, but
-transition tables at large input slews and small loads are too long by up to 1.3 ps
-(7.9 %).
+Those settings did not meet the bound. Delays were within it everywhere, but transition
+tables at large input slews and small loads were too long by up to 1.3 ps (7.9 %). Dividing
+the step by ten with the default tolerances passed every point, while reltol at 1e-5 with
+the old step left all 160 failing, so the step limit was the cause.
+
+| Change to the step | Failed points | Worst transition, share of bound | Timing-deck CPU |
+|---|---|---|---|
+| settle / 300 | 4 | 1.30 | 1.38 times |
+| settle / 350 | 0 | 0.99 | 1.46 times |
+| settle / 400 | 0 | 0.71 | 1.56 times |
+| ceiling of 0.75 ps | 0 | 0.78 | 1.68 times |
+
+We took the ceiling. It leaves the capacitance decks, whose settle time is 20 ps, at their
+step, where settle / 400 would have made them 3.3 times slower.
 
 ## Commands
 
-All figures come from these runs at commit 6463197, with ngspice-45 and 4 parallel jobs.
+The figures without the ceiling come from these runs at commit 6463197, with ngspice-45
+and 4 parallel jobs. The comparison of step changes was made with a scratch script over
+the same 1344 points and is not kept.
 
 ```
 python3 -m poplin.spice.settings

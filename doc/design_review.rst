@@ -84,7 +84,8 @@ name the step of the plan's order of work that will cover them.
      - ``method=gear`` cut one FAx1 point from 5.7 s to 0.24 s and raised another from 1.3 s to 181 s.
      - medium
      - No option is taken on general grounds. The transient settings are measured against a fine
-       reference on NAND3xp33 and BUFx8 at every corner.
+       reference on NAND3xp33 and BUFx8 at every corner. The first measurement failed 160 of 1344
+       transitions, and a step ceiling of 0.75 ps brought all 1344 within 0.2 % or 0.1 ps.
      - ``python3 -m poplin.spice.settings``; figures in ``doc/simulation_settings.md``.
    * - S1
      - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two

@@ -64,7 +64,9 @@ decks of NAND3xp33_ASAP7_75t_R and BUFx8_ASAP7_75t_R at tt, ss and ff.
 | BUFx8_ASAP7_75t_R | ss | 112 | 0 | 0.008 ps (0.01 %) | 0.030 ps (0.18 %) | 0.63 s | 7.44 s |
 | BUFx8_ASAP7_75t_R | ff | 112 | 0 | 0.005 ps (0.02 %) | 0.078 ps (0.98 %) | 0.34 s | 4.03 s |
 
-A transition difference above 0.2 % passes where it is below 0.1 ps. This run was made at
+A transition difference above 0.2 % passes where it is below 0.1 ps. The check covers the
+timing decks only. The capacitance decks were not run against a fine reference. Their
+values are compared with the series-capacitor transient instead, within 2 %. This run was made at
 commit 0329437 with `python3 -m poplin.spice.settings --jobs 4 --points $(seq 0 55)`, while
 other builds shared the machine, so its CPU times run higher than a quiet machine gives.
 

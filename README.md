@@ -7,11 +7,12 @@ operating conditions) and as the reference our error is measured against, never 
 
 ## Set-up and use
 
-On a fresh machine with the tools listed below, two commands do all the set-up and work:
+On a fresh machine with the tools listed below, two commands do all the set-up and work. Each makes a
+`.venv` with the package and its dependencies on first use.
 
 ```
-make                                           # characterise the default cell list, all corners
-python3 -m pip install -e ".[test]" && make check   # install the package and pass the tests
+make          # characterise the default cell list at every corner
+make check    # pass the tests
 ```
 
 `make sample` builds the CI sample instead of the default list, and `make check-own LIST=sample` runs our

@@ -14,7 +14,7 @@ from poplin.spice import runner
 BUILD = Path("build")
 WANTED = {
     "timing": ["delay", "transition"],
-    "capacitance": ["whole", "first", "second"],
+    "capacitance": list(assemble.CHARGE),
     "series": ["ret_first", "ret_last"],
 }
 
@@ -66,9 +66,7 @@ def function_of(cell_plan, view, corner, netlist):
     arcs = function.arcs(cell, table)
     if not arcs:
         raise SystemExit(f"poplin: {view.name} has no output that follows an input")
-    record = {"table": {out: {"".join(map(str, k)): v for k, v in column.items()}
-                        for out, column in table.items()}}
-    write_if_changed(folder / "function.json", json.dumps(record, indent=1, sort_keys=True) + "\n")
+    write_if_changed(folder / "function.json", function.table_text(table))
     return cell, table, arcs
 
 
@@ -127,7 +125,8 @@ def command_cell(arguments):
     data = config.load(arguments.list)
     corner, cell_name = split_target(arguments.target)
     cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
-    cell, table, arcs = function_of(cell_plan, view, corner, netlist)
+    table = function.read_table(plan_folder(corner, cell_name) / "function.json")
+    arcs = function.arcs(planning.cell_dict(view), table)
     specs, results = load_plan(corner, cell_name)
     library, provenance = assemble.cell_library(cell_plan, view, corner, shipped, table, arcs,
                                                 specs, results)

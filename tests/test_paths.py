@@ -36,12 +36,17 @@ def test_chain_without_cells_fails(tmp_path):
         paths.read_chain(chain_files(tmp_path, "module chain (in, out);\nendmodule\n"))
 
 
+def netlists(tmp_path, nand3_ports="A B C Y"):
+    folder = tmp_path / "build" / "netlist"
+    folder.mkdir(parents=True)
+    (folder / "BUFx8_ASAP7_75t_R.sp").write_text(".subckt BUFx8_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    (folder / "NAND3xp33_ASAP7_75t_R.sp").write_text(
+        f".subckt NAND3xp33_ASAP7_75t_R VSS VDD {nand3_ports}\n.ends\n")
+
+
 def test_deck_ties_each_constant_to_its_own_source(tmp_path):
     chain = paths.read_chain(chain_files(tmp_path))
-    netlists = tmp_path / "build" / "netlist"
-    netlists.mkdir(parents=True)
-    (netlists / "BUFx8_ASAP7_75t_R.sp").write_text(".subckt BUFx8_ASAP7_75t_R VSS VDD A Y\n.ends\n")
-    (netlists / "NAND3xp33_ASAP7_75t_R.sp").write_text(".subckt NAND3xp33_ASAP7_75t_R VSS VDD A B C Y\n.ends\n")
+    netlists(tmp_path)
     lines, vdd = paths.chain_deck(chain, "tt", build=tmp_path / "build")
     assert vdd == 0.7
     assert "xu1 vss vdd in n1 BUFx8_ASAP7_75t_R" in lines
@@ -52,10 +57,7 @@ def test_deck_ties_each_constant_to_its_own_source(tmp_path):
 
 def test_deck_with_an_open_pin_fails(tmp_path):
     chain = paths.read_chain(chain_files(tmp_path))
-    netlists = tmp_path / "build" / "netlist"
-    netlists.mkdir(parents=True)
-    (netlists / "BUFx8_ASAP7_75t_R.sp").write_text(".subckt BUFx8_ASAP7_75t_R VSS VDD A Y\n.ends\n")
-    (netlists / "NAND3xp33_ASAP7_75t_R.sp").write_text(".subckt NAND3xp33_ASAP7_75t_R VSS VDD A B C D Y\n.ends\n")
+    netlists(tmp_path, nand3_ports="A B C D Y")
     with pytest.raises(CheckError):
         paths.chain_deck(chain, "tt", build=tmp_path / "build")
 

@@ -4,7 +4,8 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from poplin.char import measure
+from poplin.char import function, measure
+from poplin.char.assemble import CHARGE
 from poplin.char.plan import EDGES, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import lookup, parse_file
@@ -18,7 +19,6 @@ UNSEEN_PCT = 5.0              # receiver tables against direct runs at unseen sl
 UNSEEN_FF = 0.02
 KIT_MEDIAN_PCT = 25.0         # pin capacitance against the shipped tables
 
-CHARGE = ["whole", "first", "second"]
 
 
 class CheckError(RuntimeError):
@@ -103,7 +103,7 @@ def capacitance_run(base, pin, edge, side, slews, name, cache, use_cache, build=
                 points=[{"id": index, "slew": slew, "settle": base["points"][0]["settle"]}
                         for index, slew in enumerate(slews)])
     folder = Path(build, "run", spec["corner"], spec["cell"]["name"], "checks", name)
-    points = runner.simulate(spec, ".", folder, cache, CHARGE, use_cache=use_cache)
+    points = runner.simulate(spec, ".", folder, cache, list(CHARGE), use_cache=use_cache)
     vdd = asap7.CORNERS[spec["corner"]].vdd
     shares = charge_shares(Thresholds(**spec["thresholds"]), edge)
     return {slew: tuple(measure.capacitance_ff(points[index][part], share, vdd, edge)
@@ -207,9 +207,7 @@ def receiver_table(cell, pin, part, edge):
 def unseen_rows(corner, cell_name, cache, build="build"):
     library, cell = find_cell(corner, cell_name, build)
     base = base_spec(corner, cell_name, build)
-    table = json.loads(Path(build, "plan", corner, cell_name, "function.json").read_text())["table"]
-    truth = {out: {tuple(int(c) for c in key): value for key, value in column.items()}
-             for out, column in table.items()}
+    truth = function.read_table(Path(build, "plan", corner, cell_name, "function.json"))
     cap_scale = kit_header.capacitance_scale(library) / 1e-15
     time_scale = kit_header.time_scale(library) / 1e-12
     rows = []

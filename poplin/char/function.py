@@ -1,4 +1,6 @@
 import itertools
+import json
+from pathlib import Path
 from dataclasses import dataclass, field
 
 SETTLED_LOW = 0.1        # share of VDD an output must settle below, or above 1 - this
@@ -43,6 +45,20 @@ def truth_table(cell, walk_results, vdd):
                 raise FunctionError(f"{cell['name']}: {out} settled at {level:.3f} V "
                                     f"({share:.0%} of VDD) for inputs {vector}")
     return table
+
+
+def table_text(table):
+    record = {"table": {out: {"".join(map(str, k)): v for k, v in column.items()}
+                        for out, column in table.items()}}
+    return json.dumps(record, indent=1, sort_keys=True) + "\n"
+
+
+def read_table(path):
+    if not Path(path).is_file():
+        raise FunctionError(f"{path} is missing; plan the cell first")
+    columns = json.loads(Path(path).read_text())["table"]
+    return {out: {tuple(int(bit) for bit in key): value for key, value in column.items()}
+            for out, column in columns.items()}
 
 
 # LIBERTY FUNCTION

@@ -141,19 +141,21 @@ def missing(values, wanted):
     return [name for name in wanted if values is None or values.get(name) is None]
 
 
-def cached_record(spec, project_root, cache):
+def rendered(spec, project_root):
+    """Deck text with the netlist and model card by absolute path, and the two paths."""
     netlist = str((Path(project_root) / spec["netlist"]).resolve())
-    text = deck.render(spec, netlist, str(asap7.model_card(spec["corner"])))
-    return cache.get(deck_key(text))
+    model_card = str(asap7.model_card(spec["corner"]))
+    return deck.render(spec, netlist, model_card), netlist, model_card
+
+
+def cached_record(spec, project_root, cache):
+    return cache.get(deck_key(rendered(spec, project_root)[0]))
 
 
 def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
     """Runs a deck spec, growing the window of any point whose measurement did not cross.
     Returns {point id: {name: value}}; stores in the cache only a complete result."""
-    project_root = Path(project_root)
-    netlist = str((project_root / spec["netlist"]).resolve())
-    model_card = str(asap7.model_card(spec["corner"]))
-    text = deck.render(spec, netlist, model_card)
+    text, netlist, model_card = rendered(spec, project_root)
     key = deck_key(text)
     if use_cache:
         record = cache.get(key)

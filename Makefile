@@ -8,7 +8,10 @@ JOBS ?= $(shell nproc)
 MAKEFLAGS += -j$(JOBS) --no-print-directory
 export PYTHON
 
-CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('cells/asap7.toml', 'rb'))['$(LIST)']))")
+CELLS := $(shell python3 -m poplin.config $(LIST) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(CELLS))
+endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
 .PHONY: all sample libs check check-own pending clean FORCE

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import os
 import sys
@@ -32,8 +33,11 @@ def write_if_changed(path, text):
 
 def split_target(target):
     corner, _, cell = target.partition("/")
-    if corner not in asap7.CORNERS or not cell:
-        raise SystemExit(f"poplin: expected CORNER/CELL, got {target!r}")
+    if not cell:
+        raise config.ConfigError(f"expected CORNER/CELL, got {target!r}")
+    if corner not in asap7.CORNERS:
+        raise config.ConfigError(f"unknown corner {corner!r} in {target!r} "
+                                 f"(known: {', '.join(asap7.CORNERS)})")
     return corner, cell
 
 
@@ -70,25 +74,53 @@ def function_of(cell_plan, view, corner, netlist):
     return cell, table, arcs
 
 
+def deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs):
+    cell = planning.cell_dict(view)
+    thresholds = kit_header.thresholds(shipped)
+    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
+             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
+    digest = asap7.file_digest(netlist)
+    for spec in specs:
+        spec["netlist_digest"] = digest
+    return specs
+
+
+def spec_text(spec):
+    return json.dumps(spec, indent=1, sort_keys=True) + "\n"
+
+
+def spec_digest(spec):
+    return hashlib.sha256(spec_text(spec).encode()).hexdigest()
+
+
+def remove_stale_results(folder, specs):
+    """Removes every result not made from one of these specs, so that make runs its deck again."""
+    digests = {spec["name"]: spec_digest(spec) for spec in specs}
+    for path in (folder / "results").glob("*.json"):
+        try:
+            made_from = json.loads(path.read_text()).get("spec")
+        except (ValueError, UnicodeDecodeError, AttributeError):
+            made_from = None
+        if made_from is None or made_from != digests.get(path.stem):
+            path.unlink()
+
+
 def command_plan(arguments):
     data = config.load(arguments.list)
     corner, cell_name = split_target(arguments.target)
     cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
     cell, table, arcs = function_of(cell_plan, view, corner, netlist)
-    thresholds = kit_header.thresholds(shipped)
-    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
-             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
-    digest = asap7.file_digest(netlist)
+    specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs)
     folder = plan_folder(corner, cell_name)
     names = []
     for spec in specs:
-        spec["netlist_digest"] = digest
-        write_if_changed(folder / "specs" / f"{spec['name']}.json",
-                         json.dumps(spec, indent=1, sort_keys=True) + "\n")
+        write_if_changed(folder / "specs" / f"{spec['name']}.json", spec_text(spec))
         names.append(spec["name"])
     for stale in (folder / "specs").glob("*.json"):
         if stale.stem not in names:
             stale.unlink()
+
+    remove_stale_results(folder, specs)
 
     results = " ".join(f"{folder}/results/{name}.json" for name in names)
     makefile = (
@@ -103,22 +135,38 @@ def command_run(arguments):
     spec = json.loads(Path(arguments.spec).read_text())
     folder = BUILD / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"]
     points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]])
-    write_if_changed(arguments.out, json.dumps({str(k): v for k, v in points.items()},
+    write_if_changed(arguments.out, json.dumps({"spec": spec_digest(spec),
+                                                "points": {str(k): v for k, v in points.items()}},
                                                indent=1, sort_keys=True) + "\n")
 
 
 # CELL LIBRARY
 
-def load_plan(corner, cell_name):
+def load_results(corner, cell_name, specs):
+    """Deck results that were made from exactly these specs, point for point."""
     folder = plan_folder(corner, cell_name)
-    specs = [json.loads(path.read_text()) for path in sorted((folder / "specs").glob("*.json"))]
     results = {}
     for spec in specs:
         path = folder / "results" / f"{spec['name']}.json"
         if not path.is_file():
-            raise SystemExit(f"poplin: {path} is missing; run the decks first")
-        results[spec["name"]] = {int(k): v for k, v in json.loads(path.read_text()).items()}
-    return specs, results
+            raise runner.SimulationError(f"{path} is missing; run the decks of {corner}/{cell_name} first")
+        try:
+            record = json.loads(path.read_text())
+        except (ValueError, UnicodeDecodeError) as error:
+            raise runner.SimulationError(f"{path} does not read as JSON ({error})") from None
+        if not isinstance(record, dict) or record.get("spec") != spec_digest(spec):
+            raise runner.SimulationError(f"{path} was not made from the current plan of "
+                                         f"{corner}/{cell_name}; plan and run the decks again")
+        problem = runner.incomplete(record.get("points"), spec, WANTED[spec["kind"]])
+        if problem is not None:
+            raise runner.SimulationError(f"{path} {problem}")
+        results[spec["name"]] = {int(k): v for k, v in record["points"].items()}
+    return results
+
+
+def planned_specs(corner, cell_name):
+    folder = plan_folder(corner, cell_name)
+    return [json.loads(path.read_text()) for path in sorted((folder / "specs").glob("*.json"))]
 
 
 def command_cell(arguments):
@@ -127,7 +175,8 @@ def command_cell(arguments):
     cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
     table = function.read_table(plan_folder(corner, cell_name) / "function.json")
     arcs = function.arcs(planning.cell_dict(view), table)
-    specs, results = load_plan(corner, cell_name)
+    specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs)
+    results = load_results(corner, cell_name, specs)
     library, provenance = assemble.cell_library(cell_plan, view, corner, shipped, table, arcs,
                                                 specs, results)
     out = BUILD / "cells" / corner
@@ -138,6 +187,7 @@ def command_cell(arguments):
 def command_merge(arguments):
     data = config.load(arguments.list)
     names = config.cells(data, arguments.which)
+    libraries = {}
     for corner in data["corners"]:
         families = {}
         for cell_name in names:
@@ -145,10 +195,18 @@ def command_merge(arguments):
             key = (cell_plan.family, cell_plan.flavour)
             families.setdefault(key, []).append(BUILD / "cells" / corner / f"{cell_name}.lib")
         for (family, flavour), paths in sorted(families.items()):
+            for path in paths:
+                if not path.is_file():
+                    raise MergeError(f"{path} is missing; build the cell first")
             shipped = kit_header.shipped_header(family, flavour, corner)
             name = f"{kit_header.library_name(shipped)}_poplin"
             merged = merge([parse_file(path) for path in paths], name=name)
-            write_if_changed(BUILD / "lib" / corner / f"{name}.lib", write(merged))
+            libraries[BUILD / "lib" / corner / f"{name}.lib"] = write(merged)
+
+    # Every input is read and merged before the first library is written, so that a
+    # failure leaves the libraries of an earlier merge as they were.
+    for path, text in libraries.items():
+        write_if_changed(path, text)
 
 
 def command_check(arguments):
@@ -200,7 +258,9 @@ def command_budget(arguments):
     print("|---|---|---|---|---|---|")
     for cell_name in names:
         for corner in data["corners"]:
-            specs, _ = load_plan(corner, cell_name)
+            specs = planned_specs(corner, cell_name)
+            if not specs:
+                raise SystemExit(f"poplin: {corner}/{cell_name} has no planned decks")
             decks = points = 0
             cpu = 0.0
             for spec in specs:

@@ -1,4 +1,6 @@
 import gzip
+import re
+import zlib
 from pathlib import Path
 
 import pytest
@@ -107,3 +109,66 @@ def test_header_without_cells(tmp_path):
     path = tmp_path / "empty.lib"
     path.write_text("library (empty) {\n  time_unit : 1ps;\n}\n")
     assert read_header(path) == parse_file(path)
+
+
+# DAMAGED FILES
+
+def truncated(data: bytes) -> bytes:
+    return data[:len(data) // 2]
+
+
+def middle_flipped(data: bytes) -> bytes:
+    damaged = bytearray(data)
+    damaged[len(data) // 2] ^= 0xFF
+    return bytes(damaged)
+
+
+def stream_flipped(data: bytes) -> bytes:
+    # The first byte after the 10-byte gzip header starts the deflate stream.
+    damaged = bytearray(data)
+    damaged[10] ^= 0xFF
+    return bytes(damaged)
+
+
+@pytest.mark.parametrize("reader", [parse_file, read_header])
+@pytest.mark.parametrize("damage, error", [
+    (truncated, EOFError),
+    (middle_flipped, gzip.BadGzipFile),
+    (stream_flipped, zlib.error),
+])
+def test_damaged_gzip_names_the_file(tmp_path, reader, damage, error):
+    packed = gzip.compress((CASES / "small.lib").read_bytes())
+    with pytest.raises(error):
+        gzip.decompress(damage(packed))
+
+    path = tmp_path / "small.lib.gz"
+    path.write_bytes(damage(packed))
+    with pytest.raises(LibertyError, match=re.escape(f"{path}: compressed file is truncated or corrupt (")):
+        reader(path)
+
+
+def test_header_of_file_cut_after_it(tmp_path):
+    text = (CASES / "small.lib").read_text()
+    first_cell = text.index("  cell (")
+    cells = text[first_cell:text.rindex("}")]
+    packed = gzip.compress((text[:first_cell] + cells * 2000 + "}\n").encode())
+    path = tmp_path / "long.lib.gz"
+    path.write_bytes(packed[:len(packed) * 9 // 10])
+
+    assert read_header(path) == read_header(CASES / "small.lib")
+    with pytest.raises(LibertyError, match=re.escape(f"{path}: compressed file is truncated or corrupt (")):
+        parse_file(path)
+
+
+@pytest.mark.parametrize("reader", [parse_file, read_header])
+def test_missing_file_names_the_file(tmp_path, reader):
+    path = tmp_path / "missing.lib"
+    problem = f"{path}: cannot read the file (No such file or directory)"
+    with pytest.raises(LibertyError, match=re.escape(problem)):
+        reader(path)
+
+
+@pytest.mark.parametrize("reader", [parse_file, read_header])
+def test_unreadable_file_names_the_file(tmp_path, reader):
+    with pytest.raises(LibertyError, match=re.escape(f"{tmp_path}: cannot read the file (Is a directory)")):
+        reader(tmp_path)

@@ -1,10 +1,12 @@
+import re
+
 import pytest
 
 from poplin.liberty import Attr, Group, parse, write
 from poplin.liberty.merge import MergeError, merge
 
 
-def library(name, cells, threshold="50", template_index="5, 10"):
+def library(name, cells, threshold="50", template_index="5, 10", table=""):
     text = f"""library ({name}) {{
   time_unit : "1ps";
   input_threshold_pct_rise : {threshold};
@@ -24,6 +26,7 @@ def library(name, cells, threshold="50", template_index="5, 10"):
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "B";
+        {table}
       }}
     }}
   }}
@@ -71,3 +74,17 @@ def test_repeated_cell_fails():
 def test_nothing_to_merge_fails():
     with pytest.raises(MergeError):
         merge([], "both")
+
+
+def test_merge_keeps_well_formed_table():
+    table = 'cell_rise (delay_template_2) { values ("4, 6"); }'
+    merged = merge([library("one", ["A1"], table=table)], "both")
+    timing = merged.group("cell").group("pin", "Y").group("timing")
+    assert timing.group("cell_rise").value("values").text == "4, 6"
+
+
+def test_merge_refuses_empty_table():
+    table = 'cell_rise (delay_template_2) { index_1 ("5, 10"); values (); }'
+    problem = "library (one) / cell (A1) / pin (Y) / timing / cell_rise (delay_template_2): values is empty"
+    with pytest.raises(MergeError, match=re.escape(problem)):
+        merge([library("one", ["A1"], table=table)], "both")

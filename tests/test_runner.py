@@ -1,10 +1,17 @@
 import re
+import sys
+from pathlib import Path
 
 import pytest
 
 from poplin.kit import asap7
 from poplin.spice import runner
 from poplin.spice.runner import Cache, SimulationError
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "cache"))
+import make_entries  # noqa: E402
+
+CACHE_CASES = Path(__file__).parent / "cases" / "cache"
 
 THRESHOLDS = {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
               "lower_rise": 10, "upper_rise": 90, "lower_fall": 10, "upper_fall": 90, "derate": 1}
@@ -87,7 +94,7 @@ def test_cache_round_trip(tmp_path):
     assert cache.get(key) is None
     record = {"deck": "timing_Y_A_rise_B1C1", "points": {"0": {"delay": 1.25e-11, "transition": None}}}
     cache.put(key, record)
-    assert cache.get(key) == record
+    assert cache.get(key) == dict(record, digest=runner.record_digest(record))
     assert cache.path(key) == tmp_path / "cache" / "ab" / f"{key}.json"
     assert [path.name for path in (tmp_path / "cache" / "ab").iterdir()] == [f"{key}.json"]
 
@@ -119,7 +126,7 @@ class FakeNgspice:
         self.late = late or {}
         self.runs = []
 
-    def __call__(self, text, folder, name):
+    def __call__(self, text, folder, name, label=None):
         ids = [int(index) for index in re.findall(r"^meas tran d(\d+)", text, re.M)]
         stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
         self.runs.append({"name": name, "ids": ids, "stops": dict(zip(ids, stops))})
@@ -165,6 +172,60 @@ def test_simulate_retry_completes(project, monkeypatch):
     assert len(fake.runs) == 2
 
 
+# DAMAGED CACHE ENTRIES
+
+def place_entry(project, case):
+    cache = Cache(project / "cache")
+    key = runner.deck_key(runner.rendered(timing_spec(), project)[0])
+    cache.path(key).parent.mkdir(parents=True)
+    cache.path(key).write_text((CACHE_CASES / case).read_text())
+    return cache, key
+
+
+def test_cache_cases_match_generator():
+    for name, text in make_entries.entries().items():
+        assert (CACHE_CASES / name).read_text() == text
+
+
+def test_complete_entry_is_used(project, monkeypatch):
+    fake = FakeNgspice()
+    monkeypatch.setattr(runner, "run_ngspice", fake)
+    cache, _ = place_entry(project, "complete.json")
+    points = runner.simulate(timing_spec(), project, project / "run", cache, WANTED)
+    assert fake.runs == []
+    assert points[2] == {"delay": 1.4e-11, "transition": 2.7e-12}
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("truncated.json", "does not read as JSON"),
+    ("missing_point.json", "lacks points 2 of the deck"),
+    ("edited.json", "does not match its digest"),
+])
+def test_damaged_entry_is_run_again(project, monkeypatch, capsys, case, reason):
+    fake = FakeNgspice()
+    monkeypatch.setattr(runner, "run_ngspice", fake)
+    cache, key = place_entry(project, case)
+    points = runner.simulate(timing_spec(), project, project / "run", cache, WANTED)
+    assert len(fake.runs) == 1
+    assert points == {index: {"delay": 1e-11, "transition": 1e-11} for index in range(3)}
+    message = capsys.readouterr().err
+    assert f"poplin: cache entry {cache.path(key)} {reason}" in message
+    assert message.endswith("; not used\n")
+    assert cache.get(key)["points"]["0"] == {"delay": 1e-11, "transition": 1e-11}
+
+
+def test_entry_without_value_is_run_again(project, monkeypatch, capsys):
+    fake = FakeNgspice()
+    monkeypatch.setattr(runner, "run_ngspice", fake)
+    cache, key = place_entry(project, "complete.json")
+    record = cache.get(key)
+    record["points"]["1"]["transition"] = None
+    cache.put(key, record)
+    runner.simulate(timing_spec(), project, project / "run", cache, WANTED)
+    assert len(fake.runs) == 1
+    assert "point 1 has no value for transition" in capsys.readouterr().err
+
+
 # REAL NGSPICE
 
 STALL = """* operating point with no solution
@@ -186,3 +247,22 @@ def test_ngspice_stall(tmp_path):
     assert message.startswith("deck stall failed in ngspice")
     assert "Timestep too small" in message
     assert (tmp_path / "run" / "stall.out").is_file()
+
+
+def test_failed_deck_names_cell_corner_and_log(project):
+    # The fake OSDI file and the empty netlist make ngspice fail at once.
+    spec = timing_spec()
+    with pytest.raises(SimulationError) as caught:
+        runner.simulate(spec, project, project / "run", Cache(project / "cache"), WANTED)
+    first, second = str(caught.value).splitlines()[:2]
+    assert first.startswith("NAND3xp33_ASAP7_75t_R at tt: deck timing_Y_A_rise_B1C1 failed in ngspice")
+    assert first.split(": ", 2)[2].lower().count("error") >= 1
+    assert second == f"log: {project / 'run' / 'timing_Y_A_rise_B1C1.out'}"
+
+
+def test_first_error_line():
+    log = "Circuit: x\nWarning: a\ndoAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n"
+    assert runner.first_error(log) == "doAnalyses: TRAN:  Timestep too small"
+    log = "Circuit: x\nan error-free note\nError: unknown subckt\n    Simulation interrupted\n"
+    assert runner.first_error(log) == "Error: unknown subckt"
+    assert runner.first_error("Circuit: x\n") == "no error line in the log"

@@ -84,12 +84,18 @@ def lef_path(flavour):
     return Path(matches[-1])
 
 
+def _kit_file(path, what):
+    if not path.is_file():
+        raise KitError(f"{what} {path} does not exist")
+    return path
+
+
 def model_card(corner):
-    return pdk_dir() / "models" / "ngspice" / CORNERS[corner].model_card
+    return _kit_file(pdk_dir() / "models" / "ngspice" / CORNERS[corner].model_card, "model card")
 
 
 def osdi_path():
-    return pdk_dir() / "models" / "osdi" / "bsimcmg.osdi"
+    return _kit_file(pdk_dir() / "models" / "osdi" / "bsimcmg.osdi", "OSDI model")
 
 
 def shipped_library(family, flavour, corner):
@@ -188,9 +194,7 @@ def read_lef_macro(lef_text, cell):
 def load_cell(cell, kit="asap7"):
     check_kit(kit)
     base, flavour = split_name(cell)
-    path = netlist_path(flavour)
-    if not path.is_file():
-        raise KitError(f"{path} does not exist")
+    path = _kit_file(netlist_path(flavour), "netlist")
     netlist = prepare_netlist(path.read_text(), cell)
     header = next(line for line in netlist.splitlines()
                   if line.lower().startswith(".subckt") and line.split()[1] == cell)

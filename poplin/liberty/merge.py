@@ -1,4 +1,5 @@
 from .model import Group
+from .table import TableError, check_tables, templates_by_name
 
 
 class MergeError(ValueError):
@@ -12,7 +13,8 @@ def _header(library):
 
 def merge(libraries, name):
     """One library from per-cell libraries with equal headers and distinct cells. Templates of
-    the same name must be equal; each is written once, in order of first use."""
+    the same name must be equal; each is written once, in order of first use. Every table
+    must fit its index."""
     if not libraries:
         raise MergeError("nothing to merge")
     first = libraries[0]
@@ -24,6 +26,10 @@ def merge(libraries, name):
     templates = {}
     cells = {}
     for library in libraries:
+        try:
+            check_tables(library, templates_by_name(library))
+        except TableError as error:
+            raise MergeError(str(error)) from None
         if _header(library) != header:
             raise MergeError(f"library {library.args[0]} has another header than {first.args[0]}")
         for template in library.groups("lu_table_template"):

@@ -2,6 +2,8 @@ import gc
 import gzip
 import os
 import re
+import zlib
+from contextlib import contextmanager
 from pathlib import Path
 
 from lark import Lark, Token, Transformer, UnexpectedCharacters, UnexpectedInput, UnexpectedToken
@@ -165,6 +167,16 @@ def parse(text: str, source: str | None = None) -> Group:
 
 # FILES
 
+@contextmanager
+def _reading(source: str):
+    try:
+        yield
+    except (EOFError, zlib.error, gzip.BadGzipFile) as error:
+        raise LibertyError(f"compressed file is truncated or corrupt ({error})", source=source) from None
+    except OSError as error:
+        raise LibertyError(f"cannot read the file ({error.strerror or error})", source=source) from None
+
+
 def _open_text(path):
     with open(path, "rb") as raw:
         packed = raw.read(2) == b"\x1f\x8b"
@@ -172,9 +184,10 @@ def _open_text(path):
 
 
 def parse_file(path) -> Group:
-    with _open_text(path) as stream:
+    source = os.fspath(path)
+    with _reading(source), _open_text(path) as stream:
         text = stream.read()
-    return parse(text, os.fspath(path))
+    return parse(text, source)
 
 
 def read_header(path) -> Group:
@@ -182,7 +195,7 @@ def read_header(path) -> Group:
     text = ""
     search_from = 0
     size = _CHUNK
-    with _open_text(path) as stream:
+    with _reading(source), _open_text(path) as stream:
         while True:
             chunk = stream.read(size)
             text += chunk

@@ -1,4 +1,6 @@
 from .model import Attr, Group, Value
+from .parser import LibertyError
+from .table import TableError, check_table, group_path, templates_by_name
 
 _INDENT = "  "
 
@@ -21,21 +23,31 @@ def _write_attr(attr: Attr, pad: str, out: list[str]) -> None:
         out.append(f"{pad}{attr.name} ({', '.join(_text(value) for value in attr.values)});\n")
 
 
-def _write_group(group: Group, depth: int, out: list[str]) -> None:
-    pad = _INDENT * depth
+def _write_group(group: Group, trail: list[Group], out: list[str], templates: dict) -> None:
+    trail.append(group)
+    pad = _INDENT * (len(trail) - 1)
     args = ", ".join(f'"{arg}"' if group.quoted_arg(index) else arg
                      for index, arg in enumerate(group.args))
     out.append(f"{pad}{group.kind} ({args}) {{\n")
     inner = pad + _INDENT
+    table = False
     for item in group.items:
         if isinstance(item, Group):
-            _write_group(item, depth + 1, out)
+            _write_group(item, trail, out, templates)
         else:
             _write_attr(item, inner, out)
+            if item.name == "values":
+                table = True
+    if table:
+        try:
+            check_table(group, templates)
+        except TableError as error:
+            raise LibertyError(f"{group_path(trail)}: {error}") from None
     out.append(f"{pad}}}\n")
+    trail.pop()
 
 
 def write(group: Group) -> str:
     out: list[str] = []
-    _write_group(group, 0, out)
+    _write_group(group, [], out, templates_by_name(group))
     return "".join(out)

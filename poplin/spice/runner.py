@@ -1,11 +1,13 @@
 import copy
 import hashlib
 import json
+import math
 import os
 import re
 import resource
 import shutil
 import subprocess
+import sys
 from functools import lru_cache
 from pathlib import Path
 
@@ -15,6 +17,8 @@ from poplin.spice import deck
 RETRIES = 3              # window growths for a point whose measurement did not cross
 GROWTH = 4.0
 INCLUDE = re.compile(r'^(\.include\s+")([^"]+)(")', re.M | re.I)
+FATAL = re.compile(r"timestep too small|op failed|fatal error|Simulation interrupted|"
+                   r"Could not find include|aborted|Error on line|no such vector", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -64,6 +68,13 @@ def deck_key(text):
 
 
 # CACHE
+# Each entry carries a digest of its own contents. An entry that does not read, does not
+# match its digest or does not hold every point of its deck is named on stderr and run again.
+
+def record_digest(record):
+    body = {key: value for key, value in record.items() if key != "digest"}
+    return hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()
+
 
 class Cache:
     def __init__(self, root):
@@ -72,15 +83,30 @@ class Cache:
     def path(self, key):
         return self.root / key[:2] / f"{key}.json"
 
+    def reject(self, key, reason):
+        print(f"poplin: cache entry {self.path(key)} {reason}; not used", file=sys.stderr)
+
     def get(self, key):
         path = self.path(key)
-        if path.is_file():
-            return json.loads(path.read_text())
-        return None
+        if not path.is_file():
+            return None
+        try:
+            record = json.loads(path.read_bytes())
+        except (ValueError, UnicodeDecodeError) as error:
+            self.reject(key, f"does not read as JSON ({error})")
+            return None
+        if not isinstance(record, dict) or not isinstance(record.get("points"), dict):
+            self.reject(key, "holds no points")
+            return None
+        if record.get("digest") != record_digest(record):
+            self.reject(key, "does not match its digest")
+            return None
+        return record
 
     def put(self, key, record):
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
+        record = dict(record, digest=record_digest(record))
         temporary = path.with_suffix(f".tmp{os.getpid()}")
         temporary.write_text(json.dumps(record, sort_keys=True, indent=1))
         temporary.replace(path)
@@ -115,7 +141,14 @@ def parse_output(text):
     return points
 
 
-def run_ngspice(text, folder, name):
+def first_error(log):
+    for line in log.splitlines():
+        if FATAL.search(line) or re.match(r"\s*error\b", line, re.I):
+            return line.strip()
+    return "no error line in the log"
+
+
+def run_ngspice(text, folder, name, label=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -128,17 +161,38 @@ def run_ngspice(text, folder, name):
                             text=True, env=environment, check=False)
     log = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(log)
-    fatal = [line for line in log.splitlines()
-             if re.search(r"timestep too small|op failed|fatal error|Simulation interrupted|"
-                          r"Could not find include|aborted|Error on line|no such vector", line, re.I)]
-    if result.returncode != 0 or fatal:
+    if result.returncode != 0 or FATAL.search(log):
+        where = f"{label}: " if label else ""
         tail = "\n".join(log.splitlines()[-15:])
-        raise SimulationError(f"deck {name} failed in ngspice (exit {result.returncode})\n{tail}")
+        raise SimulationError(f"{where}deck {name} failed in ngspice (exit {result.returncode}): "
+                              f"{first_error(log)}\nlog: {folder / f'{name}.out'}\n{tail}")
     return parse_output(log)
 
 
 def missing(values, wanted):
     return [name for name in wanted if values is None or values.get(name) is None]
+
+
+def incomplete(points, spec, wanted):
+    """Why a stored result does not serve a deck point for point, or None when it does."""
+    def listed(keys):
+        return ", ".join(sorted(keys, key=lambda key: (len(key), key)))
+
+    if not isinstance(points, dict):
+        return "holds no points"
+    expected = {str(point["id"]) for point in spec["points"]}
+    if set(points) - expected:
+        return f"holds points {listed(set(points) - expected)} that the deck does not have"
+    if expected - set(points):
+        return f"lacks points {listed(expected - set(points))} of the deck"
+    for key, values in points.items():
+        if not isinstance(values, dict):
+            return f"point {key} is not a set of measurements"
+        for name in wanted:
+            value = values.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                return f"point {key} has no value for {name}"
+    return None
 
 
 def rendered(spec, project_root):
@@ -157,13 +211,17 @@ def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
     Returns {point id: {name: value}}; stores in the cache only a complete result."""
     text, netlist, model_card = rendered(spec, project_root)
     key = deck_key(text)
+    label = f"{spec['cell']['name']} at {spec['corner']}"
     if use_cache:
         record = cache.get(key)
         if record is not None:
-            return {int(k): v for k, v in record["points"].items()}
+            problem = incomplete(record["points"], spec, wanted)
+            if problem is None:
+                return {int(k): v for k, v in record["points"].items()}
+            cache.reject(key, problem)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = run_ngspice(text, run_folder, spec["name"])
+    results = run_ngspice(text, run_folder, spec["name"], label=label)
     pending = [p for p in spec["points"] if missing(results.get(p["id"]), wanted)]
     for attempt in range(RETRIES):
         if not pending:
@@ -171,13 +229,14 @@ def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
         retry = copy.deepcopy(spec)
         retry["points"] = [dict(p, settle=p["settle"] * GROWTH ** (attempt + 1)) for p in pending]
         retry_text = deck.render(retry, netlist, model_card)
-        more = run_ngspice(retry_text, Path(run_folder) / f"retry{attempt + 1}", spec["name"])
+        more = run_ngspice(retry_text, Path(run_folder) / f"retry{attempt + 1}", spec["name"],
+                           label=label)
         results.update({k: v for k, v in more.items() if not missing(v, wanted)})
         pending = [p for p in pending if missing(results.get(p["id"]), wanted)]
     if pending:
         names = ", ".join(f"point {p['id']} (slew {p['slew']} ps, load {p.get('load')} fF)" for p in pending)
-        raise SimulationError(f"deck {spec['name']}: {'/'.join(wanted)} not measured at {names} "
-                              f"after {RETRIES} window growths")
+        raise SimulationError(f"{label}: deck {spec['name']}: {'/'.join(wanted)} not measured at "
+                              f"{names} after {RETRIES} window growths; logs in {run_folder}")
 
     points = {p["id"]: results[p["id"]] for p in spec["points"]}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

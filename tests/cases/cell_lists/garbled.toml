@@ -1,0 +1,2 @@
+kit = "asap7"
+corners = ["tt"

@@ -18,12 +18,24 @@ make check    # pass the tests
 `make sample` builds the CI sample instead of the default list, and `make check-own LIST=sample` runs our
 own checks on it. `make` uses every core (`JOBS=N` sets another count).
 
+The cell list `cells/asap7.toml` is checked whole when it is read. An unknown or missing key, a grid that
+is empty, not positive or not strictly increasing, an unknown corner or family and a listed cell without
+its `[cell.BASE]` entry each stop the command with the file and the key named, before anything is written.
+
 | output | contents |
 |---|---|
 | `build/cells/CORNER/CELL.lib` | one cell at one corner, with `CELL.json` recording where each pin capacitance came from |
 | `build/lib/CORNER/*_poplin.lib` | one library per shipped library (for example `asap7sc7p5t_SIMPLE_RVT_TT_poplin`) |
 | `build/checks/LIST.txt` | every row of our own checks |
 | `build/cache/` | measurements keyed by the hash of each deck and its included files |
+
+A cache entry holds a SHA-256 digest of its own contents. An entry that does not read as JSON, does not
+match its digest or lacks a point or a value of its deck is named on stderr (`poplin: cache entry PATH ...;
+not used`) and its deck is run again, which replaces the entry. The cell step takes deck results only when
+each records the digest of the deck spec it was run from and holds every point of that spec, and the plan
+step removes any other result so that make runs its deck again. Merge reads every per-cell file of every
+corner before it writes the first library, and neither merge nor the writer accepts an empty or ragged
+table.
 
 ## Tools
 

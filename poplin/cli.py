@@ -93,15 +93,27 @@ def spec_digest(spec):
     return hashlib.sha256(spec_text(spec).encode()).hexdigest()
 
 
+def read_result(path, spec):
+    """A deck result made from exactly this spec; SimulationError names the path otherwise."""
+    try:
+        record = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise runner.SimulationError(f"{path} does not read as JSON ({error})") from None
+    if not isinstance(record, dict) or record.get("spec") != spec_digest(spec):
+        raise runner.SimulationError(f"{path} was not made from the current plan of "
+                                     f"{spec['corner']}/{spec['cell']['name']}; plan and run the decks again")
+    return record
+
+
 def remove_stale_results(folder, specs):
     """Removes every result not made from one of these specs, so that make runs its deck again."""
-    digests = {spec["name"]: spec_digest(spec) for spec in specs}
+    by_name = {spec["name"]: spec for spec in specs}
     for path in (folder / "results").glob("*.json"):
         try:
-            made_from = json.loads(path.read_text()).get("spec")
-        except (ValueError, UnicodeDecodeError, AttributeError):
-            made_from = None
-        if made_from is None or made_from != digests.get(path.stem):
+            if path.stem not in by_name:
+                raise runner.SimulationError(f"{path} has no spec")
+            read_result(path, by_name[path.stem])
+        except runner.SimulationError:
             path.unlink()
 
 
@@ -150,13 +162,7 @@ def load_results(corner, cell_name, specs):
         path = folder / "results" / f"{spec['name']}.json"
         if not path.is_file():
             raise runner.SimulationError(f"{path} is missing; run the decks of {corner}/{cell_name} first")
-        try:
-            record = json.loads(path.read_text())
-        except (ValueError, UnicodeDecodeError) as error:
-            raise runner.SimulationError(f"{path} does not read as JSON ({error})") from None
-        if not isinstance(record, dict) or record.get("spec") != spec_digest(spec):
-            raise runner.SimulationError(f"{path} was not made from the current plan of "
-                                         f"{corner}/{cell_name}; plan and run the decks again")
+        record = read_result(path, spec)
         problem = runner.incomplete(record.get("points"), spec, WANTED[spec["kind"]])
         if problem is not None:
             raise runner.SimulationError(f"{path} {problem}")
@@ -260,7 +266,7 @@ def command_budget(arguments):
         for corner in data["corners"]:
             specs = planned_specs(corner, cell_name)
             if not specs:
-                raise SystemExit(f"poplin: {corner}/{cell_name} has no planned decks")
+                raise runner.SimulationError(f"{corner}/{cell_name} has no planned decks; plan it first")
             decks = points = 0
             cpu = 0.0
             for spec in specs:

@@ -65,7 +65,8 @@ def test_kit_without_model_cards(project, monkeypatch, capsys):
 # DECK RESULTS
 
 def specs():
-    return [{"name": name, "kind": "timing", "points": [{"id": 0}, {"id": 1}]}
+    return [{"name": name, "kind": "timing", "corner": "tt", "cell": {"name": CELL},
+             "points": [{"id": 0}, {"id": 1}]}
             for name in ("timing_one", "timing_two")]
 
 

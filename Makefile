@@ -14,7 +14,7 @@ $(error $(CELLS))
 endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own pending clean FORCE
+.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench
 
 all: | $(SETUP)
 	$(MAKE) libs LIST=default
@@ -40,6 +40,66 @@ check-own: | $(SETUP)
 
 pending: | $(SETUP)
 	$(POPLIN) pending signoff/pending
+
+# LIBERTY INVARIANTS
+# One target per file under the job server. A result line is written whether the file passes or
+# fails, and each summary fails on a FAIL or a missing line. Our own files must also come back
+# byte for byte.
+KIT_LIB := $(FLOW_HOME)/platforms/asap7/lib
+SHIPPED := $(shell cd $(KIT_LIB) 2>/dev/null && find . -name '*.lib' -o -name '*.lib.gz' | \
+  sed 's|^\./||; s|\.gz$$||; s|\.lib$$||' | sort)
+OWN := $(patsubst build/%.lib,%,$(wildcard build/lib/*/*.lib build/cells/*/*.lib))
+LIBERTY_CODE := $(wildcard poplin/liberty/*.py poplin/liberty/*.lark)
+ROUNDTRIP := $(PYTHON) -m poplin.liberty.roundtrip
+
+roundtrip: $(SHIPPED:%=build/roundtrip/shipped/%.txt) $(OWN:%=build/roundtrip/own/%.txt) | $(SETUP)
+	$(ROUNDTRIP) --summary build/roundtrip/shipped --expect $(KIT_LIB)
+	$(ROUNDTRIP) --summary build/roundtrip/own/lib --expect build/lib
+	$(ROUNDTRIP) --summary build/roundtrip/own/cells --expect build/cells
+
+build/roundtrip/shipped/%.txt: $(LIBERTY_CODE) | $(SETUP)
+	$(ROUNDTRIP) $(firstword $(wildcard $(KIT_LIB)/$*.lib.gz $(KIT_LIB)/$*.lib)) --out $@ --rewrite $(@:.txt=.lib)
+
+build/roundtrip/own/%.txt: build/%.lib $(LIBERTY_CODE) | $(SETUP)
+	$(ROUNDTRIP) $< --canonical --out $@ --rewrite $(@:.txt=.lib)
+
+roundtrip-file: | $(SETUP)
+	$(ROUNDTRIP) $(KIT_LIB)/NLDM/$(FILE)
+
+# OpenSTA reads each original and its rewrite in processes of their own. A shipped file's
+# line is written before the compare exits 1, so make goes on to the summary.
+STACOMPARE := $(PYTHON) -m poplin.liberty.sta_compare
+STA_CODE := sta/compare_lib.tcl $(LIBERTY_CODE)
+
+stacompare: $(SHIPPED:NLDM/%=build/stacompare/shipped/%.txt) $(OWN:%=build/stacompare/own/%.txt) | $(SETUP)
+	$(STACOMPARE) --summary build/stacompare/shipped --expect $(KIT_LIB)/NLDM
+
+build/stacompare/shipped/%.txt: build/roundtrip/shipped/NLDM/%.txt $(STA_CODE) | $(SETUP)
+	-$(STACOMPARE) $(firstword $(wildcard $(KIT_LIB)/NLDM/$*.lib.gz $(KIT_LIB)/NLDM/$*.lib)) \
+	  build/roundtrip/shipped/NLDM/$*.lib --out $@
+
+build/stacompare/own/%.txt: build/roundtrip/own/%.txt $(STA_CODE) | $(SETUP)
+	$(STACOMPARE) --own build/$*.lib build/roundtrip/own/$*.lib --out $@
+
+# The peer writes its line before it exits 1 on a failure, so make goes on to the summary.
+PEER := $(PYTHON) -m poplin.liberty.peer
+PEER_LIST := tests/cases/peer_files.txt
+PEER_CI := $(shell sed 's/\.gz$$//; s/\.lib$$//' $(PEER_LIST))
+OWN_MERGED = $(wildcard build/lib/*/*.lib)
+
+peer: $(SHIPPED:NLDM/%=build/peer/shipped/%.txt) | $(SETUP)
+	$(PEER) --summary build/peer/shipped --expect $(KIT_LIB)/NLDM
+
+peer-ci: $(PEER_CI:%=build/peer/ci/%.txt) | $(SETUP)
+	$(PEER) --summary build/peer/ci --expect $(PEER_LIST)
+	test -n "$(OWN_MERGED)"
+	$(foreach lib,$(OWN_MERGED),$(PEER) $(lib) &&) true
+
+build/peer/%.txt: $(LIBERTY_CODE) | $(SETUP)
+	-$(PEER) $(firstword $(wildcard $(KIT_LIB)/NLDM/$(notdir $*).lib.gz $(KIT_LIB)/NLDM/$(notdir $*).lib)) --out $@
+
+bench: | $(SETUP)
+	$(PYTHON) -m poplin.liberty.bench
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)

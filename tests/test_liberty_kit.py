@@ -1,11 +1,7 @@
-import gzip
 import os
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
-
-from poplin.liberty import Attr, Group, parse, parse_file, read_header, write
+from poplin.liberty import parse, parse_file, read_header, write
 
 
 def kit_libraries() -> list[Path]:
@@ -45,47 +41,3 @@ def test_invbuf_libraries_round_trip():
         first_cell = library.items.index(library.group("cell"))
         assert read_header(path).items == library.items[:first_cell], path.name
 
-
-# PEER PARSER
-
-def peer_text(value) -> str:
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def same_argument(ours: str, theirs) -> bool:
-    try:
-        return float(ours) == float(peer_text(theirs))
-    except ValueError:
-        return ours == peer_text(theirs)
-
-
-def compare(ours: Group, theirs, where: str, differences: list[str]) -> None:
-    where = f"{where}/{ours.kind}({','.join(ours.args)})"
-    if ours.kind != theirs.group_name or len(ours.args) != len(theirs.args) or not all(
-            same_argument(a, b) for a, b in zip(ours.args, theirs.args)):
-        differences.append(f"{where}: group {theirs.group_name} {theirs.args}")
-        return
-
-    attrs = [item for item in ours.items if isinstance(item, Attr) and item.name != "define"]
-    their_attrs = [(attr.name, len(attr.value) if isinstance(attr.value, list) else 1)
-                   for attr in theirs.attributes]
-    if [(attr.name, len(attr.values)) for attr in attrs] != their_attrs:
-        differences.append(f"{where}: attributes differ")
-    defines = [item for item in ours.items if isinstance(item, Attr) and item.name == "define"]
-    if len(defines) != len(theirs.defines) or any(len(define.values) != 3 for define in defines):
-        differences.append(f"{where}: defines differ")
-
-    groups = [item for item in ours.items if isinstance(item, Group)]
-    if len(groups) != len(theirs.groups):
-        differences.append(f"{where}: {len(groups)} groups, peer has {len(theirs.groups)}")
-        return
-    for group, their_group in zip(groups, theirs.groups):
-        compare(group, their_group, where, differences)
-
-
-def test_peer_parser_agrees():
-    path = smallest_invbuf(1)[0]
-    text = gzip.open(path, "rt").read()
-    differences: list[str] = []
-    compare(parse(text), parse_liberty(text), "", differences)
-    assert not differences, differences[:10]

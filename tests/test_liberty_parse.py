@@ -172,3 +172,113 @@ def test_missing_file_names_the_file(tmp_path, reader):
 def test_unreadable_file_names_the_file(tmp_path, reader):
     with pytest.raises(LibertyError, match=re.escape(f"{tmp_path}: cannot read the file (Is a directory)")):
         reader(tmp_path)
+
+
+# WHOLE-GROUP TOKENS
+
+DEEP = """library (deep) {
+  cell (A) {
+    area : 1;
+    bus (D) {
+      pin (D[0]) {
+        direction : input;
+        timing () {
+          related_pin : "CLK";
+          cell_rise (delay_2x2) {
+            index_1 ("5, 10");
+            values ("1, 2", \\
+              "3, 4");
+          }
+        }
+      }
+    }
+    pin (Y) {
+      timing () {
+        cell_fall (delay_2x2) {
+          values ("5, 6", "7, 8");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("edit", [
+    ("area : 1;", "area : 1; /* note */"),
+    ('related_pin : "CLK";', 'related_pin : "CLK"; // note'),
+    ("values (\"5, 6\", \"7, 8\");", "values (\"5, 6\", \"7, 8\")\n"),
+    ("    bus (D) {", "    bus (D) /* note */ {"),
+])
+def test_layout_inside_a_cell_does_not_matter(edit):
+    tree = parse(DEEP)
+    assert tree.group("cell").group("bus").group("pin").group("timing").group("cell_rise").attr(
+        "values").values == [Value("1, 2", True), Value("3, 4", True)]
+    assert parse(DEEP.replace(*edit)) == tree
+
+
+def test_semicolon_after_a_group():
+    assert parse("library (x) { g () { h () { } }; }") == parse("library (x) { g () { h () { } } }")
+    assert parse("library (x) { g () { /* c */ h () { } }; }") == parse("library (x) { g () { h () { } } }")
+    assert parse("library (x) { g () { a : 1; }; }") == parse("library (x) { g () { a : 1; } }")
+
+
+@pytest.mark.parametrize("statement, values", [
+    ('a ("1, 2", \\\n    "3, 4");', [Value("1, 2", True), Value("3, 4", True)]),
+    ('a (x, "y z", 3);', [Value("x"), Value("y z", True), Value("3")]),
+    ('a (1 2 , 3);', [Value("1"), Value("2"), Value("3")]),
+    ('a ("say \\"hi\\"", "\\\\");', [Value('say \\"hi\\"', True), Value("\\\\", True)]),
+    ('a ("x\\\\" , y\\\n, "");', [Value("x\\\\", True), Value("y"), Value("", True)]),
+    ("a ();", []),
+])
+def test_arguments_in_every_token(statement, values):
+    layouts = [
+        f"library (x) {{\n  {statement}\n}}",
+        f"library (x) {{\n  g () {{\n    {statement}\n  }}\n}}",
+        f"library (x) {{\n  g () {{\n    h () {{\n      {statement}\n    }}\n  }}\n}}",
+        f"library (x) {{\n  {statement.replace(';', ' /* c */ ;')}\n}}",
+    ]
+    for text in layouts:
+        found = parse(text)
+        while isinstance(found.items[0], Group):
+            found = found.items[0]
+        assert found.items == [Attr("a", values, True)], text
+    head = f"library (x) {{\n  g {statement[2:-1]} {{\n    h () {{ }}\n  }}\n}}"
+    group = parse(head).items[0]
+    assert group.args == [value.text for value in values]
+    assert [group.quoted_arg(index) for index in range(len(values))] == [value.quoted for value in values]
+
+
+# BAD FILES
+
+BAD = CASES / "bad"
+
+
+@pytest.mark.parametrize("name, line, problem", [
+    ("empty.lib", 1, "no library group, the input is empty"),
+    ("blank.lib", 1, "no library group, the input is empty"),
+    ("comments.lib", 4, "no library group, the input holds only comments"),
+    ("truncated.lib", 7, "end of input inside pin (A), which opens at line 5"),
+    ("unclosed_string.lib", 9, "a string opens here and runs on to line 11, so its closing quote"),
+    ("unclosed_row.lib", 9, "a string opens here and runs on to line 10, so its closing quote"),
+    ("unclosed_last_string.lib", 6, "a string opens here and is never closed"),
+    ("unclosed_comment.lib", 3, "a comment opens here and is never closed"),
+    ("stray_brace.lib", 6, "the library group closes here, but 'cell (BUFx2_POPLIN) {' follows at line 7"),
+    ("extra_brace.lib", 7, "a '}' with no group open"),
+    ("zero_filled.lib", 4, "binary data, not Liberty text"),
+    ("random.lib.gz", 1, "binary data, not Liberty text"),
+    ("inverter.sp", 1, "not Liberty text, found '* poplin_bad: an inverter netlist given ...' where a group"),
+    ("library.json", 1, "not Liberty text, found '{' where a group such as library (name) { should begin"),
+])
+def test_bad_file_names_the_file_and_line(name, line, problem):
+    path = BAD / name
+    with pytest.raises(LibertyError) as caught:
+        parse_file(path)
+    assert str(caught.value).startswith(f"{path}, line {line}: {problem}")
+    assert (caught.value.source, caught.value.line) == (str(path), line)
+
+
+def test_bad_text_names_the_line_without_a_source():
+    text = (BAD / "unclosed_row.lib").read_text()
+    with pytest.raises(LibertyError, match=r"^line 9: a string opens here"):
+        parse(text)

@@ -72,3 +72,13 @@ def test_path_bound_just_past():
     assert abs(paths.relative(109.9, 100.0)) <= paths.PATH_BOUND
     assert abs(paths.relative(110.1, 100.0)) > paths.PATH_BOUND
     assert abs(paths.relative(89.9, 100.0)) > paths.PATH_BOUND
+
+
+def test_rows_print_error_and_bound_in_percent(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "sta_arrivals", lambda *args: {"rise": 112.3e-12, "fall": 89.0e-12})
+    monkeypatch.setattr(paths, "spice_arrivals", lambda *args: {"rise": 111.3e-12, "fall": 100.0e-12})
+    rise, fall = paths.path_rows({"top": "chain"}, "tt", [], build=tmp_path)
+    assert rise.line() == ("pass timed_path chain/tt/rise: 112.3 ps against 111.3 ps, "
+                           "error +0.8985 % (bound 10 %)")
+    assert fall.line() == ("FAIL timed_path chain/tt/fall: 89 ps against 100 ps, "
+                           "error -11 % (bound 10 %)")

@@ -31,15 +31,18 @@ class Row:
     item: str
     ours: float
     other: float
-    error: float              # signed, in the unit named by bound_text
+    unit: str                 # of ours and other
+    error: float              # signed
     bound: float
+    error_unit: str           # of error and bound
     passed: bool
     detail: str = ""
 
     def line(self):
         verdict = "pass" if self.passed else "FAIL"
-        return (f"{verdict} {self.check} {self.item}: {self.ours:.6g} against {self.other:.6g}, "
-                f"error {self.error:+.4g} (bound {self.bound:g}) {self.detail}").rstrip()
+        return (f"{verdict} {self.check} {self.item}: {self.ours:.6g} {self.unit} against {self.other:.6g} "
+                f"{self.unit}, error {self.error:+.4g} {self.error_unit} (bound {self.bound:g} {self.error_unit}) "
+                f"{self.detail}").rstrip()
 
 
 # BOUNDS
@@ -126,8 +129,8 @@ def scalar_rows(corner, cell_name, build="build"):
             written = written_capacitance_ff(library, cell, pin, f"{edge}_capacitance")
             rerun = capacitance_run(base, pin, edge, source["side"], [source["slew_ps"]],
                                     f"scalar_{pin}_{edge}", None, False, build)[source["slew_ps"]][0]
-            rows.append(Row("scalar", f"{cell_name}/{corner}/{pin}/{edge}", written, rerun,
-                            relative(written, rerun), SCALAR_BOUND,
+            rows.append(Row("scalar", f"{cell_name}/{corner}/{pin}/{edge}", written, rerun, "fF",
+                            relative(written, rerun) * 100, SCALAR_BOUND * 100, "%",
                             within_relative(written, rerun, SCALAR_BOUND),
                             f"at {source['slew_ps']:g} ps, {state_tag(source['side'])}"))
     return rows
@@ -171,16 +174,17 @@ def series_rows(corner, cell_name, build="build"):
     where = f"at {slew:g} ps, {state_tag(source['side'])}"
     switching = series_capacitance(base, pin, edge, source["side"], slew, f"series_{pin}_{edge}", build)
     written = written_capacitance_ff(library, cell, pin, f"{edge}_capacitance")
-    rows = [Row("series", f"{cell_name}/{corner}/{pin}/{edge}", written, switching,
-                relative(written, switching), SERIES_BOUND, within_relative(written, switching, SERIES_BOUND),
+    rows = [Row("series", f"{cell_name}/{corner}/{pin}/{edge}", written, switching, "fF",
+                relative(written, switching) * 100, SERIES_BOUND * 100, "%",
+                within_relative(written, switching, SERIES_BOUND),
                 where)]
     if source["held_side"] is not None:
         held = series_capacitance(base, pin, edge, source["held_side"], slew,
                                   f"series_{pin}_{edge}_held", build)
         miller = written_capacitance_ff(library, cell, pin, f"miller_{edge}_capacitance")
         second = switching - held
-        rows.append(Row("series", f"{cell_name}/{corner}/{pin}/miller_{edge}", miller, second,
-                        relative(miller, second), SERIES_BOUND, within_miller(miller, second),
+        rows.append(Row("series", f"{cell_name}/{corner}/{pin}/miller_{edge}", miller, second, "fF",
+                        relative(miller, second) * 100, SERIES_BOUND * 100, "%", within_miller(miller, second),
                         f"{where}, held {state_tag(source['held_side'])}, floor {MILLER_FF:g} fF"))
     return rows
 
@@ -225,8 +229,9 @@ def unseen_rows(corner, cell_name, cache, build="build"):
                     ours = lookup(index, None, values, slew / time_scale) * cap_scale
                     other = max(run[slew][part] for run in direct)
                     rows.append(Row("unseen", f"{cell_name}/{corner}/{pin}/receiver{part}_{edge}/{slew:g}ps",
-                                    ours, other, ours - other, max(abs(other) * UNSEEN_PCT / 100, UNSEEN_FF),
-                                    within_unseen(ours, other), "fF"))
+                                    ours, other, "fF", ours - other,
+                                    max(abs(other) * UNSEEN_PCT / 100, UNSEEN_FF), "fF",
+                                    within_unseen(ours, other)))
     return rows
 
 
@@ -258,6 +263,6 @@ def kit_rows(corner, cell_names, families, build="build"):
                         raise CheckError(f"shipped {cell_name} pin {pin.args[0]} has no {attribute}")
                     errors.append(relative(ours, kit_value.number * shipped_scale))
         median = median_abs_pct(errors)
-        rows.append(Row("kit_median", f"{family}_{flavour}/{corner}", median, KIT_MEDIAN_PCT,
-                        median, KIT_MEDIAN_PCT, median <= KIT_MEDIAN_PCT, f"% over {len(errors)} values"))
+        rows.append(Row("kit_median", f"{family}_{flavour}/{corner}", median, KIT_MEDIAN_PCT, "%",
+                        median, KIT_MEDIAN_PCT, "%", median <= KIT_MEDIAN_PCT, f"over {len(errors)} values"))
     return rows

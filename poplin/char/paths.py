@@ -141,5 +141,5 @@ def path_rows(chain, corner, libraries, build="build"):
     for edge in ("rise", "fall"):
         error = relative(sta[edge], spice[edge])
         rows.append(Row("timed_path", f"{chain['top']}/{corner}/{edge}", sta[edge] * 1e12,
-                        spice[edge] * 1e12, error, PATH_BOUND, abs(error) <= PATH_BOUND, "ps"))
+                        spice[edge] * 1e12, "ps", error * 100, PATH_BOUND * 100, "%", abs(error) <= PATH_BOUND))
     return rows

@@ -6,12 +6,13 @@ import zlib
 from contextlib import contextmanager
 from pathlib import Path
 
-from lark import Lark, Token, Transformer, UnexpectedCharacters, UnexpectedInput, UnexpectedToken
+from lark import Lark, Token, Transformer, Tree, UnexpectedInput
 
 from .model import Attr, Group, Value
 
 _GRAMMAR = Path(__file__).with_name("liberty.lark")
 _EDGE = " \t\r\n\f\\"
+_SEPARATORS = _EDGE + ","
 _CONTINUATION = re.compile(r"\s*\\[ \t]*\r?\n\s*")
 _FIRST_CELL = re.compile(r"(?<![\w.$])cell\s*\(")
 _CHUNK = 1 << 16
@@ -33,31 +34,55 @@ def _bare_text(text: str) -> str:
     return text.rstrip(_EDGE)
 
 
+def _words(text: str) -> list[str]:
+    return text.replace(",", " ").replace("\\", " ").split()
+
+
 def _arguments(text: str) -> list[Value]:
+    # Split on quotes where no string holds a backslash, and on separators
+    # where there are no strings; the token is already checked, so only an
+    # escape or a mix of strings and bare words needs the pattern.
+    if '"' not in text:
+        return [Value(word, False) for word in _words(text)]
+    pieces = text.split('"')
+    between = "".join(pieces[::2])
+    if not between.strip(_SEPARATORS) and text.count("\\") == between.count("\\"):
+        return [Value(string, True) for string in pieces[1::2]]
     return [Value(arg[1:-1], True) if arg[0] == '"' else Value(arg, False)
             for arg in _ARGUMENT.findall(text)]
 
 
-def _statements(text: str, start: int, end: int) -> list[Attr]:
-    attrs = []
-    for match in _STATEMENT.finditer(text, start, end):
-        name, args, quoted, bare = match.groups()
-        if args is not None:
-            attrs.append(Attr(name, _arguments(args), True))
-        elif quoted is not None:
-            attrs.append(Attr(name, [Value(quoted[1:-1], True)], False))
+def _new_group(kind: str, args: list[Value]) -> Group:
+    return Group(kind, [value.text for value in args], None, [value.quoted for value in args])
+
+
+def _head_group(kind: str, text: str) -> Group:
+    if '"' not in text:
+        words = _words(text)
+        return Group(kind, words, None, [False] * len(words))
+    return _new_group(kind, _arguments(text))
+
+
+def _items(token: str) -> list:
+    outer = []
+    items = outer
+    stack = []
+    for name, args, end, quoted, bare in _PART.findall(token):
+        if not name:
+            items = stack.pop()
+        elif not end:
+            if quoted:
+                items.append(Attr(name, [Value(quoted[1:-1], True)], False))
+            else:
+                items.append(Attr(name, [Value(_bare_text(bare), False)], False))
+        elif end[-1] == ";":
+            items.append(Attr(name, _arguments(args), True))
         else:
-            attrs.append(Attr(name, [Value(_bare_text(bare), False)], False))
-    return attrs
-
-
-def _new_group(kind: str, args: list[Value], items: list) -> Group:
-    return Group(kind, [value.text for value in args], items, [value.quoted for value in args])
-
-
-def _leaf_group(token: str) -> Group:
-    head = _HEAD.match(token)
-    return _new_group(head[1], _arguments(head[2]), _statements(token, head.end(), len(token) - 1))
+            group = _head_group(name, args)
+            items.append(group)
+            stack.append(items)
+            items = group.items
+    return outer
 
 
 class _Build(Transformer):
@@ -74,28 +99,29 @@ class _Build(Transformer):
         return values
 
     def head(self, children):
-        return str(children[0]), children[1]
+        return children[0], children[1]  # the name token keeps its line for errors
 
     def group(self, children):
         head = children[0]
         if isinstance(head, Token):
             match = _HEAD.match(head)
-            kind, args = match[1], _arguments(match[2])
+            group = _head_group(match[1], match[2])
         else:
-            kind, args = head
-        items = []
+            group = _new_group(str(head[0]), head[1])
+        items = group.items
         for child in children[1:]:
-            if not isinstance(child, Token):
-                items.append(child)
-            elif child.type == "ATTRS":
-                items.extend(_statements(child, 0, len(child)))
+            if isinstance(child, list):
+                items.extend(child)
             else:
-                items.append(_leaf_group(child))
-        return _new_group(kind, args, items)
+                items.append(child)
+        return group
+
+    def whole(self, children):
+        return _items(children[0])
 
     def complex(self, children):
         name, values = children[0]
-        return Attr(name, values, True)
+        return Attr(str(name), values, True)
 
     def simple(self, children):
         token = children[1]
@@ -110,44 +136,150 @@ _parser = Lark(_GRAMMAR.read_text(), parser="lalr", lexer="contextual",
 
 # STATEMENT SPLITTING
 # Tokens that hold whole statements are split again with patterns made from
-# the grammar's own terminals, so the two cannot drift apart.
+# the grammar's own terminals, so the two cannot drift apart. Each match is a
+# group head, a statement or a closing brace.
 
 def _piece(name: str) -> str:
     return _parser.get_terminal(name).pattern.to_regexp()
 
 
-_B = f"(?:{_piece('BLANK')})?"
+_B = f"(?:{_piece('BLANK')})?+"  # _GAP in the grammar
 _QUOTED = _piece("STRING")
-_ARGS = rf'\(((?:{_QUOTED}|[^")]++)*+)\)'
+_ARGS = rf'\(([^")]*+(?:{_QUOTED}[^")]*+)*+)\)'
 _ARGUMENT = re.compile(f"{_QUOTED}|{_piece('ARG')}")
 _HEAD = re.compile(rf"{_B}({_piece('NAME')}){_B}{_ARGS}{_B}\{{")
-_STATEMENT = re.compile(rf"{_B}({_piece('NAME')}){_B}(?:{_ARGS}[ \t]*;"
-                        rf"|:[ \t]*(?:({_QUOTED})|({_piece('VALUE')}))(?:[ \t]*;)?)")
+_PART = re.compile(rf"{_B}(?:({_piece('NAME')}){_B}(?:{_ARGS}({_B}\{{|[ \t]*;)"
+                   rf"|:[ \t]*(?:({_QUOTED})|({_piece('VALUE')}))(?:[ \t]*;)?)|\}})")
 
 
 # ERRORS
+# A parse error is put in the terms of its likely cause, which is often some
+# lines before the place where the grammar fails: a string without its
+# closing quote pairs with the next quote, and a stray "}" closes the library.
+
+_BINARY = re.compile("[\x00\ufffd]")
+_AFTER_STRING = re.compile(r'[ \t]*(?:[,);"}\\/\r\n]|$)')
+_SCAN = re.compile(r'/\*[\s\S]*?\*/|//[^\n]*|"[^"\\]*(?:\\[\s\S][^"\\]*)*"|["}]')
+
+
+def _line_of(text: str, position: int) -> int:
+    return text.count("\n", 0, position) + 1
+
+
+def _line_text(text: str, line: int) -> str:
+    start = 0
+    for _ in range(line - 1):
+        start = text.find("\n", start) + 1
+        if not start:
+            return ""
+    end = text.find("\n", start)
+    return text[start:end if end >= 0 else len(text)].strip()
+
+
+def _shown(text: str) -> str:
+    text = text.strip(_EDGE).split("\n")[0]
+    return repr(text[:40] + "..." if len(text) > 40 else text)
+
 
 def _token_line(token) -> int:
     text = str(token)
     return token.line + text[:len(text) - len(text.lstrip(_EDGE))].count("\n")
 
 
-def _describe(error: UnexpectedInput, text: str) -> tuple[str, int | None]:
-    if isinstance(error, UnexpectedToken):
-        token = error.token
-        if token.type == "$END" and not text.strip():
-            return "no library group in empty input", 1
-        if token.type == "$END":
-            return "unexpected end of input, a group is not closed", text.rstrip().count("\n") + 1
-        shown = str(token).strip(_EDGE).split("\n")[0]
-        if len(shown) > 40:
-            shown = shown[:40] + "..."
-        return f"unexpected {shown!r}", _token_line(token)
-    if isinstance(error, UnexpectedCharacters):
-        lines = text.splitlines()
-        line_text = lines[error.line - 1].strip() if 0 < error.line <= len(lines) else ""
-        return f"unexpected {error.char!r} at column {error.column} in {line_text[:60]!r}", error.line
-    return str(error).splitlines()[0], getattr(error, "line", None)
+def _group_name(head) -> tuple[str, int]:
+    if isinstance(head, Token):
+        match = _HEAD.match(head)
+        return f"{match[1]} ({match[2].strip(_EDGE)})", _token_line(head)
+    name, values = head
+    return f"{name} ({', '.join(value.text for value in values)})", name.line
+
+
+def _open_groups(stack) -> list[tuple[str, int]]:
+    # A group head is reduced to _open only once the token after its "{" is
+    # read, so a head at the end of the input is still a bare token.
+    heads = []
+    for index, item in enumerate(stack):
+        if isinstance(item, Tree) and item.data == "_open":
+            heads.append(item.children[0])
+        elif isinstance(item, Token) and item.type == "GROUP_OPEN":
+            heads.append(item)
+        elif isinstance(item, Token) and item.type == "LBRACE" and index:
+            if isinstance(stack[index - 1], tuple):
+                heads.append(stack[index - 1])
+    return [_group_name(head) for head in heads]
+
+
+def _describe(error: UnexpectedInput, text: str) -> tuple[str, int]:
+    token = getattr(error, "token", None)
+    if token is None:
+        position, end = error.pos_in_stream, error.pos_in_stream + 1
+    elif token.type == "$END":
+        position = end = len(text)
+    else:
+        position, end = token.start_pos, token.end_pos
+    ended = token is not None and token.type == "$END"
+    last_line = text.rstrip().count("\n") + 1
+    if ended:
+        line = last_line
+    else:
+        line = _line_of(text, position) if token is None else _token_line(token)
+    state = getattr(error, "state", None)
+    stack = state.value_stack if state is not None else []
+
+    line_end = text.find("\n", end)
+    binary = _BINARY.search(text, 0, line_end if line_end >= 0 else len(text))
+    if binary:
+        return "binary data, not Liberty text", _line_of(text, binary.start())
+
+    if ended and not stack:
+        if not text.strip():
+            return "no library group, the input is empty", last_line
+        return "no library group, the input holds only comments", last_line
+
+    # Quotes and braces outside comments, up to the error
+    strings = []
+    last_brace = None
+    for match in _SCAN.finditer(text, 0, position):
+        found = match[0]
+        if found == "}":
+            last_brace = match.start()
+        elif len(found) > 1:
+            strings.append(match)
+
+    # A string without its closing quote pairs with the next quote, so the
+    # string found spans lines and what follows it was meant to be quoted.
+    for match in strings:
+        if "\n" in match[0] and not _AFTER_STRING.match(text, match.end()):
+            return (f"a string opens here and runs on to line {_line_of(text, match.end())}, "
+                    f"so its closing quote is probably missing"), _line_of(text, match.start())
+    if token is None and text.startswith("/*", position):
+        return "a comment opens here and is never closed", line
+    if token is None and text.startswith('"', position):
+        return "a string opens here and is never closed", line
+
+    if len(stack) == 1 and isinstance(stack[0], Group):
+        if token is not None and token.type == "_GROUP_CLOSE":
+            return "a '}' with no group open", line
+        if last_brace is not None:
+            return (f"the library group closes here, but {_shown(text[position:end])} follows at line "
+                    f"{line}, so this '}}' is probably a stray"), _line_of(text, last_brace)
+        return f"unexpected {_shown(text[position:end])} after the library group", line
+
+    groups = _open_groups(stack)
+    if ended:
+        found = "the end of input"
+    elif token is not None:
+        found = _shown(text[position:end])
+    else:
+        found = repr(getattr(error, "char", text[position:end]))
+    if not groups:
+        return f"not Liberty text, found {found} where a group such as library (name) {{ should begin", line
+    if ended:
+        group, opened = groups[-1]
+        return f"end of input inside {group}, which opens at line {opened}", line
+    if token is not None:
+        return f"unexpected {found}", line
+    return f"unexpected {found} at column {error.column} in {_line_text(text, line)[:60]!r}", line
 
 
 def parse(text: str, source: str | None = None) -> Group:

@@ -1,0 +1,4 @@
+
+   
+	
+

@@ -1,0 +1,10 @@
+library (poplin_bad) {
+  time_unit : "1ps";
+  cell (INVx1_POPLIN) {
+    area : 0.04374;
+  }
+  }
+  cell (BUFx2_POPLIN) {
+    area : 0.05832;
+  }
+}

@@ -1,0 +1,7 @@
+library (poplin_bad) {
+  time_unit : "1ps";
+  cell (INVx1_POPLIN) {
+    area : 0.04374;
+    pin (A) {
+      direction : input;
+      capacitance : 0.55;

@@ -1,0 +1,9 @@
+library (poplin_bad) {
+  time_unit : "1ps";
+  cell (INVx1_POPLIN) {
+    area : 0.04374;
+    pin (Y) {
+      function : "!A;
+    }
+  }
+}

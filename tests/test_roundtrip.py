@@ -1,0 +1,211 @@
+import copy
+import gzip
+from pathlib import Path
+
+import pytest
+
+from poplin.liberty import Attr, Group, Value, parse, write
+from poplin.liberty import roundtrip
+from poplin.liberty.compare import first_difference
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+TEXT = """library (x) {
+  time_unit : "1ps";
+  cell (A) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        when : "B";
+        cell_rise (t) {
+          values ("1, 2");
+        }
+      }
+    }
+  }
+  cell (B) {
+    area : 1;
+  }
+}
+"""
+
+
+def changed(old: str, new: str) -> Group:
+    assert TEXT.count(old) == 1
+    return parse(TEXT.replace(old, new))
+
+
+# TREE COMPARE
+
+def test_equal_trees():
+    assert first_difference(parse(TEXT), parse(TEXT)) is None
+
+
+def test_attribute_value():
+    found = first_difference(parse(TEXT), changed('values ("1, 2")', 'values ("1, 3")'))
+    assert found == ('library (x) / cell (A) / pin (Y) / timing () / cell_rise (t): '
+                     'item 1 is values ("1, 2") against values ("1, 3")')
+
+
+def test_group_argument():
+    found = first_difference(parse(TEXT), changed("cell (B)", "cell (C)"))
+    assert found == "library (x): item 3 is cell (B) against cell (C)"
+
+
+def test_order_of_two_groups():
+    cell_b = "  cell (B) {\n    area : 1;\n  }\n"
+    swapped = TEXT.replace(cell_b, "").replace("library (x) {\n", "library (x) {\n" + cell_b)
+    found = first_difference(parse(TEXT), parse(swapped))
+    assert found == 'library (x): item 1 is time_unit : "1ps" against cell (B)'
+
+
+def test_quoted_against_bare_string():
+    found = first_difference(parse(TEXT), changed('when : "B"', "when : B"))
+    assert found.endswith('item 2 is when : "B" against when : B')
+    found = first_difference(changed("cell (B)", 'cell ("B")'), parse(TEXT))
+    assert found.endswith('item 3 is cell ("B") against cell (B)')
+
+
+def test_complex_against_simple():
+    found = first_difference(changed("area : 1;", "area (1);"), parse(TEXT))
+    assert found.endswith("item 1 is area (1) against area : 1")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_item_on_one_side_only(order):
+    trees = [parse(TEXT), changed("    area : 1;\n", "    area : 1;\n    pin (Z) {\n    }\n")]
+    found = first_difference(trees[order], trees[1 - order])
+    sides = ["nothing", "pin (Z)"] if order == 0 else ["pin (Z)", "nothing"]
+    assert found == f"library (x) / cell (B): item 2 is {sides[0]} against {sides[1]}"
+
+
+def test_top_group():
+    assert first_difference(Group("library", ["x"]), Group("library", ["y"])) == \
+        "top group: library (x) against library (y)"
+
+
+def test_deep_difference_after_equal_groups():
+    left = Group("a", [], [Group("b", [], [Group("c")]), Attr("d", [Value("1")])])
+    right = Group("a", [], [Group("b", [], [Group("c")]), Attr("d", [Value("2")])])
+    assert first_difference(left, right) == "a (): item 2 is d : 1 against d : 2"
+
+
+# ONE FILE
+
+def test_small_library_round_trips():
+    line = roundtrip.round_trip(CASES / "small.lib")
+    assert line.startswith("pass small.lib: ")
+
+
+def test_canonical_needs_the_same_bytes():
+    assert roundtrip.round_trip(CASES / "small.canonical.lib", canonical=True).startswith("pass")
+    line = roundtrip.round_trip(CASES / "small.lib", canonical=True)
+    assert line.startswith("FAIL small.lib: rewrite is not byte-identical from line 2")
+
+
+def test_gzip_file_and_rewrite(tmp_path):
+    packed = tmp_path / "small.lib.gz"
+    packed.write_bytes(gzip.compress((CASES / "small.lib").read_bytes()))
+    rewrite = tmp_path / "out" / "small.lib"
+    assert roundtrip.round_trip(packed, rewrite).startswith("pass small.lib.gz")
+    assert rewrite.read_text() == (CASES / "small.canonical.lib").read_text()
+
+
+def test_writer_that_drops_an_item_fails(monkeypatch, tmp_path):
+    def dropping(group):
+        group = copy.deepcopy(group)
+        timing = group.group("cell", "A").group("pin", "Y").group("timing")
+        timing.items = [item for item in timing.items if getattr(item, "name", "") != "when"]
+        return write(group)
+
+    path = tmp_path / "when.lib"
+    path.write_text(TEXT)
+    monkeypatch.setattr(roundtrip, "write", dropping)
+    assert roundtrip.round_trip(path) == ("FAIL when.lib: rewrite differs at library (x) / cell (A) / pin (Y) / "
+                                          'timing (): item 2 is when : "B" against cell_rise (t)')
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "cannot read the file"),
+    (b"library (x) {\n  a : 1;\n", "line 2"),
+    (b"\x1f\x8b\x08\x00garbage", "compressed file is truncated or corrupt"),
+])
+def test_bad_file_fails(tmp_path, content, message):
+    path = tmp_path / "bad.lib"
+    if content is not None:
+        path.write_bytes(content)
+    line = roundtrip.round_trip(path)
+    assert line.startswith("FAIL bad.lib: ") and message in line
+
+
+# COMMAND AND SUMMARY
+
+def test_command_status(tmp_path, capsys):
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (x) {\n")
+    assert roundtrip.main([str(CASES / "small.lib")]) == 0
+    assert roundtrip.main([str(CASES / "small.lib"), str(bad)]) == 1
+
+    out = tmp_path / "results" / "bad.txt"
+    assert roundtrip.main([str(bad), "--out", str(out)]) == 0
+    assert out.read_text().startswith("FAIL bad.lib: ")
+
+
+def shipped_and_results(tmp_path, lines):
+    shipped = tmp_path / "shipped"
+    results = tmp_path / "results"
+    shipped.mkdir()
+    results.mkdir()
+    for name, line in lines.items():
+        (shipped / f"{name}.lib.gz").write_bytes(b"")
+        if line is not None:
+            (results / f"{name}.txt").write_text(line + "\n")
+    return ["--summary", str(results), "--expect", str(shipped)]
+
+
+PASS = "pass {0}.lib.gz: 3 groups, 4 attributes, 1.50 MB, read 0.10 s, write 0.02 s, reread 0.08 s"
+
+
+def test_summary_of_passing_files(tmp_path, capsys):
+    args = shipped_and_results(tmp_path, {"a": PASS.format("a"), "b": PASS.format("b")})
+    assert roundtrip.main(args) == 0
+    out = capsys.readouterr().out
+    assert "2 files, 2 pass, 0 fail; 3.0 MB, 6 groups, 8 attributes; 0.4 CPU s" in out
+
+
+@pytest.mark.parametrize("second, expected", [
+    (None, "FAIL b: no result in"),
+    ("FAIL b.lib.gz: rewrite differs at x", "FAIL b.lib.gz: rewrite differs at x"),
+])
+def test_summary_fails_on_missing_or_failed_file(tmp_path, capsys, second, expected):
+    args = shipped_and_results(tmp_path, {"a": PASS.format("a"), "b": second})
+    assert roundtrip.main(args) == 1
+    assert expected in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("line", ["pass b.lib.gz: 3 groups", "garbage", ""])
+def test_summary_fails_on_unparsed_line(tmp_path, capsys, line):
+    args = shipped_and_results(tmp_path, {"a": PASS.format("a"), "b": line})
+    assert roundtrip.main(args) == 1
+    assert "poplin: " in capsys.readouterr().err
+
+
+def test_summary_without_files_fails(tmp_path, capsys):
+    args = shipped_and_results(tmp_path, {})
+    assert roundtrip.main(args) == 1
+    assert "no files to expect" in capsys.readouterr().err
+    assert roundtrip.main(["--summary", str(tmp_path), "--expect", str(tmp_path / "none")]) == 1
+
+
+def test_summary_of_files_in_subfolders(tmp_path, capsys):
+    for corner in ("tt", "ss"):
+        (tmp_path / "lib" / corner).mkdir(parents=True)
+        (tmp_path / "lib" / corner / "cell.lib").write_text("")
+        (tmp_path / "results" / corner).mkdir(parents=True)
+        (tmp_path / "results" / corner / "cell.txt").write_text(PASS.format("cell") + "\n")
+    args = ["--summary", str(tmp_path / "results"), "--expect", str(tmp_path / "lib")]
+    assert roundtrip.main(args) == 0
+    (tmp_path / "results" / "ss" / "cell.txt").unlink()
+    assert roundtrip.main(args) == 1
+    assert "FAIL ss/cell: no result in" in capsys.readouterr().out

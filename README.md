@@ -94,6 +94,23 @@ compares them with the kit's tables. Our own checks cover what it does not judge
 | OpenSTA delay of a chain of the sample cells (`sta/chain.v`) against ngspice of the same chain | 10 % |
 | median delay and slew error against the kit's tables (a `[[goal]]` on signoff's figure) | 10 % |
 
+## Liberty invariants
+
+Every shipped ASAP7 Liberty under `$FLOW_HOME/platforms/asap7/lib` and every file we write is held to three
+invariants. Each make target runs one job per file under the job server, writes one result line per file
+under `build/`, and ends in a summary that fails on a failed or a missing line.
+
+| target | invariant | fails when |
+|---|---|---|
+| `make roundtrip` | parse, write and parse again give an equal tree; our own files also come back byte for byte | a file differs (the line names the first differing group and item) or does not read |
+| `make stacompare` | OpenSTA reads each original and its rewrite, each in its own process, and reports the same pin capacitances and arc delays | a value or a message count differs, nothing is compared, or one of our own files draws a message |
+| `make peer` | liberty-parser reads the same file and agrees on every group, attribute and value | an item differs or is on one side only |
+| `make peer-ci` | the same over the fixed list `tests/cases/peer_files.txt`, one whole file of every family and flavour | as above |
+| `make bench` | our parser's speed against liberty-parser and OpenSTA, and its peak memory | a tool or file is missing; the figures gate nothing |
+
+CI runs `make roundtrip`, `make stacompare` and `make peer-ci`. What the OpenSTA compare covers is in
+`doc/opensta_compare.md`, and the figures of the full runs are in `doc/results.md`.
+
 ## Limits
 
 - FAx1 drives its sum stage from CON, so the SN delay depends on the CON load. NLDM cannot carry that, so

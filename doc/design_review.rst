@@ -32,9 +32,11 @@ name the step of the plan's order of work that will cover them.
    * - DR3
      - The round trip of 106 shipped files (558 MB) was missing from the CI budget.
      - medium
-     - The parser lexes attribute runs as single tokens and reaches 3.8 MB/s on one core. The round trip
-       of every header and of the two smallest whole files runs in the tests.
-     - ``tests/test_liberty_kit.py``. Whole files in CI: step 2, on the pending list.
+     - The parser lexes whole groups up to four levels deep as single tokens and reads about 14 MB/s on
+       one core. CI runs the round trip and the OpenSTA compare on every shipped file and every file of
+       the sample, and liberty-parser on a fixed list that holds every family and flavour.
+     - ``make roundtrip stacompare peer-ci`` in ``.ci/run``; ``make bench``; figures in
+       ``doc/results.md``.
    * - DR4
      - ``signoff`` plants faults in a copy under another root, and a cache key holding absolute include
        paths missed for every deck there.
@@ -87,6 +89,23 @@ name the step of the plan's order of work that will cover them.
        reference on NAND3xp33 and BUFx8 at every corner. The first measurement failed 160 of 1344
        transitions, and a step ceiling of 0.75 ps brought all 1344 within 0.2 % or 0.1 ps.
      - ``python3 -m poplin.spice.settings``; figures in ``doc/simulation_settings.md``.
+   * - DR12
+     - Every shipped SIMPLE library draws ten ``Warning 1212`` in OpenSTA for FAx1 arcs related to CON,
+       so a compare that fails on any warning fails on 13 correct files. An original and its rewrite
+       also declare the same library name.
+     - high
+     - Each file is read in its own OpenSTA process. A rewrite must draw exactly the original's messages
+       by id and count, and our own files none at all.
+     - ``tests/test_sta_compare.py`` (one more or one fewer message, a warning on one of our files);
+       ``make stacompare`` in CI; ``doc/opensta_messages.md``.
+   * - DR15
+     - ``signoff`` runs a command fault once in a clean copy and once in the faulted copy, so a fault
+       whose command is the 106-file round trip costs two more full round trips of CI time.
+     - medium
+     - The dropped-when fault round-trips one shipped file with 148 ``when`` strings
+       (``asap7sc7p5t_INVBUF_RVT_TT_nldm_220122``). The CI time on two cores is measured with the
+       invariants in place.
+     - ``[[fault]]`` dropped_when in ``signoff/poplin.toml``; CI time in ``doc/results.md``.
    * - S1
      - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two
        falling receiver tables are exchanged, and no planned check would see it.

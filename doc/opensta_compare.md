@@ -92,39 +92,19 @@ no message. `doc/opensta_messages.md` lists the messages by file.
 | of which timing checks | 73330 |
 | differences | 0 |
 
-The other values are cell areas, pin capacitances and output transitions. The figures come from this run,
-with the rewrites made by `write(parse_file(original))` into a scratch folder `$REWRITES` as `NAME.lib`,
-three processes at a time:
-
-```
-NLDM=$FLOW_HOME/platforms/asap7/lib/NLDM
-for path in $NLDM/*.lib $NLDM/*.lib.gz; do echo $path; done | xargs -P 3 -I{} sh -c \
-  'name=$(basename {} .gz); name=${name%.lib}; .venv/bin/python -m poplin.liberty.sta_compare {} \
-   $REWRITES/$name.lib --out build/stacompare/$name.txt > /dev/null'
-.venv/bin/python -m poplin.liberty.sta_compare --summary build/stacompare --expect $NLDM
-.venv/bin/python -m poplin.liberty.sta_compare --messages build/stacompare > doc/opensta_messages.md
-```
+The other values are cell areas, pin capacitances and output transitions. The figures come from
+`make roundtrip stacompare peer-ci JOBS=6` at commit 53e8638, in which `make stacompare` compares each
+shipped file with the rewrite that `make roundtrip` leaves in `build/roundtrip/shipped/`. The same run
+compared our 12 sample files with `--own`, and none drew a message.
 
 ## CPU time
 
 The result line gives the CPU seconds of the compare (`cpu`, which covers the parse of the original, the
-plan and both OpenSTA runs) and of OpenSTA alone (`sta`). The summary adds them up, and `time` on the loop above gives the whole
-run with the start-up of 106 Python processes:
-
-| Part | CPU seconds | On 2 cores |
-|---|---|---|
-| OpenSTA, both versions | 166.7 | 83 s |
-| compare (parse, plan, OpenSTA) | 295.9 | 148 s |
-| whole run, 106 processes | 359.9 | 180 s |
-
-The run took 121 s of wall time at three processes on a shared machine, and CPU seconds vary by up to a
-fifth between runs there. The figures were taken with the parser in the work tree on top of commit 62f2ea3,
-which is still changing, so the parse share may move.
-
-The CI budget for this compare is 2 to 3 minutes on two cores. Nearly half of the compare's own time is
-the parse of the original, which the round trip has already done. The compare is cheapest when the round
-trip hands it the tree, as `compare(original, rewrite, library=tree)`, and then costs about the OpenSTA
-share, 83 s on two cores.
+plan and both OpenSTA runs) and of OpenSTA alone (`sta`). The summary adds them up. Over the 106 shipped
+files in the run above, with six jobs on 8 cores, the compare took 307.7 CPU-s, 176.7 of them in OpenSTA,
+which is about 154 s on two cores. Python start-up comes on top. Nearly half of the compare's own time is
+the parse of the original, which the round trip has already done. `compare(original, rewrite,
+library=tree)` takes a parsed tree, which would leave about the OpenSTA share.
 
 ## What it does not cover
 

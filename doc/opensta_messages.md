@@ -3,7 +3,7 @@
 Generated from the result lines of the OpenSTA compare by:
 
 ```
-python -m poplin.liberty.sta_compare --messages build/stacompare
+python -m poplin.liberty.sta_compare --messages build/stacompare/shipped
 ```
 
 A file passes only when its rewrite draws the same messages as the original, by id and count.

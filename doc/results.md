@@ -62,3 +62,56 @@ A point is one slew and load of a timing deck or one slew of a capacitance deck.
 The sample took 89 s on 8 cores (651 CPU-s with the walks and Python). The whole of `.ci/run` on a clean
 clone, run as `HOME= CI=true taskset -c 0,1 bash .ci/run`, took 798 s on two cores. The faults check of `signoff run`, which runs
 the sample build once for each planted fault, took 369 s of that.
+
+# Liberty invariants
+
+Every shipped ASAP7 Liberty under `$FLOW_HOME/platforms/asap7/lib` (106 files, 558.4 MB unpacked) and every
+library of the sample is parsed, written and parsed again, read by liberty-parser, and read by OpenSTA
+before and after the rewrite. The figures below come from the code of commit 53e8638 on 8 cores, from these
+two runs:
+
+```
+make roundtrip stacompare peer-ci JOBS=6     # 149 s wall, 738 CPU-s with process start-up
+make peer JOBS=4                             # 224 s wall, 934 CPU-s
+```
+
+| invariant | files | compared | disagreements | CPU s of the work itself |
+|---|---|---|---|---|
+| round trip | 106 shipped, 6 merged and 6 per-cell files of ours | 1,435,070 groups and 3,946,598 attributes of the shipped files | 0 | 145.9 in parse, write and parse again |
+| liberty-parser as peer, all files | 106 shipped | 5,381,668 groups and attributes, 7,753,602 values | 0 | ours 59.5, liberty-parser 611.3 |
+| liberty-parser as peer, CI list | 11 shipped, 6 of ours | 440,889 groups and attributes, 638,029 values | 0 | ours 5.5, liberty-parser 58.5 |
+| OpenSTA compare | 106 shipped, 12 of ours | 2,579 cells, 21,344 pins, 142,372 arcs, 876,915 values (635,470 delays, 73,330 checks) | 0 | 307.7, of which 176.7 in OpenSTA |
+
+Our own files also come back byte for byte. The 13 shipped SIMPLE files each draw ten `Warning 1212`
+(FAx1 arcs related to CON) in OpenSTA, and each rewrite draws the same ten. The other 93 files and all of our
+files draw no message. `doc/opensta_messages.md` lists the messages by file, and `doc/opensta_compare.md`
+says what the compare covers.
+
+The peer could read every shipped file and every file we write. It cannot read a bare simple value with an
+inner space, which our parser keeps whole. Three of our hand-written cases hold one, and each is reported as
+a failed peer run with its line, not skipped: `tests/cases/liberty/compact.lib` line 6,
+`tests/cases/liberty/spread.lib` line 7 (reported at line 8, where the continued value ends) and
+`tests/cases/liberty/peer/peer_cannot_read.lib` line 6.
+
+The planted fault that drops the first `when` string in the writer is caught by the round trip of
+`asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz` (148 `when` strings):
+`rewrite differs at library (asap7sc7p5t_INVBUF_RVT_TT_nldm_211120) / cell (BUFx10_ASAP7_75t_R) /
+leakage_power (): item 2 is when : "(A * Y)" against related_pg_pin : VDD`.
+
+## Parser speed
+
+`make bench` parses `asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120` (2.31 MB unpacked) with each parser and
+reports the best of three runs in CPU time. OpenSTA's figure is the CPU time of a process that reads the
+file less that of one that reads nothing. Four runs at commit 53e8638 on an idle machine gave:
+
+| parser | MB/s | ratio to ours |
+|---|---|---|
+| Poplin | 8.7 to 14.3 | 1 |
+| liberty-parser | 0.80 to 1.28 | 0.06 to 0.13 |
+| OpenSTA `read_liberty` | 12.7 to 15.6 | 0.89 to 1.75 |
+
+The lowest of our four figures came from the first run, started while the load average was still 4 from
+the runs above. Peak memory
+(`ru_maxrss`) on the largest file, `asap7sc7p5t_AO_SRAM_SS_nldm_211120` (22.2 MB unpacked), was 170 MB for
+our parser and 211 MB for liberty-parser (`python3 -m poplin.liberty.bench --peer-memory`). Before this
+change our parser read the same file at about 3.3 MB/s. The tree still keeps every value's source text.

@@ -51,14 +51,17 @@ SHIPPED := $(shell cd $(KIT_LIB) 2>/dev/null && find . -name '*.lib' -o -name '*
 OWN := $(patsubst build/%.lib,%,$(wildcard build/lib/*/*.lib build/cells/*/*.lib))
 LIBERTY_CODE := $(wildcard poplin/liberty/*.py poplin/liberty/*.lark)
 ROUNDTRIP := $(PYTHON) -m poplin.liberty.roundtrip
+kit_file = $(or $(firstword $(wildcard $(KIT_LIB)/$(1).lib.gz $(KIT_LIB)/$(1).lib)),$(KIT_LIB)/$(1).lib)
+
+.SECONDEXPANSION:
 
 roundtrip: $(SHIPPED:%=build/roundtrip/shipped/%.txt) $(OWN:%=build/roundtrip/own/%.txt) | $(SETUP)
 	$(ROUNDTRIP) --summary build/roundtrip/shipped --expect $(KIT_LIB)
 	$(ROUNDTRIP) --summary build/roundtrip/own/lib --expect build/lib
 	$(ROUNDTRIP) --summary build/roundtrip/own/cells --expect build/cells
 
-build/roundtrip/shipped/%.txt: $(LIBERTY_CODE) | $(SETUP)
-	$(ROUNDTRIP) $(firstword $(wildcard $(KIT_LIB)/$*.lib.gz $(KIT_LIB)/$*.lib)) --out $@ --rewrite $(@:.txt=.lib)
+build/roundtrip/shipped/%.txt: $$(call kit_file,$$*) $(LIBERTY_CODE) | $(SETUP)
+	$(ROUNDTRIP) $< --out $@ --rewrite $(@:.txt=.lib)
 
 build/roundtrip/own/%.txt: build/%.lib $(LIBERTY_CODE) | $(SETUP)
 	$(ROUNDTRIP) $< --canonical --out $@ --rewrite $(@:.txt=.lib)
@@ -74,9 +77,8 @@ STA_CODE := sta/compare_lib.tcl $(LIBERTY_CODE)
 stacompare: $(SHIPPED:NLDM/%=build/stacompare/shipped/%.txt) $(OWN:%=build/stacompare/own/%.txt) | $(SETUP)
 	$(STACOMPARE) --summary build/stacompare/shipped --expect $(KIT_LIB)/NLDM
 
-build/stacompare/shipped/%.txt: build/roundtrip/shipped/NLDM/%.txt $(STA_CODE) | $(SETUP)
-	-$(STACOMPARE) $(firstword $(wildcard $(KIT_LIB)/NLDM/$*.lib.gz $(KIT_LIB)/NLDM/$*.lib)) \
-	  build/roundtrip/shipped/NLDM/$*.lib --out $@
+build/stacompare/shipped/%.txt: $$(call kit_file,NLDM/$$*) build/roundtrip/shipped/NLDM/%.txt $(STA_CODE) | $(SETUP)
+	-$(STACOMPARE) $< build/roundtrip/shipped/NLDM/$*.lib --out $@
 
 build/stacompare/own/%.txt: build/roundtrip/own/%.txt $(STA_CODE) | $(SETUP)
 	$(STACOMPARE) --own build/$*.lib build/roundtrip/own/$*.lib --out $@
@@ -95,8 +97,8 @@ peer-ci: $(PEER_CI:%=build/peer/ci/%.txt) | $(SETUP)
 	test -n "$(OWN_MERGED)"
 	$(foreach lib,$(OWN_MERGED),$(PEER) $(lib) &&) true
 
-build/peer/%.txt: $(LIBERTY_CODE) | $(SETUP)
-	-$(PEER) $(firstword $(wildcard $(KIT_LIB)/NLDM/$(notdir $*).lib.gz $(KIT_LIB)/NLDM/$(notdir $*).lib)) --out $@
+build/peer/%.txt: $$(call kit_file,NLDM/$$(notdir $$*)) $(LIBERTY_CODE) | $(SETUP)
+	-$(PEER) $< --out $@
 
 bench: | $(SETUP)
 	$(PYTHON) -m poplin.liberty.bench

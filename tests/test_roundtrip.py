@@ -104,6 +104,15 @@ def test_canonical_needs_the_same_bytes():
     assert line.startswith("FAIL small.lib: rewrite is not byte-identical from line 2")
 
 
+def test_canonical_sees_line_endings(tmp_path):
+    path = tmp_path / "crlf.lib"
+    path.write_bytes((CASES / "small.canonical.lib").read_bytes().replace(b"\n", b"\r\n"))
+    assert roundtrip.round_trip(path).startswith("pass")
+    assert roundtrip.round_trip(path, canonical=True) == "FAIL crlf.lib: rewrite is not byte-identical from line 1"
+    path.write_bytes((CASES / "small.canonical.lib").read_bytes() + b"\n")
+    assert roundtrip.round_trip(path, canonical=True).startswith("FAIL crlf.lib: rewrite is not byte-identical")
+
+
 def test_gzip_file_and_rewrite(tmp_path):
     packed = tmp_path / "small.lib.gz"
     packed.write_bytes(gzip.compress((CASES / "small.lib").read_bytes()))

@@ -315,11 +315,14 @@ def _open_text(path):
     return (gzip.open if packed else open)(path, "rt", encoding="utf-8", errors="replace")
 
 
+def read_text(path) -> str:
+    """The text of a plain or gzip Liberty file; a file that cannot be read is a LibertyError."""
+    with _reading(os.fspath(path)), _open_text(path) as stream:
+        return stream.read()
+
+
 def parse_file(path) -> Group:
-    source = os.fspath(path)
-    with _reading(source), _open_text(path) as stream:
-        text = stream.read()
-    return parse(text, source)
+    return parse(read_text(path), os.fspath(path))
 
 
 def read_header(path) -> Group:

@@ -2,12 +2,9 @@ import argparse
 import bisect
 import difflib
 import functools
-import gzip
-import os
 import re
 import sys
 import time
-import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,7 +12,8 @@ from liberty.parser import parse_liberty
 from liberty.types import ArithExpression, EscapedString, NameBitSelection, WithUnit
 
 from .model import Attr, Group, Value
-from .parser import LibertyError, parse, parse_file
+from .parser import LibertyError, parse, parse_file, read_text
+from .results import record, stem
 
 SHOWN = 10  # disagreements printed per file
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -338,19 +336,6 @@ class Lines:
 
 # ONE FILE
 
-def read_text(path) -> str:
-    source = os.fspath(path)
-    try:
-        data = Path(path).read_bytes()
-        if data[:2] == b"\x1f\x8b":
-            data = gzip.decompress(data)
-    except (EOFError, zlib.error, gzip.BadGzipFile) as error:
-        raise LibertyError(f"compressed file is truncated or corrupt ({error})", source=source) from None
-    except OSError as error:
-        raise LibertyError(f"cannot read the file ({error.strerror or error})", source=source) from None
-    return data.decode("utf-8", errors="replace")
-
-
 @dataclass
 class Result:
     name: str
@@ -431,14 +416,6 @@ def check_file(path) -> Result:
     return result
 
 
-def record(line: str, out) -> None:
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".part")
-    partial.write_text(line + "\n")
-    partial.replace(out)
-
-
 # KIT FILES
 
 def family_and_flavour(name: str) -> tuple[str, str | None]:
@@ -481,10 +458,7 @@ def read_list(path) -> list[str]:
 # SUMMARY
 
 def result_name(name: str) -> str:
-    for suffix in (".gz", ".lib"):
-        if name.endswith(suffix):
-            name = name[:-len(suffix)]
-    return name + ".txt"
+    return stem(name) + ".txt"
 
 
 def summarise(folder, expected: list[str] | None = None) -> tuple[list[str], list[str]]:

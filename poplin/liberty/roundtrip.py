@@ -1,15 +1,14 @@
 import argparse
-import gzip
 import os
 import re
 import sys
 import time
-import zlib
 from pathlib import Path
 
 from .compare import first_difference
 from .model import Attr, Group
-from .parser import LibertyError, parse
+from .parser import LibertyError, parse, read_text
+from .results import record, stem
 from .writer import write
 
 _LINE = re.compile(r"(pass|FAIL) (\S+): (.*)")
@@ -17,15 +16,6 @@ _LINE = re.compile(r"(pass|FAIL) (\S+): (.*)")
 
 class RoundTripError(RuntimeError):
     pass
-
-
-def stem(path) -> str:
-    """The path without .lib or .lib.gz, which names its result line."""
-    name = os.fspath(path)
-    for suffix in (".gz", ".lib"):
-        if name.endswith(suffix):
-            name = name[:-len(suffix)]
-    return name
 
 
 def count_items(group: Group) -> tuple[int, int]:
@@ -42,18 +32,6 @@ def count_items(group: Group) -> tuple[int, int]:
 
 
 # ONE FILE
-
-def read_text(path) -> str:
-    try:
-        data = Path(path).read_bytes()
-        if data[:2] == b"\x1f\x8b":
-            data = gzip.decompress(data)
-    except (EOFError, zlib.error, gzip.BadGzipFile) as error:
-        raise LibertyError(f"compressed file is truncated or corrupt ({error})", source=os.fspath(path)) from None
-    except OSError as error:
-        raise LibertyError(f"cannot read the file ({error.strerror or error})", source=os.fspath(path)) from None
-    return data.decode("utf-8", errors="replace")
-
 
 def round_trip(path, rewrite=None, canonical=False) -> str:
     """Parse, write and parse again; the verdict line. With canonical, the written text must also
@@ -79,21 +57,15 @@ def round_trip(path, rewrite=None, canonical=False) -> str:
     difference = first_difference(first, again)
     if difference is not None:
         return f"FAIL {name}: rewrite differs at {difference}"
-    if canonical and written != text:
-        line = next(index for index, (a, b) in enumerate(zip(written.splitlines() + [""],
-                                                               text.splitlines() + [""])) if a != b)
-        return f"FAIL {name}: rewrite is not byte-identical from line {line + 1}"
+    if canonical:
+        raw = Path(path).read_bytes().decode("utf-8", errors="replace")
+        if raw != written:
+            line = next(index for index, (a, b) in enumerate(zip(written.split("\n") + [None],
+                                                                   raw.split("\n") + [None])) if a != b)
+            return f"FAIL {name}: rewrite is not byte-identical from line {line + 1}"
     groups, attributes = count_items(first)
     return (f"pass {name}: {groups} groups, {attributes} attributes, {len(text) / 1e6:.2f} MB, "
             f"read {parsed - started:.2f} s, write {wrote - parsed:.2f} s, reread {reparsed - wrote:.2f} s")
-
-
-def record(line: str, out) -> None:
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".part")
-    partial.write_text(line + "\n")
-    partial.replace(out)
 
 
 # SUMMARY

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .model import Group
 from .parser import LibertyError, parse_file
+from .results import record, stem
 
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "compare_lib.tcl"
 SHOWN = 10  # differences printed per file
@@ -19,14 +20,6 @@ SHOWN = 10  # differences printed per file
 
 class CompareError(RuntimeError):
     pass
-
-
-def stem(path) -> str:
-    name = Path(path).name
-    for suffix in (".gz", ".lib"):
-        if name.endswith(suffix):
-            name = name[:-len(suffix)]
-    return name
 
 
 # LOOKUP PLAN
@@ -437,7 +430,7 @@ def compare(original, rewrite, own=False, work=None, library: Group | None = Non
     """OpenSTA's view of two Liberty files, each read in its own process. The
     lookup points come from the original, or from its tree when given. Without
     work, OpenSTA's files go to a scratch folder that is kept only on failure."""
-    result = Result(stem(original))
+    result = Result(stem(Path(original).name))
     started = time.process_time()
     children = _child_cpu()
     scratch = work is None
@@ -486,7 +479,7 @@ def expected_names(folder) -> set[str]:
     folder = Path(folder)
     if not folder.is_dir():
         raise CompareError(f"{folder} is missing")
-    return {stem(path) for pattern in ("*.lib", "*.lib.gz") for path in folder.glob(pattern)}
+    return {stem(path.name) for pattern in ("*.lib", "*.lib.gz") for path in folder.glob(pattern)}
 
 
 def summary(folder, expect=None) -> tuple[str, bool]:
@@ -597,8 +590,7 @@ def main(argv=None) -> int:
     result = compare(args.files[0], args.files[1], own=args.own, work=args.work)
     line = result.line()
     if args.out:
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(line + "\n")
+        record(line, args.out)
     print(line)
     for problem in result.problems[:SHOWN]:
         print(f"  {problem}")

@@ -42,9 +42,9 @@ table.
 | tool | use |
 |---|---|
 | ngspice 45 with OSDI | every simulation (BSIM-CMG from `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`) |
-| OpenSTA (`sta`) | the timed path check |
+| OpenSTA (`sta`) | the timed path check and the OpenSTA compare of each Liberty file with its rewrite |
 | `signoff` | the project's sign-off: `signoff run signoff/poplin.toml` |
-| Python 3.11 | lark, numpy, pandas, matplotlib; pytest and liberty-parser for the tests |
+| Python 3.11 | lark, numpy, pandas, matplotlib, liberty-parser (the peer parser); pytest for the tests |
 
 `$PDK_ROOT` must hold `asap7` and `$FLOW_HOME` the ORFS flow with `platforms/asap7`. Only a last line
 `SIGNOFF PASS` from `signoff run` counts as signed off. `.ci/run` installs what it needs, runs the tests,

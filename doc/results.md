@@ -60,8 +60,10 @@ A point is one slew and load of a timing deck or one slew of a capacitance deck.
 | BUFx8_ASAP7_75t_R | ff | 4 | 138 | 60.7 | 0.440 |
 
 The sample took 89 s on 8 cores (651 CPU-s with the walks and Python). The whole of `.ci/run` on a clean
-clone, run as `HOME= CI=true taskset -c 0,1 bash .ci/run`, took 798 s on two cores. The faults check of `signoff run`, which runs
-the sample build once for each planted fault, took 369 s of that.
+clone, run as `HOME= CI=true taskset -c 0,1 bash .ci/run`, took 798 s on two cores. The faults check of
+`signoff run`, which runs the sample build once for each planted fault, took 369 s of that. With the Liberty
+invariants in place (commit 34d177d) the same command took 1,254 s on two cores, 424 s of it the faults
+check, which now holds the dropped-when fault as its fourth entry.
 
 # Liberty invariants
 

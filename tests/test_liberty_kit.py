@@ -1,14 +1,12 @@
-import os
 from pathlib import Path
+
+from shipped import kit_folder
 
 from poplin.liberty import parse, parse_file, read_header, write
 
 
 def kit_libraries() -> list[Path]:
-    flow_home = os.environ.get("FLOW_HOME")
-    assert flow_home, "FLOW_HOME is not set"
-    folder = Path(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
-    assert folder.is_dir(), f"{folder} is missing"
+    folder = kit_folder()
     paths = sorted(folder.glob("*.lib")) + sorted(folder.glob("*.lib.gz"))
     assert paths, f"no Liberty files in {folder}"
     return paths

@@ -1,23 +1,16 @@
-import os
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from poplin.liberty import parse, parse_file
+from shipped import kit_folder
+
 from poplin.liberty.peer import (PeerError, check_file, compare, family_and_flavour, main, read_list,
                                  read_text, result_name, summarise)
 
 CASES = Path(__file__).parent / "cases" / "liberty" / "peer"
 CI_LIST = Path(__file__).parent / "cases" / "peer_files.txt"
-
-
-def kit_folder() -> Path:
-    flow_home = os.environ.get("FLOW_HOME")
-    assert flow_home, "FLOW_HOME is not set"
-    folder = Path(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
-    assert folder.is_dir(), f"{folder} is missing"
-    return folder
 
 
 def kit_names() -> list[str]:

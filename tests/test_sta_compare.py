@@ -1,9 +1,10 @@
-import os
 import shutil
 from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from shipped import kit_folder
 
 from poplin.liberty import parse, parse_file, write
 from poplin.liberty.sta_compare import (CompareError, Run, cell_plan, compare, differences,
@@ -32,14 +33,6 @@ def fake_script(folder: Path, body: str) -> Path:
     script = folder / "fake.tcl"
     script.write_text("source $env(POPLIN_STA_PRELUDE)\n" + body + "\n")
     return script
-
-
-def kit_folder() -> Path:
-    flow_home = os.environ.get("FLOW_HOME")
-    assert flow_home, "FLOW_HOME is not set"
-    folder = Path(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
-    assert folder.is_dir(), f"{folder} is missing"
-    return folder
 
 
 # WHOLE COMPARE

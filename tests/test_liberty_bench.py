@@ -96,8 +96,8 @@ def test_failed_sta_read_fails(tmp_path):
 
 
 def test_failed_child_run_fails(tmp_path):
-    with pytest.raises(BenchError, match="time_ours failed: FileNotFoundError"):
-        bench.in_child(bench._time_ours, str(tmp_path / "missing.lib"), 1)
+    with pytest.raises(BenchError, match="parse_times poplin failed: FileNotFoundError"):
+        bench.in_child(bench._parse_times, "poplin", str(tmp_path / "missing.lib"), 1)
 
 
 def test_sta_without_the_library_count_fails(tmp_path):

@@ -74,26 +74,21 @@ def table(size: int, rows: list[tuple[str, float]]) -> str:
 # Each measurement runs in a fresh interpreter, so that ru_maxrss is the peak
 # of that measurement alone and one tool's imports do not slow another.
 
-def _time_ours(path: str, runs: int) -> list[float]:
-    from poplin.liberty.parser import parse
+def _parser(tool: str):
+    if tool == "poplin":
+        from poplin.liberty.parser import parse
+        return parse
+    from liberty.parser import parse_liberty
+    return parse_liberty
 
+
+def _parse_times(tool: str, path: str, runs: int) -> list[float]:
+    parse = _parser(tool)
     text = Path(path).read_text()
     seconds = []
     for _ in range(runs):
         start = time.process_time()
         parse(text)
-        seconds.append(time.process_time() - start)
-    return seconds
-
-
-def _time_peer(path: str, runs: int) -> list[float]:
-    from liberty.parser import parse_liberty
-
-    text = Path(path).read_text()
-    seconds = []
-    for _ in range(runs):
-        start = time.process_time()
-        parse_liberty(text)
         seconds.append(time.process_time() - start)
     return seconds
 
@@ -119,7 +114,10 @@ def in_child(function, *args):
         try:
             return pool.submit(function, *args).result()
         except Exception as error:
-            raise BenchError(f"{function.__name__.strip('_')} failed: {error!r}") from None
+            what = function.__name__.strip("_")
+            if args and isinstance(args[0], str):
+                what += f" {args[0]}"
+            raise BenchError(f"{what} failed: {error!r}") from None
 
 
 # OPENSTA
@@ -184,8 +182,8 @@ def report(peer_memory: bool) -> str:
     with tempfile.TemporaryDirectory(prefix="poplin-bench-") as scratch:
         sample = unpack(folder / SAMPLE, Path(scratch))
         size = sample.stat().st_size
-        ours = best(in_child(_time_ours, str(sample), RUNS))
-        peer = best(in_child(_time_peer, str(sample), RUNS))
+        ours = best(in_child(_parse_times, "poplin", str(sample), RUNS))
+        peer = best(in_child(_parse_times, "liberty-parser", str(sample), RUNS))
         reading, idle = sta_timing(sample, Path(scratch))
     opensta = sta_read_seconds(reading, idle)
 

@@ -14,7 +14,7 @@ $(error $(CELLS))
 endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench
+.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence
 
 all: | $(SETUP)
 	$(MAKE) libs LIST=default
@@ -99,6 +99,20 @@ peer-ci: $(PEER_CI:%=build/peer/ci/%.txt) | $(SETUP)
 
 build/peer/%.txt: $$(call kit_file,NLDM/$$(notdir $$*)) $(LIBERTY_CODE) | $(SETUP)
 	-$(PEER) $< --out $@
+
+# CONVERGENCE STUDY
+# Each phase plans the runs of the next from the results of the one before, and every run is
+# a make target of its own under the job server.
+STUDY := $(PYTHON) -m poplin.spice.convergence
+
+convergence: | $(SETUP)
+	$(STUDY) walks $(if $(STUDY_CELLS),--cells $(STUDY_CELLS)) $(if $(STUDY_CORNERS),--corners $(STUDY_CORNERS))
+	$(MAKE) -f build/convergence/walks.mk
+	$(STUDY) decks $(STUDY_DECKS)
+	$(MAKE) -f build/convergence/decks.mk
+	$(STUDY) references
+	$(MAKE) -f build/convergence/references.mk
+	$(STUDY) report
 
 bench: | $(SETUP)
 	$(PYTHON) -m poplin.liberty.bench

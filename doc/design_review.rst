@@ -19,10 +19,13 @@ name the step of the plan's order of work that will cover them.
      - FAx1_ASAP7_75t_R at tt with A=0, B=1, CI=0: the plain operating point did not finish in 100 s,
        so a sample build would hang until CI's limit.
      - high
-     - The truth table comes from a transient walk. Every deck states ngspice's iteration counts
-       (``itl1``, ``itl2``, ``itl4``), and a run whose search runs out fails with the deck's name and the
-       log's tail. FAx1's convergence recipe is not built yet.
-     - ``tests/test_runner.py`` (a deck with no operating point fails by name). FAx1: step 3.
+     - The truth table comes from a transient walk. Every deck kind takes its search settings and recipe
+       from ``deck.RECIPES``: Newton, dynamic gmin and source stepping, then a transient operating point of
+       10 ps steps for 2 ns. The convergence study runs every recipe on the walks and operating points of
+       all six cells in R, L and SL at three corners, and on every timing and capacitance deck of the R
+       cells.
+     - ``tests/test_convergence.py`` (the stalled state fails by name without the recipe and converges
+       with it); ``make convergence``; ``doc/simulation_settings.md``.
    * - DR2
      - The run-time budget was taken from NAND3xp33. FAx1 costs 10 to 25 times as much per point.
      - high
@@ -98,6 +101,26 @@ name the step of the plan's order of work that will cover them.
        by id and count, and our own files none at all.
      - ``tests/test_sta_compare.py`` (one more or one fewer message, a warning on one of our files);
        ``make stacompare`` in CI; ``doc/opensta_messages.md``.
+   * - DR13
+     - The decks stated ``itl1=100 itl2=50 itl4=10``, ngspice's defaults, and a ``tran`` deck of the DR1
+       state hung for more than nine minutes in ngspice's own transient operating point (10 us in 100 ns
+       steps).
+     - high
+     - Every deck names its transient operating point (10 ps steps for 2 ns) or leaves it out, so the
+       search ends by its settings. Without the recipe the DR1 state fails by name. Two gaps remain and
+       stand in ``signoff/pending``: dynamic stepping ends by its factor floor rather than a stated count,
+       and no count bounds the time points of a transient whose step collapses (the adopted recipe
+       crawled on the FAx1 L walk at ff).
+     - ``tests/test_convergence.py``; ``doc/simulation_settings.md``.
+   * - DR14
+     - The rule "delay and slew move less than 0.2 % or 0.1 ps against a run without the recipe" compares
+       nothing where the recipe is needed, because there the run without it does not converge.
+     - medium
+     - Where the run without the recipe fails, the study builds a reference that starts at the nearest input
+       vector whose operating point converges without the recipe, moves to the deck's state and holds it
+       1 ns plus two settle windows before the edge. A deck with no such reference is a failed row.
+     - ``tests/test_convergence.py`` (a row without a reference fails, the bound just past its limit);
+       ``make convergence``.
    * - DR15
      - ``signoff`` runs a command fault once in a clean copy and once in the faulted copy, so a fault
        whose command is the 106-file round trip costs two more full round trips of CI time.
@@ -106,6 +129,15 @@ name the step of the plan's order of work that will cover them.
        (``asap7sc7p5t_INVBUF_RVT_TT_nldm_220122``). The CI time on two cores is measured with the
        invariants in place.
      - ``[[fault]]`` dropped_when in ``signoff/poplin.toml``; CI time in ``doc/results.md``.
+   * - DR17
+     - Six of the 54 function walks failed in ngspice: NAND3xp33 L at tt, AOI22xp5 R and SL, FAx1 R and SL,
+       and XOR2xp5 SL at ff.
+     - high
+     - The walk takes steps of at most 0.75 ps. In the study five of the six failed again with the walk's
+       10 ps step, and so did AOI22xp5 L and FAx1 L at ff. XOR2xp5 SL at ff did not fail again. All six
+       converge with the adopted recipe. FAx1 L at ff does not (its step collapsed at 1.46 ns) and stands in
+       ``signoff/pending``.
+     - ``tests/test_convergence.py`` runs the six walks; ``make convergence``.
    * - S1
      - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two
        falling receiver tables are exchanged, and no planned check would see it.

@@ -10,7 +10,7 @@ from poplin.char import assemble, checks, function, paths, plan as planning
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, parse_file, write
 from poplin.liberty.merge import MergeError, merge
-from poplin.spice import runner
+from poplin.spice import deck, runner
 
 BUILD = Path("build")
 WANTED = {
@@ -82,6 +82,7 @@ def deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs):
     digest = asap7.file_digest(netlist)
     for spec in specs:
         spec["netlist_digest"] = digest
+        spec["settings"] = deck.settings_text(spec)
     return specs
 
 

@@ -85,7 +85,7 @@ def chain_deck(chain, corner, build="build"):
     lines = [f"* timed path {chain['top']} at {corner}",
              f'.include "{asap7.model_card(corner)}"']
     lines += [f'.include "{path.resolve()}"' for path in netlists.values()]
-    lines += [f".temp {temperature:g}", f".options {deck.SEARCH_LIMITS}", "",
+    lines += [f".temp {temperature:g}", f".options {deck.options_line({})}", "",
               f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
     for cell, name, pins in chain["instances"]:
         nodes = []
@@ -121,6 +121,7 @@ def spice_arrivals(chain, corner, folder, build="build"):
         lines = body + [
             f"v{source} {source} 0 pwl({ramp.pwl()})",
             ".control",
+            deck.recipe({}).search_line(),
             f"tran {deck.seconds(0.1)} {deck.seconds(window)} 0 {deck.seconds(1.0)}",
             f"meas tran arrival trig v({source}) val={vdd / 2:g} {edge}=1 targ v({sink}) val={vdd / 2:g} cross=last",
             'echo "poplin 0 arrival $&arrival"',

@@ -8,13 +8,57 @@ PS = 1e-12
 FF = 1e-15
 
 START_PS = 10.0          # input held at its first level before the edge
+PREROLL_EDGE_PS = 10.0   # input edges that carry a reference deck from its first vector
 SERIES_C_FF = 100.0
 SERIES_R = 1e10
 
-# Iteration counts bound every search so that a stalled operating point or time step
-# ends the run with an error instead of hanging it. gminsteps and srcsteps are left at
-# ngspice's own bounded defaults, because naming both made the BUFx8 operating point fail.
-SEARCH_LIMITS = "itl1=100 itl2=50 itl4=10"
+
+# SEARCH SETTINGS AND RECIPES
+# The operating point is searched by Newton (itl1 iterations), then ngspice's dynamic gmin
+# stepping and Gillespie's source stepping (steps of itl2 iterations each), then a transient
+# operating point when the recipe names one. Every time point of a transient gets itl4
+# iterations. ngspice's own transient operating point runs 10 us in 100 ns steps, which kept
+# one FAx1 deck busy for more than nine minutes, so every deck names its own or none.
+SEARCH_OPTIONS = "itl1=100 itl2=50 itl4=10"
+INITIAL_NEWTON = 1       # optran's first three fields: Newton first, dynamic gmin, Gillespie
+GMIN_STEPPING = 1
+SOURCE_STEPPING = 1
+
+
+@dataclass(frozen=True)
+class Recipe:
+    name: str
+    options: str = ""                 # added to the .options line
+    transient_op: tuple = None        # (step, final time) in ps, None leaves it out
+    walk_step_ps: float = None        # largest step of the function walk, None for the walk's edge time
+
+    def search_line(self):
+        step, final = self.transient_op or (0.0, 1000.0)
+        return (f"optran {INITIAL_NEWTON} {GMIN_STEPPING} {SOURCE_STEPPING} "
+                f"{seconds(step)} {seconds(final)} 0")
+
+
+RECIPES = {recipe.name: recipe for recipe in (
+    Recipe("none"),
+    Recipe("shunt", options="rshunt=1e12"),
+    Recipe("step", walk_step_ps=0.75),
+    Recipe("tranop", transient_op=(10.0, 2000.0)),
+    Recipe("tranop-step", transient_op=(10.0, 2000.0), walk_step_ps=0.75),
+)}
+ADOPTED = "tranop-step"
+
+
+def settings_text(spec):
+    """Every setting a deck takes from its recipe, so that a plan changes when they do."""
+    chosen = recipe(spec)
+    return f"{options_line(spec)}; {chosen.search_line()}; walk step {chosen.walk_step_ps}"
+
+
+def recipe(spec):
+    name = spec.get("recipe", ADOPTED)
+    if name not in RECIPES:
+        raise ValueError(f"unknown recipe {name!r} (known: {', '.join(RECIPES)})")
+    return RECIPES[name]
 
 
 @dataclass(frozen=True)
@@ -76,14 +120,42 @@ class Ramp:
             share = 1.0 - share
         return self.start + self.full * share
 
-    def pwl(self):
+    def pwl(self, first=None):
+        """The edge, after a move from the level `first` (share of VDD) when the deck has a preroll."""
         low, high = (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
-        return (f"0 {low:g} {seconds(self.start)} {low:g} {seconds(self.end)} {high:g} "
-                f"1 {high:g}")
+        return (f"{lead(first, low / self.vdd, self.vdd)}{seconds(self.start)} {low:g} "
+                f"{seconds(self.end)} {high:g} 1 {high:g}")
 
 
-def level_source(pin, value, vdd):
-    return f"v{pin.lower()} {pin.lower()} 0 pwl(0 {value * vdd:g} 1 {value * vdd:g})"
+def lead(first, level, vdd):
+    if first is None:
+        return f"0 {level * vdd:g} "
+    return (f"0 {first * vdd:g} {seconds(START_PS)} {first * vdd:g} "
+            f"{seconds(START_PS + PREROLL_EDGE_PS)} {level * vdd:g} ")
+
+
+def level_source(pin, value, vdd, first=None):
+    return f"v{pin.lower()} {pin.lower()} 0 pwl({lead(first, value, vdd)}1 {value * vdd:g})"
+
+
+# A reference deck starts at another input vector, whose operating point converges without
+# the recipe, and moves to the deck's state a hold time ahead of the measured edge.
+
+def preroll(spec):
+    """(first level of each input, start of the measured edge in ps)."""
+    roll = spec.get("preroll")
+    if roll is None:
+        return {}, START_PS
+    return roll["from"], START_PS + PREROLL_EDGE_PS + roll["hold_ps"]
+
+
+def input_sources(spec, first_ramp, vdd):
+    firsts, _ = preroll(spec)
+    pin = spec["pin"].lower()
+    sources = [f"v{pin} {pin} 0 pwl({first_ramp.pwl(firsts.get(spec['pin']))})"]
+    sources += [level_source(name, value, vdd, firsts.get(name))
+                for name, value in sorted(spec["side"].items())]
+    return sources
 
 
 def instance(cell):
@@ -94,6 +166,10 @@ def loads(cell, value_ff):
     return "\n".join(f"cload_{out.lower()} {out.lower()} 0 {farads(value_ff)}" for out in cell["outputs"])
 
 
+def options_line(spec):
+    return " ".join(filter(None, [SEARCH_OPTIONS, recipe(spec).options, spec.get("options", "")]))
+
+
 def common(spec, netlist_path, model_card):
     corner = asap7.CORNERS[spec["corner"]]
     return {
@@ -101,7 +177,8 @@ def common(spec, netlist_path, model_card):
         "model_card": model_card,
         "netlist": netlist_path,
         "temperature": f"{corner.temperature:g}",
-        "options": " ".join(filter(None, [SEARCH_LIMITS, spec.get("options", "")])),
+        "options": options_line(spec),
+        "search": recipe(spec).search_line(),
         "instance": instance(spec["cell"]),
         "vdd": f"{corner.vdd:g}",
     }
@@ -127,9 +204,8 @@ def render_timing(spec, netlist_path, model_card):
     pin = spec["pin"].lower()
     out = spec["output"].lower()
     edge, out_edge = spec["edge"], spec["output_edge"]
-    first = Ramp(spec["points"][0]["slew"], edge, thresholds, vdd)
-    sources = [f"v{pin} {pin} 0 pwl({first.pwl()})"]
-    sources += [level_source(name, value, vdd) for name, value in sorted(spec["side"].items())]
+    firsts, start = preroll(spec)
+    sources = input_sources(spec, Ramp(spec["points"][0]["slew"], edge, thresholds, vdd, start), vdd)
 
     in_level = thresholds.input(edge) / 100 * vdd
     out_level = thresholds.output(out_edge) / 100 * vdd
@@ -138,10 +214,10 @@ def render_timing(spec, netlist_path, model_card):
     slew_from, slew_to = (lower, upper) if out_edge == "rise" else (upper, lower)
     lines = []
     for point in spec["points"]:
-        ramp = Ramp(point["slew"], edge, thresholds, vdd)
+        ramp = Ramp(point["slew"], edge, thresholds, vdd, start)
         index = point["id"]
         lines += [
-            f"alter @v{pin}[pwl] = [ {ramp.pwl()} ]",
+            f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']))} ]",
             *(f"alter cload_{o.lower()} = {farads(point['load'])}" for o in cell["outputs"]),
             transient(point, ramp),
             # The last crossing is taken so that a glitch ahead of the real edge is passed over.
@@ -185,14 +261,13 @@ def edge_setup(spec):
 
 def render_capacitance(spec, netlist_path, model_card):
     cell, vdd, thresholds, pin, edge = edge_setup(spec)
-    first = Ramp(spec["points"][0]["slew"], edge, thresholds, vdd)
-    sources = [f"v{pin} {pin} 0 pwl({first.pwl()})"]
-    sources += [level_source(name, value, vdd) for name, value in sorted(spec["side"].items())]
+    firsts, start = preroll(spec)
+    sources = input_sources(spec, Ramp(spec["points"][0]["slew"], edge, thresholds, vdd, start), vdd)
     lines = []
     for point in spec["points"]:
-        ramp = Ramp(point["slew"], edge, thresholds, vdd)
+        ramp = Ramp(point["slew"], edge, thresholds, vdd, start)
         index = point["id"]
-        lines += [f"alter @v{pin}[pwl] = [ {ramp.pwl()} ]", transient(point, ramp)]
+        lines += [f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']))} ]", transient(point, ramp)]
         echo = [f"poplin {index}"]
         for part, (start, stop, _) in charge_windows(ramp, thresholds, edge).items():
             lines.append(f"meas tran q{part}{index} integ i(v{pin}) from={seconds(start)} to={seconds(stop)}")
@@ -246,7 +321,8 @@ def render_walk(spec, netlist_path, model_card):
             points.append(f"{seconds(start + hold)} {level:g}")
         sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
     stop = len(vectors) * hold
-    lines = [f"tran {seconds(edge / 10)} {seconds(stop)} 0 {seconds(edge)}"]
+    step = recipe(spec).walk_step_ps or edge
+    lines = [f"tran {seconds(step / 10)} {seconds(stop)} 0 {seconds(step)}"]
     for index in range(len(vectors)):
         at = seconds((index + 1) * hold - edge)
         echo = [f"poplin {index}"]
@@ -260,7 +336,21 @@ def render_walk(spec, netlist_path, model_card):
     return template("cell.sp").substitute(fields)
 
 
+# OPERATING POINT
+
+def render_op(spec, netlist_path, model_card):
+    cell = spec["cell"]
+    vdd = asap7.CORNERS[spec["corner"]].vdd
+    sources = [level_source(pin, value, vdd) for pin, value in zip(cell["inputs"], spec["vector"])]
+    echo = " ".join(f"{out} $&v({out.lower()})" for out in cell["outputs"])
+    fields = common(spec, netlist_path, model_card)
+    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]),
+                  points=f'op\necho "poplin 0 {echo}"')
+    return template("cell.sp").substitute(fields)
+
+
 RENDERERS = {
+    "op": render_op,
     "timing": render_timing,
     "capacitance": render_capacitance,
     "series": render_series,

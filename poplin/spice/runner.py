@@ -18,6 +18,7 @@ RETRIES = 3              # window growths for a point whose measurement did not 
 GROWTH = 4.0
 INCLUDE = re.compile(r'^(\.include\s+")([^"]+)(")', re.M | re.I)
 FATAL = re.compile(r"timestep too small|op failed|fatal error|Simulation interrupted|"
+                   r"operating point could not be simulated|"
                    r"Could not find include|aborted|Error on line|no such vector", re.I)
 
 

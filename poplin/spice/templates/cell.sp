@@ -16,6 +16,7 @@ ${sources}
 ${loads}
 
 .control
+${search}
 set wr_singlescale
 ${points}
 .endc

@@ -24,6 +24,7 @@ rseries ret 0 ${series_r}
 ${loads}
 
 .control
+${search}
 ${points}
 .endc
 .end

@@ -1,0 +1,229 @@
+import json
+
+import pytest
+
+from poplin import config
+from poplin.char import function, plan as planning
+from poplin.kit import asap7
+from poplin.spice import convergence, deck, runner, settings
+from poplin.spice.runner import SimulationError
+
+from test_deck import MODEL, NETLIST, make_spec
+
+ADOPTED_LINE = "optran 1 1 1 1e-11 2e-09 0"
+
+
+# SETTINGS IN EVERY DECK KIND
+
+def control_lines(text):
+    lines = text.splitlines()
+    start = lines.index(".control")
+    return lines[start + 1:lines.index(".endc")]
+
+
+@pytest.mark.parametrize("kind, extra", [
+    ("timing", {"output": "Y", "output_edge": "fall"}),
+    ("capacitance", {"role": "switching"}),
+    ("series", {}),
+])
+def test_recipe_in_cell_decks(kind, extra):
+    text = deck.render(make_spec(kind, **extra), NETLIST, MODEL)
+    assert control_lines(text)[0] == ADOPTED_LINE
+    assert ".options itl1=100 itl2=50 itl4=10" in text.splitlines()
+
+
+def test_recipe_in_walk_and_op():
+    cell = make_spec("timing")["cell"]
+    walk = function.walk_spec(cell, "tt", NETLIST, 0.36)
+    text = deck.render(walk, NETLIST, MODEL)
+    assert control_lines(text)[0] == ADOPTED_LINE
+    assert control_lines(text)[2] == "tran 7.5e-14 3.2e-09 0 7.5e-13"  # 8 vectors of 400 ps, 0.75 ps steps
+    op = {"kind": "op", "name": "op", "cell": cell, "corner": "tt", "vector": [1, 0, 1], "load": 0.36,
+          "points": [{"id": 0, "settle": 0.0}]}
+    text = deck.render(op, NETLIST, MODEL)
+    assert control_lines(text)[0] == ADOPTED_LINE and control_lines(text)[2] == "op"
+
+
+def test_recipe_in_fine_reference():
+    text = settings.fine(deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL))
+    assert control_lines(text)[0] == ADOPTED_LINE
+
+
+def test_recipe_in_timed_path(monkeypatch, tmp_path):
+    from poplin.char import paths
+    netlist = tmp_path / "netlist" / "INVx1_ASAP7_75t_R.sp"
+    netlist.parent.mkdir()
+    netlist.write_text(".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    monkeypatch.setattr(asap7, "model_card", lambda corner: tmp_path / "card.pm")
+    chain = {"top": "t", "instances": [("INVx1_ASAP7_75t_R", "u1", {"A": "a", "Y": "y"})],
+             "net_load_ff": {"y": 1.0}}
+    lines, _ = paths.chain_deck(chain, "tt", build=tmp_path)
+    assert ".options itl1=100 itl2=50 itl4=10" in lines
+
+
+def test_no_recipe_deselects_transient_op():
+    text = deck.render(make_spec("timing", output="Y", output_edge="fall", recipe="none"), NETLIST, MODEL)
+    assert control_lines(text)[0] == "optran 1 1 1 0 1e-09 0"
+
+
+def test_unknown_recipe_fails():
+    with pytest.raises(ValueError, match="unknown recipe 'nokit'"):
+        deck.render(make_spec("timing", output="Y", output_edge="fall", recipe="nokit"), NETLIST, MODEL)
+
+
+# PREROLL
+
+def test_preroll_moves_every_input_from_its_first_vector():
+    spec = make_spec("timing", output="Y", output_edge="fall",
+                     preroll={"from": {"A": 1, "B": 0, "C": 1}, "hold_ps": 500.0})
+    text = deck.render(spec, NETLIST, MODEL)
+    sources = {line.split()[0]: line for line in text.splitlines() if line[:2] in ("va", "vb", "vc")}
+    # A falls to 0 at 10 to 20 ps and rises from 520 ps; B rises to 0.7 V; C stays at 0.7 V
+    assert sources["va"] == "va a 0 pwl(0 0.7 1e-11 0.7 2e-11 0 5.2e-10 0 5.45e-10 0.7 1 0.7)"
+    assert sources["vb"] == "vb b 0 pwl(0 0 1e-11 0 2e-11 0.7 1 0.7)"
+    assert sources["vc"] == "vc c 0 pwl(0 0.7 1e-11 0.7 2e-11 0.7 1 0.7)"
+    stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
+    assert stops == [pytest.approx(605e-12), pytest.approx(660e-12)]  # 520 + 25 + 60, 520 + 50 + 90
+
+
+def test_capacitance_windows_follow_the_preroll():
+    spec = make_spec("capacitance", role="switching", preroll={"from": {"A": 0, "B": 1, "C": 1}, "hold_ps": 500.0})
+    text = deck.render(spec, NETLIST, MODEL)
+    first = [line for line in text.splitlines() if line.startswith("meas tran qwhole0")][0]
+    assert "from=5.225e-10 to=5.425e-10" in first  # 520 + 2.5 to 520 + 22.5
+
+
+# STUDY RULES
+
+@pytest.mark.parametrize("value, reference, unit_bound, passed", [
+    (100.19, 100.0, 0.1, True),     # inside 0.2 % of 100
+    (100.21, 100.0, 0.1, False),    # just past 0.2 %
+    (99.79, 100.0, 0.1, False),
+    (10.09, 10.0, 0.1, True),       # inside 0.1 ps, where 0.2 % is smaller
+    (10.11, 10.0, 0.1, False),
+    (0.4009, 0.4, 0.001, True),     # inside 0.001 fF
+    (0.4011, 0.4, 0.001, False),
+    (None, 0.4, 0.001, False),
+    (0.4, float("nan"), 0.001, False),
+])
+def test_bound(value, reference, unit_bound, passed):
+    assert convergence.within(value, reference, unit_bound) is passed
+
+
+def test_moves_in_picoseconds_and_femtofarads():
+    found = convergence.moves("timing", {"0": {"delay": 10.11e-12, "transition": 20e-12}},
+                              {"0": {"delay": 10e-12, "transition": 20e-12}})
+    assert [(name, passed) for _, name, _, _, _, passed in found] == [("delay", False), ("transition", True)]
+    assert found[0][2] == pytest.approx(0.11)
+    # 0.8 of a 0.7 V swing: a charge of 0.56 fC is 1 fF
+    shares = {"whole": 0.8, "first": 0.4, "second": 0.4}
+    found = convergence.moves("capacitance", {"0": {"whole": 0.5611e-15, "first": 0.28e-15, "second": 0.28e-15}},
+                              {"0": {"whole": 0.56e-15, "first": 0.28e-15, "second": 0.28e-15}}, shares, 0.7)
+    assert found[0][2] == pytest.approx(0.001964, rel=1e-3)
+    assert [passed for *_, passed in found] == [True, True, True]
+    found = convergence.moves("capacitance", {"0": {"whole": 0.5613e-15, "first": None, "second": 0.28e-15}},
+                              {"0": {"whole": 0.56e-15, "first": 0.28e-15, "second": 0.28e-15}}, shares, 0.7)
+    assert [passed for *_, passed in found] == [False, False, True]
+
+
+def test_nearest_converging_vector_in_both_orders():
+    inputs = ["A", "B", "CI"]
+    state = {"A": 0, "B": 1, "CI": 0}
+    near, far = [0, 0, 0], [1, 0, 1]
+    assert convergence.nearest(state, [near, far], inputs) == near
+    assert convergence.nearest(state, [far, near], inputs) == near
+    assert convergence.nearest(state, [], inputs) is None
+
+
+def write_result(folder, name, record):
+    (folder / "results").mkdir(parents=True, exist_ok=True)
+    (folder / "results" / f"{name}.json").write_text(json.dumps(record))
+
+
+def deck_case():
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    return {"kind": "timing", "cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "deck": spec["name"],
+            "spec": spec, "jobs": {deck.ADOPTED: "adopted", "none": "none"}}
+
+
+def test_row_without_reference_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(convergence, "OUT", tmp_path)
+    write_result(tmp_path, "adopted", {"status": "converged", "cpu_s": 1.0,
+                                       "points": {"0": {"delay": 1e-11, "transition": 2e-11}}})
+    row = convergence.compare_case(deck_case(), None, "none")
+    assert not row["passed"]
+    assert row["note"] == "no reference: no input vector converges without the recipe"
+    row = convergence.compare_case(deck_case(), {"status": "failed", "error": "deck x failed"}, "settled")
+    assert not row["passed"] and row["note"] == "reference failed: deck x failed"
+
+
+def test_row_against_reference(tmp_path, monkeypatch):
+    monkeypatch.setattr(convergence, "OUT", tmp_path)
+    write_result(tmp_path, "adopted", {"status": "converged", "cpu_s": 1.0,
+                                       "points": {"0": {"delay": 10.05e-12, "transition": 20e-12}}})
+    reference = {"status": "converged", "points": {"0": {"delay": 10e-12, "transition": 20e-12}}}
+    assert convergence.compare_case(deck_case(), reference, "settled")["passed"]
+    reference["points"]["0"]["delay"] = 9.89e-12
+    row = convergence.compare_case(deck_case(), reference, "settled")
+    assert not row["passed"] and row["worst"][1] == "delay"
+
+
+def test_missing_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(convergence, "OUT", tmp_path)
+    with pytest.raises(convergence.StudyError, match="missing"):
+        convergence.result("absent")
+
+
+def test_garbled_job_fails(tmp_path):
+    spec = tmp_path / "job.json"
+    spec.write_text("{ not json")
+    with pytest.raises(ValueError):
+        convergence.run_job(spec, tmp_path / "out.json")
+    assert not (tmp_path / "out.json").exists()
+
+
+# NGSPICE CASES
+
+def kit_cell(name, corner):
+    data = config.load()
+    cell_plan = config.cell_plan(data, name)
+    view = asap7.load_cell(name)
+    return cell_plan, planning.cell_dict(view), view.netlist
+
+
+def write_netlist(tmp_path, text):
+    path = tmp_path / "netlist.sp"
+    path.write_text(text)
+    return str(path)
+
+
+def test_stalled_state_fails_by_name_without_recipe(tmp_path):
+    # FAx1 R at tt with A on a ramp, B=1 and CI=0: the operating point that once hung for
+    # minutes in ngspice's own transient operating point.
+    _, cell, netlist = kit_cell("FAx1_ASAP7_75t_R", "tt")
+    spec = {"kind": "timing", "name": "timing_CON_A_rise_B1CI0", "cell": cell, "corner": "tt",
+            "netlist": write_netlist(tmp_path, netlist), "thresholds": make_spec("timing")["thresholds"],
+            "output": "CON", "pin": "A", "edge": "rise", "output_edge": "fall", "side": {"B": 1, "CI": 0},
+            "points": [{"id": 0, "slew": 5.0, "load": 0.72, "settle": 40.0}], "recipe": "none"}
+    text = deck.render(spec, spec["netlist"], str(asap7.model_card("tt")))
+    with pytest.raises(SimulationError) as caught:
+        runner.run_ngspice(text, tmp_path / "none", spec["name"], label="FAx1_ASAP7_75t_R at tt")
+    first = str(caught.value).splitlines()[0]
+    assert first.startswith("FAx1_ASAP7_75t_R at tt: deck timing_CON_A_rise_B1CI0 failed in ngspice")
+
+    spec["recipe"] = deck.ADOPTED
+    text = deck.render(spec, spec["netlist"], str(asap7.model_card("tt")))
+    values = runner.run_ngspice(text, tmp_path / "adopted", spec["name"])
+    assert values[0]["delay"] > 0 and values[0]["transition"] > 0
+
+
+@pytest.mark.parametrize("target", ["tt/NAND3xp33_ASAP7_75t_L", "ff/AOI22xp5_ASAP7_75t_R",
+                                    "ff/AOI22xp5_ASAP7_75t_SL", "ff/FAx1_ASAP7_75t_R",
+                                    "ff/FAx1_ASAP7_75t_SL", "ff/XOR2xp5_ASAP7_75t_SL"])
+def test_failing_walks_converge_with_recipe(tmp_path, target):
+    corner, name = target.split("/")
+    cell_plan, cell, netlist = kit_cell(name, corner)
+    spec = function.walk_spec(cell, corner, write_netlist(tmp_path, netlist), cell_plan.loads[0])
+    values = runner.simulate(spec, ".", tmp_path / "walk", None, cell["outputs"], use_cache=False)
+    table = function.truth_table(cell, values, asap7.CORNERS[corner].vdd)
+    assert len(table[cell["outputs"][0]]) == 2 ** len(cell["inputs"])

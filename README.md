@@ -65,6 +65,12 @@ crossing of its own, and transition between the slew thresholds, all read from t
 point whose output does not cross is rerun with a window four times longer, up to three times, and then
 fails the run. Grids are in `cells/asap7.toml`.
 
+Every deck takes its operating-point search and convergence recipe from one place (`deck.ADOPTED`):
+Newton, then ngspice's dynamic gmin and source stepping, then a transient operating point of 10 ps steps
+for 2 ns. A search that runs out fails the run with the deck's name and the log's tail. `make convergence`
+runs the convergence study behind that choice, on every cell of the cell list in R, L and SL at every
+corner. It is a design measurement, not part of CI, and its figures are in `doc/simulation_settings.md`.
+
 Pin capacitance is the input charge between the slew thresholds over the voltage swing between them. It is
 run at the smallest load of the cell's grid, once with side inputs that switch an output and once with side
 inputs that hold every output. We write on every input pin:

@@ -1,4 +1,84 @@
-# Transient settings
+# Simulation settings
+
+## Operating point search and recipe
+
+Every deck kind (function walk, operating point, timing, capacitance, series, the fine reference of
+the settings check and the timed path) takes its search settings and recipe from `deck.RECIPES`,
+named by `deck.ADOPTED`. The `.options` line holds the iteration counts and the first line of the
+control block is an `optran` command, which sets the rest of the search.
+
+| Setting | Value |
+|---|---|
+| Newton iterations of the operating point (`itl1`) | 100 |
+| iterations of each gmin or source step (`itl2`) | 50 |
+| iterations of each time point (`itl4`) | 10 |
+| gmin stepping | ngspice's dynamic stepping (`optran` field 2 = 1), which ends when its step factor falls below 1.00005 |
+| source stepping | Gillespie's stepping (`optran` field 3 = 1), which ends when its raise becomes too small |
+| transient operating point | 10 ps steps for 2 ns, supplies not ramped (`optran 1 1 1 1e-11 2e-09 0`) |
+| largest step of the function walk | 0.75 ps, the step ceiling of the timing decks |
+
+ngspice's own transient operating point runs 10 us in 100 ns steps. That is what kept the FAx1 R
+deck at tt (A on a ramp, B=1, CI=0) busy for more than nine minutes. With the transient operating
+point left out (`optran 1 1 1 0 1e-09 0`, the recipe `none`) the same deck fails by name (4.1 CPU-s for
+two grid points in one probe), and with the adopted one it converges (`tests/test_convergence.py`).
+
+The search has two weaknesses that the study below shows. The number of dynamic gmin and source steps
+is bounded by their factor floors, not by a stated count. No ngspice count bounds the time points of a
+transient either: a run whose step falls to a few femtoseconds goes on until it reaches `delmin`
+(1e-11 of the largest step). In a trial of the study the recipe `shunt` (`rshunt=1e12`) crawled that
+way for more than ten minutes on FAx1 R decks at tt, so the shunt is studied on walks only. The adopted
+recipe crawled the same way on the FAx1 L walk at ff at 1.46 ns. That run was stopped by hand after
+153 CPU-s and counts as not converged. ngspice's `stop after N` ended a crawling run by count in one
+probe ("Too many iterations without convergence") but is not in the decks yet. Both rows stand in
+`signoff/pending`.
+
+### Candidate recipes
+
+| Recipe | What it adds to the search settings |
+|---|---|
+| `none` | nothing, the transient operating point left out |
+| `shunt` | `rshunt=1e12` on every node |
+| `step` | walk steps of at most 0.75 ps instead of the walk's 10 ps edge |
+| `tranop` | the transient operating point above |
+| `tranop-step` | both, adopted |
+
+In probes outside the study, plain Newton, the first step of every search, failed on 238 of the 414 input vectors of the six
+cells in R, L and SL at three corners, because BSIM-CMG through OSDI gives NaN node voltages from a zero
+start. The fixed gmin and source ladders of SPICE3 (`gminsteps=10`, `srcsteps=10`) start from that NaN
+state and failed on 178 of 414 in the same probes. Dynamic gmin stepping and Gillespie's source stepping reset the node
+voltages first, so they are kept.
+
+The function walks failed in a different way. Their time step collapsed at an input edge
+(`Timestep too small`) with the walk's step of 10 ps, on the same cell, corner and flavour each time, and
+steps of at most 0.75 ps (the `step` part) remove that.
+
+### Study
+
+`make convergence` plans and runs the study in three phases under make's job server, one run folder and
+one single-threaded ngspice per run. The first phase runs the function walk of every cell in R, L and SL
+at every corner under each candidate recipe, and the operating point of every input vector without the
+recipe and with the adopted one. Each walk under the adopted recipe is checked against the operating
+points: every output level must agree in logic value and lie within 10 % of VDD of the operating point.
+The figures below come from `make convergence` on the code of this change (8 cores, with other builds
+sharing the machine).
+
+| Runs | Recipe | Cases | Converged | CPU s |
+|---|---|---|---|---|
+| operating point of each vector | `none` | 414 | 409 | 20 |
+| operating point of each vector | `tranop-step` | 414 | 414 | 20 |
+| function walk | `none` | 54 | 47 | 14 |
+| function walk | `shunt` | 54 | 48 | 11 |
+| function walk | `step` | 54 | 52 | 76 |
+| function walk | `tranop` | 54 | 48 | 16 |
+| function walk | `tranop-step` | 54 | 53 | 234 |
+
+The five operating points that need the transient operating point are all FAx1 (R and L). Without the
+recipe the walks of NAND3xp33 L at tt and of AOI22xp5 and FAx1 in all three flavours at ff fail. The shunt
+alone fixed one of them and broke NAND3xp33 SL at ff and FAx1 R at tt. The adopted recipe converges on 53
+walks, and every one of them agrees with the operating points of its vectors. The 54th, FAx1 L at ff,
+crawled at 1.46 ns and was stopped by hand after 153 CPU-s, which is most of the 234 CPU-s above.
+
+## Transient settings
 
 Each timing deck covers one arc, side state and input edge. It loads the models once and
 runs one `tran` per slew and load point. `deck.transient()` sets the step limit tmax to

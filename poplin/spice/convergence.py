@@ -327,16 +327,21 @@ def report(arguments):
     PARTIAL = arguments.partial
     walks = json.loads((OUT / "walks.json").read_text())
     decks = json.loads((OUT / "decks.json").read_text())
+    planned = OUT / "references.json"
+    if not planned.is_file() and not PARTIAL:
+        raise StudyError(f"{planned} is missing; plan the references first")
     references = {(case["cell"], case["corner"], case["deck"]): case
-                  for case in json.loads((OUT / "references.json").read_text())}
+                  for case in (json.loads(planned.read_text()) if planned.is_file() else [])}
 
     # Convergence of every recipe
     counts = {}
     for case in walks + decks:
         for recipe_name, name in case["jobs"].items():
             record = result(name)
-            entry = counts.setdefault((case["kind"], recipe_name), {"cases": 0, "converged": 0, "cpu_s": 0.0})
+            entry = counts.setdefault((case["kind"], recipe_name),
+                                      {"cases": 0, "run": 0, "converged": 0, "cpu_s": 0.0})
             entry["cases"] += 1
+            entry["run"] += record["status"] != "not run"
             entry["converged"] += record["status"] == "converged"
             entry["cpu_s"] += record["cpu_s"]
 
@@ -356,9 +361,10 @@ def report(arguments):
     reference_cpu = sum(result(case["jobs"]["reference"])["cpu_s"]
                         for case in references.values() if "reference" in case["jobs"])
 
-    lines = ["| deck kind | recipe | cases | converged | CPU s |", "|---|---|---|---|---|"]
+    lines = ["| deck kind | recipe | cases | run | converged | CPU s |", "|---|---|---|---|---|---|"]
     for (kind, recipe_name), entry in sorted(counts.items()):
-        lines.append(f"| {kind} | {recipe_name} | {entry['cases']} | {entry['converged']} | {entry['cpu_s']:.0f} |")
+        lines.append(f"| {kind} | {recipe_name} | {entry['cases']} | {entry['run']} | {entry['converged']} | "
+                     f"{entry['cpu_s']:.0f} |")
     lines += ["", f"Reference runs: {sum('reference' in c['jobs'] for c in references.values())}, "
                   f"{reference_cpu:.0f} CPU-s", ""]
 

@@ -78,6 +78,32 @@ alone fixed one of them and broke NAND3xp33 SL at ff and FAx1 R at tt. The adopt
 walks, and every one of them agrees with the operating points of its vectors. The 54th, FAx1 L at ff,
 crawled at 1.46 ns and was stopped by hand after 153 CPU-s, which is most of the 234 CPU-s above.
 
+The second phase runs every timing and capacitance deck at the first and the last point of its grid,
+without the recipe and with the adopted one (`step` renders the same decks as `none`, and `tranop-step`
+the same as `tranop`). It covers the six R cells at three corners and the cell-corners of four failing
+walks (NAND3xp33 L at tt, AOI22xp5 SL, FAx1 SL and XOR2xp5 SL at ff), 896 deck cases. The run was stopped
+when this session's time ran out, after 291 cases had their run without the recipe and 304 their run
+with it (`python3 -m poplin.spice.convergence report --partial`).
+
+| Decks | Recipe | Cases run | Converged | CPU s |
+|---|---|---|---|---|
+| capacitance | `none` | 184 | 181 | 210 |
+| capacitance | `tranop-step` | 192 | 192 | 185 |
+| timing | `none` | 107 | 100 | 704 |
+| timing | `tranop-step` | 112 | 112 | 459 |
+
+Where both runs finished and the run without the recipe converged (101 cases), every delay, transition
+and charge of the adopted recipe equals it exactly, because the search reaches the same operating point
+before the transient operating point is tried. Ten deck states failed without the recipe, all FAx1 R
+(five at tt, five at ff). The third phase, a settled reference for each of them, was not run, so none of
+them has a comparison. They stand in `signoff/pending` by cell, corner and state, with the deck cases
+the study did not reach.
+
+Rebuilt with the adopted settings (`make sample` on the code of this change), NAND3xp33 R and BUFx8 R
+at tt, ss and ff gave 3,979 of the 5,730 values of their decks to the last printed digit, every delay and
+transition among them. The other 1,751 are charges of the capacitance decks, which moved by at most
+0.131 % (9.3e-20 C, below 0.0004 fF).
+
 ## Transient settings
 
 Each timing deck covers one arc, side state and input edge. It loads the models once and

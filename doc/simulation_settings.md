@@ -27,7 +27,7 @@ is bounded by their factor floors, not by a stated count. No ngspice count bound
 transient either: a run whose step falls to a few femtoseconds goes on until it reaches `delmin`
 (1e-11 of the largest step). In a trial of the study the recipe `shunt` (`rshunt=1e12`) crawled that
 way for more than ten minutes on FAx1 R decks at tt, so the shunt is studied on walks only. The adopted
-recipe crawled the same way on the FAx1 L walk at ff at 1.46 ns. That run was stopped by hand after
+recipe crawled the same way on the FAx1 L walk at ff at 1.46 ns. That run was killed after
 153 CPU-s and counts as not converged. ngspice's `stop after N` ended a crawling run by count in one
 probe ("Too many iterations without convergence") but is not in the decks yet. Both rows stand in
 `signoff/pending`.
@@ -76,7 +76,7 @@ The five operating points that need the transient operating point are all FAx1 (
 recipe the walks of NAND3xp33 L at tt and of AOI22xp5 and FAx1 in all three flavours at ff fail. The shunt
 alone fixed one of them and broke NAND3xp33 SL at ff and FAx1 R at tt. The adopted recipe converges on 53
 walks, and every one of them agrees with the operating points of its vectors. The 54th, FAx1 L at ff,
-crawled at 1.46 ns and was stopped by hand after 153 CPU-s, which is most of the 234 CPU-s above.
+crawled at 1.46 ns and was killed after 153 CPU-s, which is most of the 234 CPU-s above.
 
 The second phase runs every timing and capacitance deck at the first and the last point of its grid,
 without the recipe and with the adopted one (`step` renders the same decks as `none`, and `tranop-step`

@@ -107,10 +107,10 @@ name the step of the plan's order of work that will cover them.
        steps).
      - high
      - Every deck names its transient operating point (10 ps steps for 2 ns) or leaves it out, so the
-       search ends by its settings. Without the recipe the DR1 state fails by name. Two gaps remain and
-       stand in ``signoff/pending``: dynamic stepping ends by its factor floor rather than a stated count,
-       and no count bounds the time points of a transient whose step collapses (the adopted recipe
-       crawled on the FAx1 L walk at ff).
+       search ends by its settings, and every transient is interrupted by a breakpoint (``stop after N``)
+       after ten times the points its window needs at the largest step. Without the recipe the DR1 state
+       fails by name. Dynamic gmin and source stepping still end by their factor floors rather than a
+       stated count, and that row stands in ``signoff/pending``.
      - ``tests/test_convergence.py``; ``doc/simulation_settings.md``.
    * - DR14
      - The rule "delay and slew move less than 0.2 % or 0.1 ps against a run without the recipe" compares

@@ -37,7 +37,8 @@ def test_recipe_in_walk_and_op():
     walk = function.walk_spec(cell, "tt", NETLIST, 0.36)
     text = deck.render(walk, NETLIST, MODEL)
     assert control_lines(text)[0] == ADOPTED_LINE
-    assert control_lines(text)[2] == "tran 7.5e-14 3.2e-09 0 7.5e-13"  # 8 vectors of 400 ps, 0.75 ps steps
+    # 8 vectors of 400 ps in 0.75 ps steps need 4,267 points
+    assert control_lines(text)[1:4] == ["stop after 42667", "set wr_singlescale", "tran 7.5e-14 3.2e-09 0 7.5e-13"]
     op = {"kind": "op", "name": "op", "cell": cell, "corner": "tt", "vector": [1, 0, 1], "load": 0.36,
           "points": [{"id": 0, "settle": 0.0}]}
     text = deck.render(op, NETLIST, MODEL)
@@ -59,6 +60,22 @@ def test_recipe_in_timed_path(monkeypatch, tmp_path):
              "net_load_ff": {"y": 1.0}}
     lines, _ = paths.chain_deck(chain, "tt", build=tmp_path)
     assert ".options itl1=100 itl2=50 itl4=10" in lines
+
+
+def test_point_limit_follows_the_longest_transient():
+    text = "tran 1e-14 1e-10 0 1e-13\nmeas tran x\ntran 1e-14 3e-10 0 2e-13\n"
+    assert deck.point_limit(text) == "\nstop after 15000"   # 10 x 300 ps / 0.2 ps
+    assert deck.point_limit('op\necho "poplin 0"') == ""
+
+
+def test_point_limit_interrupts_by_name(tmp_path):
+    text = deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL)
+    limited = text.replace("stop after 2000", "stop after 3")
+    assert limited != text
+    with pytest.raises(SimulationError, match="interrupted"):
+        runner.run_ngspice(limited.replace('.include "models/7nm_TT.pm"\n', "").replace(
+            f'.include "{NETLIST}"\n', ".subckt NAND3xp33_ASAP7_75t_R vss vdd a b c y\nr1 a y 1k\n.ends\n"),
+            tmp_path, "limited")
 
 
 def test_no_recipe_deselects_transient_op():
@@ -227,3 +244,11 @@ def test_failing_walks_converge_with_recipe(tmp_path, target):
     values = runner.simulate(spec, ".", tmp_path / "walk", None, cell["outputs"], use_cache=False)
     table = function.truth_table(cell, values, asap7.CORNERS[corner].vdd)
     assert len(table[cell["outputs"][0]]) == 2 ** len(cell["inputs"])
+
+
+def test_row_of_failed_recipe_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(convergence, "OUT", tmp_path)
+    reference = {"status": "converged", "points": {"0": {"delay": 10e-12, "transition": 20e-12}}}
+    record = {"status": "failed", "error": "deck y failed in ngspice: tran simulation interrupted", "points": {}}
+    row = convergence.compare_case(deck_case(), reference, "settled", record)
+    assert not row["passed"] and row["note"] == "recipe failed: deck y failed in ngspice: tran simulation interrupted"

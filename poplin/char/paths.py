@@ -118,11 +118,12 @@ def spice_arrivals(chain, corner, folder, build="build"):
     for edge in ("rise", "fall"):
         ramp = deck.Ramp(chain["input_slew_ps"], edge, thresholds, vdd)
         window = ramp.end + chain["window_ps"]
+        tran = f"tran {deck.seconds(0.1)} {deck.seconds(window)} 0 {deck.seconds(1.0)}"
         lines = body + [
             f"v{source} {source} 0 pwl({ramp.pwl()})",
             ".control",
-            deck.recipe({}).search_line(),
-            f"tran {deck.seconds(0.1)} {deck.seconds(window)} 0 {deck.seconds(1.0)}",
+            deck.recipe({}).search_line() + deck.point_limit(tran),
+            tran,
             f"meas tran arrival trig v({source}) val={vdd / 2:g} {edge}=1 targ v({sink}) val={vdd / 2:g} cross=last",
             'echo "poplin 0 arrival $&arrival"',
             ".endc", ".end", ""]

@@ -12,12 +12,13 @@ from poplin.spice import deck, runner
 
 OUT = Path("build") / "convergence"
 FLAVOURS = ("R", "L", "SL")
-WALK_RECIPES = ("none", "shunt", "step", "tranop", "tranop-step")
-# The shunt is left out of the timing and capacitance decks: on FAx1 R at tt its transients
-# cut the step to about 2 fs and crawled for more than ten minutes, and no ngspice count
-# bounds the time points of a transient.
-DECK_RECIPES = ("none", "step", "tranop", "tranop-step")
-OP_RECIPES = ("none", deck.ADOPTED)
+WALK_RECIPES = tuple(deck.RECIPES)
+OP_RECIPES = tuple(name for name, recipe in deck.RECIPES.items() if recipe.transient_op or name == "none")
+# Every timing and capacitance deck runs without a recipe and with the adopted one. A recipe
+# that adds only a transient operating point renders a different deck but takes the same path
+# wherever the search converges without it, so the other candidates run only where it fails.
+DECK_RECIPES = ("none", "tranop-step", "shunt-tranop-step")
+FAILING_RECIPES = tuple(name for name in OP_RECIPES if name not in DECK_RECIPES)
 
 RELATIVE_BOUND = 0.002
 TIME_BOUND_PS = 0.1
@@ -248,7 +249,8 @@ def plan_references():
         state = initial_vector(spec)
         vector = nearest(state, vectors.get((case["cell"], case["corner"]), []), spec["cell"]["inputs"])
         entry = {"kind": case["kind"], "cell": case["cell"], "corner": case["corner"], "deck": case["deck"],
-                 "state": state, "from": vector, "runs": {}}
+                 "state": state, "from": vector,
+                 "runs": {name: dict(spec, recipe=name) for name in FAILING_RECIPES}}
         if vector is not None:
             entry["runs"]["reference"] = reference_spec(spec, vector)
         references.append(entry)
@@ -261,14 +263,14 @@ def state_text(state):
     return "".join(f"{pin}{value}" for pin, value in sorted(state.items()))
 
 
-def compare_case(case, reference_record, reference_name):
-    """A study row for the adopted recipe on one deck case."""
+def compare_case(case, reference_record, reference_name, record=None):
+    """A study row for one recipe on one deck case, the adopted one unless its record is given."""
     spec = case["spec"]
-    adopted = result(case["jobs"][deck.ADOPTED])
+    adopted = record or result(case["jobs"][deck.ADOPTED])
     row = {"cell": case["cell"], "corner": case["corner"], "deck": case["deck"], "kind": case["kind"],
            "reference": reference_name, "worst": None, "passed": False, "note": ""}
     if adopted["status"] != "converged":
-        row["note"] = f"adopted recipe failed: {adopted['error']}"
+        row["note"] = f"recipe failed: {adopted['error']}"
         return row
     if reference_record is None:
         row["note"] = "no reference: no input vector converges without the recipe"
@@ -335,8 +337,10 @@ def report(arguments):
 
     # Convergence of every recipe
     counts = {}
-    for case in walks + decks:
+    for case in walks + decks + list(references.values()):
         for recipe_name, name in case["jobs"].items():
+            if recipe_name == "reference":
+                continue
             record = result(name)
             entry = counts.setdefault((case["kind"], recipe_name),
                                       {"cases": 0, "run": 0, "converged": 0, "cpu_s": 0.0})
@@ -345,8 +349,9 @@ def report(arguments):
             entry["converged"] += record["status"] == "converged"
             entry["cpu_s"] += record["cpu_s"]
 
-    # The adopted recipe against its reference
+    # Each recipe against its reference
     rows = walk_rows(walks)
+    candidates = {}
     for case in decks:
         key = (case["cell"], case["corner"], case["deck"])
         if key in references:
@@ -356,6 +361,11 @@ def report(arguments):
             label = (f"settled from {''.join(map(str, entry['from']))}" if entry["from"] is not None
                      else "none")
             rows.append(compare_case(case, record, label))
+            for recipe_name in FAILING_RECIPES:
+                if recipe_name in entry["jobs"]:
+                    row = compare_case(case, record, label, result(entry["jobs"][recipe_name]))
+                    candidates.setdefault(recipe_name, []).append(row)
+            candidates.setdefault(deck.ADOPTED, []).append(rows[-1])
         else:
             rows.append(compare_case(case, result(case["jobs"]["none"]), "run without the recipe"))
     reference_cpu = sum(result(case["jobs"]["reference"])["cpu_s"]
@@ -383,8 +393,18 @@ def report(arguments):
             text = f"{item[1]} {item[2]:+.4f} {unit}{share}, bound {item[4]:.4f} {unit}"
         lines.append(f"| {kind} | {reference_name} | {len(group)} | {sum(r['passed'] for r in group)} | {text} |")
 
+    lines += ["", "| recipe | states that need one | passed against the settled reference | worst move |",
+              "|---|---|---|---|"]
+    for recipe_name, group in sorted(candidates.items()):
+        worst = [(row["worst"], row["kind"]) for row in group if row["worst"] is not None]
+        text = "-"
+        if worst:
+            item, kind = max(worst, key=lambda pair: abs(pair[0][2]) / pair[0][4])
+            text = describe(item, kind)
+        lines.append(f"| {recipe_name} | {len(group)} | {sum(r['passed'] for r in group)} | {text} |")
+
     failed = [row for row in rows if not row["passed"]]
-    lines += ["", f"{len(rows) - len(failed)} of {len(rows)} study rows pass"]
+    lines += ["", f"{len(rows) - len(failed)} of {len(rows)} study rows of the adopted recipe pass"]
     for row in failed:
         lines.append(f"FAIL {row['cell']} {row['corner']} {row['deck']} ({row['reference']}): "
                      f"{row['note'] or describe(row['worst'], row['kind'])}")

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from importlib import resources
 from string import Template
@@ -24,28 +25,48 @@ INITIAL_NEWTON = 1       # optran's first three fields: Newton first, dynamic gm
 GMIN_STEPPING = 1
 SOURCE_STEPPING = 1
 
+# No option bounds the time points of a transient, and one whose step collapses to a few
+# femtoseconds can run for many minutes. A breakpoint (stop after N) interrupts every transient
+# of a deck after this many times the points its window needs at the largest step.
+POINT_LIMIT = 10
+
 
 @dataclass(frozen=True)
 class Recipe:
     name: str
     options: str = ""                 # added to the .options line
-    transient_op: tuple = None        # (step, final time) in ps, None leaves it out
+    transient_op: tuple = None        # (step, final time, supply ramp) in ps, None leaves it out
     walk_step_ps: float = None        # largest step of the function walk, None for the walk's edge time
 
     def search_line(self):
-        step, final = self.transient_op or (0.0, 1000.0)
+        step, final, ramp = self.transient_op or (0.0, 1000.0, 0.0)
         return (f"optran {INITIAL_NEWTON} {GMIN_STEPPING} {SOURCE_STEPPING} "
-                f"{seconds(step)} {seconds(final)} 0")
+                f"{seconds(step)} {seconds(final)} {seconds(ramp)}")
 
 
 RECIPES = {recipe.name: recipe for recipe in (
     Recipe("none"),
     Recipe("shunt", options="rshunt=1e12"),
     Recipe("step", walk_step_ps=0.75),
-    Recipe("tranop", transient_op=(10.0, 2000.0)),
-    Recipe("tranop-step", transient_op=(10.0, 2000.0), walk_step_ps=0.75),
+    Recipe("tranop", transient_op=(10.0, 2000.0, 0.0)),
+    Recipe("tranop-step", transient_op=(10.0, 2000.0, 0.0), walk_step_ps=0.75),
+    Recipe("long-step", transient_op=(100.0, 10000.0, 0.0), walk_step_ps=0.75),
+    Recipe("ramp-step", transient_op=(10.0, 2000.0, 200.0), walk_step_ps=0.75),
+    Recipe("shunt-tranop-step", options="rshunt=1e12", transient_op=(10.0, 2000.0, 0.0), walk_step_ps=0.75),
 )}
 ADOPTED = "tranop-step"
+
+
+def point_limit(points_text):
+    """The stop line for the transients of a deck, or nothing for a deck without one."""
+    needed = []
+    for line in points_text.splitlines():
+        words = line.split()
+        if words[:1] == ["tran"]:
+            needed.append(float(words[2]) / float(words[4]))
+    if not needed:
+        return ""
+    return f"\nstop after {math.ceil(POINT_LIMIT * max(needed))}"
 
 
 def settings_text(spec):
@@ -88,6 +109,11 @@ class Thresholds:
 
 def template(name):
     return Template(resources.files("poplin.spice").joinpath("templates", name).read_text())
+
+
+def substitute(name, fields):
+    fields = dict(fields, search=fields["search"] + point_limit(fields["points"]))
+    return template(name).substitute(fields)
 
 
 def seconds(value_ps):
@@ -231,7 +257,7 @@ def render_timing(spec, netlist_path, model_card):
     fields = common(spec, netlist_path, model_card)
     fields.update(sources="\n".join(sources), loads=loads(cell, spec["points"][0]["load"]),
                   points="\n".join(lines))
-    return template("cell.sp").substitute(fields)
+    return substitute("cell.sp", fields)
 
 
 # CAPACITANCE
@@ -275,7 +301,7 @@ def render_capacitance(spec, netlist_path, model_card):
         lines += [f'echo "{" ".join(echo)}"', "destroy all"]
     fields = common(spec, netlist_path, model_card)
     fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points="\n".join(lines))
-    return template("cell.sp").substitute(fields)
+    return substitute("cell.sp", fields)
 
 
 def render_series(spec, netlist_path, model_card):
@@ -300,7 +326,7 @@ def render_series(spec, netlist_path, model_card):
         series_c=farads(SERIES_C_FF), series_r=f"{SERIES_R:g}",
         series_tau=f"{SERIES_C_FF * FF * SERIES_R * 1e6:g} us",
         loads=loads(cell, spec["load"]), points="\n".join(lines))
-    return template("series.sp").substitute(fields)
+    return substitute("series.sp", fields)
 
 
 # FUNCTION WALK
@@ -333,7 +359,7 @@ def render_walk(spec, netlist_path, model_card):
         lines.append(f'echo "{" ".join(echo)}"')
     fields = common(spec, netlist_path, model_card)
     fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points="\n".join(lines))
-    return template("cell.sp").substitute(fields)
+    return substitute("cell.sp", fields)
 
 
 # OPERATING POINT
@@ -346,7 +372,7 @@ def render_op(spec, netlist_path, model_card):
     fields = common(spec, netlist_path, model_card)
     fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]),
                   points=f'op\necho "poplin 0 {echo}"')
-    return template("cell.sp").substitute(fields)
+    return substitute("cell.sp", fields)
 
 
 RENDERERS = {

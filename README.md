@@ -67,7 +67,8 @@ fails the run. Grids are in `cells/asap7.toml`.
 
 Every deck takes its operating-point search and convergence recipe from one place (`deck.ADOPTED`):
 Newton, then ngspice's dynamic gmin and source stepping, then a transient operating point of 10 ps steps
-for 2 ns. A search that runs out fails the run with the deck's name and the log's tail. `make convergence`
+for 2 ns, and every transient is interrupted after ten times the time points its window needs at its
+largest step. A search that runs out fails the run with the deck's name and the log's tail. `make convergence`
 runs the convergence study behind that choice, on every cell of the cell list in R, L and SL at every
 corner. It is a design measurement, not part of CI, and its figures are in `doc/simulation_settings.md`.
 

@@ -4,8 +4,9 @@
 
 Every deck kind (function walk, operating point, timing, capacitance, series, the fine reference of
 the settings check and the timed path) takes its search settings and recipe from `deck.RECIPES`,
-named by `deck.ADOPTED`. The `.options` line holds the iteration counts and the first line of the
-control block is an `optran` command, which sets the rest of the search.
+named by `deck.ADOPTED`. The `.options` line holds the iteration counts, and the control block starts
+with an `optran` command, which sets the rest of the operating-point search, and a `stop after` line,
+which bounds every transient of the deck.
 
 | Setting | Value |
 |---|---|
@@ -15,6 +16,7 @@ control block is an `optran` command, which sets the rest of the search.
 | gmin stepping | ngspice's dynamic stepping (`optran` field 2 = 1), which ends when its step factor falls below 1.00005 |
 | source stepping | Gillespie's stepping (`optran` field 3 = 1), which ends when its raise becomes too small |
 | transient operating point | 10 ps steps for 2 ns, supplies not ramped (`optran 1 1 1 1e-11 2e-09 0`) |
+| time points of each transient | at most ten times the window over the largest step (`stop after N`) |
 | largest step of the function walk | 0.75 ps, the step ceiling of the timing decks |
 
 ngspice's own transient operating point runs 10 us in 100 ns steps. That is what kept the FAx1 R
@@ -22,15 +24,21 @@ deck at tt (A on a ramp, B=1, CI=0) busy for more than nine minutes. With the tr
 point left out (`optran 1 1 1 0 1e-09 0`, the recipe `none`) the same deck fails by name (4.1 CPU-s for
 two grid points in one probe), and with the adopted one it converges (`tests/test_convergence.py`).
 
-The search has two weaknesses that the study below shows. The number of dynamic gmin and source steps
-is bounded by their factor floors, not by a stated count. No ngspice count bounds the time points of a
-transient either: a run whose step falls to a few femtoseconds goes on until it reaches `delmin`
-(1e-11 of the largest step). In a trial of the study the recipe `shunt` (`rshunt=1e12`) crawled that
-way for more than ten minutes on FAx1 R decks at tt, so the shunt is studied on walks only. The adopted
-recipe crawled the same way on the FAx1 L walk at ff at 1.46 ns. That run was killed after
-153 CPU-s and counts as not converged. ngspice's `stop after N` ended a crawling run by count in one
-probe ("Too many iterations without convergence") but is not in the decks yet. Both rows stand in
-`signoff/pending`.
+A transient whose step collapses to a few femtoseconds is not stopped by any iteration count, and
+ngspice ignores `itl5`. In a first trial of the study, runs with `rshunt=1e12` crawled that way for more
+than ten minutes on FAx1 R decks at tt. The `stop after N` breakpoint interrupts each transient after N
+time points, and the run then fails with "tran simulation interrupted" and the deck's name. N is ten
+times the largest ratio of window to largest step over the deck's transients (42,667 for a walk of
+eight vectors). The number of dynamic gmin and source steps is still bounded by their factor floors
+rather than by a stated count, and that row stands in `signoff/pending`.
+
+In probes outside the study, plain Newton, the first step of every search, failed on 238 of the 414
+input vectors of the six cells in R, L and SL at three corners, because BSIM-CMG through OSDI gives NaN
+node voltages from a zero start. The fixed gmin and source ladders of SPICE3 (`gminsteps=10`,
+`srcsteps=10`) start from that NaN state and failed on 178 of 414 in the same probes. Dynamic gmin
+stepping and Gillespie's source stepping reset the node voltages first, so they are kept. The function
+walks failed in a different way: their time step collapsed at an input edge (`Timestep too small`) with
+the walk's step of 10 ps, on the same cell, corner and flavour each time.
 
 ### Candidate recipes
 
@@ -41,16 +49,9 @@ probe ("Too many iterations without convergence") but is not in the decks yet. B
 | `step` | walk steps of at most 0.75 ps instead of the walk's 10 ps edge |
 | `tranop` | the transient operating point above |
 | `tranop-step` | both, adopted |
-
-In probes outside the study, plain Newton, the first step of every search, failed on 238 of the 414 input vectors of the six
-cells in R, L and SL at three corners, because BSIM-CMG through OSDI gives NaN node voltages from a zero
-start. The fixed gmin and source ladders of SPICE3 (`gminsteps=10`, `srcsteps=10`) start from that NaN
-state and failed on 178 of 414 in the same probes. Dynamic gmin stepping and Gillespie's source stepping reset the node
-voltages first, so they are kept.
-
-The function walks failed in a different way. Their time step collapsed at an input edge
-(`Timestep too small`) with the walk's step of 10 ps, on the same cell, corner and flavour each time, and
-steps of at most 0.75 ps (the `step` part) remove that.
+| `long-step` | a transient operating point of 100 ps steps for 10 ns, and the walk step |
+| `ramp-step` | the transient operating point with the supplies ramped over 200 ps, and the walk step |
+| `shunt-tranop-step` | `rshunt=1e12`, the transient operating point and the walk step |
 
 ### Study
 

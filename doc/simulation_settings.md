@@ -57,53 +57,72 @@ the walk's step of 10 ps, on the same cell, corner and flavour each time.
 
 `make convergence` plans and runs the study in three phases under make's job server, one run folder and
 one single-threaded ngspice per run. The first phase runs the function walk of every cell in R, L and SL
-at every corner under each candidate recipe, and the operating point of every input vector without the
-recipe and with the adopted one. Each walk under the adopted recipe is checked against the operating
-points: every output level must agree in logic value and lie within 10 % of VDD of the operating point.
-The figures below come from `make convergence` on the code of this change (8 cores, with other builds
-sharing the machine).
+at every corner under each candidate, and the operating point of every input vector without a recipe and
+under every candidate with a transient operating point. Each walk under the adopted recipe is checked
+against the operating points of its vectors: every output level must agree in logic value and lie within
+10 % of VDD of the operating point. The second phase runs every timing and capacitance deck at the first
+and the last point of its grid without a recipe, with the adopted one and with `shunt-tranop-step`. The
+third phase gives each deck that fails without a recipe a settled reference (the nearest input vector
+whose operating point converges without a recipe, moved to the deck's state and held 1 ns plus two
+settle windows before the edge) and runs the other candidates on it.
 
-| Runs | Recipe | Cases | Converged | CPU s |
-|---|---|---|---|---|
-| operating point of each vector | `none` | 414 | 409 | 20 |
-| operating point of each vector | `tranop-step` | 414 | 414 | 20 |
-| function walk | `none` | 54 | 47 | 14 |
-| function walk | `shunt` | 54 | 48 | 11 |
-| function walk | `step` | 54 | 52 | 76 |
-| function walk | `tranop` | 54 | 48 | 16 |
-| function walk | `tranop-step` | 54 | 53 | 234 |
+The figures below come from `make convergence` on the code of commit adce0fa, on 8 cores shared with
+other builds, and `python3 -m poplin.spice.convergence report --partial`. The second phase was stopped
+with one run left (a capacitance deck of FAx1 L at tt without a recipe, still crawling towards its point
+limit), the runs of `shunt-tranop-step` were stopped after 1,588 of 2,046 deck cases, and the third phase
+was not run.
 
-The five operating points that need the transient operating point are all FAx1 (R and L). Without the
-recipe the walks of NAND3xp33 L at tt and of AOI22xp5 and FAx1 in all three flavours at ff fail. The shunt
-alone fixed one of them and broke NAND3xp33 SL at ff and FAx1 R at tt. The adopted recipe converges on 53
-walks, and every one of them agrees with the operating points of its vectors. The 54th, FAx1 L at ff,
-crawled at 1.46 ns and was killed after 153 CPU-s, which is most of the 234 CPU-s above.
+| Runs | Recipe | Cases | Run | Converged | CPU s |
+|---|---|---|---|---|---|
+| operating point of each vector | `none` | 414 | 414 | 409 | 30 |
+| operating point of each vector | every recipe with a transient operating point | 414 | 414 | 414 | 30 to 31 each |
+| function walk | `none` | 54 | 54 | 47 | 22 |
+| function walk | `shunt` | 54 | 54 | 48 | 16 |
+| function walk | `step` | 54 | 54 | 52 | 125 |
+| function walk | `tranop` | 54 | 54 | 48 | 25 |
+| function walk | `tranop-step` (adopted) | 54 | 54 | 53 | 680 |
+| function walk | `long-step` | 54 | 54 | 53 | 716 |
+| function walk | `ramp-step` | 54 | 54 | 54 | 136 |
+| function walk | `shunt-tranop-step` | 54 | 54 | 54 | 237 |
+| capacitance decks | `none` | 1,290 | 1,289 | 1,272 | 4,099 |
+| capacitance decks | `tranop-step` (adopted) | 1,290 | 1,290 | 1,284 | 5,004 |
+| capacitance decks | `shunt-tranop-step` | 1,290 | 1,098 | 1,098 | 771 |
+| timing decks | `none` | 756 | 756 | 738 | 3,971 |
+| timing decks | `tranop-step` (adopted) | 756 | 756 | 756 | 4,128 |
+| timing decks | `shunt-tranop-step` | 756 | 490 | 488 | 1,193 |
 
-The second phase runs every timing and capacitance deck at the first and the last point of its grid,
-without the recipe and with the adopted one (`step` renders the same decks as `none`, and `tranop-step`
-the same as `tranop`). It covers the six R cells at three corners and the cell-corners of four failing
-walks (NAND3xp33 L at tt, AOI22xp5 SL, FAx1 SL and XOR2xp5 SL at ff), 896 deck cases. The run was stopped
-when this session's time ran out, after 291 cases had their run without the recipe and 304 their run
-with it (`python3 -m poplin.spice.convergence report --partial`).
+The deck cases cover 53 of the 54 cell-corners. FAx1 L at ff has no decks in the study, because its
+walk under the adopted recipe crawls from 1.46 ns and stops at its point limit, so no truth table was
+taken from it. `ramp-step` and `shunt-tranop-step` converge that walk.
 
-| Decks | Recipe | Cases run | Converged | CPU s |
-|---|---|---|---|---|
-| capacitance | `none` | 184 | 181 | 210 |
-| capacitance | `tranop-step` | 192 | 192 | 185 |
-| timing | `none` | 107 | 100 | 704 |
-| timing | `tranop-step` | 112 | 112 | 459 |
+The five operating points that need the transient operating point are all FAx1 (R and L). Without a
+recipe the walks of NAND3xp33 L at tt and of AOI22xp5 and FAx1 in all three flavours at ff fail. The
+adopted recipe converges on the other 53 walks, the six of the design review among them, and each of the
+53 agrees with the operating points of its vectors.
 
-Where both runs finished and the run without the recipe converged (101 cases), every delay, transition
-and charge of the adopted recipe equals it exactly, because the search reaches the same operating point
-before the transient operating point is tried. Ten deck states failed without the recipe, all FAx1 R
-(five at tt, five at ff). The third phase, a settled reference for each of them, was not run, so none of
-them has a comparison. They stand in `signoff/pending` by cell, corner and state, with the deck cases
-the study did not reach.
+On the timing and capacitance decks the adopted recipe converges on 2,040 of 2,046 cases. The six that
+fail are capacitance decks of FAx1 R at ss and FAx1 L at tt. Their operating point converges, and the
+transient then crawls at a step of a few femtoseconds until it reaches its point limit, with or without
+the recipe. In one probe `rshunt=1e12` and `method=gear` each ended such a crawl in about 5 s.
 
-Rebuilt with the adopted settings (`make sample` on the code of this change), NAND3xp33 R and BUFx8 R
+Where the run without a recipe converged (2,010 cases), every delay, transition and charge of the
+adopted recipe equals it to the last printed digit, because the search reaches the same operating point
+before the transient operating point is tried. The 30 cases that fail without a recipe and converge with
+it are all FAx1 (R at tt, ss and ff, L at tt). Their settled references were not run, so none of them
+has a comparison yet. They stand in `signoff/pending` by cell, corner and state, with the six that do not
+converge.
+
+`shunt-tranop-step` converged on every deck case it ran, but it moves the results. On the 1,367 cases
+where it and the run without a recipe both converged, 12 moved by more than the bound, all of them
+charges. The worst is the second half of the falling charge of MAJIxp5 R A at ff in a holding state at
+320 ps, 0.0113 fF (4.0 %) against a bound of 0.001 fF. The worst timing move was 0.028 ps (0.32 %) on a
+MAJIxp5 R delay at ff, within 0.1 ps. The shunt is therefore not adopted.
+
+Rebuilt with the adopted settings (`make sample` on the code of commit adce0fa), NAND3xp33 R and BUFx8 R
 at tt, ss and ff gave 3,979 of the 5,730 values of their decks to the last printed digit, every delay and
 transition among them. The other 1,751 are charges of the capacitance decks, which moved by at most
-0.131 % (9.3e-20 C, below 0.0004 fF).
+0.0003 fF (0.14 %, NAND3xp33 R B at ss). The cause of these charge moves was not traced: the study
+shows no move at all between the search settings with and without the recipe.
 
 ## Transient settings
 

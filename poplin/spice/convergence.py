@@ -18,7 +18,8 @@ OP_RECIPES = tuple(name for name, recipe in deck.RECIPES.items() if recipe.trans
 # that adds only a transient operating point renders a different deck but takes the same path
 # wherever the search converges without it, so the other candidates run only where it fails.
 DECK_RECIPES = ("none", "tranop-step", "shunt-tranop-step")
-FAILING_RECIPES = tuple(name for name in OP_RECIPES if name not in DECK_RECIPES)
+# long-step is studied on walks and operating points only, to keep the study's time down.
+FAILING_RECIPES = tuple(name for name in OP_RECIPES if name not in DECK_RECIPES + ("long-step",))
 
 RELATIVE_BOUND = 0.002
 TIME_BOUND_PS = 0.1

@@ -23,8 +23,9 @@ name the step of the plan's order of work that will cover them.
        from ``deck.RECIPES``: Newton, dynamic gmin and source stepping, then a transient operating point of
        10 ps steps for 2 ns. The convergence study runs every candidate on the walks and operating points
        of all six cells in R, L and SL at three corners, and the adopted recipe on every timing and
-       capacitance deck of 53 of those 54 cell-corners. FAx1 states without a comparison stand in
-       ``signoff/pending``.
+       capacitance deck of all 54. Where the search converges without the recipe the recipe changes
+       nothing. In the 47 FAx1 states that need it, it moves delays and charges by up to 5.5 % against
+       a settled reference, and those states stand in ``signoff/pending``.
      - ``tests/test_convergence.py`` (the stalled state fails by name without the recipe and converges
        with it); ``make convergence``; ``doc/simulation_settings.md``.
    * - DR2

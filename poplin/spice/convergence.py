@@ -17,7 +17,7 @@ OP_RECIPES = tuple(name for name, recipe in deck.RECIPES.items() if recipe.trans
 # Every timing and capacitance deck runs without a recipe and with the adopted one. A recipe
 # that adds only a transient operating point renders a different deck but takes the same path
 # wherever the search converges without it, so the other candidates run only where it fails.
-DECK_RECIPES = ("none", "tranop-step", "shunt-tranop-step")
+DECK_RECIPES = ("none", "tranop-step", "shunt-tranop-step", "fine-shunt-tranop-step")
 # long-step is studied on walks and operating points only, to keep the study's time down.
 FAILING_RECIPES = tuple(name for name in OP_RECIPES if name not in DECK_RECIPES + ("long-step",))
 
@@ -169,12 +169,14 @@ def result(name):
 
 
 def walk_table(case, cell, vdd):
+    """The truth table of the first candidate whose walk converged, the adopted one first."""
     from poplin.char import function
-    record = result(case["jobs"][deck.ADOPTED])
-    if record["status"] != "converged":
-        return None
-    points = {int(k): v for k, v in record["points"].items()}
-    return function.truth_table(cell, points, vdd)
+    for name in (deck.ADOPTED, *DECK_RECIPES[1:], *FAILING_RECIPES):
+        record = result(case["jobs"][name]) if name in case["jobs"] else None
+        if record and record["status"] == "converged":
+            points = {int(k): v for k, v in record["points"].items()}
+            return function.truth_table(cell, points, vdd)
+    return None
 
 
 def first_and_last(spec):

@@ -53,6 +53,7 @@ RECIPES = {recipe.name: recipe for recipe in (
     Recipe("long-step", transient_op=(100.0, 10000.0, 0.0), walk_step_ps=0.75),
     Recipe("ramp-step", transient_op=(10.0, 2000.0, 200.0), walk_step_ps=0.75),
     Recipe("shunt-tranop-step", options="rshunt=1e12", transient_op=(10.0, 2000.0, 0.0), walk_step_ps=0.75),
+    Recipe("fine-shunt-tranop-step", options="rshunt=1e15", transient_op=(10.0, 2000.0, 0.0), walk_step_ps=0.75),
 )}
 ADOPTED = "tranop-step"
 

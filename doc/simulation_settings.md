@@ -52,6 +52,7 @@ the walk's step of 10 ps, on the same cell, corner and flavour each time.
 | `long-step` | a transient operating point of 100 ps steps for 10 ns, and the walk step |
 | `ramp-step` | the transient operating point with the supplies ramped over 200 ps, and the walk step |
 | `shunt-tranop-step` | `rshunt=1e12`, the transient operating point and the walk step |
+| `fine-shunt-tranop-step` | `rshunt=1e15`, the transient operating point and the walk step |
 
 ### Study
 
@@ -60,22 +61,23 @@ one single-threaded ngspice per run. The first phase runs the function walk of e
 at every corner under each candidate, and the operating point of every input vector without a recipe and
 under every candidate with a transient operating point. Each walk under the adopted recipe is checked
 against the operating points of its vectors: every output level must agree in logic value and lie within
-10 % of VDD of the operating point. The second phase runs every timing and capacitance deck at the first
-and the last point of its grid without a recipe, with the adopted one and with `shunt-tranop-step`. The
-third phase gives each deck that fails without a recipe a settled reference (the nearest input vector
-whose operating point converges without a recipe, moved to the deck's state and held 1 ns plus two
-settle windows before the edge) and runs the other candidates on it.
+10 % of VDD of the operating point. The second phase runs every timing and capacitance deck of the 54
+cell-corners at the first and the last point of its grid, without a recipe, with the adopted one and with
+the two shunt candidates. The third phase gives each deck that fails without a recipe a settled reference
+(the nearest input vector whose operating point converges without a recipe, moved to the deck's state and
+held 1 ns plus two settle windows before the edge) and runs the other candidates on it.
 
-The figures below come from `make convergence` on the code of commit adce0fa, on 8 cores shared with
-other builds, and `python3 -m poplin.spice.convergence report --partial`. The second phase was stopped
-with one run left (a capacitance deck of FAx1 L at tt without a recipe, still crawling towards its point
-limit), the runs of `shunt-tranop-step` were stopped after 1,588 of 2,046 deck cases, and the third phase
-was not run.
+The figures below come from `make convergence` and its phases run one by one on the code of this change,
+on 8 cores shared with CI runs, and from `python3 -m poplin.spice.convergence report --partial`. The runs
+were stopped when the time set aside for the study ran out. At that point the shunt candidates had run on
+part of the decks, `ramp-step` on 2 of the 47 deck states that need a recipe, and 43 of the 47 settled
+references had finished. The truth tables of FAx1 L at ff, whose adopted walk fails, come from its
+`shunt-tranop-step` walk.
 
 | Runs | Recipe | Cases | Run | Converged | CPU s |
 |---|---|---|---|---|---|
 | operating point of each vector | `none` | 414 | 414 | 409 | 30 |
-| operating point of each vector | every recipe with a transient operating point | 414 | 414 | 414 | 30 to 31 each |
+| operating point of each vector | each of the six with a transient operating point | 414 | 414 | 414 | 24 to 31 each |
 | function walk | `none` | 54 | 54 | 47 | 22 |
 | function walk | `shunt` | 54 | 54 | 48 | 16 |
 | function walk | `step` | 54 | 54 | 52 | 125 |
@@ -84,45 +86,54 @@ was not run.
 | function walk | `long-step` | 54 | 54 | 53 | 716 |
 | function walk | `ramp-step` | 54 | 54 | 54 | 136 |
 | function walk | `shunt-tranop-step` | 54 | 54 | 54 | 237 |
-| capacitance decks | `none` | 1,290 | 1,289 | 1,272 | 4,099 |
-| capacitance decks | `tranop-step` (adopted) | 1,290 | 1,290 | 1,284 | 5,004 |
-| capacitance decks | `shunt-tranop-step` | 1,290 | 1,098 | 1,098 | 771 |
-| timing decks | `none` | 756 | 756 | 738 | 3,971 |
-| timing decks | `tranop-step` (adopted) | 756 | 756 | 756 | 4,128 |
-| timing decks | `shunt-tranop-step` | 756 | 490 | 488 | 1,193 |
-
-The deck cases cover 53 of the 54 cell-corners. FAx1 L at ff has no decks in the study, because its
-walk under the adopted recipe crawls from 1.46 ns and stops at its point limit, so no truth table was
-taken from it. `ramp-step` and `shunt-tranop-step` converge that walk.
+| function walk | `fine-shunt-tranop-step` | 54 | 54 | 53 | 525 |
+| capacitance decks | `none` | 1,314 | 1,314 | 1,290 | 6,130 |
+| capacitance decks | `tranop-step` (adopted) | 1,314 | 1,314 | 1,305 | 6,580 |
+| capacitance decks | `shunt-tranop-step` | 1,314 | 1,124 | 1,123 | 1,764 |
+| capacitance decks | `fine-shunt-tranop-step` | 1,314 | 1,146 | 1,146 | 752 |
+| timing decks | `none` | 792 | 792 | 769 | 5,871 |
+| timing decks | `tranop-step` (adopted) | 792 | 792 | 790 | 6,100 |
+| timing decks | `shunt-tranop-step` | 792 | 530 | 527 | 1,735 |
+| timing decks | `fine-shunt-tranop-step` | 792 | 567 | 566 | 1,238 |
 
 The five operating points that need the transient operating point are all FAx1 (R and L). Without a
 recipe the walks of NAND3xp33 L at tt and of AOI22xp5 and FAx1 in all three flavours at ff fail. The
 adopted recipe converges on the other 53 walks, the six of the design review among them, and each of the
-53 agrees with the operating points of its vectors.
+53 agrees with the operating points of its vectors. Its 54th walk, FAx1 L at ff, crawls from 1.46 ns and
+stops at its point limit.
 
-On the timing and capacitance decks the adopted recipe converges on 2,040 of 2,046 cases. The six that
-fail are capacitance decks of FAx1 R at ss and FAx1 L at tt. Their operating point converges, and the
-transient then crawls at a step of a few femtoseconds until it reaches its point limit, with or without
-the recipe. In one probe `rshunt=1e12` and `method=gear` each ended such a crawl in about 5 s.
+On the timing and capacitance decks the adopted recipe converges on 2,095 of 2,106 cases. The eleven that
+fail are FAx1 decks whose transient crawls at a step of a few femtoseconds until it reaches its point
+limit, some of them after an operating point that converged. In one probe `rshunt=1e12`, `rshunt=1e15`
+and `method=gear` each ended such a crawl in about 5 s, and `rshunt=1e13` did not.
 
-Where the run without a recipe converged (2,010 cases), every delay, transition and charge of the
-adopted recipe equals it to the last printed digit, because the search reaches the same operating point
-before the transient operating point is tried. The 30 cases that fail without a recipe and converge with
-it are all FAx1 (R at tt, ss and ff, L at tt). Their settled references were not run, so none of them
-has a comparison yet. They stand in `signoff/pending` by cell, corner and state, with the six that do not
-converge.
+| Adopted recipe against | Cases | Passed | Worst move |
+|---|---|---|---|
+| the run without a recipe, where that converged (capacitance) | 1,290 | 1,290 | none, every value equal |
+| the run without a recipe, where that converged (timing) | 769 | 769 | none, every value equal |
+| the settled reference, where the run without a recipe fails (capacitance) | 24 | 0 | first half +0.1153 fF (5.5 %), bound 0.0042 fF |
+| the settled reference, where the run without a recipe fails (timing) | 23 | 3 | delay +35.2 ps (4.2 %), bound 1.69 ps |
 
-`shunt-tranop-step` converged on every deck case it ran, but it moves the results. On the 1,367 cases
-where it and the run without a recipe both converged, 12 moved by more than the bound, all of them
-charges. The worst is the second half of the falling charge of MAJIxp5 R A at ff in a holding state at
-320 ps, 0.0113 fF (4.0 %) against a bound of 0.001 fF. The worst timing move was 0.028 ps (0.32 %) on a
-MAJIxp5 R delay at ff, within 0.1 ps. The shunt is therefore not adopted.
+Where the run without a recipe converges, the search reaches the same operating point before the
+transient operating point is tried, so the adopted recipe changes nothing. Where it is needed, it fails
+the bound. All 47 such states are FAx1, and the moves come from internal nodes that no transistor drives
+in that state: the transient operating point leaves them where 2 ns from zero put them, while the settled
+reference leaves them where the previous vector put them. A DC operating point of the same FAx1 R state
+at tt, found with `rshunt=1e12` in a probe, put one such node at 0.664 V, where the 2 ns transient put it
+at 0.588 V and a 20 ns one at 0.641 V. So the recipe is not yet adopted in the sense of the design
+review. Each of these states stands in `signoff/pending` with its move.
 
-Rebuilt with the adopted settings (`make sample` on the code of commit adce0fa), NAND3xp33 R and BUFx8 R
-at tt, ss and ff gave 3,979 of the 5,730 values of their decks to the last printed digit, every delay and
-transition among them. The other 1,751 are charges of the capacitance decks, which moved by at most
-0.0003 fF (0.14 %, NAND3xp33 R B at ss). The cause of these charge moves was not traced: the study
-shows no move at all between the search settings with and without the recipe.
+The shunt candidates converge more often but move the results where no recipe is needed. Against the
+runs without a recipe, `shunt-tranop-step` moved 12 of 1,367 compared cases past the bound, the worst
+being the second half of the falling charge of MAJIxp5 R A at ff in a holding state at 320 ps, 0.0113 fF
+(4.0 %) against 0.001 fF. `fine-shunt-tranop-step` moved 8 of 1,685, all FAx1, the worst a delay of
+FAx1 R SN at ff by 0.24 ps (1.9 %) against 0.1 ps.
+
+Rebuilt with the adopted settings (`make sample`), NAND3xp33 R and BUFx8 R at tt, ss and ff gave 3,979
+of the 5,730 values of their decks to the last printed digit, every delay and transition among them. The
+other 1,751 are charges of the capacitance decks, which moved by at most 0.0003 fF (0.14 %, NAND3xp33 R B
+at ss) against the previous build. The cause of these charge moves was not traced: the study shows no
+move at all between the search settings with and without the recipe.
 
 ## Transient settings
 

@@ -14,9 +14,10 @@ OUT = Path("build") / "convergence"
 FLAVOURS = ("R", "L", "SL")
 WALK_RECIPES = tuple(deck.RECIPES)
 OP_RECIPES = tuple(name for name, recipe in deck.RECIPES.items() if recipe.transient_op or name == "none")
-# Every timing and capacitance deck runs without a recipe and with the adopted one. A recipe
-# that adds only a transient operating point renders a different deck but takes the same path
-# wherever the search converges without it, so the other candidates run only where it fails.
+# Every timing and capacitance deck runs without a recipe, with the adopted one and with the two
+# shunts, which change the circuit. A recipe that adds only a transient operating point renders a
+# different deck but takes the same path wherever the search converges without it, so the other
+# candidates run only where it fails.
 DECK_RECIPES = ("none", "tranop-step", "shunt-tranop-step", "fine-shunt-tranop-step")
 # long-step is studied on walks and operating points only, to keep the study's time down.
 FAILING_RECIPES = tuple(name for name in OP_RECIPES if name not in DECK_RECIPES + ("long-step",))

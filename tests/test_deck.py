@@ -192,3 +192,11 @@ def test_walk_deck_levels():
     levels = re.search(r"pwl\((.*)\)", source_lines(text, "a")[0]).group(1).split()[1::2]
     # A is the first input, so it is low for vectors 0 to 3 and high for 4 to 7
     assert levels == ["0"] * 8 + ["0.7"] * 8
+
+
+def test_capacitance_edges_start_at_the_same_time_at_every_point():
+    text = deck.render(make_spec("capacitance", role="switching"), NETLIST, MODEL)
+    ramps = [line for line in text.splitlines() if line.startswith("alter @va[pwl]")]
+    assert [line.split()[6] for line in ramps] == ["1e-11", "1e-11"]
+    second = [line for line in text.splitlines() if line.startswith("meas tran qwhole1")][0]
+    assert "from=1.5e-11 to=5.5e-11" in second   # 10 + 5 to 10 + 45 ps of a 50 ps ramp

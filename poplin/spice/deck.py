@@ -296,8 +296,8 @@ def render_capacitance(spec, netlist_path, model_card):
         index = point["id"]
         lines += [f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']))} ]", transient(point, ramp)]
         echo = [f"poplin {index}"]
-        for part, (start, stop, _) in charge_windows(ramp, thresholds, edge).items():
-            lines.append(f"meas tran q{part}{index} integ i(v{pin}) from={seconds(start)} to={seconds(stop)}")
+        for part, (begin, stop, _) in charge_windows(ramp, thresholds, edge).items():
+            lines.append(f"meas tran q{part}{index} integ i(v{pin}) from={seconds(begin)} to={seconds(stop)}")
             echo.append(f"{part} $&q{part}{index}")
         lines += [f'echo "{" ".join(echo)}"', "destroy all"]
     fields = common(spec, netlist_path, model_card)

@@ -129,11 +129,17 @@ being the second half of the falling charge of MAJIxp5 R A at ff in a holding st
 (4.0 %) against 0.001 fF. `fine-shunt-tranop-step` moved 8 of 1,685, all FAx1, the worst a delay of
 FAx1 R SN at ff by 0.24 ps (1.9 %) against 0.1 ps.
 
-Rebuilt with the adopted settings (`make sample`), NAND3xp33 R and BUFx8 R at tt, ss and ff gave 3,979
-of the 5,730 values of their decks to the last printed digit, every delay and transition among them. The
-other 1,751 are charges of the capacitance decks, which moved by at most 0.0003 fF (0.14 %, NAND3xp33 R B
-at ss) against the previous build. The cause of these charge moves was not traced: the study shows no
-move at all between the search settings with and without the recipe.
+Rebuilt with the adopted settings (`make sample`, with the fix below), NAND3xp33 R and BUFx8 R at tt, ss
+and ff gave all 5,730 values of their decks as before, to the last printed digit.
+
+The capacitance decks of the study were rendered with a fault that this change had brought in and then
+removed: the loop over the charge windows reused the name of the edge's start time, so every point after
+the first started its edge where the last charge window of the point before began (22.5 ps instead of
+10 ps at 5 ps slew). The recipe runs, the runs without a recipe and the settled references of the study
+all carry it at their last point, so the equality with and without the recipe stands, while the
+capacitance moves against the settled references were measured with edges that start later than the
+flow's. A rebuild of the sample before the fix moved 1,751 charges by up to 0.14 %, and after it none.
+`tests/test_deck.py` now checks that every point starts its edge at the same time.
 
 ## Transient settings
 

@@ -121,7 +121,7 @@ def write_jobs(cases, phase):
         case.setdefault("jobs", {})
         for recipe_name, spec in case["runs"].items():
             name = job_name(spec)
-            case.setdefault("jobs", {})[recipe_name] = name
+            case["jobs"][recipe_name] = name
             if name not in names:
                 names.add(name)
                 path = folder / f"{name}.json"
@@ -414,8 +414,7 @@ def report(arguments):
                      f"{row['note'] or describe(row['worst'], row['kind'])}")
     text = "\n".join(lines) + "\n"
     (OUT / "study.md").write_text(text)
-    rows_out = [{key: value for key, value in row.items()} for row in rows]
-    (OUT / "rows.json").write_text(json.dumps(rows_out, indent=1) + "\n")
+    (OUT / "rows.json").write_text(json.dumps(rows, indent=1) + "\n")
     print(text, end="")
     return 1 if failed else 0
 

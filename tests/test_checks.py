@@ -1,8 +1,10 @@
 import json
+import re
 
 import pytest
 
 from poplin.char import checks
+from poplin.liberty import parse
 
 
 # SCALAR AND SERIES BOUNDS
@@ -107,3 +109,37 @@ def test_miller_floor_and_share():
     # 2 % of 0.5 fF is 0.01 fF
     assert checks.within_miller(0.5099, 0.5)
     assert not checks.within_miller(0.5101, 0.5)
+
+
+RECEIVER = """library (x) {{
+  lu_table_template (receiver_7) {{ variable_1 : input_net_transition; index_1 ("5, 10, 20"); }}
+  cell (INVx1) {{
+    pin (A) {{
+      receiver_capacitance () {{
+        receiver_capacitance1_rise (receiver_7) {{ {table} }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def receiver(table):
+    library = parse(RECEIVER.format(table=table))
+    return checks.receiver_table(library, library.group("cell"), "A", 1, "rise")
+
+
+def test_receiver_table_reads_one_axis_from_template_or_own_index():
+    assert receiver('values ("0.4, 0.5, 0.7");') == ([5, 10, 20], [0.4, 0.5, 0.7])
+    assert receiver('index_1 ("5, 40"); values ("0.4, 0.9");') == ([5, 40], [0.4, 0.9])
+
+
+@pytest.mark.parametrize("table, problem", [
+    ('index_2 ("1, 2"); values ("0.4, 0.5", "0.5, 0.6", "0.7, 0.8");', "is on index_1, index_2, not on index_1 alone"),
+    ('values ("0.4, 0.5");', "values has 2 numbers for 3 index_1 points of template receiver_7"),
+    ('values ("0.4, x, 0.7");', "not a list of numbers"),
+], ids=["two_axes", "short", "garbled"])
+def test_receiver_table_refuses_other_shapes(table, problem):
+    with pytest.raises(checks.CheckError, match=re.escape(f"INVx1 pin A receiver_capacitance1_rise") + ".*"
+                       + re.escape(problem)):
+        receiver(table)

@@ -149,3 +149,52 @@ def test_number_lists_read_as_float_does():
             if accepted != fits:
                 wrong.append((text, points))
     assert not wrong, wrong[:10]
+
+
+# TABLES OF THREE AND FOUR AXES
+
+TABLES = CASES / "tables"
+
+
+def test_ccs_noise_vectors_and_three_axis_tables_round_trip():
+    library = parse_file(TABLES / "ccsn.lib")
+    assert parse(write(library)) == library
+
+
+@pytest.mark.parametrize("name, path, problem", [
+    ("ccsn_short_row", "cell (NOISEx1) / pin (A) / ccsn_first_stage / propagated_noise_low / vector (ccsn_pnlh)",
+     "values row 1 has 4 numbers for 5 index_4 points"),
+    ("ccsn_long_row", "cell (NOISEx1) / pin (A) / ccsn_first_stage / propagated_noise_low / vector (ccsn_pnlh)",
+     "values row 1 has 6 numbers for 5 index_4 points"),
+    ("three_axis_ragged", "cell (NOISEx1) / pin (Y) / timing / cell_rise (delay_2x2x3)",
+     "values row 3 has 2 numbers for 3 index_3 points of template delay_2x2x3"),
+])
+def test_writer_refuses_misshapen_tables_of_three_and_four_axes(name, path, problem):
+    with pytest.raises(LibertyError, match=re.escape(f"library ({name}) / {path}: {problem}") + "$"):
+        write(parse_file(TABLES / f"{name}.lib"))
+
+
+@pytest.mark.parametrize("table, problem", [
+    ('cell_rise (delay_2x2x3) { values ("1, 2, 3", "4, 5, 6", "7, 8, 9"); }',
+     "values has 3 rows for 2 index_1 points of template delay_2x2x3 by 2 index_2 points of template delay_2x2x3"),
+    ('cell_rise (delay_2x2x3) { index_3 ("1, 2"); values ("1, 2, 3", "4, 5, 6", "7, 8, 9", "1, 2, 3"); }',
+     "values row 1 has 3 numbers for 2 index_3 points"),
+    ('cell_rise (delay_2x2x3) { index_4 ("1, 2"); values ("1, 2", "3, 4"); }',
+     "values has 2 rows for 2 index_1 points of template delay_2x2x3 by 2 index_2 points of template "
+     "delay_2x2x3 by 3 index_3 points of template delay_2x2x3"),
+], ids=["template_rows", "own_last_axis", "axis_past_template"])
+def test_writer_judges_three_axis_tables_against_every_axis(table, problem):
+    library = parse(f"""library (shapes) {{
+  lu_table_template (delay_2x2x3) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    variable_3 : related_out_total_output_net_capacitance;
+    index_1 ("5, 20");
+    index_2 ("1, 4");
+    index_3 ("1, 2, 4");
+  }}
+  cell (INVx1) {{ pin (Y) {{ timing () {{ {table} }} }} }}
+}}
+""")
+    with pytest.raises(LibertyError, match=TABLE_PATH + re.escape(problem) + "$"):
+        write(library)

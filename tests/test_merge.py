@@ -1,8 +1,9 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from poplin.liberty import Attr, Group, parse, write
+from poplin.liberty import Attr, Group, parse, parse_file, write
 from poplin.liberty.merge import MergeError, merge
 
 
@@ -88,3 +89,24 @@ def test_merge_refuses_empty_table():
     problem = "library (one) / cell (A1) / pin (Y) / timing / cell_rise (delay_template_2): values is empty"
     with pytest.raises(MergeError, match=re.escape(problem)):
         merge([library("one", ["A1"], table=table)], "both")
+
+
+TABLES = Path(__file__).parent / "cases" / "liberty" / "tables"
+
+
+def test_merge_keeps_tables_of_three_and_four_axes():
+    library = parse_file(TABLES / "ccsn.lib")
+    merged = merge([library], "ccsn_cases")
+    assert merged == library
+    assert parse(write(merged)) == merged
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("ccsn_short_row", "values row 1 has 4 numbers for 5 index_4 points"),
+    ("ccsn_long_row", "values row 1 has 6 numbers for 5 index_4 points"),
+])
+def test_merge_refuses_misshapen_four_axis_vector(name, problem):
+    path = (f"library ({name}) / cell (NOISEx1) / pin (A) / ccsn_first_stage / propagated_noise_low / "
+            f"vector (ccsn_pnlh): {problem}")
+    with pytest.raises(MergeError, match=re.escape(path) + "$"):
+        merge([parse_file(TABLES / f"{name}.lib")], name)

@@ -8,7 +8,8 @@ from poplin.char import function, measure
 from poplin.char.assemble import CHARGE
 from poplin.char.plan import EDGES, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
-from poplin.liberty import lookup, parse_file
+from poplin.liberty import TableError, lookup, parse_file, read_table
+from poplin.liberty.table import templates_by_name
 from poplin.spice import runner
 from poplin.spice.deck import Thresholds, charge_shares
 
@@ -200,12 +201,17 @@ def midpoints(values):
     return [(a + b) / 2 for a, b in zip(values, values[1:])]
 
 
-def receiver_table(cell, pin, part, edge):
-    group = cell.group("pin", pin).group("receiver_capacitance").group(
-        f"receiver_capacitance{part}_{edge}")
-    index = group.attr("index_1").values[0].numbers
-    values = group.attr("values").values[0].numbers
-    return index, values
+def receiver_table(library, cell, pin, part, edge):
+    name = f"receiver_capacitance{part}_{edge}"
+    group = cell.group("pin", pin).group("receiver_capacitance").group(name)
+    try:
+        table = read_table(group, templates_by_name(library))
+    except TableError as error:
+        raise CheckError(f"{cell.args[0]} pin {pin} {name}: {error}") from None
+    if table.names != ["index_1"]:
+        raise CheckError(f"{cell.args[0]} pin {pin} {name} is on {', '.join(table.names) or 'no axis'}, "
+                         "not on index_1 alone")
+    return list(table.axes[0]), table.values
 
 
 def unseen_rows(corner, cell_name, cache, build="build"):
@@ -218,13 +224,13 @@ def unseen_rows(corner, cell_name, cache, build="build"):
     for pin in base["cell"]["inputs"]:
         switching, _ = side_states(base["cell"], pin, truth)
         for edge in EDGES:
-            index, _ = receiver_table(cell, pin, 1, edge)
+            index, _ = receiver_table(library, cell, pin, 1, edge)
             slews = midpoints([x * time_scale for x in index])
             direct = [capacitance_run(base, pin, edge, side, slews,
                                       f"unseen_{pin}_{edge}_{state_tag(side)}", cache, True, build)
                       for side in switching]
             for part in (1, 2):
-                index, values = receiver_table(cell, pin, part, edge)
+                index, values = receiver_table(library, cell, pin, part, edge)
                 for slew in slews:
                     ours = lookup(index, None, values, slew / time_scale) * cap_scale
                     other = max(run[slew][part] for run in direct)

@@ -1,7 +1,7 @@
 from .model import Attr, Group, Value, number_text
 from .parser import LibertyError, parse, parse_file, read_header
-from .table import lookup
+from .table import Table, TableError, interpolate, lookup, read_table
 from .writer import write
 
-__all__ = ["Attr", "Group", "LibertyError", "Value", "lookup", "number_text",
-           "parse", "parse_file", "read_header", "write"]
+__all__ = ["Attr", "Group", "LibertyError", "Table", "TableError", "Value", "interpolate", "lookup",
+           "number_text", "parse", "parse_file", "read_header", "read_table", "write"]

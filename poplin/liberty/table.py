@@ -2,6 +2,8 @@ import re
 from bisect import bisect_right
 from functools import lru_cache
 from math import prod
+from numbers import Real
+from typing import NamedTuple
 
 from .model import Attr, Group
 
@@ -34,45 +36,67 @@ def _fraction(axis, index: int, x: float) -> float:
     return (x - low) / (axis[index + 1] - low)
 
 
-def _lookup_1d(axis, values, x: float) -> float:
+def _numbers(row, what: str) -> list[float]:
+    if isinstance(row, (str, bytes)) or not hasattr(row, "__iter__"):
+        raise TableError(f"{what} is not a list of numbers: {row!r}")
+    numbers = []
+    for value in row:
+        if not isinstance(value, (Real, str)) or isinstance(value, bool):
+            raise TableError(f"{what} holds {value!r}, not a number")
+        numbers.append(float(value))
+    return numbers
+
+
+def interpolate(axes, values, point) -> float:
+    """Multilinear value of a table at point. values is flat, in the row order of
+    Liberty (the last axis fastest), and a single-point axis is constant."""
+    if len(point) != len(axes):
+        raise TableError(f"a table on {_count(len(axes), 'axis', 'axes')} takes as many "
+                         f"coordinates, not {len(point)}")
+    for number, axis in enumerate(axes, 1):
+        _check_axis(axis, f"axis {number}")
+    if len(values) != prod(len(axis) for axis in axes):
+        shape = " by ".join(str(len(axis)) for axis in axes)
+        raise TableError(f"table has {len(values)} values for {shape} points")
+    return _interpolate(axes, values, point)
+
+
+def _interpolate(axes, values, point) -> float:
+    if not axes:
+        return values[0]
+    axis, rest = axes[0], axes[1:]
+    size = len(values) // len(axis)
+
+    def slab(index):
+        return _interpolate(rest, values[index * size:(index + 1) * size], point[1:])
+
     if len(axis) == 1:
-        return float(values[0])
-    index = _interval(axis, x)
-    t = _fraction(axis, index, x)
-    return (1 - t) * values[index] + t * values[index + 1]
+        return slab(0)
+    index = _interval(axis, point[0])
+    t = _fraction(axis, index, point[0])
+    return (1 - t) * slab(index) + t * slab(index + 1)
 
 
 def lookup(index_1, index_2, values, x: float, y: float | None = None) -> float:
-    index_1 = [float(v) for v in index_1]
+    index_1 = _numbers(index_1, "index_1")
     _check_axis(index_1, "index_1")
 
     # 1-D
     if index_2 is None:
-        row = [float(v) for v in values]
+        row = _numbers(values, "a table on index_1 alone")
         if len(row) != len(index_1):
-            raise ValueError(f"table has {len(row)} values for {len(index_1)} index_1 points")
-        return _lookup_1d(index_1, row, x)
+            raise TableError(f"table has {len(row)} values for {len(index_1)} index_1 points")
+        return interpolate([index_1], row, (x,))
 
     # 2-D
-    index_2 = [float(v) for v in index_2]
+    index_2 = _numbers(index_2, "index_2")
     _check_axis(index_2, "index_2")
-    rows = [[float(v) for v in row] for row in values]
+    rows = [_numbers(row, f"row {number}") for number, row in enumerate(values, 1)]
     if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise ValueError(f"table is not {len(index_1)} x {len(index_2)}")
+        raise TableError(f"table is not {len(index_1)} x {len(index_2)}")
     if y is None:
-        raise ValueError("a 2-D lookup needs y")
-
-    if len(index_1) == 1:
-        return _lookup_1d(index_2, rows[0], y)
-    if len(index_2) == 1:
-        return _lookup_1d(index_1, [row[0] for row in rows], x)
-
-    i = _interval(index_1, x)
-    j = _interval(index_2, y)
-    u = _fraction(index_1, i, x)
-    v = _fraction(index_2, j, y)
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+        raise TableError("a 2-D lookup needs y")
+    return interpolate([index_1, index_2], [value for row in rows for value in row], (x, y))
 
 
 # NUMBER LISTS
@@ -112,83 +136,111 @@ def _list_text(attr: Attr) -> str:
 
 
 @lru_cache(maxsize=1024)
-def _axis_points(text: str, name: str) -> int:
+def _axis_values(text: str, name: str) -> tuple[float, ...]:
     if text.strip(_EDGE) and not _NUMBER_LIST.fullmatch(text):
         raise TableError(f"{name} is not a list of numbers: {text!r}")
-    axis = [float(part) for part in _SEPARATORS.split(text) if part]
+    axis = tuple(float(part) for part in _SEPARATORS.split(text) if part)
     _check_axis(axis, name)
-    return len(axis)
+    return axis
+
+
+def _row_numbers(values: Attr) -> list[float]:
+    return [float(part) for value in values.values
+            for part in _SEPARATORS.split(value.text.strip(_EDGE)) if part]
 
 
 # TABLE SHAPE
-# An axis is a tuple of point count, index name and source. The count is None
-# for an index that a template names without giving its values.
+# A table has as many axes as the highest index_N that it or its template
+# declares. A template declares an axis by its index_N or its variable_N, and
+# an axis that nothing gives values for has no point count.
 
-_AXES = ("index_1", "index_2", "index_3")
-_AXIS_NUMBER = {name: number for number, name in enumerate(_AXES)}
-_UNKNOWN = [(None, "index_1", ""), (None, "index_2", "")]
-
-
-def _count(count: int, noun: str) -> str:
-    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
-
-
-def _points(axis) -> str:
-    points, name, source = axis
-    return f"{points} {name} points{source}"
+class Axis(NamedTuple):
+    points: int | None
+    name: str
+    source: str
+    index: Attr | None
 
 
-def _template_axes(template: Group | None) -> list | None:
+_INDEX = re.compile(r"index_([1-9][0-9]*)")
+_DECLARED = re.compile(r"(index|variable)_([1-9][0-9]*)")
+
+
+def _unknown(number: int) -> Axis:
+    return Axis(None, f"index_{number}", "", None)
+
+
+_UNKNOWN = [_unknown(1), _unknown(2)]
+
+
+def _count(count: int, noun: str, plural: str | None = None) -> str:
+    return f"{count} {noun}" if count == 1 else f"{count} {plural or noun + 's'}"
+
+
+def _points(axis: Axis) -> str:
+    return f"{axis.points} {axis.name} points{axis.source}"
+
+
+def _axis(index: Attr | None, number: int, source: str = "") -> Axis:
+    name = f"index_{number}"
+    if index is None:
+        return Axis(None, name, source, None)
+    return Axis(len(_axis_values(_list_text(index), f"{name}{source}")), name, source, index)
+
+
+def _template_axes(template: Group | None) -> list[Axis] | None:
     if template is None:
         return None
     source = f" of template {template.args[0]}"
-    axes = []
-    for number, name in enumerate(_AXES, 1):
-        index = template.attr(name)
-        if index is None and template.attr(f"variable_{number}") is None:
-            break
-        points = None if index is None else _axis_points(_list_text(index), f"{name}{source}")
-        axes.append((points, name, source))
-    return axes
+    declared = {}
+    for item in template.items:
+        match = _DECLARED.fullmatch(item.name) if isinstance(item, Attr) else None
+        if match is None:
+            continue
+        number = int(match[2])
+        if match[1] == "index" and declared.get(number) is None:
+            declared[number] = item
+        else:
+            declared.setdefault(number, None)
+    return [_axis(declared.get(number), number, source) for number in range(1, max(declared, default=0) + 1)]
 
 
-def _row_count(shape) -> int | None:
+def _row_count(shape: list[Axis]) -> int | None:
     if len(shape) == 1:
         return 1
-    counts = [points for points, _, _ in shape[:-1]]
+    counts = [axis.points for axis in shape[:-1]]
     return None if None in counts else prod(counts)
 
 
-def _problem(shape, lengths: list[int]) -> str | None:
-    points, name, _ = shape[-1]
+def _problem(shape: list[Axis], lengths: list[int]) -> str | None:
+    last = shape[-1]
     rows = _row_count(shape)
     if len(shape) == 1 and len(lengths) != 1:
-        return f"values has {_count(len(lengths), 'row')} for a table on {name} alone"
-    if len(shape) == 1 and points is not None and lengths[0] != points:
-        return f"values has {_count(lengths[0], 'number')} for {_points(shape[0])}"
+        return f"values has {_count(len(lengths), 'row')} for a table on {last.name} alone"
+    if len(shape) == 1 and last.points is not None and lengths[0] != last.points:
+        return f"values has {_count(lengths[0], 'number')} for {_points(last)}"
     if rows is not None and len(lengths) != rows:
         return f"values has {_count(len(lengths), 'row')} for {' by '.join(map(_points, shape[:-1]))}"
     for number, length in enumerate(lengths, 1):
-        if points is not None and length != points:
-            return f"values row {number} has {_count(length, 'number')} for {_points(shape[-1])}"
-        if points is None and length != lengths[0]:
+        if last.points is not None and length != last.points:
+            return f"values row {number} has {_count(length, 'number')} for {_points(last)}"
+        if last.points is None and length != lengths[0]:
             return f"values row {number} has {_count(length, 'number')}, row 1 has {lengths[0]}"
     return None
 
 
-def _shapes(own: list, template: list | None) -> list:
-    """Shapes the table may take, each a list of axes. Missing indexes come from the
-    template. A table on index_1 alone may be one row, or one row per index_1 point
-    with index_2 from the template."""
+def _shapes(own: list[Axis | None], template: list[Axis] | None) -> list[list[Axis]]:
+    """Shapes the table may take. Missing indexes come from the template. A table on
+    fewer axes than its template may be one row per point of its own axes with the
+    next axes from the template. Without a template it may have one more axis."""
     while own and own[-1] is None:
         own = own[:-1]
     if not own:
         return [template or _UNKNOWN]
-    filled = [axis or (template[k] if template and k < len(template) else (None, _AXES[k], ""))
+    filled = [axis or (template[k] if template and k < len(template) else _unknown(k + 1))
               for k, axis in enumerate(own)]
-    if template is None and len(own) < len(_AXES):
-        return [filled, filled + [(None, _AXES[len(own)], "")]]
-    if template is not None and len(template) > len(own):
+    if template is None:
+        return [filled, filled + [_unknown(len(own) + 1)]]
+    if len(template) > len(own):
         return [filled, filled + template[len(own):]]
     return [filled]
 
@@ -204,38 +256,68 @@ def templates_by_name(library: Group) -> dict:
     return templates
 
 
-def check_table(group: Group, templates: dict) -> None:
-    """Raise TableError unless the values of group are numbers in the shape of its index,
-    or of its template's index where the group has none of its own."""
+def _shape(group: Group, templates: dict) -> tuple[list[Axis], Attr]:
+    """The axes that the values of group fit, from its own index or its template's. Raises
+    TableError when they fit none."""
     values = None
-    own = [None, None, None]
+    own = {}
     for item in group.items:
         if isinstance(item, Attr):
             if item.name == "values":
                 values = item
-            elif item.name in _AXIS_NUMBER:
-                own[_AXIS_NUMBER[item.name]] = item
+            elif item.name.startswith("index_"):
+                match = _INDEX.fullmatch(item.name)
+                if match is not None:
+                    own[int(match[1])] = item
+    if values is None:
+        raise TableError("table has no values")
     lengths = _row_lengths(values)
-    points = [None if index is None else _axis_points(_list_text(index), name)
-              for index, name in zip(own, _AXES)]
+    axes = [None if own.get(number) is None else _axis(own[number], number)
+            for number in range(1, max(own, default=0) + 1)]
 
-    # Own index of one or two axes
-    first, second, third = points
-    if first is not None and third is None:
-        if second is None and lengths == [first]:
-            return
-        if second is not None and lengths == [second] * first:
-            return
+    # Own index on every axis
+    if axes and None not in axes and lengths == [axes[-1].points] * prod(axis.points for axis in axes[:-1]):
+        return axes, values
 
-    axes = [None if count is None else (count, name, "") for count, name in zip(points, _AXES)]
     template = _template_axes(templates.get(group.args[0]) if group.args else None)
     shapes = _shapes(axes, template)
     problems = [_problem(shape, lengths) for shape in shapes]
-    if None in problems:
-        return
+    for shape, problem in zip(shapes, problems):
+        if problem is None:
+            return shape, values
     fitting = [problem for shape, problem in zip(shapes, problems)
                if _row_count(shape) in (None, len(lengths))]
     raise TableError((fitting or problems)[0])
+
+
+def check_table(group: Group, templates: dict) -> None:
+    """Raise TableError unless the values of group are numbers in the shape of its index,
+    or of its template's index where the group has none of its own."""
+    _shape(group, templates)
+
+
+class Table(NamedTuple):
+    axes: list[tuple[float, ...]]
+    names: list[str]
+    values: list[float]
+
+    def lookup(self, *point: float) -> float:
+        return interpolate(self.axes, self.values, point)
+
+
+def read_table(group: Group, templates: dict) -> Table:
+    """Axes and values of a table of any number of axes, in the shape that check_table
+    accepts. A table with no index anywhere and one value is a scalar with no axes."""
+    shape, values = _shape(group, templates)
+    numbers = _row_numbers(values)
+    if all(axis.points is None for axis in shape) and len(numbers) == 1:
+        return Table([], [], numbers)
+    axes = []
+    for axis in shape:
+        if axis.index is None:
+            raise TableError(f"{axis.name} has no points in the table or its template")
+        axes.append(_axis_values(_list_text(axis.index), f"{axis.name}{axis.source}"))
+    return Table(axes, [axis.name for axis in shape], numbers)
 
 
 def group_path(trail: list[Group]) -> str:

@@ -35,7 +35,10 @@ not used`) and its deck is run again, which replaces the entry. The cell step ta
 each records the digest of the deck spec it was run from and holds every point of that spec, and the plan
 step removes any other result so that make runs its deck again. Merge reads every per-cell file of every
 corner before it writes the first library, and neither merge nor the writer accepts an empty or ragged
-table.
+table. A table has as many axes as the highest `index_N` that it or its template declares (a CCS noise
+`vector` has four). It must hold one quoted row for each combination of points on every axis but the last,
+and each row as many numbers as the last axis has points. `read_table` reads such a table for a lookup on
+all its axes.
 
 ## Tools
 

@@ -144,11 +144,6 @@ def _axis_values(text: str, name: str) -> tuple[float, ...]:
     return axis
 
 
-def _row_numbers(values: Attr) -> list[float]:
-    return [float(part) for value in values.values
-            for part in _SEPARATORS.split(value.text.strip(_EDGE)) if part]
-
-
 # TABLE SHAPE
 # A table has as many axes as the highest index_N that it or its template
 # declares. A template declares an axis by its index_N or its variable_N, and
@@ -158,7 +153,7 @@ class Axis(NamedTuple):
     points: int | None
     name: str
     source: str
-    index: Attr | None
+    values: tuple[float, ...] | None
 
 
 _INDEX = re.compile(r"index_([1-9][0-9]*)")
@@ -184,7 +179,8 @@ def _axis(index: Attr | None, number: int, source: str = "") -> Axis:
     name = f"index_{number}"
     if index is None:
         return Axis(None, name, source, None)
-    return Axis(len(_axis_values(_list_text(index), f"{name}{source}")), name, source, index)
+    values = _axis_values(_list_text(index), f"{name}{source}")
+    return Axis(len(values), name, source, values)
 
 
 def _template_axes(template: Group | None) -> list[Axis] | None:
@@ -309,15 +305,13 @@ def read_table(group: Group, templates: dict) -> Table:
     """Axes and values of a table of any number of axes, in the shape that check_table
     accepts. A table with no index anywhere and one value is a scalar with no axes."""
     shape, values = _shape(group, templates)
-    numbers = _row_numbers(values)
+    numbers = [number for value in values.values for number in value.numbers]
     if all(axis.points is None for axis in shape) and len(numbers) == 1:
         return Table([], [], numbers)
-    axes = []
     for axis in shape:
-        if axis.index is None:
+        if axis.values is None:
             raise TableError(f"{axis.name} has no points in the table or its template")
-        axes.append(_axis_values(_list_text(axis.index), f"{axis.name}{axis.source}"))
-    return Table(axes, [axis.name for axis in shape], numbers)
+    return Table([axis.values for axis in shape], [axis.name for axis in shape], numbers)
 
 
 def group_path(trail: list[Group]) -> str:

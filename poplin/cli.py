@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from poplin import config, pending
-from poplin.char import assemble, checks, function, paths, plan as planning
+from poplin.char import assemble, checks, function, nodes, paths, plan as planning, states
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, parse_file, write
 from poplin.liberty.merge import MergeError, merge
@@ -74,12 +74,26 @@ def function_of(cell_plan, view, corner, netlist):
     return cell, table, arcs
 
 
-def deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs):
+def static_states(cell_plan, view, corner, netlist):
+    """Every vector's static state, written to the plan; a vector that fails stops the plan."""
+    circuit = nodes.read_circuit(view.netlist, view.name)
+    found = states.cell_states(planning.cell_dict(view), circuit, corner, str(netlist), cell_plan.loads[0],
+                               BUILD / "run" / corner / view.name / "states", cache())
+    write_if_changed(plan_folder(corner, view.name) / "states.json", states.states_text(found))
+    problems = states.failures(found)
+    if problems:
+        raise states.StateError(f"{view.name} at {corner} has vectors without a proven static state:\n  "
+                                + "\n  ".join(problems))
+    return found
+
+
+def deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found):
     cell = planning.cell_dict(view)
     thresholds = kit_header.thresholds(shipped)
     specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
              + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
     digest = asap7.file_digest(netlist)
+    specs = [states.attach(spec, found) for spec in specs]
     for spec in specs:
         spec["netlist_digest"] = digest
         spec["settings"] = deck.settings_text(spec)
@@ -123,7 +137,8 @@ def command_plan(arguments):
     corner, cell_name = split_target(arguments.target)
     cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
     cell, table, arcs = function_of(cell_plan, view, corner, netlist)
-    specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs)
+    found = static_states(cell_plan, view, corner, netlist)
+    specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found)
     folder = plan_folder(corner, cell_name)
     names = []
     for spec in specs:
@@ -182,7 +197,8 @@ def command_cell(arguments):
     cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
     table = function.read_table(plan_folder(corner, cell_name) / "function.json")
     arcs = function.arcs(planning.cell_dict(view), table)
-    specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs)
+    found = states.read_states(plan_folder(corner, cell_name) / "states.json")
+    specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found)
     results = load_results(corner, cell_name, specs)
     library, provenance = assemble.cell_library(cell_plan, view, corner, shipped, table, arcs,
                                                 specs, results)
@@ -331,7 +347,7 @@ def main(argv=None):
         return arguments.handler(arguments) or 0
     except (asap7.KitError, config.ConfigError, runner.SimulationError, kit_header.HeaderError,
             function.FunctionError, assemble.AssemblyError, MergeError, checks.CheckError,
-            LibertyError, pending.PendingError) as error:
+            LibertyError, pending.PendingError, nodes.NodeError, states.StateError) as error:
         print(f"poplin: {error}", file=sys.stderr)
         return 1
 

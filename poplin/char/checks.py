@@ -4,7 +4,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from poplin.char import function, measure
+from poplin.char import function, measure, states
 from poplin.char.assemble import CHARGE
 from poplin.char.plan import EDGES, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
@@ -101,11 +101,28 @@ def base_spec(corner, cell_name, build="build"):
     return json.loads(specs[0].read_text())
 
 
+def cell_states(spec, build="build"):
+    path = Path(build, "plan", spec["corner"], spec["cell"]["name"], "states.json")
+    try:
+        return states.read_states(path)
+    except states.StateError as error:
+        raise CheckError(str(error)) from None
+
+
+def with_state(spec, build="build"):
+    """The spec started from the static state of the vector it holds before its edge."""
+    try:
+        return states.attach(spec, cell_states(spec, build))
+    except states.StateError as error:
+        raise CheckError(str(error)) from None
+
+
 def capacitance_run(base, pin, edge, side, slews, name, cache, use_cache, build="build"):
     spec = copy.deepcopy(base)
     spec.update(name=name, pin=pin, edge=edge, side=side, role="check",
                 points=[{"id": index, "slew": slew, "settle": base["points"][0]["settle"]}
                         for index, slew in enumerate(slews)])
+    spec = with_state(spec, build)
     folder = Path(build, "run", spec["corner"], spec["cell"]["name"], "checks", name)
     points = runner.simulate(spec, ".", folder, cache, list(CHARGE), use_cache=use_cache)
     vdd = asap7.CORNERS[spec["corner"]].vdd
@@ -155,6 +172,7 @@ def series_capacitance(base, pin, edge, side, slew, name, build="build"):
     spec = copy.deepcopy(base)
     spec.update(kind="series", name=name, pin=pin, edge=edge, side=side,
                 points=[{"id": 0, "slew": slew, "settle": base["points"][0]["settle"]}])
+    spec = with_state(spec, build)
     folder = Path(build, "run", spec["corner"], spec["cell"]["name"], "checks", name)
     points = runner.simulate(spec, ".", folder, None, ["ret_first", "ret_last"], use_cache=False)
     thresholds = spec["thresholds"]

@@ -197,6 +197,21 @@ def options_line(spec):
     return " ".join(filter(None, [SEARCH_OPTIONS, recipe(spec).options, spec.get("options", "")]))
 
 
+# STATIC STATE
+# A deck that has a static state holds its listed nodes at their saved voltages through the
+# operating point (.ic without uic) and starts every other node from its saved voltage
+# (.nodeset), so no deck searches on its own. A node set is released once it has served as the
+# start, while .ic stays until the transient begins.
+
+def state_lines(spec):
+    state = spec.get("state")
+    if not state:
+        return ""
+    lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.get("held", {}).items())]
+    lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(state.get("start", {}).items())]
+    return "\n".join(lines) + "\n" if lines else ""
+
+
 def common(spec, netlist_path, model_card):
     corner = asap7.CORNERS[spec["corner"]]
     return {
@@ -208,6 +223,7 @@ def common(spec, netlist_path, model_card):
         "search": recipe(spec).search_line(),
         "instance": instance(spec["cell"]),
         "vdd": f"{corner.vdd:g}",
+        "state": state_lines(spec),
     }
 
 
@@ -376,8 +392,20 @@ def render_op(spec, netlist_path, model_card):
     return substitute("cell.sp", fields)
 
 
+def render_state(spec, netlist_path, model_card):
+    """One operating point from the node set in spec["state"]; every node voltage is printed."""
+    cell = spec["cell"]
+    vdd = asap7.CORNERS[spec["corner"]].vdd
+    sources = [level_source(pin, value, vdd) for pin, value in zip(cell["inputs"], spec["vector"])]
+    fields = common(spec, netlist_path, model_card)
+    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]),
+                  points='op\nprint all\necho "poplin 0 solved 1"')
+    return substitute("cell.sp", fields)
+
+
 RENDERERS = {
     "op": render_op,
+    "state": render_state,
     "timing": render_timing,
     "capacitance": render_capacitance,
     "series": render_series,

@@ -150,6 +150,11 @@ def first_error(log):
 
 
 def run_ngspice(text, folder, name, label=None):
+    return parse_output(run_log(text, folder, name, label))
+
+
+def run_log(text, folder, name, label=None):
+    """The log of one ngspice run; SimulationError names the deck when the run fails."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -167,7 +172,7 @@ def run_ngspice(text, folder, name, label=None):
         tail = "\n".join(log.splitlines()[-15:])
         raise SimulationError(f"{where}deck {name} failed in ngspice (exit {result.returncode}): "
                               f"{first_error(log)}\nlog: {folder / f'{name}.out'}\n{tail}")
-    return parse_output(log)
+    return log
 
 
 def missing(values, wanted):

@@ -3,7 +3,7 @@
 .include "${netlist}"
 .temp ${temperature}
 .options ${options}
-
+${state}
 * CELL AND SUPPLIES
 xdut ${instance}
 vvdd vdd 0 ${vdd}

@@ -1,0 +1,232 @@
+import json
+import re
+import resource
+from pathlib import Path
+
+from poplin.char import function, nodes
+from poplin.kit import asap7
+from poplin.spice import runner
+
+# Solutions of one vector from different starts must agree this closely on every node. The
+# static-state study measures how far a deck figure moves when the listed nodes move by it.
+VOLTAGE_TOLERANCE = 1e-3
+
+# Newton stops once a step is under reltol of the node voltage, and a node held only by leakage
+# creeps, so solutions from different starts land up to reltol x VDD apart (0.7 mV at tt). A
+# second solve from the first, with the voltage test tightened and the current test eased, closes
+# most of that. Where it does not converge the first solution stands and the proof judges it.
+REFINE_OPTIONS = "reltol=1e-5 abstol=1e-10"
+INSTANCE = "xdut"
+PRINTED = re.compile(r"^(\S+) = (\S+)$")
+
+
+class StateError(RuntimeError):
+    pass
+
+
+# STARTS
+
+def starts(listed):
+    """Named starting levels of the listed nets: the free solve first, then all low, all high,
+    and where there are several, each net alone at the other rail."""
+    found = [("free", {})]
+    if not listed:
+        return found
+    found += [("low", {net: 0 for net in listed}), ("high", {net: 1 for net in listed})]
+    if len(listed) > 1:
+        for net in listed:
+            found.append((f"{net}_high", {other: int(other == net) for other in listed}))
+            found.append((f"{net}_low", {other: int(other != net) for other in listed}))
+    return found
+
+
+def start_voltages(circuit, known, chosen, vdd):
+    """Node set of one solve: driven nets at their rail, chosen listed nets at theirs. Port
+    nodes are left to their sources."""
+    levels = dict(known, **chosen)
+    return {node: level * vdd for net, level in levels.items()
+            for node in circuit.nodes[net] if node.startswith(INSTANCE + ".")}
+
+
+def vector_text(vector):
+    return "".join(str(bit) for bit in vector)
+
+
+def state_spec(cell, corner, netlist, load, vector, label, start):
+    return {"kind": "state", "name": f"state_{vector_text(vector)}_{label}", "cell": cell,
+            "corner": corner, "netlist": netlist, "vector": list(vector), "load": load,
+            "recipe": "none", "state": {"start": start}, "points": [{"id": 0, "settle": 0.0}]}
+
+
+# SOLVES
+
+def read_voltages(log, circuit):
+    """Every node voltage of a printed operating point, checked against the cell's nodes."""
+    if "poplin 0 solved" not in log:
+        raise StateError("the operating point printed no end line")
+    if re.search(r"transient op", log, re.I):
+        raise StateError("the operating point fell back to a transient operating point")
+    voltages = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match or "#" in match.group(1):
+            continue
+        try:
+            voltages[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise StateError(f"unparsed node voltage: {line.strip()!r}") from None
+    expected = {node for names in circuit.nodes.values() for node in names}
+    missing = sorted(expected - set(voltages))
+    if missing:
+        raise StateError(f"no voltage printed for {', '.join(missing[:4])}"
+                         f"{' and more' if len(missing) > 4 else ''}")
+    return {node: voltages[node] for node in sorted(expected)}
+
+
+def solve(spec, circuit, folder, cache):
+    """Node voltages of one state spec, through the cache when one is given."""
+    text = runner.rendered(spec, ".")[0]
+    key = runner.deck_key(text)
+    if cache is not None:
+        record = cache.get(key)
+        if record is not None and isinstance(record["points"].get("0"), dict):
+            return record["points"]["0"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    label = f"{spec['cell']['name']} at {spec['corner']}"
+    log = runner.run_log(text, Path(folder) / spec["name"], spec["name"], label=label)
+    try:
+        voltages = read_voltages(log, circuit)
+    except StateError as error:
+        raise StateError(f"{label}: {spec['name']}: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    if cache is not None:
+        cache.put(key, {"deck": spec["name"], "cell": spec["cell"]["name"], "corner": spec["corner"],
+                        "cpu_s": round(cpu, 3), "points": {"0": voltages}})
+    return voltages
+
+
+def inside(voltages):
+    return {node: volts for node, volts in voltages.items() if node.startswith(INSTANCE + ".")}
+
+
+def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen, folder, cache):
+    """(voltages, refined) of one start. Newton starts from the driven nets at their rails, and
+    where that fails, from the listed nets alone."""
+    vdd = asap7.CORNERS[corner].vdd
+    attempts = [start_voltages(circuit, known, chosen, vdd), start_voltages(circuit, {}, chosen, vdd)]
+    for attempt, start in enumerate(attempts):
+        spec = state_spec(cell, corner, netlist, load, vector, label if not attempt else f"{label}_listed", start)
+        try:
+            first = solve(spec, circuit, folder, cache)
+            break
+        except (StateError, runner.SimulationError):
+            if attempt == len(attempts) - 1:
+                raise
+    finer = dict(spec, name=spec["name"] + "_refined", options=REFINE_OPTIONS, state={"start": inside(first)})
+    try:
+        return solve(finer, circuit, folder, cache), True
+    except (StateError, runner.SimulationError):
+        return first, False
+
+
+def spread(solutions):
+    """(largest spread in volts over every node, the node) across several solutions."""
+    worst = (0.0, None)
+    for node in sorted(solutions[0]):
+        values = [solution[node] for solution in solutions]
+        gap = max(values) - min(values)
+        if gap > worst[0] or worst[1] is None:
+            worst = (gap, node)
+    return worst
+
+
+def proven(gap, tolerance=VOLTAGE_TOLERANCE):
+    return gap <= tolerance
+
+
+def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, tolerance=VOLTAGE_TOLERANCE):
+    """The static state of one vector: the free solve's voltages, proven by the other starts."""
+    known, listed = nodes.levels(circuit, cell["inputs"], vector)
+    record = {"vector": vector_text(vector), "listed": listed,
+              "listed_nodes": sorted(node for net in listed for node in circuit.nodes[net]),
+              "solves": 0, "refined": 0, "spread_v": None, "worst_node": None, "proven": False,
+              "error": None, "voltages": {}}
+    solutions = []
+    for label, chosen in starts(listed):
+        try:
+            solution, refined = solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen,
+                                            folder, cache)
+        except (StateError, runner.SimulationError) as error:
+            record["error"] = str(error).splitlines()[0]
+            return record
+        solutions.append(solution)
+        record["solves"] += 1
+        record["refined"] += refined
+    gap, node = spread(solutions)
+    record.update(spread_v=gap, worst_node=node, proven=proven(gap, tolerance), voltages=solutions[0])
+    return record
+
+
+def cell_states(cell, circuit, corner, netlist, load, folder, cache, tolerance=VOLTAGE_TOLERANCE):
+    return {vector_text(vector): vector_state(cell, circuit, corner, netlist, load, vector, folder, cache,
+                                              tolerance)
+            for vector in function.vectors(cell["inputs"])}
+
+
+def failures(states):
+    """One line per vector whose state failed or is not proven."""
+    lines = []
+    for key, record in sorted(states.items()):
+        if record["error"]:
+            lines.append(f"vector {key}: {record['error']}")
+        elif not record["proven"]:
+            lines.append(f"vector {key}: solutions differ by {record['spread_v'] * 1e3:.3f} mV at "
+                         f"{record['worst_node']}, over the {VOLTAGE_TOLERANCE * 1e3:g} mV tolerance")
+    return lines
+
+
+# DECK STATES
+
+def initial_vector(spec):
+    """The input vector a deck holds before its edge."""
+    level = 0 if spec["edge"] == "rise" else 1
+    levels = dict(spec["side"], **{spec["pin"]: level})
+    return vector_text(levels[pin] for pin in spec["cell"]["inputs"])
+
+
+def deck_state(record, proof=True):
+    """Listed nodes held at their saved voltages, every other node of the cell started there."""
+    if record.get("error") or (proof and not record.get("proven")):
+        raise StateError(f"vector {record.get('vector')} has no proven static state")
+    listed = set(record["listed_nodes"])
+    voltages = record["voltages"]
+    inside = {node: volts for node, volts in voltages.items() if node.startswith(INSTANCE + ".")}
+    return {"vector": record["vector"],
+            "held": {node: volts for node, volts in inside.items() if node in listed},
+            "start": {node: volts for node, volts in inside.items() if node not in listed}}
+
+
+def attach(spec, states):
+    """The spec with the static state of the vector it holds before its edge."""
+    key = initial_vector(spec)
+    if key not in states:
+        raise StateError(f"{spec['name']}: no static state for vector {key}")
+    return dict(spec, state=deck_state(states[key]))
+
+
+def states_text(states):
+    return json.dumps(states, indent=1, sort_keys=True) + "\n"
+
+
+def read_states(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StateError(f"{path} is missing; plan the cell first")
+    try:
+        states = json.loads(path.read_text())
+    except ValueError as error:
+        raise StateError(f"{path} does not read as JSON ({error})") from None
+    if not isinstance(states, dict) or not states:
+        raise StateError(f"{path} holds no states")
+    return states

@@ -1,0 +1,209 @@
+import argparse
+import copy
+import json
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from poplin import cli, config
+from poplin.char import nodes, plan as planning, states
+from poplin.kit import asap7, header as kit_header
+from poplin.spice import convergence, deck, runner
+
+OUT = Path("build") / "study" / "states"
+CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
+SENSITIVITY_SHARE = 0.1      # a node moved by the tolerance may move a figure by this share of the bound
+VARIANTS = ("today", "static", "shifted")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# STATES
+
+def first_and_last(spec):
+    return dict(spec, points=[spec["points"][0], spec["points"][-1]])
+
+
+def shifted(state, vdd, tolerance):
+    """The deck state with every held node moved by the tolerance towards mid-rail."""
+    moved = {node: volts + (tolerance if volts < vdd / 2 else -tolerance)
+             for node, volts in state["held"].items()}
+    return dict(state, held=moved)
+
+
+def plan_cell(cell_name, corner, tolerance):
+    """Static states of every vector, and the deck jobs of each state with a listed node."""
+    data = config.load()
+    cell_plan, view, netlist, shipped = cli.prepare(cell_name, corner, data)
+    circuit = nodes.read_circuit(view.netlist, view.name)
+    cell = planning.cell_dict(view)
+    before = children_cpu()
+    found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0],
+                               OUT / "run" / corner / cell_name / "states", cli.cache(), tolerance)
+    state_cpu = children_cpu() - before
+    _, table, arcs = cli.function_of(cell_plan, view, corner, netlist)
+    thresholds = kit_header.thresholds(shipped)
+    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
+             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
+    vdd = asap7.CORNERS[corner].vdd
+    jobs = []
+    for spec in specs:
+        record = found[states.initial_vector(spec)]
+        if not record["listed"] or record["error"]:
+            continue
+        spec = first_and_last(spec)
+        state = states.deck_state(record, proof=False)
+        jobs.append({"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
+                     "vector": record["vector"], "listed": sorted(record["listed"]), "proven": record["proven"],
+                     "spread_v": record["spread_v"],
+                     "specs": {"today": spec, "static": dict(spec, state=state),
+                               "shifted": dict(spec, state=shifted(state, vdd, tolerance))}})
+    rows = [{"cell": cell_name, "corner": corner, **{key: record[key] for key in
+             ("vector", "listed", "solves", "spread_v", "worst_node", "proven", "error")}}
+            for record in found.values()]
+    for row, record in zip(rows, found.values()):
+        row["refined"] = record["refined"]
+    return rows, jobs, state_cpu
+
+
+# DECKS
+
+def run_variant(spec, variant):
+    folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / variant
+    before = children_cpu()
+    try:
+        points = runner.simulate(spec, ".", folder, cli.cache(), cli.WANTED[spec["kind"]])
+        record = {"status": "converged", "error": None, "points": {str(k): v for k, v in points.items()}}
+    except runner.SimulationError as error:
+        record = {"status": "failed", "error": str(error).splitlines()[0], "points": {}}
+    record["cpu_s"] = children_cpu() - before
+    return record
+
+
+def compare(job, ours, reference):
+    """Moves of one variant against another at every point and measure, worst first by bound."""
+    spec = job["specs"]["today"]
+    if ours["status"] != "converged" or reference["status"] != "converged":
+        return None, [ours["error"] or reference["error"]]
+    shares = dict(zip(("whole", "first", "second"),
+                      deck.charge_shares(deck.Thresholds(**spec["thresholds"]), spec["edge"])))
+    found = convergence.moves(job["kind"], ours["points"], reference["points"], shares,
+                              asap7.CORNERS[job["corner"]].vdd)
+    measured = [item for item in found if item[2] is not None]
+    if len(measured) < len(found):
+        return None, ["a measure is missing"]
+    return sorted(measured, key=lambda item: -abs(item[2]) / item[4]), []
+
+
+def worst_ratio(moves):
+    return abs(moves[0][2]) / moves[0][4] if moves else None
+
+
+def describe(item, kind):
+    unit = "ps" if kind == "timing" else "fF"
+    share = f" ({item[3]:+.3f} %)" if item[3] is not None else ""
+    return f"{item[1]} at point {item[0]} {item[2]:+.4f} {unit}{share}, bound {item[4]:.4f} {unit}"
+
+
+# REPORT
+
+def report(state_rows, jobs, runs, cpu, tolerance):
+    lines = [f"Voltage tolerance of the proof: {tolerance * 1e3:g} mV", "",
+             "| cell | corner | vectors | with listed nodes | proven | failed | largest spread (mV) | node | CPU s |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    groups = {}
+    for row in state_rows:
+        groups.setdefault((row["cell"], row["corner"]), []).append(row)
+    for (cell, corner), group in groups.items():
+        spreads = [row for row in group if row["spread_v"] is not None]
+        worst = max(spreads, key=lambda row: row["spread_v"], default=None)
+        lines.append(f"| {cell} | {corner} | {len(group)} | {sum(bool(r['listed']) for r in group)} | "
+                     f"{sum(r['proven'] for r in group)} | {sum(bool(r['error']) or not r['proven'] for r in group)} | "
+                     f"{worst['spread_v'] * 1e3:.4f} | {worst['worst_node']} | {cpu[(cell, corner)]:.1f} |"
+                     if worst else f"| {cell} | {corner} | {len(group)} | - | 0 | {len(group)} | - | - | - |")
+    misses = [row for row in state_rows if row["error"] or not row["proven"]]
+    lines += ["", f"{len(state_rows) - len(misses)} of {len(state_rows)} vectors proven"]
+    for row in misses:
+        text = row["error"] or (f"solutions differ by {row['spread_v'] * 1e3:.4f} mV at {row['worst_node']}")
+        lines.append(f"MISS state {row['corner']}/{row['cell']}/{row['vector']}: {text}")
+
+    deck_rows = []
+    for job in jobs:
+        key = (job["corner"], job["cell"], job["deck"])
+        moved, problems = compare(job, runs[key + ("static",)], runs[key + ("today",)])
+        sensed, sense_problems = compare(job, runs[key + ("shifted",)], runs[key + ("static",)])
+        deck_rows.append({"cell": job["cell"], "corner": job["corner"], "deck": job["deck"], "kind": job["kind"],
+                          "vector": job["vector"], "listed": job["listed"],
+                          "moves": moved, "sensitivity": sensed, "problems": problems + sense_problems,
+                          "cpu_s": sum(runs[key + (variant,)]["cpu_s"] for variant in VARIANTS)})
+
+    over = [row for row in deck_rows if row["moves"] and abs(row["moves"][0][2]) > row["moves"][0][4]]
+    lines += ["", f"Deck states with a listed node: {len(deck_rows)}, "
+                  f"{sum(r['cpu_s'] for r in deck_rows):.0f} CPU-s for three runs of two points each", "",
+              f"Moves of the static state against today's decks over 0.2 % or 0.1 ps (0.001 fF): {len(over)}", "",
+              "| cell | corner | deck | listed nodes | largest move |", "|---|---|---|---|---|"]
+    for row in sorted(over, key=lambda r: -worst_ratio(r["moves"])):
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {' '.join(row['listed'])} | "
+                     f"{describe(row['moves'][0], row['kind'])} |")
+
+    sensitive = [row for row in deck_rows if row["sensitivity"]
+                 and worst_ratio(row["sensitivity"]) > SENSITIVITY_SHARE]
+    ranked = sorted((row for row in deck_rows if row["sensitivity"]), key=lambda r: -worst_ratio(r["sensitivity"]))
+    lines += ["", f"Listed nodes moved by {tolerance * 1e3:g} mV: largest move as a share of the bound", "",
+              "| cell | corner | deck | share of bound | move |", "|---|---|---|---|---|"]
+    for row in ranked[:10]:
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {worst_ratio(row['sensitivity']):.3f} | "
+                     f"{describe(row['sensitivity'][0], row['kind'])} |")
+    failed = [row for row in deck_rows if row["problems"]]
+    lines += ["", f"{len(sensitive)} deck states move by more than {SENSITIVITY_SHARE:g} of the bound; "
+                  f"{len(failed)} have a failed run"]
+    for row in sensitive:
+        lines.append(f"MISS sensitivity {row['corner']}/{row['cell']}/{row['deck']}: "
+                     f"{describe(row['sensitivity'][0], row['kind'])}")
+    for row in failed:
+        lines.append(f"MISS run {row['corner']}/{row['cell']}/{row['deck']}: {'; '.join(map(str, row['problems']))}")
+    text = "\n".join(lines) + "\n"
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "report.md").write_text(text)
+    (OUT / "rows.json").write_text(json.dumps({"states": state_rows, "decks": deck_rows}, indent=1) + "\n")
+    print(text, end="")
+    return 1 if misses or sensitive or failed else 0
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m poplin.study.states")
+    parser.add_argument("--cells", nargs="+", default=[f"{base}_ASAP7_75t_R" for base in CELLS])
+    parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
+    parser.add_argument("--tolerance", type=float, default=states.VOLTAGE_TOLERANCE, help="volts")
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args(argv)
+
+    targets = [(cell, corner) for cell in arguments.cells for corner in arguments.corners]
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        planned = dict(zip(targets, pool.map(plan_cell, *zip(*targets),
+                                             [arguments.tolerance] * len(targets))))
+        state_rows = [row for rows, _, _ in planned.values() for row in rows]
+        jobs = [job for _, found, _ in planned.values() for job in found]
+        cpu = {key: value[2] for key, value in planned.items()}
+        # The long FAx1 decks go first so that they do not finish last.
+        order = sorted(((job, variant) for job in jobs for variant in VARIANTS),
+                       key=lambda pair: not pair[0]["cell"].startswith("FAx1"))
+        futures = {(job["corner"], job["cell"], job["deck"], variant):
+                   pool.submit(run_variant, job["specs"][variant], variant) for job, variant in order}
+        runs = {key: future.result() for key, future in futures.items()}
+    return report(state_rows, jobs, runs, cpu, arguments.tolerance)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (asap7.KitError, config.ConfigError, nodes.NodeError, states.StateError,
+            runner.SimulationError) as error:
+        print(f"states: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -302,17 +302,48 @@ def edge_setup(spec):
             spec["pin"].lower(), spec["edge"])
 
 
+# Every charge window opens and closes on a time point of its transient. ngspice makes each corner
+# of a PWL source a breakpoint, even where the source stays at 0 V, so a spare source holds a corner
+# at every window end and is altered with the input at each point. Between time points integ
+# interpolates the current at the ends, which put charges at 5 and 7.5 ps slew up to 0.0003 fF off
+# a finer run.
+WINDOW_SOURCE = "vcharge_window"
+
+
+def window_marks(windows):
+    """PWL pairs at 0 V with a corner at every window end, each written as its measures write it."""
+    times = {"0"} | {seconds(time) for begin, stop, _ in windows.values() for time in (begin, stop)}
+    return " ".join(f"{time} 0" for time in sorted(times, key=float))
+
+
+def edge_start(spec):
+    """First levels of the inputs and the start of the measured edge in ps. A study may move the
+    start with edge_start_ps on a deck without a preroll."""
+    firsts, start = preroll(spec)
+    moved = spec.get("edge_start_ps")
+    if moved is None:
+        return firsts, start
+    if spec.get("preroll") is not None:
+        raise ValueError(f"{spec['name']}: edge_start_ps does not apply to a deck with a preroll")
+    return firsts, float(moved)
+
+
 def render_capacitance(spec, netlist_path, model_card):
     cell, vdd, thresholds, pin, edge = edge_setup(spec)
-    firsts, start = preroll(spec)
-    sources = input_sources(spec, Ramp(spec["points"][0]["slew"], edge, thresholds, vdd, start), vdd)
+    firsts, start = edge_start(spec)
+    first_ramp = Ramp(spec["points"][0]["slew"], edge, thresholds, vdd, start)
+    marks = window_marks(charge_windows(first_ramp, thresholds, edge))
+    sources = input_sources(spec, first_ramp, vdd) + [f"{WINDOW_SOURCE} charge_window 0 pwl({marks})"]
     lines = []
     for point in spec["points"]:
         ramp = Ramp(point["slew"], edge, thresholds, vdd, start)
         index = point["id"]
-        lines += [f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']))} ]", transient(point, ramp)]
+        windows = charge_windows(ramp, thresholds, edge)
+        lines += [f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']))} ]",
+                  f"alter @{WINDOW_SOURCE}[pwl] = [ {window_marks(windows)} ]",
+                  transient(point, ramp)]
         echo = [f"poplin {index}"]
-        for part, (begin, stop, _) in charge_windows(ramp, thresholds, edge).items():
+        for part, (begin, stop, _) in windows.items():
             lines.append(f"meas tran q{part}{index} integ i(v{pin}) from={seconds(begin)} to={seconds(stop)}")
             echo.append(f"{part} $&q{part}{index}")
         lines += [f'echo "{" ".join(echo)}"', "destroy all"]

@@ -7,6 +7,7 @@ from poplin import config
 from poplin.char import plan as planning
 from poplin.kit import asap7
 from poplin.spice import deck, runner
+from poplin.study import charge_noise
 
 from test_deck import MODEL, NETLIST, make_spec
 
@@ -77,6 +78,13 @@ def test_moved_edge_with_preroll_fails():
                      preroll={"from": {"A": 1, "B": 0, "C": 1}, "hold_ps": 500.0})
     with pytest.raises(ValueError, match="edge_start_ps"):
         deck.render(spec, NETLIST, MODEL)
+
+
+def test_study_drops_only_the_window_source():
+    text = deck.render(make_spec("capacitance", role="switching"), NETLIST, MODEL)
+    old = charge_noise.interpolated(text)
+    assert deck.WINDOW_SOURCE not in old
+    assert len(text.splitlines()) - len(old.splitlines()) == 3   # the source and one alter per point
 
 
 # TIME POINTS OF A RUN

@@ -288,3 +288,79 @@ python3 -m poplin.spice.settings --abstol 1e-13 --csv build/settings/abstol13.cs
 
 Each run prints its table and writes it, one row per point, to the CSV file named, with
 the summary beside it. The command exits non-zero when any point fails.
+
+## Charge windows
+
+Each capacitance deck integrates the current of the input source, `i(v<pin>)`, with `meas tran ... integ`
+over three windows of the input ramp: lower to upper threshold (whole) and its two halves split at the
+delay threshold (first and second). A falling edge crosses the upper threshold first, so its windows run
+from upper to lower.
+
+Every window opens and closes on a time point of its transient. The deck carries a spare source,
+`vcharge_window`, held at 0 V on a node of its own, with a PWL corner at every window end. ngspice makes
+each PWL corner a breakpoint whether or not the value changes there, and the source is altered with the
+input at each point. The corners and the `from=` and `to=` values are written with the same text, and the
+measure names and result lines (`poplin <id> whole <q> first <q> second <q>`) are unchanged.
+
+ngspice does not land on a breakpoint bit for bit. In a probe of 207 corners on a resistor and capacitor
+it landed between 21 ulps before and 3 ulps after its own reading of the corner, and it reads some
+decimals an ulp apart from Python. The `integ` code (`com_measure2.c`) takes a point within 100 ulps of a
+window end as the end, but skips every point before `from=`, so a start that lands early merges the first
+two steps of the window, which are short after a breakpoint. `tests/test_charge_windows.py` runs a 5 ps
+deck at tt on both edges and checks that every start has a time point 0 to 100 ulps after it and every
+stop one within 100 ulps. The points found lie 0 or 1 ulp from the ends.
+
+### Noise
+
+`python -m poplin.study.charge_noise` renders the two switching decks of NAND3xp33_ASAP7_75t_R pin A
+(B=C=1, rising and falling) at slews of 5, 10 and 320 ps with the edge start (10 ps in the flow) moved by
+0, 1, 2, 3, 5 and 10 ps through `edge_start_ps`. Each deck runs as rendered (breakpoints) and with the
+window source removed (interpolated). Removing the source gives back the previous rendering, which we
+checked text for text against the parent commit on both decks at tt with the edge unmoved. A move is the
+largest difference of a charge from the unmoved edge, in fF of charge / (share x VDD) as
+`convergence.moves` takes it. Result lines carry six significant digits, so one step of the last digit is
+at most 0.000004 fF.
+
+| Slew | tt, interpolated | tt, breakpoints | ss, interpolated | ss, breakpoints | ff, interpolated | ff, breakpoints |
+|---|---|---|---|---|---|---|
+| 5 ps | 0.000000 | 0.000009 | 0.000000 | 0.000010 | 0.000000 | 0.000019 |
+| 10 ps | 0.000017 | 0.000004 | 0.000017 | 0.000002 | 0.000016 | 0.000003 |
+| 320 ps | 0.000002 | 0.000000 | 0.000000 | 0.000000 | 0.000003 | 0.000003 |
+
+Each figure is the largest move in fF over both edges and the three windows. None is above 0.0001 fF,
+before or after the change.
+
+We could not reproduce the moves of DR21 (0.0006 to 0.0025 fF at 5 ps). The interpolated 5 ps charges did
+not move in their six digits at any corner, nor in scratch runs of the rising deck at tt that patched
+`START_PS` itself by 3, 5 and 10 ps on the parent commit and on the commit before fd85aeb. ngspice starts
+its step sequence afresh at the breakpoint of the edge start, so a moved edge meets the same time points
+relative to itself and the same interpolation at its window ends. Fractional moves (`--moves 0 0.05 0.13
+0.37 0.5 0.77 1.5 2.9 7.3`) gave at most 0.000003 fF interpolated and 0.000019 fF with breakpoints. Over
+all 13 capacitance slews the largest moves were 0.000064 fF interpolated (20 ps) and 0.000019 fF with
+breakpoints (5 ps at ff).
+
+A move of the edge therefore does not show the interpolation error. The change between the renderings
+does. At the unmoved edge the breakpoints change charges at 5 and 7.5 ps by up to 0.00036 fF (0.12 %,
+first half of ss rising at 7.5 ps) and at 10 ps and above by at most 0.000054 fF. In a scratch run at tt
+on 5, 7.5 and 10 ps, with `settings.fine` applied to both renderings and the point limit raised twentyfold
+(`fine` keeps the limit of the coarse step), the interpolated decks were up to 0.00031 fF from the fine
+run and the decks with breakpoints up to 0.000042 fF. The two fine runs agreed within 0.000002 fF. On
+these decks a rebuild will move the 5 and 7.5 ps charges by up to 0.12 %, inside the 0.2 % or 0.001 fF
+bound.
+
+With two jobs the default run took 23 s. Its ngspice CPU time was 2 s for the walks, 19 s for the
+interpolated decks and 19 s for the decks with breakpoints. Over all 13 slews the breakpoints cost 79 s
+against 70 s. These runs were made at commit 7b14500 with ngspice-45, while other flows shared the
+machine.
+
+```
+python -m poplin.study.charge_noise --corners tt ss ff
+python -m poplin.study.charge_noise --corners tt ss ff --moves 0 0.05 0.13 0.37 0.5 0.77 1.5 2.9 7.3 \
+    --csv build/study/charge_noise_fractional.csv
+python -m poplin.study.charge_noise --corners tt ss ff --slews 5 7.5 10 15 20 30 40 60 80 120 160 240 320 \
+    --csv build/study/charge_noise_all_slews.csv
+```
+
+Each run prints the largest move per deck, slew and window, and per slew, and writes every charge to the
+CSV file named (`build/study/charge_noise.csv` by default). It exits non-zero when a run fails or a move
+with breakpoints exceeds 0.0001 fF.

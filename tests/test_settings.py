@@ -75,6 +75,14 @@ def test_deck_rewrite():
     assert lines[4].startswith("meas tran d0")
 
 
+def test_fine_deck_raises_the_point_limit_with_the_step():
+    text = ("* deck\n.options itl1=100\n.control\noptran 1 1 1 0 1e-09 0\nstop after 2000\n"
+            "tran 1e-14 1e-10 0 1e-13\n.endc\n")
+    lines = settings.fine(text).splitlines()
+    assert lines[4] == "stop after 20000"
+    assert settings.fine(text.replace("stop after 2000\n", "")).count("stop after") == 0
+
+
 def test_deck_without_tran_is_refused():
     with pytest.raises(ValueError):
         settings.fine(".options itl1=100\n.control\nop\n.endc\n")

@@ -26,6 +26,7 @@ REFINE = 10.0
 FINE_OPTIONS = {"reltol": "1e-5", "abstol": "1e-12", "vntol": "1e-8", "chgtol": "1e-18"}
 
 TRAN = re.compile(r"^(\s*\.?tran)\s+(.*)$", re.I)
+STOP = re.compile(r"^(\s*stop after)\s+(\d+)\s*$", re.I)
 OPTIONS = re.compile(r"^(\s*\.options?)\b(.*)$", re.I)
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$", re.I)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "mil": 25.4e-6,
@@ -101,6 +102,11 @@ def fine(text, options=FINE_OPTIONS):
         lines[i] = refine_options(lines[i], options, last=i == option_lines[-1])
     for i in tran_lines:
         lines[i] = refine_tran(lines[i])
+    # The point limit grows with the step it was set for, or every fine run would stop at it.
+    for i, line in enumerate(lines):
+        match = STOP.match(line)
+        if match:
+            lines[i] = f"{match.group(1)} {int(match.group(2)) * int(REFINE)}"
     return "\n".join(lines)
 
 

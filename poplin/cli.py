@@ -82,7 +82,7 @@ def static_states(cell_plan, view, corner, netlist):
     write_if_changed(plan_folder(corner, view.name) / "states.json", states.states_text(found))
     problems = states.failures(found)
     if problems:
-        raise states.StateError(f"{view.name} at {corner} has vectors without a proven static state:\n  "
+        raise states.StateError(f"{view.name} at {corner} has vectors without a static state:\n  "
                                 + "\n  ".join(problems))
     return found
 
@@ -98,6 +98,26 @@ def deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found):
         spec["netlist_digest"] = digest
         spec["settings"] = deck.settings_text(spec)
     return specs
+
+
+def proof_specs(specs, found):
+    proofs = [states.proof_spec(spec, found) for spec in specs]
+    return [proof for proof in proofs if proof is not None]
+
+
+def check_proofs(corner, cell_name, specs, proofs, results):
+    """Every proof run against its deck; a deck whose figures move by more than the share stops
+    the cell, and the largest share of each deck goes into the provenance."""
+    by_name = {spec["name"]: spec for spec in specs}
+    moves = {}
+    for proof in proofs:
+        name = proof["name"][len("proof_"):]
+        moves[name] = states.proof_moves(by_name[name], results[name], results[proof["name"]])
+    problems = states.proof_failures(moves)
+    if problems:
+        raise states.StateError(f"{cell_name} at {corner}: decks whose static state is not proven:\n  "
+                                + "\n  ".join(problems))
+    return {name: round(found[0][5], 4) for name, found in sorted(moves.items())}
 
 
 def spec_text(spec):
@@ -139,6 +159,7 @@ def command_plan(arguments):
     cell, table, arcs = function_of(cell_plan, view, corner, netlist)
     found = static_states(cell_plan, view, corner, netlist)
     specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found)
+    specs += proof_specs(specs, found)
     folder = plan_folder(corner, cell_name)
     names = []
     for spec in specs:
@@ -199,9 +220,12 @@ def command_cell(arguments):
     arcs = function.arcs(planning.cell_dict(view), table)
     found = states.read_states(plan_folder(corner, cell_name) / "states.json")
     specs = deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found)
-    results = load_results(corner, cell_name, specs)
+    proofs = proof_specs(specs, found)
+    results = load_results(corner, cell_name, specs + proofs)
+    shares = check_proofs(corner, cell_name, specs, proofs, results)
     library, provenance = assemble.cell_library(cell_plan, view, corner, shipped, table, arcs,
                                                 specs, results)
+    provenance["state_proof"] = shares
     out = BUILD / "cells" / corner
     write_if_changed(out / f"{cell_name}.lib", write(library))
     write_if_changed(out / f"{cell_name}.json", json.dumps(provenance, indent=1, sort_keys=True) + "\n")

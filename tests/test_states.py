@@ -123,16 +123,17 @@ def test_spread_takes_the_widest_node_in_either_order(first, second):
     assert states.spread(solutions)[1] == "xdut.n"
 
 
-def test_proof_just_past_the_tolerance_fails():
-    tolerance = states.VOLTAGE_TOLERANCE
-    assert states.proven(tolerance * 0.999)
-    assert not states.proven(tolerance * 1.001)
-    records = {"100": {"vector": "100", "error": None, "proven": False, "spread_v": tolerance * 1.001,
-                       "worst_node": "xdut.n_8_1"},
-               "101": {"vector": "101", "error": None, "proven": True, "spread_v": tolerance * 0.999,
-                       "worst_node": "xdut.n_7_1"}}
-    assert states.failures(records) == [f"vector 100: solutions differ by {tolerance * 1.001e3:.3f} mV at "
-                                        f"xdut.n_8_1, over the {tolerance * 1e3:g} mV tolerance"]
+@pytest.mark.parametrize("first, second", [(0.0101, 0.0104), (0.0104, 0.0101)])
+def test_farthest_solution_in_either_order(first, second):
+    saved = {"xdut.m": 0.0100, "xdut.n": 0.5}
+    index, distance = states.farthest(saved, [{"xdut.m": first, "xdut.n": 0.5}, {"xdut.m": second, "xdut.n": 0.5}])
+    assert index == [first, second].index(0.0104) and distance == pytest.approx(0.0004)
+
+
+def test_failed_search_is_a_failed_row():
+    records = {"100": {"vector": "100", "error": "deck state_100_low failed in ngspice"},
+               "101": {"vector": "101", "error": None}}
+    assert states.failures(records) == ["vector 100: deck state_100_low failed in ngspice"]
 
 
 # PRINTED OPERATING POINT
@@ -181,25 +182,29 @@ def test_missing_states_file_fails(tmp_path):
 # DECK STATES
 
 RECORD = {"vector": "011", "listed": {"M": "floating"}, "listed_nodes": ["xdut.m", "xdut.x_pm%m.1"],
-          "proven": True, "error": None,
-          "voltages": {"a": 0.0, "xdut.m": 0.026, "xdut.x_pm%m.1": 0.0261, "xdut.n_y": 0.7}}
+          "error": None, "voltages": {"a": 0.0, "xdut.m": 0.026, "xdut.x_pm%m.1": 0.0261, "xdut.n_y": 0.7},
+          "alternate": {"start": "high", "distance_v": 0.0002,
+                        "voltages": {"a": 0.0, "xdut.m": 0.0262, "xdut.x_pm%m.1": 0.0262, "xdut.n_y": 0.7}}}
+BARE = {"vector": "111", "listed": {}, "listed_nodes": [], "error": None,
+        "voltages": {"a": 0.7, "xdut.n_y": 0.0}, "alternate": None}
 
 
 def test_deck_state_holds_listed_nodes_and_starts_the_rest():
     state = states.deck_state(RECORD)
     assert state == {"vector": "011", "held": {"xdut.m": 0.026, "xdut.x_pm%m.1": 0.0261},
                      "start": {"xdut.n_y": 0.7}}
-    with pytest.raises(StateError, match="no proven static state"):
-        states.deck_state(dict(RECORD, proven=False))
-    with pytest.raises(StateError, match="no proven static state"):
+    assert states.deck_state(RECORD, alternate=True)["held"] == {"xdut.m": 0.0262, "xdut.x_pm%m.1": 0.0262}
+    with pytest.raises(StateError, match="no static state"):
         states.deck_state(dict(RECORD, error="op failed"))
+    with pytest.raises(StateError, match="no alternate solution"):
+        states.deck_state(BARE, alternate=True)
 
 
 @pytest.mark.parametrize("edge, vector", [("rise", "011"), ("fall", "111")])
 def test_deck_takes_the_vector_before_its_edge(edge, vector):
     spec = make_spec("timing", edge=edge, output="Y", output_edge="fall")
     assert states.initial_vector(spec) == vector
-    attached = states.attach(spec, {"011": RECORD, "111": dict(RECORD, vector="111")})
+    attached = states.attach(spec, {"011": RECORD, "111": BARE})
     assert attached["state"]["vector"] == vector
     with pytest.raises(StateError, match="no static state for vector"):
         states.attach(spec, {})
@@ -215,6 +220,55 @@ def test_state_lines_in_rendered_deck():
     assert ".ic" not in plain and ".nodeset" not in plain
 
 
+# PROOF
+
+def test_proof_run_takes_first_and_last_point_from_the_alternate():
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    proof = states.proof_spec(spec, {"011": RECORD})
+    assert proof["name"] == "proof_" + spec["name"]
+    assert proof["points"] == [spec["points"][0], spec["points"][-1]]
+    assert proof["state"]["held"]["xdut.m"] == 0.0262
+    assert states.proof_spec(make_spec("timing", edge="fall", output="Y", output_edge="rise"), {"111": BARE}) is None
+
+
+def timing_points(spec, first, last):
+    ids = [spec["points"][0]["id"], spec["points"][-1]["id"]]
+    return {ids[0]: {"delay": first[0], "transition": first[1]}, ids[1]: {"delay": last[0], "transition": last[1]}}
+
+
+def test_proof_share_just_past_a_tenth_fails():
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    # Both figures are small, so the bound is the 0.1 ps floor and a tenth of it is 0.01 ps.
+    deck_points = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
+    inside = timing_points(spec, (10.0099e-12, 12e-12), (20e-12, 24e-12))
+    outside = timing_points(spec, (10.0101e-12, 12e-12), (20e-12, 24e-12))
+    assert states.proof_failures({"deck": states.proof_moves(spec, deck_points, inside)}) == []
+    failed = states.proof_failures({"deck": states.proof_moves(spec, deck_points, outside)})
+    assert len(failed) == 1 and "delay at point 0" in failed[0] and "0.10 of the bound" in failed[0]
+
+
+@pytest.mark.parametrize("first, last", [(0.03e-12, 0.05e-12), (0.05e-12, 0.03e-12)])
+def test_proof_takes_the_largest_move_in_either_order(first, last):
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    deck_points = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
+    proof = timing_points(spec, (10e-12 + first, 12e-12), (20e-12, 24e-12 + last))
+    worst = states.proof_moves(spec, deck_points, proof)[0]
+    assert worst[1] == ("delay" if first > last else "transition")
+    assert worst[5] == pytest.approx(0.5)
+
+
+def test_proof_with_a_missing_figure_fails():
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    deck_points = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
+    proof = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
+    del proof[spec["points"][-1]["id"]]
+    with pytest.raises(StateError, match="lacks point"):
+        states.proof_moves(spec, deck_points, proof)
+    proof = timing_points(spec, (10e-12, None), (20e-12, 24e-12))
+    with pytest.raises(StateError, match="is missing"):
+        states.proof_moves(spec, deck_points, proof)
+
+
 # AGAINST NGSPICE
 
 def test_nand3_stack_node_state_at_tt(tmp_path):
@@ -225,7 +279,29 @@ def test_nand3_stack_node_state_at_tt(tmp_path):
     netlist.write_text(view.netlist)
     record = states.vector_state(planning.cell_dict(view), circuit, "tt", str(netlist), 0.36, [1, 0, 0],
                                  tmp_path, None)
-    assert record["error"] is None and record["proven"]
-    assert record["solves"] == 7
+    assert record["error"] is None and record["solves"] == 7
     assert record["voltages"]["xdut.n_8_1"] == pytest.approx(0.02642, abs=0.0001)
-    assert record["spread_v"] < states.VOLTAGE_TOLERANCE
+    assert record["alternate"]["distance_v"] < 0.001
+
+
+def test_deck_holds_the_saved_state_up_to_its_edge(tmp_path):
+    """A second simulation: a timing deck started from the state of vector 101 keeps the node behind
+    the threshold drop at its saved voltage, 1 ps in and 1 ps before the edge at 10 ps."""
+    from poplin.spice import runner
+    view, circuit = kit_circuit("NAND3xp33_ASAP7_75t_R")
+    netlist = tmp_path / "nand3.sp"
+    netlist.write_text(view.netlist)
+    cell = planning.cell_dict(view)
+    record = states.vector_state(cell, circuit, "tt", str(netlist), 0.36, [1, 0, 1], tmp_path, None)
+    spec = dict(make_spec("timing", output="Y", output_edge="fall"), cell=cell, pin="B", side={"A": 1, "C": 1},
+                netlist=str(netlist), points=[{"id": 0, "slew": 20.0, "load": 0.36, "settle": 60.0}])
+    spec = states.attach(spec, {"101": record})
+    text = deck.render(spec, str(netlist), str(asap7.model_card("tt")))
+    probe = ("meas tran early find v(xdut.n_7_1) at=1e-12\nmeas tran late find v(xdut.n_7_1) at=9e-12\n"
+             'echo "poplin 9 early $&early late $&late"\ndestroy all')
+    text = text.replace("destroy all", probe, 1)
+    found = runner.run_ngspice(text, tmp_path / "run", "held")[9]
+    saved = record["voltages"]["xdut.n_7_1"]
+    assert 0.6 < saved < 0.7
+    assert found["early"] == pytest.approx(saved, abs=1e-5)
+    assert found["late"] == pytest.approx(saved, abs=1e-5)

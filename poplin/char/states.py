@@ -5,11 +5,11 @@ from pathlib import Path
 
 from poplin.char import function, nodes
 from poplin.kit import asap7
-from poplin.spice import runner
+from poplin.spice import convergence, deck, runner
 
-# Solutions of one vector from different starts must agree this closely on every node. The
-# static-state study measures how far a deck figure moves when the listed nodes move by it.
-VOLTAGE_TOLERANCE = 1e-3
+# A state is proven when every deck that starts from it gives the same figures, within this share
+# of the study bound, from the solution that lies farthest from the saved one.
+PROOF_SHARE = 0.1
 
 # Newton stops once a step is under reltol of the node voltage, and a node held only by leakage
 # creeps, so solutions from different starts land up to reltol x VDD apart (0.7 mV at tt). A
@@ -141,18 +141,25 @@ def spread(solutions):
     return worst
 
 
-def proven(gap, tolerance=VOLTAGE_TOLERANCE):
-    return gap <= tolerance
+def farthest(saved, solutions):
+    """(index, largest node distance in volts) of the solution farthest from the saved one."""
+    best = (None, -1.0)
+    for index, solution in enumerate(solutions):
+        distance = max(abs(solution[node] - saved[node]) for node in saved)
+        if distance > best[1]:
+            best = (index, distance)
+    return best
 
 
-def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, tolerance=VOLTAGE_TOLERANCE):
-    """The static state of one vector: the free solve's voltages, proven by the other starts."""
+def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache):
+    """The static state of one vector: the free solve's voltages, with the solution of another
+    start that lies farthest from them for the proof."""
     known, listed = nodes.levels(circuit, cell["inputs"], vector)
     record = {"vector": vector_text(vector), "listed": listed,
               "listed_nodes": sorted(node for net in listed for node in circuit.nodes[net]),
-              "solves": 0, "refined": 0, "spread_v": None, "worst_node": None, "proven": False,
-              "error": None, "voltages": {}}
-    solutions = []
+              "solves": 0, "refined": 0, "spread_v": None, "worst_node": None, "error": None,
+              "voltages": {}, "alternate": None}
+    solutions, labels = [], []
     for label, chosen in starts(listed):
         try:
             solution, refined = solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen,
@@ -161,29 +168,26 @@ def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, to
             record["error"] = str(error).splitlines()[0]
             return record
         solutions.append(solution)
+        labels.append(label)
         record["solves"] += 1
         record["refined"] += refined
     gap, node = spread(solutions)
-    record.update(spread_v=gap, worst_node=node, proven=proven(gap, tolerance), voltages=solutions[0])
+    record.update(spread_v=gap, worst_node=node, voltages=solutions[0])
+    if listed:
+        index, distance = farthest(solutions[0], solutions[1:])
+        record["alternate"] = {"start": labels[index + 1], "distance_v": distance,
+                               "voltages": solutions[index + 1]}
     return record
 
 
-def cell_states(cell, circuit, corner, netlist, load, folder, cache, tolerance=VOLTAGE_TOLERANCE):
-    return {vector_text(vector): vector_state(cell, circuit, corner, netlist, load, vector, folder, cache,
-                                              tolerance)
+def cell_states(cell, circuit, corner, netlist, load, folder, cache):
+    return {vector_text(vector): vector_state(cell, circuit, corner, netlist, load, vector, folder, cache)
             for vector in function.vectors(cell["inputs"])}
 
 
 def failures(states):
-    """One line per vector whose state failed or is not proven."""
-    lines = []
-    for key, record in sorted(states.items()):
-        if record["error"]:
-            lines.append(f"vector {key}: {record['error']}")
-        elif not record["proven"]:
-            lines.append(f"vector {key}: solutions differ by {record['spread_v'] * 1e3:.3f} mV at "
-                         f"{record['worst_node']}, over the {VOLTAGE_TOLERANCE * 1e3:g} mV tolerance")
-    return lines
+    """One line per vector whose search failed."""
+    return [f"vector {key}: {record['error']}" for key, record in sorted(states.items()) if record["error"]]
 
 
 # DECK STATES
@@ -195,16 +199,21 @@ def initial_vector(spec):
     return vector_text(levels[pin] for pin in spec["cell"]["inputs"])
 
 
-def deck_state(record, proof=True):
-    """Listed nodes held at their saved voltages, every other node of the cell started there."""
-    if record.get("error") or (proof and not record.get("proven")):
-        raise StateError(f"vector {record.get('vector')} has no proven static state")
-    listed = set(record["listed_nodes"])
+def deck_state(record, alternate=False):
+    """Listed nodes held at their saved voltages (or at the alternate solution's), every other node
+    of the cell started there."""
+    if record.get("error"):
+        raise StateError(f"vector {record.get('vector')} has no static state: {record['error']}")
     voltages = record["voltages"]
-    inside = {node: volts for node, volts in voltages.items() if node.startswith(INSTANCE + ".")}
+    if alternate:
+        if not record.get("alternate"):
+            raise StateError(f"vector {record.get('vector')} has no alternate solution")
+        voltages = record["alternate"]["voltages"]
+    listed = set(record["listed_nodes"])
+    held = inside(voltages)
     return {"vector": record["vector"],
-            "held": {node: volts for node, volts in inside.items() if node in listed},
-            "start": {node: volts for node, volts in inside.items() if node not in listed}}
+            "held": {node: volts for node, volts in held.items() if node in listed},
+            "start": {node: volts for node, volts in held.items() if node not in listed}}
 
 
 def attach(spec, states):
@@ -213,6 +222,47 @@ def attach(spec, states):
     if key not in states:
         raise StateError(f"{spec['name']}: no static state for vector {key}")
     return dict(spec, state=deck_state(states[key]))
+
+
+# PROOF
+# Each deck whose state has a listed node runs its first and last points once more, started from
+# the alternate solution. The two runs must agree within a tenth of the bound of the study.
+
+def proof_spec(spec, states):
+    """The proof run of a deck, or None when its state has no listed node."""
+    record = states[initial_vector(spec)]
+    if not record["listed"]:
+        return None
+    return dict(spec, name=f"proof_{spec['name']}", points=[spec["points"][0], spec["points"][-1]],
+                state=deck_state(record, alternate=True))
+
+
+def proof_moves(spec, points, proof_points):
+    """(point, measure, move, move in %, bound, share of the bound) at the first and last point of a
+    deck against its proof run, largest share first. A missing figure on either side is an error."""
+    shares = dict(zip(("whole", "first", "second"),
+                      deck.charge_shares(deck.Thresholds(**spec["thresholds"]), spec["edge"])))
+    wanted = [str(spec["points"][0]["id"]), str(spec["points"][-1]["id"])]
+    points = {str(key): value for key, value in points.items()}
+    proof_points = {str(key): value for key, value in proof_points.items()}
+    if any(key not in points or key not in proof_points for key in wanted):
+        raise StateError(f"{spec['name']}: the deck or its proof run lacks point {' or '.join(wanted)}")
+    found = convergence.moves(spec["kind"], proof_points, {key: points[key] for key in wanted}, shares,
+                              asap7.CORNERS[spec["corner"]].vdd)
+    if any(item[2] is None for item in found):
+        raise StateError(f"{spec['name']}: a figure of the deck or of its proof run is missing")
+    return sorted(((*item[:5], abs(item[2]) / item[4]) for item in found), key=lambda item: -item[5])
+
+
+def proof_failures(moves_by_deck, share=PROOF_SHARE):
+    """One line per deck whose proof run moved a figure by more than the share of the bound."""
+    lines = []
+    for name, moves in sorted(moves_by_deck.items()):
+        point, measure, move, _, bound, used = moves[0]
+        if used > share:
+            lines.append(f"{name}: {measure} at point {point} moved {move:+.5g} from the alternate "
+                         f"solution, {used:.2f} of the bound {bound:.5g}")
+    return lines
 
 
 def states_text(states):

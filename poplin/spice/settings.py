@@ -130,7 +130,7 @@ def chosen_points(spec, extra=()):
 def timing_specs(corner, cell):
     folder = BUILD / "plan" / corner / cell / "specs"
     specs = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json"))]
-    return [spec for spec in specs if spec["kind"] == "timing"]
+    return [spec for spec in specs if spec["kind"] == "timing" and not spec["name"].startswith("proof_")]
 
 
 # RUNS

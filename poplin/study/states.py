@@ -13,8 +13,7 @@ from poplin.spice import convergence, deck, runner
 
 OUT = Path("build") / "study" / "states"
 CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
-SENSITIVITY_SHARE = 0.1      # a node moved by the tolerance may move a figure by this share of the bound
-VARIANTS = ("today", "static", "shifted")
+VARIANTS = ("today", "static", "alternate")
 
 
 def children_cpu():
@@ -28,14 +27,7 @@ def first_and_last(spec):
     return dict(spec, points=[spec["points"][0], spec["points"][-1]])
 
 
-def shifted(state, vdd, tolerance):
-    """The deck state with every held node moved by the tolerance towards mid-rail."""
-    moved = {node: volts + (tolerance if volts < vdd / 2 else -tolerance)
-             for node, volts in state["held"].items()}
-    return dict(state, held=moved)
-
-
-def plan_cell(cell_name, corner, tolerance):
+def plan_cell(cell_name, corner):
     """Static states of every vector, and the deck jobs of each state with a listed node."""
     data = config.load()
     cell_plan, view, netlist, shipped = cli.prepare(cell_name, corner, data)
@@ -43,30 +35,29 @@ def plan_cell(cell_name, corner, tolerance):
     cell = planning.cell_dict(view)
     before = children_cpu()
     found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0],
-                               OUT / "run" / corner / cell_name / "states", cli.cache(), tolerance)
+                               OUT / "run" / corner / cell_name / "states", cli.cache())
     state_cpu = children_cpu() - before
     _, table, arcs = cli.function_of(cell_plan, view, corner, netlist)
     thresholds = kit_header.thresholds(shipped)
     specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
              + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
-    vdd = asap7.CORNERS[corner].vdd
     jobs = []
     for spec in specs:
         record = found[states.initial_vector(spec)]
         if not record["listed"] or record["error"]:
             continue
         spec = first_and_last(spec)
-        state = states.deck_state(record, proof=False)
         jobs.append({"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
-                     "vector": record["vector"], "listed": sorted(record["listed"]), "proven": record["proven"],
-                     "spread_v": record["spread_v"],
-                     "specs": {"today": spec, "static": dict(spec, state=state),
-                               "shifted": dict(spec, state=shifted(state, vdd, tolerance))}})
-    rows = [{"cell": cell_name, "corner": corner, **{key: record[key] for key in
-             ("vector", "listed", "solves", "spread_v", "worst_node", "proven", "error")}}
-            for record in found.values()]
-    for row, record in zip(rows, found.values()):
-        row["refined"] = record["refined"]
+                     "vector": record["vector"], "listed": sorted(record["listed"]),
+                     "specs": {"today": spec, "static": dict(spec, state=states.deck_state(record)),
+                               "alternate": dict(spec, state=states.deck_state(record, alternate=True))}})
+    rows = []
+    for record in found.values():
+        row = {"cell": cell_name, "corner": corner, **{key: record[key] for key in
+               ("vector", "listed", "solves", "refined", "spread_v", "worst_node", "error")}}
+        alternate = record["alternate"] or {}
+        row.update(alternate=alternate.get("start"), distance_v=alternate.get("distance_v"))
+        rows.append(row)
     return rows, jobs, state_cpu
 
 
@@ -111,37 +102,45 @@ def describe(item, kind):
 
 # REPORT
 
-def report(state_rows, jobs, runs, cpu, tolerance):
-    lines = [f"Voltage tolerance of the proof: {tolerance * 1e3:g} mV", "",
-             "| cell | corner | vectors | with listed nodes | proven | failed | largest spread (mV) | node | CPU s |",
-             "|---|---|---|---|---|---|---|---|---|"]
+def millivolts(value):
+    return "-" if value is None else f"{value * 1e3:.4f}"
+
+
+def state_table(state_rows, cpu):
+    lines = ["| cell | corner | vectors | with listed nodes | failed | largest spread (mV) | node | "
+             "largest alternate distance (mV) | CPU s |", "|---|---|---|---|---|---|---|---|---|"]
     groups = {}
     for row in state_rows:
         groups.setdefault((row["cell"], row["corner"]), []).append(row)
     for (cell, corner), group in groups.items():
-        spreads = [row for row in group if row["spread_v"] is not None]
-        worst = max(spreads, key=lambda row: row["spread_v"], default=None)
+        solved = [row for row in group if not row["error"]]
+        widest = max(solved, key=lambda row: row["spread_v"], default=None)
+        distances = [row["distance_v"] for row in solved if row["distance_v"] is not None]
         lines.append(f"| {cell} | {corner} | {len(group)} | {sum(bool(r['listed']) for r in group)} | "
-                     f"{sum(r['proven'] for r in group)} | {sum(bool(r['error']) or not r['proven'] for r in group)} | "
-                     f"{worst['spread_v'] * 1e3:.4f} | {worst['worst_node']} | {cpu[(cell, corner)]:.1f} |"
-                     if worst else f"| {cell} | {corner} | {len(group)} | - | 0 | {len(group)} | - | - | - |")
-    misses = [row for row in state_rows if row["error"] or not row["proven"]]
-    lines += ["", f"{len(state_rows) - len(misses)} of {len(state_rows)} vectors proven"]
-    for row in misses:
-        text = row["error"] or (f"solutions differ by {row['spread_v'] * 1e3:.4f} mV at {row['worst_node']}")
-        lines.append(f"MISS state {row['corner']}/{row['cell']}/{row['vector']}: {text}")
+                     f"{len(group) - len(solved)} | {millivolts(widest and widest['spread_v'])} | "
+                     f"{widest['worst_node'] if widest else '-'} | {millivolts(max(distances, default=None))} | "
+                     f"{cpu[(cell, corner)]:.1f} |")
+    return lines
+
+
+def report(state_rows, jobs, runs, cpu):
+    failed_states = [row for row in state_rows if row["error"]]
+    lines = state_table(state_rows, cpu)
+    lines += ["", f"{len(state_rows) - len(failed_states)} of {len(state_rows)} vectors solved from every start"]
+    for row in failed_states:
+        lines.append(f"MISS state {row['corner']}/{row['cell']}/{row['vector']}: {row['error']}")
 
     deck_rows = []
     for job in jobs:
         key = (job["corner"], job["cell"], job["deck"])
         moved, problems = compare(job, runs[key + ("static",)], runs[key + ("today",)])
-        sensed, sense_problems = compare(job, runs[key + ("shifted",)], runs[key + ("static",)])
+        proof, proof_problems = compare(job, runs[key + ("alternate",)], runs[key + ("static",)])
         deck_rows.append({"cell": job["cell"], "corner": job["corner"], "deck": job["deck"], "kind": job["kind"],
-                          "vector": job["vector"], "listed": job["listed"],
-                          "moves": moved, "sensitivity": sensed, "problems": problems + sense_problems,
+                          "vector": job["vector"], "listed": job["listed"], "moves": moved, "proof": proof,
+                          "problems": problems + proof_problems,
                           "cpu_s": sum(runs[key + (variant,)]["cpu_s"] for variant in VARIANTS)})
 
-    over = [row for row in deck_rows if row["moves"] and abs(row["moves"][0][2]) > row["moves"][0][4]]
+    over = [row for row in deck_rows if row["moves"] and worst_ratio(row["moves"]) > 1.0]
     lines += ["", f"Deck states with a listed node: {len(deck_rows)}, "
                   f"{sum(r['cpu_s'] for r in deck_rows):.0f} CPU-s for three runs of two points each", "",
               f"Moves of the static state against today's decks over 0.2 % or 0.1 ps (0.001 fF): {len(over)}", "",
@@ -150,20 +149,19 @@ def report(state_rows, jobs, runs, cpu, tolerance):
         lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {' '.join(row['listed'])} | "
                      f"{describe(row['moves'][0], row['kind'])} |")
 
-    sensitive = [row for row in deck_rows if row["sensitivity"]
-                 and worst_ratio(row["sensitivity"]) > SENSITIVITY_SHARE]
-    ranked = sorted((row for row in deck_rows if row["sensitivity"]), key=lambda r: -worst_ratio(r["sensitivity"]))
-    lines += ["", f"Listed nodes moved by {tolerance * 1e3:g} mV: largest move as a share of the bound", "",
-              "| cell | corner | deck | share of bound | move |", "|---|---|---|---|---|"]
+    ranked = sorted((row for row in deck_rows if row["proof"]), key=lambda r: -worst_ratio(r["proof"]))
+    unproven = [row for row in ranked if worst_ratio(row["proof"]) > states.PROOF_SHARE]
+    lines += ["", "Decks run from the alternate solution against the saved state, largest share of the bound",
+              "", "| cell | corner | deck | share of bound | move |", "|---|---|---|---|---|"]
     for row in ranked[:10]:
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {worst_ratio(row['sensitivity']):.3f} | "
-                     f"{describe(row['sensitivity'][0], row['kind'])} |")
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {worst_ratio(row['proof']):.3f} | "
+                     f"{describe(row['proof'][0], row['kind'])} |")
     failed = [row for row in deck_rows if row["problems"]]
-    lines += ["", f"{len(sensitive)} deck states move by more than {SENSITIVITY_SHARE:g} of the bound; "
-                  f"{len(failed)} have a failed run"]
-    for row in sensitive:
-        lines.append(f"MISS sensitivity {row['corner']}/{row['cell']}/{row['deck']}: "
-                     f"{describe(row['sensitivity'][0], row['kind'])}")
+    lines += ["", f"{len(ranked) - len(unproven)} of {len(deck_rows)} deck states proven within "
+                  f"{states.PROOF_SHARE:g} of the bound; {len(failed)} have a failed run"]
+    for row in unproven:
+        lines.append(f"MISS proof {row['corner']}/{row['cell']}/{row['deck']}: "
+                     f"{describe(row['proof'][0], row['kind'])}, {worst_ratio(row['proof']):.2f} of the bound")
     for row in failed:
         lines.append(f"MISS run {row['corner']}/{row['cell']}/{row['deck']}: {'; '.join(map(str, row['problems']))}")
     text = "\n".join(lines) + "\n"
@@ -171,7 +169,7 @@ def report(state_rows, jobs, runs, cpu, tolerance):
     (OUT / "report.md").write_text(text)
     (OUT / "rows.json").write_text(json.dumps({"states": state_rows, "decks": deck_rows}, indent=1) + "\n")
     print(text, end="")
-    return 1 if misses or sensitive or failed else 0
+    return 1 if failed_states or unproven or failed else 0
 
 
 # MAIN
@@ -180,14 +178,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m poplin.study.states")
     parser.add_argument("--cells", nargs="+", default=[f"{base}_ASAP7_75t_R" for base in CELLS])
     parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
-    parser.add_argument("--tolerance", type=float, default=states.VOLTAGE_TOLERANCE, help="volts")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
 
     targets = [(cell, corner) for cell in arguments.cells for corner in arguments.corners]
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        planned = dict(zip(targets, pool.map(plan_cell, *zip(*targets),
-                                             [arguments.tolerance] * len(targets))))
+        planned = dict(zip(targets, pool.map(plan_cell, *zip(*targets))))
         state_rows = [row for rows, _, _ in planned.values() for row in rows]
         jobs = [job for _, found, _ in planned.values() for job in found]
         cpu = {key: value[2] for key, value in planned.items()}
@@ -197,7 +193,7 @@ def main(argv=None):
         futures = {(job["corner"], job["cell"], job["deck"], variant):
                    pool.submit(run_variant, job["specs"][variant], variant) for job, variant in order}
         runs = {key: future.result() for key, future in futures.items()}
-    return report(state_rows, jobs, runs, cpu, arguments.tolerance)
+    return report(state_rows, jobs, runs, cpu)
 
 
 if __name__ == "__main__":

@@ -116,29 +116,53 @@ def state_table(state_rows, cpu):
         solved = [row for row in group if not row["error"]]
         widest = max(solved, key=lambda row: row["spread_v"], default=None)
         distances = [row["distance_v"] for row in solved if row["distance_v"] is not None]
+        cpu_text = f"{cpu[(cell, corner)]:.1f}" if (cell, corner) in cpu else "-"
         lines.append(f"| {cell} | {corner} | {len(group)} | {sum(bool(r['listed']) for r in group)} | "
                      f"{len(group) - len(solved)} | {millivolts(widest and widest['spread_v'])} | "
                      f"{widest['worst_node'] if widest else '-'} | {millivolts(max(distances, default=None))} | "
-                     f"{cpu[(cell, corner)]:.1f} |")
+                     f"{cpu_text} |")
     return lines
 
 
-def report(state_rows, jobs, runs, cpu):
+def deck_rows_of(jobs, runs):
+    rows = []
+    for job in jobs:
+        key = (job["corner"], job["cell"], job["deck"])
+        moved, problems = compare(job, runs[key + ("static",)], runs[key + ("today",)])
+        proof, proof_problems = compare(job, runs[key + ("alternate",)], runs[key + ("static",)])
+        rows.append({"cell": job["cell"], "corner": job["corner"], "deck": job["deck"], "kind": job["kind"],
+                     "vector": job["vector"], "listed": job["listed"], "moves": moved, "proof": proof,
+                     "problems": problems + proof_problems,
+                     "cpu_s": sum(runs[key + (variant,)]["cpu_s"] for variant in VARIANTS)})
+    return rows
+
+
+def summary_table(deck_rows):
+    """Largest move against today's decks and largest proof share, per cell and corner."""
+    lines = ["| cell | corner | deck states | largest move against today | largest proof share | CPU s |",
+             "|---|---|---|---|---|---|"]
+    groups = {}
+    for row in deck_rows:
+        groups.setdefault((row["cell"], row["corner"]), []).append(row)
+    for (cell, corner), group in groups.items():
+        moved = [row for row in group if row["moves"]]
+        proved = [row for row in group if row["proof"]]
+        move = max(moved, key=lambda row: worst_ratio(row["moves"]), default=None)
+        proof = max(proved, key=lambda row: worst_ratio(row["proof"]), default=None)
+        move_text = f"{move['deck']}: {describe(move['moves'][0], move['kind'])}" if move else "-"
+        proof_text = f"{worst_ratio(proof['proof']):.3f} ({proof['deck']})" if proof else "-"
+        lines.append(f"| {cell} | {corner} | {len(group)} | {move_text} | {proof_text} | "
+                     f"{sum(row['cpu_s'] for row in group):.0f} |")
+    return lines
+
+
+def report(state_rows, deck_rows, cpu):
     failed_states = [row for row in state_rows if row["error"]]
     lines = state_table(state_rows, cpu)
     lines += ["", f"{len(state_rows) - len(failed_states)} of {len(state_rows)} vectors solved from every start"]
     for row in failed_states:
         lines.append(f"MISS state {row['corner']}/{row['cell']}/{row['vector']}: {row['error']}")
-
-    deck_rows = []
-    for job in jobs:
-        key = (job["corner"], job["cell"], job["deck"])
-        moved, problems = compare(job, runs[key + ("static",)], runs[key + ("today",)])
-        proof, proof_problems = compare(job, runs[key + ("alternate",)], runs[key + ("static",)])
-        deck_rows.append({"cell": job["cell"], "corner": job["corner"], "deck": job["deck"], "kind": job["kind"],
-                          "vector": job["vector"], "listed": job["listed"], "moves": moved, "proof": proof,
-                          "problems": problems + proof_problems,
-                          "cpu_s": sum(runs[key + (variant,)]["cpu_s"] for variant in VARIANTS)})
+    lines += [""] + summary_table(deck_rows)
 
     over = [row for row in deck_rows if row["moves"] and worst_ratio(row["moves"]) > 1.0]
     lines += ["", f"Deck states with a listed node: {len(deck_rows)}, "
@@ -167,7 +191,9 @@ def report(state_rows, jobs, runs, cpu):
     text = "\n".join(lines) + "\n"
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "report.md").write_text(text)
-    (OUT / "rows.json").write_text(json.dumps({"states": state_rows, "decks": deck_rows}, indent=1) + "\n")
+    (OUT / "rows.json").write_text(json.dumps({"states": state_rows, "decks": deck_rows,
+                                               "cpu": [[*key, value] for key, value in cpu.items()]},
+                                              indent=1) + "\n")
     print(text, end="")
     return 1 if failed_states or unproven or failed else 0
 
@@ -179,7 +205,13 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", default=[f"{base}_ASAP7_75t_R" for base in CELLS])
     parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--rows", type=Path, help="write the report again from a rows.json of an earlier run")
     arguments = parser.parse_args(argv)
+
+    if arguments.rows:
+        saved = json.loads(arguments.rows.read_text())
+        cpu = {(cell, corner): value for cell, corner, value in saved.get("cpu", [])}
+        return report(saved["states"], saved["decks"], cpu)
 
     targets = [(cell, corner) for cell in arguments.cells for corner in arguments.corners]
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -193,7 +225,7 @@ def main(argv=None):
         futures = {(job["corner"], job["cell"], job["deck"], variant):
                    pool.submit(run_variant, job["specs"][variant], variant) for job, variant in order}
         runs = {key: future.result() for key, future in futures.items()}
-    return report(state_rows, jobs, runs, cpu)
+    return report(state_rows, deck_rows_of(jobs, runs), cpu)
 
 
 if __name__ == "__main__":

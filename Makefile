@@ -14,7 +14,7 @@ $(error $(CELLS))
 endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence
+.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence static-states charge-noise
 
 all: | $(SETUP)
 	$(MAKE) libs LIST=default
@@ -113,6 +113,15 @@ convergence: | $(SETUP)
 	$(STUDY) references
 	$(MAKE) -f build/convergence/references.mk
 	$(STUDY) report
+
+# STATIC STATES
+# The static state of every vector of the six R cells at three corners, and each deck with a listed
+# node run from it, from the alternate solution and as before, at its first and last point.
+static-states: | $(SETUP)
+	$(PYTHON) -m poplin.study.states --jobs $(JOBS)
+
+charge-noise: | $(SETUP)
+	$(PYTHON) -m poplin.study.charge_noise --corners $(CORNERS)
 
 bench: | $(SETUP)
 	$(PYTHON) -m poplin.liberty.bench

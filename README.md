@@ -75,6 +75,20 @@ largest step. A search that runs out fails the run with the deck's name and the 
 runs the convergence study behind that choice, on every cell of the cell list in R, L and SL at every
 corner. It is a design measurement, not part of CI, and its figures are in `doc/simulation_settings.md`.
 
+Every deck starts from the static state of the input vector it holds before its edge: the DC operating
+point, with leakage balanced at every node. A switch-level pass over the prepared netlist lists the nodes
+that no path of on transistors ties to a supply or an input at full swing (NMOS passing a low, PMOS a
+high), which takes in floating stack nodes and nodes behind a threshold drop. `poplin plan` solves each
+vector once with the driven nodes started at their rails and the listed ones free, and again with the
+listed ones started at 0 V, at VDD and, where there are several, each alone at the other rail. The first
+solution is saved in `build/plan/CORNER/CELL/states.json`. Each deck holds the listed nodes at their saved
+voltages through its operating point (`.ic`) and starts every other node of the cell there (`.nodeset`),
+so no deck searches on its own. The state is proven deck by deck: a deck with a listed node runs its first
+and last grid points again from the solution farthest from the saved one, and `poplin cell` refuses the
+cell unless the two agree within a tenth of the bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF). A vector whose
+search fails stops the plan. `make static-states` does the same for the six cells of the specification in
+R at every corner and compares each deck with a start from the deck's own search.
+
 Pin capacitance is the input charge between the slew thresholds over the voltage swing between them. It is
 run at the smallest load of the cell's grid, once with side inputs that switch an output and once with side
 inputs that hold every output. We write on every input pin:

@@ -140,6 +140,52 @@ name the step of the plan's order of work that will cover them.
        converge with the adopted recipe. FAx1 L at ff does not (its step collapsed at 1.46 ns) and stands in
        ``signoff/pending``.
      - ``tests/test_convergence.py`` runs the six walks; ``make convergence``.
+   * - DR18
+     - The settled reference of the recipe study held each state about 3 ns, which does not settle FAx1's
+       nodes that no transistor drives: SN delay of FAx1 R at ff, A rising, B=CI=0, was 448.9 ps after
+       3 ns, 453.8 ps after 20 ns and 453.87 ps after 100 ns, while the adopted recipe gave 434.2 ps.
+     - high
+     - The state a table assumes is the DC operating point of the vector, solved once per cell and corner
+       and saved in the plan, and every deck starts from it. Run from that state, the same deck gave
+       STUDY_DR18 in the static-state study.
+     - ``make static-states``; ``tests/test_states.py``; ``doc/simulation_settings.md`` (Static states).
+   * - DR19
+     - Holding does not settle a NAND3xp33 stack node at tt: after 64 ns the first-half charge still moved
+       by 0.7 to 3 times the 0.001 fF bound per doubling, and two node sets put the node 2.5 mV apart.
+     - high
+     - The static state is proven by solving it again from both rails and running each deck with a listed
+       node from the solution farthest from the saved one. A node set is released after the first
+       iterations of the operating point, and the listed nodes are held by ``.ic`` only until the
+       transient starts.
+     - ``tests/test_states.py`` (the stack node of state 100 at 26.42 mV from both rails; a deck keeps a
+       held node at its saved voltage up to its edge; a proof run just past a tenth of the bound fails).
+   * - DR20
+     - No pair of predecessor vectors drives every undriven node of FAx1's states 000 and 111 to both levels.
+     - high
+     - Each listed node is started at 0 V and at VDD directly, all together and each alone at the other
+       rail, as node sets of the operating point.
+     - ``tests/test_states.py`` (the starts of two listed nets; FAx1 000 lists four floating nodes).
+   * - DR21
+     - Moving the edge of a capacitance deck by 3 to 10 ps moved the 5 ps charges by up to 0.0025 fF.
+     - medium
+     - Every charge window ends on a breakpoint of its transient. The moves were not reproduced on the
+       current decks (edges start at the same time at every point since fd85aeb); with breakpoints the
+       largest move for an edge moved by 1 to 10 ps is 0.000019 fF.
+     - ``tests/test_charge_windows.py``; ``make charge-noise``; ``doc/simulation_settings.md`` (Charge
+       windows).
+   * - DR22
+     - Settling every deck by holds would cost hundreds of thousands of CPU-s for FAx1 alone.
+     - high
+     - Operating points cost STUDY_DR22 per solve. One solve per start and vector, and one proof run of two
+       points per deck with a listed node.
+     - ``make static-states`` (CPU per cell and corner in ``doc/simulation_settings.md``).
+   * - DR23
+     - A switch-level pass that joins nodes through any on transistor finds no floating node in NAND3xp33
+       state 101, yet the stack node is held only through the threshold drop of the A device.
+     - medium
+     - A net counts as driven only through a full-swing path: NMOS from a low, PMOS from a high. Nets held
+       through a threshold drop are listed with the floating ones.
+     - ``tests/test_states.py`` (NAND3xp33 100 and 101, BUFx8, FAx1 000, and a NAND2 case of our own).
    * - S1
      - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two
        falling receiver tables are exchanged, and no planned check would see it.

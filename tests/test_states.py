@@ -305,3 +305,44 @@ def test_deck_holds_the_saved_state_up_to_its_edge(tmp_path):
     assert 0.6 < saved < 0.7
     assert found["early"] == pytest.approx(saved, abs=1e-5)
     assert found["late"] == pytest.approx(saved, abs=1e-5)
+
+
+# STUDY REPORT
+
+def study_rows(first_share, second_share):
+    from poplin.study import states as study
+
+    def deck_row(name, share):
+        move = ("55", "delay", share * 0.9, 0.2, 0.9, share)
+        return {"cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "deck": name, "kind": "timing",
+                "vector": "100", "listed": ["N_8_1"], "moves": [move], "proof": [move], "problems": [],
+                "cpu_s": 1.0}
+
+    state = {"cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "vector": "100", "listed": {"N_8_1": "floating"},
+             "solves": 3, "refined": 3, "spread_v": 0.0001, "worst_node": "xdut.n_8_1", "error": None,
+             "alternate": "high", "distance_v": 0.0001}
+    return study, [state], [deck_row("first", first_share), deck_row("second", second_share)]
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.2), (0.2, 0.05)])
+def test_study_ranks_and_misses_the_larger_proof_share(first, second, tmp_path, monkeypatch, capsys):
+    study, state_rows, deck_rows = study_rows(first, second)
+    monkeypatch.setattr(study, "OUT", tmp_path)
+    assert study.report(state_rows, deck_rows, {("NAND3xp33_ASAP7_75t_R", "tt"): 1.0}) == 1
+    text = capsys.readouterr().out
+    worse = "first" if first > second else "second"
+    assert f"MISS proof tt/NAND3xp33_ASAP7_75t_R/{worse}" in text
+    assert text.count("MISS proof") == 1
+    assert f"0.200 ({worse})" in text
+
+
+def test_study_counts_a_failed_run_and_a_failed_state(tmp_path, monkeypatch, capsys):
+    study, state_rows, deck_rows = study_rows(0.01, 0.02)
+    monkeypatch.setattr(study, "OUT", tmp_path)
+    assert study.report(state_rows, deck_rows, {}) == 0
+    deck_rows[0].update(proof=None, problems=["deck proof_x failed in ngspice"])
+    assert study.report(state_rows, deck_rows, {}) == 1
+    assert "MISS run tt/NAND3xp33_ASAP7_75t_R/first" in capsys.readouterr().out
+    state_rows[0]["error"] = "deck state_100_low failed in ngspice"
+    study.report(state_rows, deck_rows[1:], {})
+    assert "MISS state tt/NAND3xp33_ASAP7_75t_R/100" in capsys.readouterr().out

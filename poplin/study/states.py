@@ -1,7 +1,5 @@
 import argparse
-import copy
 import json
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -9,23 +7,14 @@ from pathlib import Path
 from poplin import cli, config
 from poplin.char import nodes, plan as planning, states
 from poplin.kit import asap7, header as kit_header
-from poplin.spice import convergence, deck, runner
+from poplin.spice import convergence, runner, settings
 
 OUT = Path("build") / "study" / "states"
 CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
 VARIANTS = ("today", "static", "alternate")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # STATES
-
-def first_and_last(spec):
-    return dict(spec, points=[spec["points"][0], spec["points"][-1]])
-
 
 def plan_cell(cell_name, corner):
     """Static states of every vector, and the deck jobs of each state with a listed node."""
@@ -33,10 +22,10 @@ def plan_cell(cell_name, corner):
     cell_plan, view, netlist, shipped = cli.prepare(cell_name, corner, data)
     circuit = nodes.read_circuit(view.netlist, view.name)
     cell = planning.cell_dict(view)
-    before = children_cpu()
+    before = settings.children_cpu()
     found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0],
                                OUT / "run" / corner / cell_name / "states", cli.cache())
-    state_cpu = children_cpu() - before
+    state_cpu = settings.children_cpu() - before
     _, table, arcs = cli.function_of(cell_plan, view, corner, netlist)
     thresholds = kit_header.thresholds(shipped)
     specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
@@ -46,7 +35,7 @@ def plan_cell(cell_name, corner):
         record = found[states.initial_vector(spec)]
         if not record["listed"] or record["error"]:
             continue
-        spec = first_and_last(spec)
+        spec = convergence.first_and_last(spec)
         jobs.append({"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
                      "vector": record["vector"], "listed": sorted(record["listed"]),
                      "specs": {"today": spec, "static": dict(spec, state=states.deck_state(record)),
@@ -65,29 +54,24 @@ def plan_cell(cell_name, corner):
 
 def run_variant(spec, variant):
     folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / variant
-    before = children_cpu()
+    before = settings.children_cpu()
     try:
         points = runner.simulate(spec, ".", folder, cli.cache(), cli.WANTED[spec["kind"]])
         record = {"status": "converged", "error": None, "points": {str(k): v for k, v in points.items()}}
     except runner.SimulationError as error:
         record = {"status": "failed", "error": str(error).splitlines()[0], "points": {}}
-    record["cpu_s"] = children_cpu() - before
+    record["cpu_s"] = settings.children_cpu() - before
     return record
 
 
 def compare(job, ours, reference):
-    """Moves of one variant against another at every point and measure, worst first by bound."""
-    spec = job["specs"]["today"]
+    """Moves of one variant against another at every point and measure, largest share first."""
     if ours["status"] != "converged" or reference["status"] != "converged":
         return None, [ours["error"] or reference["error"]]
-    shares = dict(zip(("whole", "first", "second"),
-                      deck.charge_shares(deck.Thresholds(**spec["thresholds"]), spec["edge"])))
-    found = convergence.moves(job["kind"], ours["points"], reference["points"], shares,
-                              asap7.CORNERS[job["corner"]].vdd)
-    measured = [item for item in found if item[2] is not None]
-    if len(measured) < len(found):
-        return None, ["a measure is missing"]
-    return sorted(measured, key=lambda item: -abs(item[2]) / item[4]), []
+    try:
+        return states.proof_moves(job["specs"]["today"], reference["points"], ours["points"]), []
+    except states.StateError as error:
+        return None, [str(error)]
 
 
 def worst_ratio(moves):

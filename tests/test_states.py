@@ -340,7 +340,10 @@ def test_study_counts_a_failed_run_and_a_failed_state(tmp_path, monkeypatch, cap
     study, state_rows, deck_rows = study_rows(0.01, 0.02)
     monkeypatch.setattr(study, "OUT", tmp_path)
     assert study.report(state_rows, deck_rows, {}) == 0
-    deck_rows[0].update(proof=None, problems=["deck proof_x failed in ngspice"])
+    deck_rows[0].update(moves=None, problems=["today: deck timing_x failed in ngspice"])
+    assert study.report(state_rows, deck_rows, {}) == 0
+    assert "today's search fails on tt/NAND3xp33_ASAP7_75t_R/first" in capsys.readouterr().out
+    deck_rows[0].update(proof=None, problems=["alternate: deck timing_x failed in ngspice"])
     assert study.report(state_rows, deck_rows, {}) == 1
     assert "MISS run tt/NAND3xp33_ASAP7_75t_R/first" in capsys.readouterr().out
     state_rows[0]["error"] = "deck state_100_low failed in ngspice"

@@ -12,10 +12,10 @@ from poplin.spice import convergence, deck, runner
 PROOF_SHARE = 0.1
 
 # Newton stops once a step is under reltol of the node voltage, and a node held only by leakage
-# creeps, so solutions from different starts land up to reltol x VDD apart (0.7 mV at tt). A
-# second solve from the first, with the voltage test tightened and the current test eased, closes
-# most of that. Where it does not converge the first solution stands and the proof judges it.
-REFINE_OPTIONS = "reltol=1e-5 abstol=1e-10"
+# creeps, so solutions from different starts land up to reltol x VDD apart (0.7 mV at tt). Each
+# solution is solved again from itself with the voltage test tightened and the current test eased,
+# one rung at a time. Where a rung does not converge the last solution stands and the proof judges it.
+REFINE_LADDER = ("reltol=1e-4 abstol=1e-10", "reltol=1e-5 abstol=1e-10")
 INSTANCE = "xdut"
 PRINTED = re.compile(r"^(\S+) = (\S+)$")
 
@@ -111,8 +111,8 @@ def inside(voltages):
 
 
 def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen, folder, cache):
-    """(voltages, refined) of one start. Newton starts from the driven nets at their rails, and
-    where that fails, from the listed nets alone."""
+    """(voltages, rungs of the refinement it passed) of one start. Newton starts from the driven nets
+    at their rails, and where that fails, from the listed nets alone."""
     vdd = asap7.CORNERS[corner].vdd
     attempts = [start_voltages(circuit, known, chosen, vdd), start_voltages(circuit, {}, chosen, vdd)]
     for attempt, start in enumerate(attempts):
@@ -123,11 +123,16 @@ def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chos
         except (StateError, runner.SimulationError):
             if attempt == len(attempts) - 1:
                 raise
-    finer = dict(spec, name=spec["name"] + "_refined", options=REFINE_OPTIONS, state={"start": inside(first)})
-    try:
-        return solve(finer, circuit, folder, cache), True
-    except (StateError, runner.SimulationError):
-        return first, False
+    solution, rungs = first, 0
+    for rung, options in enumerate(REFINE_LADDER, 1):
+        finer = dict(spec, name=f"{spec['name']}_refined{rung}", options=options,
+                     state={"start": inside(solution)})
+        try:
+            solution = solve(finer, circuit, folder, cache)
+        except (StateError, runner.SimulationError):
+            break
+        rungs = rung
+    return solution, rungs
 
 
 def spread(solutions):

@@ -60,14 +60,15 @@ def run_variant(spec, variant):
         record = {"status": "converged", "error": None, "points": {str(k): v for k, v in points.items()}}
     except runner.SimulationError as error:
         record = {"status": "failed", "error": str(error).splitlines()[0], "points": {}}
-    record["cpu_s"] = settings.children_cpu() - before
+    record.update(variant=variant, cpu_s=settings.children_cpu() - before)
     return record
 
 
 def compare(job, ours, reference):
     """Moves of one variant against another at every point and measure, largest share first."""
-    if ours["status"] != "converged" or reference["status"] != "converged":
-        return None, [ours["error"] or reference["error"]]
+    failed = [f"{run['variant']}: {run['error']}" for run in (ours, reference) if run["status"] != "converged"]
+    if failed:
+        return None, failed
     try:
         return states.proof_moves(job["specs"]["today"], reference["points"], ours["points"]), []
     except states.StateError as error:
@@ -164,14 +165,20 @@ def report(state_rows, deck_rows, cpu):
     for row in ranked[:10]:
         lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {worst_ratio(row['proof']):.3f} | "
                      f"{describe(row['proof'][0], row['kind'])} |")
-    failed = [row for row in deck_rows if row["problems"]]
+    # A deck of today's search that fails is a finding of the study, not a miss of the static state.
+    failed = [row for row in deck_rows if any(not problem.startswith("today:") for problem in row["problems"])]
+    today = [row for row in deck_rows if any(problem.startswith("today:") for problem in row["problems"])]
     lines += ["", f"{len(ranked) - len(unproven)} of {len(deck_rows)} deck states proven within "
-                  f"{states.PROOF_SHARE:g} of the bound; {len(failed)} have a failed run"]
+                  f"{states.PROOF_SHARE:g} of the bound; {len(failed)} have a failed run from a static state, "
+                  f"and today's search fails on {len(today)}"]
+    for row in today:
+        lines.append(f"today's search fails on {row['corner']}/{row['cell']}/{row['deck']}: "
+                     f"{'; '.join(row['problems'])}")
     for row in unproven:
         lines.append(f"MISS proof {row['corner']}/{row['cell']}/{row['deck']}: "
                      f"{describe(row['proof'][0], row['kind'])}, {worst_ratio(row['proof']):.2f} of the bound")
     for row in failed:
-        lines.append(f"MISS run {row['corner']}/{row['cell']}/{row['deck']}: {'; '.join(map(str, row['problems']))}")
+        lines.append(f"MISS run {row['corner']}/{row['cell']}/{row['deck']}: {'; '.join(row['problems'])}")
     text = "\n".join(lines) + "\n"
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "report.md").write_text(text)

@@ -117,7 +117,7 @@ def deck_rows_of(jobs, runs):
         proof, proof_problems = compare(job, runs[key + ("alternate",)], runs[key + ("static",)])
         rows.append({"cell": job["cell"], "corner": job["corner"], "deck": job["deck"], "kind": job["kind"],
                      "vector": job["vector"], "listed": job["listed"], "moves": moved, "proof": proof,
-                     "problems": problems + proof_problems,
+                     "problems": list(dict.fromkeys(problems + proof_problems)),
                      "cpu_s": sum(runs[key + (variant,)]["cpu_s"] for variant in VARIANTS)})
     return rows
 

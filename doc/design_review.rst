@@ -147,7 +147,7 @@ name the step of the plan's order of work that will cover them.
      - high
      - The state a table assumes is the DC operating point of the vector, solved once per cell and corner
        and saved in the plan, and every deck starts from it. Run from that state, the same deck gave
-       STUDY_DR18 in the static-state study.
+       453.85 ps in the static-state study, and 434.25 ps with its own search.
      - ``make static-states``; ``tests/test_states.py``; ``doc/simulation_settings.md`` (Static states).
    * - DR19
      - Holding does not settle a NAND3xp33 stack node at tt: after 64 ns the first-half charge still moved
@@ -168,16 +168,18 @@ name the step of the plan's order of work that will cover them.
    * - DR21
      - Moving the edge of a capacitance deck by 3 to 10 ps moved the 5 ps charges by up to 0.0025 fF.
      - medium
-     - Every charge window ends on a breakpoint of its transient. The moves were not reproduced on the
-       current decks (edges start at the same time at every point since fd85aeb); with breakpoints the
-       largest move for an edge moved by 1 to 10 ps is 0.000019 fF.
+     - Every charge window ends on a breakpoint of its transient. The moves were not reproduced, on the
+       current decks or on those of the commit before fd85aeb. With breakpoints the largest move for an
+       edge moved by 1 to 10 ps is 0.000019 fF, and the 5 and 7.5 ps charges come within 0.000042 fF of a
+       finer run, where interpolated ends were up to 0.00031 fF off.
      - ``tests/test_charge_windows.py``; ``make charge-noise``; ``doc/simulation_settings.md`` (Charge
        windows).
    * - DR22
      - Settling every deck by holds would cost hundreds of thousands of CPU-s for FAx1 alone.
      - high
-     - Operating points cost STUDY_DR22 per solve. One solve per start and vector, and one proof run of two
-       points per deck with a listed node.
+     - One operating point per start and rung of each vector, 0.115 CPU-s a run on average (228 CPU-s for
+       the 138 vectors of the six R cells at three corners), and one proof run of two points per deck with
+       a listed node (20 per corner on NAND3xp33).
      - ``make static-states`` (CPU per cell and corner in ``doc/simulation_settings.md``).
    * - DR23
      - A switch-level pass that joins nodes through any on transistor finds no floating node in NAND3xp33

@@ -65,6 +65,26 @@ clone, run as `HOME= CI=true taskset -c 0,1 bash .ci/run`, took 798 s on two cor
 invariants in place (commit 34d177d) the same command took 1,254 s on two cores, 424 s of it the faults
 check, which now holds the dropped-when fault as its fourth entry.
 
+## From static states
+
+Rebuilt at commit 98799a7, every deck starts from the static state of its vector and NAND3xp33 runs 20
+proof decks of two points per corner (`doc/simulation_settings.md`, Static states). The figures below come
+from `make sample JOBS=2`, `python3 -m poplin.cli check sample`, `python3 -m poplin.cli budget sample` and
+`signoff run signoff/poplin.toml --only reference` on that build, on 8 cores shared with other runs, and are
+compared with a build of commit fdeb47a made with the same commands.
+
+| figure | before | after |
+|---|---|---|
+| `signoff` kit median at tt, ss, ff | 2.9109, 3.9401, 2.1032 % | 2.9109, 3.9401, 2.1034 % |
+| pin-capacitance median, SIMPLE RVT at tt, ss, ff | 4.1620, 4.5171, 4.0361 % | 4.1630, 4.5171, 4.0362 % |
+| pin-capacitance median, INVBUF RVT at tt, ss, ff | 4.1987, 3.6629, 3.8641 % | 4.1986, 3.6629, 3.8639 % |
+| largest move of a delay or transition | | 0.003 % |
+| largest move of a receiver table entry | | 0.134 % |
+| NAND3xp33 decks and points per corner | 30, 648 | 50, 688 |
+
+The own checks passed 621 of 621 rows before and after. Per point, NAND3xp33 took 0.166 to 0.225 CPU-s and
+BUFx8 0.318 to 0.802 CPU-s, from the cache records of runs made while other runs shared the machine.
+
 # Liberty invariants
 
 Every shipped ASAP7 Liberty under `$FLOW_HOME/platforms/asap7/lib` (106 files, 558.4 MB unpacked) and every

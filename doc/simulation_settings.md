@@ -121,7 +121,8 @@ in that state: the transient operating point leaves them where 2 ns from zero pu
 reference leaves them where the previous vector put them. A DC operating point of the same FAx1 R state
 at tt, found with `rshunt=1e12` in a probe, put one such node at 0.664 V, where the 2 ns transient put it
 at 0.588 V and a 20 ns one at 0.641 V. So the recipe is not yet adopted in the sense of the design
-review. Each of these states stands in `signoff/pending` with its move.
+review. Those states are now measured against their static state below, and the rows of the recipe study
+for FAx1 R have left `signoff/pending`.
 
 The shunt candidates converge more often but move the results where no recipe is needed. Against the
 runs without a recipe, `shunt-tranop-step` moved 12 of 1,367 compared cases past the bound, the worst
@@ -140,6 +141,123 @@ all carry it at their last point, so the equality with and without the recipe st
 capacitance moves against the settled references were measured with edges that start later than the
 flow's. A rebuild of the sample before the fix moved 1,751 charges by up to 0.14 %, and after it none.
 `tests/test_deck.py` now checks that every point starts its edge at the same time.
+
+## Static states
+
+A table assumes that the cell has held its input vector indefinitely, so every deck starts from the DC
+operating point of the vector it holds before its edge, with leakage balanced at every node. Nodes that a
+transistor drives reach that state at once. The others reach it only by leakage: nodes between two off
+devices of a stack, FAx1's internal nodes, and nodes held only through the threshold drop of a pass device
+(DR18, DR19, DR23). They are found by a switch-level pass over the prepared netlist (`poplin/char/nodes.py`).
+The `PM_` resistor networks join their nodes into one net, and a net counts as driven only when a path of
+on transistors ties it to a supply or an input at a level that the path passes at full swing: an NMOS path
+from a low, a PMOS path from a high. Every other net is listed, as floating when no on transistor touches
+it and as held through a threshold drop otherwise. NAND3xp33 R in state 100 lists N_8_1 (floating) and
+N_7_1 (behind the A device), in state 101 N_7_1 alone, BUFx8 nothing, and FAx1 in state 000 four floating
+nets (N_12_1, N_13_1, N_14_1, N_7_1) and N_10_1 behind a threshold drop.
+
+`poplin plan` solves each vector once per cell and corner (`poplin/char/states.py`). The free solve starts
+the driven nets at their rails as node sets and leaves the listed ones to Newton. It is solved again with
+the listed nets started at 0 V, at VDD and, where there are several, each alone at the other rail, so that
+no pair of earlier vectors is needed to bracket them (DR20). Each solve runs Newton, ngspice's dynamic gmin
+stepping and Gillespie's source stepping, and no transient operating point. A log that shows one fails the
+solve, because a transient from zero does not reach the static state (DR18). Where the solve fails from the
+rail start, it is tried once more with the driven nets left to ngspice's own first guess. Each solution is
+then solved again from itself, first with `reltol=1e-4 abstol=1e-10` and then with `reltol=1e-5
+abstol=1e-10`, which tighten the voltage test and ease the current test. Where a rung does not converge,
+the solution before it stands. The free solution
+is saved in `build/plan/CORNER/CELL/states.json`, together with the solution of another start that lies
+farthest from it (the alternate).
+
+Every timing, capacitance and series deck holds the listed nodes at their saved voltages through its
+operating point with `.ic` (no `uic`) and starts every other node of the cell at its saved voltage with
+`.nodeset`, so no deck searches on its own. ngspice releases a node set after the first iterations of the
+operating point and an `.ic` when the transient starts. The function walk and the timed paths do not use
+static states. On NAND3xp33 R at tt a B-rising deck of state 101 kept N_7_1 at its saved voltage to within
+10 uV at 1 ps and at 9 ps, one picosecond before its edge (`tests/test_states.py`).
+
+### Proof
+
+A voltage tolerance on the solutions from different starts would not serve as the proof. In a first study
+run the listed nodes of each deck state were moved by 1 mV towards mid-rail. That moved a charge by up to
+0.70 of the 0.001 fF bound (NAND3xp33 R at ff, `cap_B_fall_holding_A0C0`, second half at 5 ps), so a
+tolerance that moves no figure by more than a tenth of the bound would be 0.14 mV. The solutions of one
+vector land 0.06 to 0.15 mV apart on NAND3xp33 even after the refinement, and a tighter `reltol` than
+1e-5 does not converge (with `reltol=1e-6` one start of seven converged on NAND3xp33 R at ff in state 110,
+and none on FAx1). So the proof is made on the figures themselves. Each deck whose state has a listed node
+runs its first and last grid points once more from the alternate solution (`proof_` decks in the plan),
+and `poplin cell` writes the cell only when every delay, transition and charge agrees with the deck's own
+within a tenth of the study bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF). The largest share goes into the
+cell's provenance file. In the study below the largest share on NAND3xp33 R was 0.052 (ff), and BUFx8 R has no listed node.
+
+### Study
+
+`make static-states` runs the same on the six cells of the specification in R at tt, ss and ff, and every
+timing and capacitance deck of a state with a listed node at the first and last point of its grid three
+times: from the saved state, from the alternate and as before this change, with each deck's own search
+(the adopted recipe). The figures below come from `python3 -m poplin.study.states --jobs 6` at commit
+98799a7, on 8 cores shared with other runs.
+
+| cell | vectors per corner | with a listed node | failed at tt, ss, ff | largest spread at tt, ss, ff (mV) |
+|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | 8 | 6 | 0, 0, 0 | 0.147, 0.015, 0.112 |
+| BUFx8_ASAP7_75t_R | 2 | 0 | 0, 0, 0 | 0, 0, 0 |
+| AOI22xp5_ASAP7_75t_R | 16 | 13 | 0, 0, 0 | 0.210, 0.006, 0.389 |
+| XOR2xp5_ASAP7_75t_R | 4 | 4 | 0, 0, 0 | 0.179, 0.005, 0.611 |
+| MAJIxp5_ASAP7_75t_R | 8 | 6 | 0, 0, 0 | 0.205, 0.012, 1.279 |
+| FAx1_ASAP7_75t_R | 8 | 8 | 3, 0, 1 | 3.405, 0.157, 15.002 |
+
+The spread is the widest gap between the solutions of one vector on any node. 134 of the 138 vectors
+solved from every start. The four that did not are FAx1 R at tt (001, 010, 011) and at ff (010), where
+Newton, dynamic gmin and source stepping all fail from one start and from its fallback. The fallback start,
+with the driven nets left to ngspice's first guess, was tried on six starts of FAx1 and rescued two.
+
+Solving the states of all 138 vectors, with every start and rung, took 1,989 ngspice runs and 228 CPU-s
+(0.115 s a run) in a separate run of `states.cell_states` without the cache, from a script outside the
+repository. FAx1 took 180 CPU-s of it, most at tt and ff, where failing solves step through gmin and source
+stepping. NAND3xp33 takes 2 to 4 CPU-s per corner.
+
+Of the 544 deck states with a listed node, 526 were proven within a tenth of the bound. Every deck of
+NAND3xp33, BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 is among them, with largest shares of 0.052, none, 0.038,
+0.039 and 0.094 (MAJIxp5 at ff). The others are FAx1. Seven move by more from the alternate solution, the
+largest the first-half charge of A falling with B=CI=1 at ff and 320 ps, 0.0038 fF against a bound of
+0.0040 fF (0.96 of it), in state 111 whose solutions lie 15 mV apart. Eleven FAx1 decks at ss and ff crawl
+to their point limit when run from the saved or the alternate state. Each of these stands in
+`signoff/pending` by corner, cell and deck, and each failed vector by corner, cell and vector.
+
+Whether a FAx1 deck crawls depends on its start to within microvolts. In an earlier run of the study with
+one rung of refinement (`reltol=1e-5`), every deck converged from the saved and the alternate state,
+while MAJIxp5 and XOR2xp5 missed the proof at ff by up to 0.16 of the bound. With the second rung those
+proofs pass, and the three FAx1 capacitance decks at ss that crawled with the recipe of the convergence
+study (A rising with B=1, CI=0; B falling with A=CI=0; CI rising with A=0, B=1) crawl from the saved state,
+while their own search now converges on them. Their own search crawls instead on nine other FAx1
+capacitance decks at ss and ff, six of which converge from the saved state.
+
+Against the same decks run with their own search, the static state moved six deck states by more than
+0.2 % or 0.1 ps (0.2 % or 0.001 fF), all of them FAx1. At ff, with A, B or CI rising and the other two low
+(state 000, four floating nets), the SN delay at 320 ps and 92.16 fF rose by 19.4 to 19.6 ps (4.5 %). At tt,
+falling from state 111, the charges at 320 ps fell by 0.026 to 0.031 fF (1.5 to 1.8 %). On the five other
+cells the largest move was 0.009 % (a charge of AOI22xp5 A2 at ff and of MAJIxp5 C at ff), and on FAx1 at
+ss 0.002 %. The study's deck runs took 15,723 CPU-s, 14,732 of them FAx1 at ss and ff, mostly in decks that
+crawl to their point limit.
+
+The static state reproduces the settled state of DR18. With FAx1 R at ff, A rising and B=CI=0, the SN delay
+at 320 ps and 92.16 fF is 453.85 ps from the saved state and from the alternate, where holds of
+20 and 100 ns had given 453.8 and 453.84 to 453.87 ps and a shunted operating point 453.86 ps. The deck's
+own search gives 434.25 ps, as DR18 found.
+
+The dynamic gmin and source stepping of these solves end by their factor floors, as in the recipe study.
+The study did not count their steps, so that row stays in `signoff/pending`.
+
+### NAND3xp33 and BUFx8 from static states
+
+The sample was built before and after this change (`make sample` at commit fdeb47a and at 98799a7) and
+every value of the cell libraries compared. Timing moved by at most 0.003 %, the scalars by at most 0.007 %
+(NAND3xp33 C `miller_rise_capacitance` at tt, 0.122379 to 0.122388 fF), and the receiver tables by up to
+0.134 % (NAND3xp33 B `receiver_capacitance1_rise` at ss, 0.283781 to 0.284161 fF). BUFx8 has no listed node,
+and its receiver tables moved by up to 0.040 %, so the receiver moves come mostly from the charge windows
+below. The kit medians of `signoff` moved only at ff, from 2.1032 % to 2.1034 %, and the pin-capacitance
+medians by less than 0.001 of a point.
 
 ## Transient settings
 

@@ -160,14 +160,13 @@ nets (N_12_1, N_13_1, N_14_1, N_7_1) and N_10_1 behind a threshold drop.
 the driven nets at their rails as node sets and leaves the listed ones to Newton. It is solved again with
 the listed nets started at 0 V, at VDD and, where there are several, each alone at the other rail, so that
 no pair of earlier vectors is needed to bracket them (DR20). Each solve runs Newton, ngspice's dynamic gmin
-stepping and Gillespie's source stepping, and no transient operating point. A log that shows one fails the
-solve, because a transient from zero does not reach the static state (DR18). Where the solve fails from the
+stepping and Gillespie's source stepping, and no transient operating point. A log that shows a transient
+operating point fails the solve, because a transient from zero does not reach the static state (DR18). Where the solve fails from the
 rail start, it is tried once more with the driven nets left to ngspice's own first guess. Each solution is
 then solved again from itself, first with `reltol=1e-4 abstol=1e-10` and then with `reltol=1e-5
 abstol=1e-10`, which tighten the voltage test and ease the current test. Where a rung does not converge,
-the solution before it stands. The free solution
-is saved in `build/plan/CORNER/CELL/states.json`, together with the solution of another start that lies
-farthest from it (the alternate).
+the solution before it stands. The free solution is saved in `build/plan/CORNER/CELL/states.json`, together
+with the solution of another start that lies farthest from it (the alternate).
 
 Every timing, capacitance and series deck holds the listed nodes at their saved voltages through its
 operating point with `.ic` (no `uic`) and starts every other node of the cell at its saved voltage with
@@ -182,13 +181,14 @@ A voltage tolerance on the solutions from different starts would not serve as th
 run the listed nodes of each deck state were moved by 1 mV towards mid-rail. That moved a charge by up to
 0.70 of the 0.001 fF bound (NAND3xp33 R at ff, `cap_B_fall_holding_A0C0`, second half at 5 ps), so a
 tolerance that moves no figure by more than a tenth of the bound would be 0.14 mV. The solutions of one
-vector land 0.06 to 0.15 mV apart on NAND3xp33 even after the refinement, and a tighter `reltol` than
+vector land up to 0.15 mV apart on NAND3xp33 at tt even after the refinement, and a tighter `reltol` than
 1e-5 does not converge (with `reltol=1e-6` one start of seven converged on NAND3xp33 R at ff in state 110,
 and none on FAx1). So the proof is made on the figures themselves. Each deck whose state has a listed node
 runs its first and last grid points once more from the alternate solution (`proof_` decks in the plan),
 and `poplin cell` writes the cell only when every delay, transition and charge agrees with the deck's own
 within a tenth of the study bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF). The largest share goes into the
-cell's provenance file. In the study below the largest share on NAND3xp33 R was 0.052 (ff), and BUFx8 R has no listed node.
+cell's provenance file. In the study below the largest share on NAND3xp33 R was 0.052 (ff), and BUFx8 R
+has no listed node.
 
 ### Study
 

@@ -101,18 +101,11 @@ def base_spec(corner, cell_name, build="build"):
     return json.loads(specs[0].read_text())
 
 
-def cell_states(spec, build="build"):
-    path = Path(build, "plan", spec["corner"], spec["cell"]["name"], "states.json")
-    try:
-        return states.read_states(path)
-    except states.StateError as error:
-        raise CheckError(str(error)) from None
-
-
 def with_state(spec, build="build"):
     """The spec started from the static state of the vector it holds before its edge."""
+    path = Path(build, "plan", spec["corner"], spec["cell"]["name"], "states.json")
     try:
-        return states.attach(spec, cell_states(spec, build))
+        return states.attach(spec, states.read_states(path))
     except states.StateError as error:
         raise CheckError(str(error)) from None
 

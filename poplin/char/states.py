@@ -116,7 +116,8 @@ def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chos
     vdd = asap7.CORNERS[corner].vdd
     attempts = [start_voltages(circuit, known, chosen, vdd), start_voltages(circuit, {}, chosen, vdd)]
     for attempt, start in enumerate(attempts):
-        spec = state_spec(cell, corner, netlist, load, vector, label if not attempt else f"{label}_listed", start)
+        name = label if not attempt else f"{label}_listed"
+        spec = state_spec(cell, corner, netlist, load, vector, name, start)
         try:
             first = solve(spec, circuit, folder, cache)
             break
@@ -238,7 +239,7 @@ def proof_spec(spec, states):
     record = states[initial_vector(spec)]
     if not record["listed"]:
         return None
-    return dict(spec, name=f"proof_{spec['name']}", points=[spec["points"][0], spec["points"][-1]],
+    return dict(convergence.first_and_last(spec), name=f"proof_{spec['name']}",
                 state=deck_state(record, alternate=True))
 
 

@@ -412,26 +412,23 @@ def render_walk(spec, netlist_path, model_card):
 
 # OPERATING POINT
 
-def render_op(spec, netlist_path, model_card):
+def operating_point(spec, netlist_path, model_card, points):
     cell = spec["cell"]
     vdd = asap7.CORNERS[spec["corner"]].vdd
     sources = [level_source(pin, value, vdd) for pin, value in zip(cell["inputs"], spec["vector"])]
-    echo = " ".join(f"{out} $&v({out.lower()})" for out in cell["outputs"])
     fields = common(spec, netlist_path, model_card)
-    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]),
-                  points=f'op\necho "poplin 0 {echo}"')
+    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points=points)
     return substitute("cell.sp", fields)
+
+
+def render_op(spec, netlist_path, model_card):
+    echo = " ".join(f"{out} $&v({out.lower()})" for out in spec["cell"]["outputs"])
+    return operating_point(spec, netlist_path, model_card, f'op\necho "poplin 0 {echo}"')
 
 
 def render_state(spec, netlist_path, model_card):
     """One operating point from the node set in spec["state"]; every node voltage is printed."""
-    cell = spec["cell"]
-    vdd = asap7.CORNERS[spec["corner"]].vdd
-    sources = [level_source(pin, value, vdd) for pin, value in zip(cell["inputs"], spec["vector"])]
-    fields = common(spec, netlist_path, model_card)
-    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]),
-                  points='op\nprint all\necho "poplin 0 solved 1"')
-    return substitute("cell.sp", fields)
+    return operating_point(spec, netlist_path, model_card, 'op\nprint all\necho "poplin 0 solved 1"')
 
 
 RENDERERS = {

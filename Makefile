@@ -103,7 +103,7 @@ build/peer/%.txt: $$(call kit_file,NLDM/$$(notdir $$*)) $(LIBERTY_CODE) | $(SETU
 # CONVERGENCE STUDY
 # Each phase plans the runs of the next from the results of the one before, and every run is
 # a make target of its own under the job server.
-STUDY := $(PYTHON) -m poplin.spice.convergence
+STUDY := $(PYTHON) -m poplin.study.convergence
 
 convergence: | $(SETUP)
 	$(STUDY) walks $(if $(STUDY_CELLS),--cells $(STUDY_CELLS)) $(if $(STUDY_CORNERS),--corners $(STUDY_CORNERS))

@@ -7,28 +7,11 @@ from pathlib import Path
 
 from poplin import config, pending
 from poplin.char import assemble, checks, function, nodes, paths, plan as planning, states
+from poplin.char.prepare import BUILD, WANTED, cache, function_of, plan_folder, prepare, write_if_changed
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, parse_file, write
 from poplin.liberty.merge import MergeError, merge
 from poplin.spice import deck, runner
-
-BUILD = Path("build")
-WANTED = {
-    "timing": ["delay", "transition"],
-    "capacitance": list(assemble.CHARGE),
-    "series": ["ret_first", "ret_last"],
-}
-
-
-def write_if_changed(path, text):
-    path = Path(path)
-    if path.is_file() and path.read_text() == text:
-        return False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
-    temporary.write_text(text)
-    temporary.replace(path)
-    return True
 
 
 def split_target(target):
@@ -39,39 +22,6 @@ def split_target(target):
         raise config.ConfigError(f"unknown corner {corner!r} in {target!r} "
                                  f"(known: {', '.join(asap7.CORNERS)})")
     return corner, cell
-
-
-def plan_folder(corner, cell):
-    return BUILD / "plan" / corner / cell
-
-
-def cache():
-    return runner.Cache(BUILD / "cache")
-
-
-# PLAN
-
-def prepare(cell_name, corner, data):
-    cell_plan = config.cell_plan(data, cell_name)
-    view = asap7.load_cell(cell_name)
-    netlist = BUILD / "netlist" / f"{cell_name}.sp"
-    write_if_changed(netlist, view.netlist)
-    shipped = kit_header.shipped_header(cell_plan.family, cell_plan.flavour, corner)
-    return cell_plan, view, netlist, shipped
-
-
-def function_of(cell_plan, view, corner, netlist):
-    cell = planning.cell_dict(view)
-    spec = planning.walk_spec(cell_plan, cell, corner, str(netlist))
-    folder = plan_folder(corner, view.name)
-    results = runner.simulate(spec, ".", BUILD / "run" / corner / view.name / "walk", cache(),
-                              wanted=view.outputs)
-    table = function.truth_table(cell, results, asap7.CORNERS[corner].vdd)
-    arcs = function.arcs(cell, table)
-    if not arcs:
-        raise SystemExit(f"poplin: {view.name} has no output that follows an input")
-    write_if_changed(folder / "function.json", function.table_text(table))
-    return cell, table, arcs
 
 
 def static_states(cell_plan, view, corner, netlist):

@@ -3,9 +3,10 @@ import json
 import pytest
 
 from poplin import config
-from poplin.char import function, plan as planning
+from poplin.char import bound, function, plan as planning
 from poplin.kit import asap7
-from poplin.spice import convergence, deck, runner, settings
+from poplin.spice import deck, runner, settings
+from poplin.study import convergence
 from poplin.spice.runner import SimulationError
 
 from test_deck import MODEL, NETLIST, make_spec
@@ -124,21 +125,21 @@ def test_capacitance_windows_follow_the_preroll():
     (0.4, float("nan"), 0.001, False),
 ])
 def test_bound(value, reference, unit_bound, passed):
-    assert convergence.within(value, reference, unit_bound) is passed
+    assert bound.within(value, reference, unit_bound) is passed
 
 
 def test_moves_in_picoseconds_and_femtofarads():
-    found = convergence.moves("timing", {"0": {"delay": 10.11e-12, "transition": 20e-12}},
+    found = bound.moves("timing", {"0": {"delay": 10.11e-12, "transition": 20e-12}},
                               {"0": {"delay": 10e-12, "transition": 20e-12}})
     assert [(name, passed) for _, name, _, _, _, passed in found] == [("delay", False), ("transition", True)]
     assert found[0][2] == pytest.approx(0.11)
     # 0.8 of a 0.7 V swing: a charge of 0.56 fC is 1 fF
     shares = {"whole": 0.8, "first": 0.4, "second": 0.4}
-    found = convergence.moves("capacitance", {"0": {"whole": 0.5611e-15, "first": 0.28e-15, "second": 0.28e-15}},
+    found = bound.moves("capacitance", {"0": {"whole": 0.5611e-15, "first": 0.28e-15, "second": 0.28e-15}},
                               {"0": {"whole": 0.56e-15, "first": 0.28e-15, "second": 0.28e-15}}, shares, 0.7)
     assert found[0][2] == pytest.approx(0.001964, rel=1e-3)
     assert [passed for *_, passed in found] == [True, True, True]
-    found = convergence.moves("capacitance", {"0": {"whole": 0.5613e-15, "first": None, "second": 0.28e-15}},
+    found = bound.moves("capacitance", {"0": {"whole": 0.5613e-15, "first": None, "second": 0.28e-15}},
                               {"0": {"whole": 0.56e-15, "first": 0.28e-15, "second": 0.28e-15}}, shares, 0.7)
     assert [passed for *_, passed in found] == [False, False, True]
 
@@ -252,3 +253,22 @@ def test_row_of_failed_recipe_fails(tmp_path, monkeypatch):
     record = {"status": "failed", "error": "deck y failed in ngspice: tran simulation interrupted", "points": {}}
     row = convergence.compare_case(deck_case(), reference, "settled", record)
     assert not row["passed"] and row["note"] == "recipe failed: deck y failed in ngspice: tran simulation interrupted"
+
+
+def test_spice_imports_neither_the_command_line_nor_the_characterisation():
+    """The decks and the runner sit below the steps they serve: nothing in poplin/spice imports
+    poplin.cli or poplin.char, at the top of a module or inside a function."""
+    import ast
+    from pathlib import Path
+    folder = Path(deck.__file__).parent
+    found = []
+    for path in sorted(folder.glob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            names = []
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [node.module or ""] + [f"{node.module}.{alias.name}" for alias in node.names]
+            found += [f"{path.name}: {name}" for name in names
+                      if name in ("poplin.cli", "poplin.char") or name.startswith("poplin.char.")]
+    assert list(folder.glob("*.py")) and found == []

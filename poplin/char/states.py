@@ -4,8 +4,9 @@ import resource
 from pathlib import Path
 
 from poplin.char import function, nodes
+from poplin.char.bound import first_and_last, moves
 from poplin.kit import asap7
-from poplin.spice import convergence, deck, runner
+from poplin.spice import deck, runner
 
 # A state is proven when every deck that starts from it gives the same figures, within this share
 # of the study bound, from the solution that lies farthest from the saved one.
@@ -239,7 +240,7 @@ def proof_spec(spec, states):
     record = states[initial_vector(spec)]
     if not record["listed"]:
         return None
-    return dict(convergence.first_and_last(spec), name=f"proof_{spec['name']}",
+    return dict(first_and_last(spec), name=f"proof_{spec['name']}",
                 state=deck_state(record, alternate=True))
 
 
@@ -253,7 +254,7 @@ def proof_moves(spec, points, proof_points):
     proof_points = {str(key): value for key, value in proof_points.items()}
     if any(key not in points or key not in proof_points for key in wanted):
         raise StateError(f"{spec['name']}: the deck or its proof run lacks point {' or '.join(wanted)}")
-    found = convergence.moves(spec["kind"], proof_points, {key: points[key] for key in wanted}, shares,
+    found = moves(spec["kind"], proof_points, {key: points[key] for key in wanted}, shares,
                               asap7.CORNERS[spec["corner"]].vdd)
     if any(item[2] is None for item in found):
         raise StateError(f"{spec['name']}: a figure of the deck or of its proof run is missing")

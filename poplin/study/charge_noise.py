@@ -5,8 +5,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from poplin import cli, config
+from poplin import config
 from poplin.char import assemble, function, plan as planning
+from poplin.char.prepare import prepare
 from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner
 from poplin.spice.settings import table, write_csv
@@ -28,7 +29,7 @@ def interpolated(text):
 def planned_specs(corner, slews):
     """The two switching decks of pin A at the chosen slews, from our own walk of the cell."""
     data = config.load()
-    cell_plan, view, netlist, shipped = cli.prepare(CELL, corner, data)
+    cell_plan, view, netlist, shipped = prepare(CELL, corner, data)
     cell = planning.cell_dict(view)
     walk = planning.walk_spec(cell_plan, cell, corner, str(netlist))
     results = runner.simulate(walk, ".", OUT / "charge_noise" / corner / "walk", None, cell["outputs"],

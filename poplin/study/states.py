@@ -4,10 +4,12 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from poplin import cli, config
+from poplin import config
 from poplin.char import nodes, plan as planning, states
+from poplin.char.bound import first_and_last
+from poplin.char.prepare import WANTED, cache, function_of, prepare
 from poplin.kit import asap7, header as kit_header
-from poplin.spice import convergence, runner, settings
+from poplin.spice import runner, settings
 
 OUT = Path("build") / "study" / "states"
 CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
@@ -19,14 +21,14 @@ VARIANTS = ("today", "static", "alternate")
 def plan_cell(cell_name, corner):
     """Static states of every vector, and the deck jobs of each state with a listed node."""
     data = config.load()
-    cell_plan, view, netlist, shipped = cli.prepare(cell_name, corner, data)
+    cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
     circuit = nodes.read_circuit(view.netlist, view.name)
     cell = planning.cell_dict(view)
     before = settings.children_cpu()
     found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0],
-                               OUT / "run" / corner / cell_name / "states", cli.cache())
+                               OUT / "run" / corner / cell_name / "states", cache())
     state_cpu = settings.children_cpu() - before
-    _, table, arcs = cli.function_of(cell_plan, view, corner, netlist)
+    _, table, arcs = function_of(cell_plan, view, corner, netlist)
     thresholds = kit_header.thresholds(shipped)
     specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
              + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
@@ -35,7 +37,7 @@ def plan_cell(cell_name, corner):
         record = found[states.initial_vector(spec)]
         if not record["listed"] or record["error"]:
             continue
-        spec = convergence.first_and_last(spec)
+        spec = first_and_last(spec)
         jobs.append({"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
                      "vector": record["vector"], "listed": sorted(record["listed"]),
                      "specs": {"today": spec, "static": dict(spec, state=states.deck_state(record)),
@@ -56,7 +58,7 @@ def run_variant(spec, variant):
     folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / variant
     before = settings.children_cpu()
     try:
-        points = runner.simulate(spec, ".", folder, cli.cache(), cli.WANTED[spec["kind"]])
+        points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]])
         record = {"status": "converged", "error": None, "points": {str(k): v for k, v in points.items()}}
     except runner.SimulationError as error:
         record = {"status": "failed", "error": str(error).splitlines()[0], "points": {}}

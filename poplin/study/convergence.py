@@ -2,12 +2,15 @@ import argparse
 import copy
 import hashlib
 import json
-import math
 import resource
 import sys
 from pathlib import Path
 
-from poplin.kit import asap7
+from poplin import config
+from poplin.char import function, plan as planning
+from poplin.char.bound import WANTED, first_and_last, moves
+from poplin.char.prepare import prepare
+from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner
 
 OUT = Path("build") / "convergence"
@@ -22,55 +25,13 @@ DECK_RECIPES = ("none", "tranop-step", "shunt-tranop-step", "fine-shunt-tranop-s
 # long-step is studied on walks and operating points only, to keep the study's time down.
 FAILING_RECIPES = tuple(name for name in OP_RECIPES if name not in DECK_RECIPES + ("long-step",))
 
-RELATIVE_BOUND = 0.002
-TIME_BOUND_PS = 0.1
-CHARGE_BOUND_FF = 0.001
-PS = 1e-12
-FF = 1e-15
-
 # The reference holds the deck's state this long before the measured edge: a fixed part
 # for the internal nodes and two settle windows for the loaded outputs.
 HOLD_FIXED_PS = 1000.0
 HOLD_SETTLES = 2.0
 
-WANTED = {"timing": ["delay", "transition"], "capacitance": ["whole", "first", "second"]}
-
-
 class StudyError(RuntimeError):
     pass
-
-
-# BOUND
-
-def bound(reference, unit_bound):
-    return max(RELATIVE_BOUND * abs(reference), unit_bound)
-
-
-def within(value, reference, unit_bound):
-    """True when both are measured and differ by no more than the bound."""
-    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (value, reference)):
-        return False
-    return abs(value - reference) <= bound(reference, unit_bound)
-
-
-def moves(kind, recipe_points, reference_points, shares=None, vdd=None):
-    """Per measure and point (move in ps or fF, move in % of the reference, bound, passed)."""
-    found = []
-    for index in sorted(reference_points, key=int):
-        for name in WANTED[kind]:
-            mine = (recipe_points.get(index) or {}).get(name)
-            base = (reference_points.get(index) or {}).get(name)
-            if kind == "timing":
-                scale, unit_bound = PS, TIME_BOUND_PS
-            else:
-                scale, unit_bound = shares[name] * vdd * FF, CHARGE_BOUND_FF
-            if mine is None or base is None:
-                found.append((index, name, None, None, None, False))
-                continue
-            mine, base = mine / scale, base / scale
-            found.append((index, name, mine - base, 100.0 * (mine - base) / abs(base) if base else None,
-                          bound(base, unit_bound), within(mine, base, unit_bound)))
-    return found
 
 
 # JOBS
@@ -105,10 +66,7 @@ def cell_names(data):
 
 
 def setup(data, cell_name, corner):
-    from poplin import cli
-    from poplin.char import plan as planning
-    from poplin.kit import header as kit_header
-    cell_plan, view, netlist, shipped = cli.prepare(cell_name, corner, data)
+    cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
     return cell_plan, planning.cell_dict(view), str(netlist), kit_header.thresholds(shipped)
 
 
@@ -131,7 +89,7 @@ def write_jobs(cases, phase):
     makefile = (f"all: {results}\n\n"
                 f"{OUT}/results/%.json: {OUT}/jobs/%.json\n"
                 f"\t@mkdir -p {OUT}/results\n"
-                f"\t$(PYTHON) -m poplin.spice.convergence run $< $@\n")
+                f"\t$(PYTHON) -m poplin.study.convergence run $< $@\n")
     (OUT / f"{phase}.mk").write_text(makefile)
     for case in cases:
         case.pop("runs")
@@ -140,7 +98,6 @@ def write_jobs(cases, phase):
 
 
 def plan_walks(data, cells, corners):
-    from poplin.char import function
     cases = []
     for cell_name in cells:
         for corner in corners:
@@ -171,17 +128,12 @@ def result(name):
 
 def walk_table(case, cell, vdd):
     """The truth table of the first candidate whose walk converged, the adopted one first."""
-    from poplin.char import function
     for name in (deck.ADOPTED, *DECK_RECIPES[1:], *FAILING_RECIPES):
         record = result(case["jobs"][name]) if name in case["jobs"] else None
         if record and record["status"] == "converged":
             points = {int(k): v for k, v in record["points"].items()}
             return function.truth_table(cell, points, vdd)
     return None
-
-
-def first_and_last(spec):
-    return dict(spec, points=[spec["points"][0], spec["points"][-1]])
 
 
 def chosen(cell_name, corner, flavours, targets):
@@ -192,7 +144,6 @@ def chosen(cell_name, corner, flavours, targets):
 
 
 def plan_decks(data, flavours=None, targets=None):
-    from poplin.char import function, plan as planning
     cases = []
     for walk in json.loads((OUT / "walks.json").read_text()):
         if walk["kind"] != "walk" or not chosen(walk["cell"], walk["corner"], flavours, targets):
@@ -429,8 +380,7 @@ def describe(worst, kind):
 # MAIN
 
 def main(argv=None):
-    from poplin import config
-    parser = argparse.ArgumentParser(prog="python3 -m poplin.spice.convergence")
+    parser = argparse.ArgumentParser(prog="python3 -m poplin.study.convergence")
     commands = parser.add_subparsers(dest="command", required=True)
     step = commands.add_parser("walks", help="plan the walks and operating points of every cell")
     step.add_argument("--cells", nargs="+")

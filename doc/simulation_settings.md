@@ -68,7 +68,7 @@ the two shunt candidates. The third phase gives each deck that fails without a r
 held 1 ns plus two settle windows before the edge) and runs the other candidates on it.
 
 The figures below come from `make convergence` and its phases run one by one on the code of this change,
-on 8 cores shared with CI runs, and from `python3 -m poplin.spice.convergence report --partial`. The runs
+on 8 cores shared with CI runs, and from `python3 -m poplin.study.convergence report --partial`. The runs
 were stopped when the time set aside for the study ran out. At that point the shunt candidates had run on
 part of the decks, `ramp-step` on 2 of the 47 deck states that need a recipe, and 43 of the 47 settled
 references had finished. The truth tables of FAx1 L at ff, whose adopted walk fails, come from its
@@ -436,7 +436,7 @@ stop one within 100 ulps. The points found lie 0 or 1 ulp from the ends.
 window source removed (interpolated). Removing the source gives back the previous rendering, which we
 checked text for text against the parent commit on both decks at tt with the edge unmoved. A move is the
 largest difference of a charge from the unmoved edge, in fF of charge / (share x VDD) as
-`convergence.moves` takes it. Result lines carry six significant digits, so one step of the last digit is
+`bound.moves` takes it. Result lines carry six significant digits, so one step of the last digit is
 at most 0.000004 fF.
 
 | Slew | tt, interpolated | tt, breakpoints | ss, interpolated | ss, breakpoints | ff, interpolated | ff, breakpoints |

@@ -14,7 +14,7 @@ $(error $(CELLS))
 endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence static-states charge-noise
+.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence static-states hold-checks history charge-noise
 
 all: | $(SETUP)
 	$(MAKE) libs LIST=default
@@ -119,6 +119,15 @@ convergence: | $(SETUP)
 # node run from it, from the alternate solution and as before, at its first and last point.
 static-states: | $(SETUP)
 	$(PYTHON) -m poplin.study.states --jobs $(JOBS)
+
+# HOLDS
+# The hold check (FAx1 R in DR18's state at three corners, the NAND3xp33 R stack node at tt) and the
+# history sensitivity of every deck state with a listed node of the six R cells.
+hold-checks: | $(SETUP)
+	$(PYTHON) -m poplin.study.holds check --jobs $(JOBS)
+
+history: | $(SETUP)
+	$(PYTHON) -m poplin.study.holds history --jobs $(JOBS)
 
 charge-noise: | $(SETUP)
 	$(PYTHON) -m poplin.study.charge_noise --corners $(CORNERS)

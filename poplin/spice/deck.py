@@ -431,7 +431,42 @@ def render_state(spec, netlist_path, model_card):
     return operating_point(spec, netlist_path, model_card, 'op\nprint all\necho "poplin 0 solved 1"')
 
 
+# HOLD
+# A hold run starts the cell in one state (a predecessor vector's static state, or the listed nodes
+# held at a rail through the operating point), moves the inputs to the held vector with the
+# preroll's edge and reads the listed nodes at each hold time after the move. The inputs are flat
+# after the move, so the run takes steps up to HOLD_STEP_PS; the measured edge runs in a deck of
+# its own that starts from the voltages read here.
+HOLD_STEP_PS = 10.0
+
+
+def hold_end_ps(hold_ps):
+    """Time in a hold run at which a hold of this length ends: where a preroll deck's edge starts."""
+    return START_PS + PREROLL_EDGE_PS + hold_ps
+
+
+def render_hold(spec, netlist_path, model_card):
+    cell = spec["cell"]
+    vdd = asap7.CORNERS[spec["corner"]].vdd
+    firsts = spec.get("from") or {}
+    sources = [level_source(pin, value, vdd, firsts.get(pin)) for pin, value in zip(cell["inputs"], spec["vector"])]
+    stop = hold_end_ps(max(point["hold_ps"] for point in spec["points"]))
+    lines = [f"tran {seconds(HOLD_STEP_PS / 10)} {seconds(stop)} 0 {seconds(HOLD_STEP_PS)}"]
+    for point in spec["points"]:
+        index = point["id"]
+        at = seconds(hold_end_ps(point["hold_ps"]))
+        echo = [f"poplin {index}"]
+        for position, node in enumerate(spec["nodes"]):
+            lines.append(f"meas tran h{index}n{position} find v({node}) at={at}")
+            echo.append(f"n{position} $&h{index}n{position}")
+        lines.append(f'echo "{" ".join(echo)}"')
+    fields = common(spec, netlist_path, model_card)
+    fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points="\n".join(lines))
+    return substitute("cell.sp", fields)
+
+
 RENDERERS = {
+    "hold": render_hold,
     "op": render_op,
     "state": render_state,
     "timing": render_timing,

@@ -1,0 +1,576 @@
+import argparse
+import json
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from poplin import config
+from poplin.char import nodes, plan as planning, states
+from poplin.char.bound import first_and_last
+from poplin.char.prepare import WANTED, cache, function_of, prepare
+from poplin.kit import asap7, header as kit_header
+from poplin.spice import deck, runner, settings
+from poplin.study.states import CELLS
+
+# A hold runs in two decks. The hold run moves the inputs from a start to the held vector and reads
+# the listed nodes at each hold time, and the measured deck starts from those voltages as it would
+# from a static state. In one deck the whole hold would run at the edge's step ceiling of 0.75 ps.
+# Driven nodes restart from their DC levels, so a hold carries the memory of the listed nodes and
+# not an output that is still settling.
+
+OUT = Path("build") / "study" / "holds"
+NS = 1000.0
+
+# Hold check: judged at 20 and 100 ns, settled when the last doubling moves no figure by more
+# than the bound
+CHECK_HOLDS_PS = (20 * NS, 25 * NS, 50 * NS, 100 * NS)
+JUDGED_HOLDS_PS = (20 * NS, 100 * NS)
+LAST_DOUBLING_PS = (50 * NS, 100 * NS)
+HISTORY_HOLD_PS = 1 * NS
+
+# On FAx1 at ff a trapezoidal hold run can crawl for thousands of femtosecond steps while its
+# listed nodes leak back from below ground; Gear's method passes those runs.
+HOLD_METHODS = ("trap", "gear")
+# FAx1 in DR18's state at each corner, and every deck of the NAND3xp33 state of DR19 at tt.
+CHECKS = (("FAx1_ASAP7_75t_R", "ff", "timing_SN_A_rise_B0CI0"),
+          ("FAx1_ASAP7_75t_R", "tt", "timing_SN_A_rise_B0CI0"),
+          ("FAx1_ASAP7_75t_R", "ss", "timing_SN_A_rise_B0CI0"),
+          ("NAND3xp33_ASAP7_75t_R", "tt", "cap_A_fall_holding_B0C0"),
+          ("NAND3xp33_ASAP7_75t_R", "tt", "cap_B_rise_holding_A1C0"),
+          ("NAND3xp33_ASAP7_75t_R", "tt", "cap_C_rise_holding_A1B0"))
+
+
+class HoldError(RuntimeError):
+    pass
+
+
+# STARTS
+
+def predecessor_pair(found, key):
+    """(first, second, volts) of the two other vectors with a static state whose voltages on the
+    listed nodes of `key` lie farthest apart; the first such pair in vector order wins a tie."""
+    listed = found[key]["listed_nodes"]
+    if not listed:
+        raise HoldError(f"vector {key} has no listed node")
+    others = sorted(other for other, record in found.items() if other != key and not record["error"])
+    best = None
+    for position, first in enumerate(others):
+        for second in others[position + 1:]:
+            distance = max(abs(found[first]["voltages"][node] - found[second]["voltages"][node]) for node in listed)
+            if best is None or distance > best[2]:
+                best = (first, second, distance)
+    if best is None:
+        raise HoldError(f"vector {key} has fewer than two other vectors with a static state")
+    return best
+
+
+def bits(key):
+    return [int(bit) for bit in key]
+
+
+def vector_start(cell, found, other):
+    """The cell in another vector's static state, with the inputs to move from its levels."""
+    return {"name": f"from{other}", "from": dict(zip(cell["inputs"], bits(other))),
+            "state": states.deck_state(found[other])}
+
+
+def rail_start(found, key, level, vdd):
+    """The held vector with its listed nodes held at one rail through the operating point (DR20)."""
+    record = found[key]
+    return {"name": "low" if level == 0 else "high", "from": None,
+            "state": {"vector": key, "held": {node: level * vdd for node in record["listed_nodes"]},
+                      "start": states.deck_state(record)["start"]}}
+
+
+# RUNS
+
+def point_load(spec, point):
+    return point["load"] if "load" in point else spec["load"]
+
+
+def hold_spec(spec, point, record, start, holds_ps):
+    """The hold run of one start, with the load of the deck's point."""
+    return {"kind": "hold", "name": f"hold_{record['vector']}_{start['name']}_{point_load(spec, point):g}fF",
+            "cell": spec["cell"], "corner": spec["corner"], "netlist": spec["netlist"],
+            "vector": bits(record["vector"]), "from": start["from"], "state": start["state"],
+            "load": point_load(spec, point), "nodes": list(record["listed_nodes"]), "recipe": "none",
+            "points": [{"id": index, "hold_ps": hold, "settle": 0.0} for index, hold in enumerate(holds_ps)]}
+
+
+def hold_voltages(spec, points):
+    """{hold in ps: {node: volts}} from a hold run's points; a missing node is an error."""
+    found = {}
+    for point in spec["points"]:
+        values = points.get(point["id"]) or points.get(str(point["id"])) or {}
+        voltages = {}
+        for position, node in enumerate(spec["nodes"]):
+            value = values.get(f"n{position}")
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise HoldError(f"{spec['name']}: no voltage for {node} after {point['hold_ps']:g} ps")
+            voltages[node] = float(value)
+        found[point["hold_ps"]] = voltages
+    return found
+
+
+def held_state(record, voltages):
+    """The deck state after a hold: listed nodes at the voltages read, every other node started
+    from the static state."""
+    missing = [node for node in record["listed_nodes"] if node not in voltages]
+    if missing:
+        raise HoldError(f"vector {record['vector']}: the hold run lacks {', '.join(missing)}")
+    return {"vector": record["vector"], "held": {node: voltages[node] for node in record["listed_nodes"]},
+            "start": states.deck_state(record)["start"]}
+
+
+def point_deck(spec, point, state, label):
+    return dict(spec, name=f"{spec['name']}_p{point['id']}_{label}", points=[point], state=state)
+
+
+def run(spec, wanted, study):
+    """{"status", "error", "points", "cpu_s"} of one run through the cache, in the study's own folder."""
+    folder = OUT / "run" / study / spec["corner"] / spec["cell"]["name"] / spec["name"]
+    before = settings.children_cpu()
+    try:
+        points = runner.simulate(spec, ".", folder, cache(), wanted)
+        record = {"status": "converged", "error": None, "points": {str(k): v for k, v in points.items()}}
+    except runner.SimulationError as error:
+        record = {"status": "failed", "error": str(error).splitlines()[0], "points": {}}
+    record["cpu_s"] = settings.children_cpu() - before
+    return record
+
+
+def hold_wanted(spec):
+    return [f"n{position}" for position in range(len(spec["nodes"]))]
+
+
+def run_hold(spec, study):
+    """The hold run by trapezoidal integration, and where that fails, once more by Gear's."""
+    cpu = 0.0
+    for method in HOLD_METHODS:
+        record = run(dict(spec, name=f"{spec['name']}_{method}", options=f"method={method}"),
+                     hold_wanted(spec), study)
+        cpu += record["cpu_s"]
+        if record["status"] == "converged":
+            break
+    return dict(record, method=method, cpu_s=cpu)
+
+
+def run_start(job):
+    """One start at one point: the hold run, then the deck after each hold. Returns
+    {"hold": record, "decks": {hold in ps: record}, "voltages": {hold in ps: {node: volts}}}."""
+    hold = run_hold(job["hold"], job["study"])
+    result = {"hold": hold, "decks": {}, "voltages": {}}
+    if hold["status"] != "converged":
+        return result
+    try:
+        voltages = hold_voltages(job["hold"], hold["points"])
+    except HoldError as error:
+        result["hold"] = dict(hold, status="failed", error=str(error))
+        return result
+    result["voltages"] = {str(key): value for key, value in voltages.items()}
+    for hold_ps, found in voltages.items():
+        spec = point_deck(job["spec"], job["point"], held_state(job["record"], found),
+                          f"{job['start']['name']}_{hold_ps / NS:g}ns")
+        result["decks"][str(hold_ps)] = run(spec, WANTED[spec["kind"]], job["study"])
+    return result
+
+
+def run_static(job):
+    spec = point_deck(job["spec"], job["point"], states.deck_state(job["record"]), "static")
+    return run(spec, WANTED[spec["kind"]], job["study"])
+
+
+def run_direct(job):
+    """The second simulation of the two-deck hold: one deck that moves from the start's vector,
+    holds and runs its edge, with every node carried by the transient."""
+    start = job["start"]
+    spec = dict(point_deck(job["spec"], job["point"], start["state"], f"{start['name']}_direct"),
+                preroll={"from": start["from"], "hold_ps": job["hold_ps"]})
+    return run(spec, WANTED[spec["kind"]], job["study"])
+
+
+# PLANS
+
+def deck_states(cell_name, corner, data, study):
+    """(found states, [(deck spec, its state's record)]) of every deck whose state has a listed node."""
+    cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
+    circuit = nodes.read_circuit(view.netlist, view.name)
+    cell = planning.cell_dict(view)
+    found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0],
+                               OUT / "run" / study / corner / cell_name / "states", cache())
+    _, table, arcs = function_of(cell_plan, view, corner, netlist)
+    thresholds = kit_header.thresholds(shipped)
+    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
+             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
+    chosen = []
+    for spec in specs:
+        record = found[states.initial_vector(spec)]
+        if record["listed"]:
+            chosen.append((first_and_last(spec), record))
+    return found, cell, chosen
+
+
+def start_job(study, spec, point, record, start, holds_ps):
+    return {"study": study, "spec": spec, "point": point, "record": record, "start": start,
+            "hold": hold_spec(spec, point, record, start, holds_ps)}
+
+
+def plan_history(cell_name, corner):
+    """Jobs of every deck state with a listed node: the static deck and both predecessors at the
+    first and last point. A state without a static state is a row without runs."""
+    found, cell, chosen = deck_states(cell_name, corner, config.load(), "history")
+    rows = []
+    for spec, record in chosen:
+        row = {"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
+               "vector": record["vector"], "listed": sorted(record["listed"]), "pair": None, "problem": None,
+               "jobs": []}
+        if record["error"]:
+            row["problem"] = f"vector {record['vector']} has no static state"
+            rows.append(row)
+            continue
+        first, second, distance = predecessor_pair(found, record["vector"])
+        row.update(pair=[first, second], pair_distance_v=distance)
+        for point in spec["points"]:
+            row["jobs"].append({"point": point["id"],
+                                "static": {"study": "history", "spec": spec, "point": point, "record": record},
+                                "starts": [start_job("history", spec, point, record, vector_start(cell, found, other),
+                                                     (HISTORY_HOLD_PS,)) for other in (first, second)]})
+        rows.append(row)
+    return rows
+
+
+def plan_check(cell_name, corner, deck_name):
+    found, cell, chosen = deck_states(cell_name, corner, config.load(), "check")
+    matches = [(spec, record) for spec, record in chosen if spec["name"] == deck_name]
+    if not matches:
+        raise HoldError(f"{cell_name} at {corner} has no deck {deck_name} whose state has a listed node")
+    spec, record = matches[0]
+    if record["error"]:
+        raise HoldError(f"{cell_name} at {corner}: vector {record['vector']} has no static state")
+    first, second, _ = predecessor_pair(found, record["vector"])
+    vdd = asap7.CORNERS[corner].vdd
+    starts = [vector_start(cell, found, first), vector_start(cell, found, second),
+              rail_start(found, record["vector"], 0, vdd), rail_start(found, record["vector"], 1, vdd)]
+    jobs = [{"point": point["id"], "static": {"study": "check", "spec": spec, "point": point, "record": record},
+             "starts": [start_job("check", spec, point, record, start, CHECK_HOLDS_PS) for start in starts]}
+            for point in spec["points"]]
+    # The second simulation: the first predecessor at the last point, held 20 ns in one deck.
+    direct = {"study": "check", "spec": spec, "point": spec["points"][-1], "record": record, "start": starts[0],
+              "hold_ps": JUDGED_HOLDS_PS[0]}
+    return {"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
+            "vector": record["vector"], "listed": sorted(record["listed"]), "jobs": jobs, "direct": direct}
+
+
+# FIGURES
+
+def figure_moves(spec, point, reference, record):
+    """Moves at one point of a run against a reference run, largest share of the bound first;
+    a failed or incomplete run on either side is an error."""
+    for name, run_record in (("reference", reference), ("run", record)):
+        if run_record is None:
+            raise HoldError(f"{spec['name']}: the {name} has no result")
+        if run_record["status"] != "converged":
+            raise HoldError(f"{spec['name']}: the {name} failed: {run_record['error']}")
+    try:
+        return states.proof_moves(dict(spec, points=[point]), reference["points"], record["points"])
+    except states.StateError as error:
+        raise HoldError(str(error)) from None
+
+
+def worst(moves):
+    """The largest move (point, measure, move, %, bound, share) of a list sorted largest first."""
+    return moves[0] if moves else None
+
+
+def settled(last_doubling_moves):
+    """True when the last doubling of a hold moved no figure by more than the bound."""
+    return bool(last_doubling_moves) and last_doubling_moves[0][5] <= 1.0
+
+
+def describe(item, kind):
+    unit = "ps" if kind == "timing" else "fF"
+    share = f" ({item[3]:+.3f} %)" if item[3] is not None else ""
+    return f"{item[1]} {item[2]:+.4f} {unit}{share}"
+
+
+def max_distance(voltages, reference):
+    return max(abs(voltages[node] - reference[node]) for node in reference)
+
+
+# HOLD CHECK REPORT
+
+def start_verdict(spec, point, static, result):
+    """One start at one point: its shares against the static state at each hold, the share of its
+    last doubling, and its verdict (pass, miss, not settled). A failed run raises HoldError."""
+    if result["hold"]["status"] != "converged":
+        raise HoldError(f"{spec['name']} point {point['id']}: hold run failed: {result['hold']['error']}")
+    missing = [hold for hold in CHECK_HOLDS_PS if str(hold) not in result["decks"]]
+    if missing:
+        raise HoldError(f"{spec['name']} point {point['id']}: no deck after a hold of "
+                        f"{', '.join(f'{hold / NS:g} ns' for hold in missing)}")
+    against = {hold: figure_moves(spec, point, static, result["decks"][str(hold)]) for hold in CHECK_HOLDS_PS}
+    doubling = figure_moves(spec, point, result["decks"][str(LAST_DOUBLING_PS[0])],
+                            result["decks"][str(LAST_DOUBLING_PS[1])])
+    if not settled(doubling):
+        verdict = "not settled"
+    elif all(worst(against[hold])[5] <= 1.0 for hold in JUDGED_HOLDS_PS):
+        verdict = "pass"
+    else:
+        verdict = "miss"
+    return {"against": {str(hold): worst(moves) for hold, moves in against.items()},
+            "doubling": worst(doubling), "verdict": verdict}
+
+
+def check_rows(check, results):
+    """Rows of one hold check, a row per start and point; a missing or failed run raises HoldError."""
+    record = check["jobs"][0]["static"]["record"]
+    static_voltages = {node: record["voltages"][node] for node in record["listed_nodes"]}
+    rows = []
+    for job, found in zip(check["jobs"], results["jobs"]):
+        spec, point = job["static"]["spec"], job["static"]["point"]
+        for start_job_, result in zip(job["starts"], found["starts"]):
+            row = start_verdict(spec, point, found["static"], result)
+            row.update(start=start_job_["start"]["name"], point=point["id"], method=result["hold"].get("method"),
+                       distance_mv={hold: 1e3 * max_distance(voltages, static_voltages)
+                                    for hold, voltages in result["voltages"].items()})
+            rows.append(row)
+    return rows
+
+
+def check_report(checks, lines):
+    """Lines of the hold-check report; returns the number of misses and failed checks."""
+    misses = 0
+    for check in checks:
+        lines += ["", f"### {check['cell']} at {check['corner']}, {check['deck']} (state {check['vector']}, "
+                      f"listed {' '.join(check['listed'])})", ""]
+        if check.get("error"):
+            lines.append(f"FAIL {check['corner']}/{check['cell']}/{check['vector']}: {check['error']}")
+            misses += 1
+            continue
+        lines += ["| start | point | " + " | ".join(f"{hold / NS:g} ns" for hold in CHECK_HOLDS_PS)
+                  + " | last doubling | listed nodes from static, 20 / 100 ns (mV) | verdict |",
+                  "|---|---|" + "---|" * len(CHECK_HOLDS_PS) + "---|---|---|"]
+        for row in check["rows"]:
+            shares = " | ".join(f"{row['against'][str(hold)][5]:.2f} ({describe(row['against'][str(hold)], check['kind'])})"
+                                for hold in CHECK_HOLDS_PS)
+            distances = " / ".join(f"{row['distance_mv'][str(hold)]:.3f}" for hold in JUDGED_HOLDS_PS)
+            lines.append(f"| {row['start']} ({row['method']}) | {row['point']} | {shares} | {row['doubling'][5]:.2f} | "
+                         f"{distances} | {row['verdict']} |")
+        direct = check.get("direct_share")
+        if direct is not None:
+            lines += ["", f"Second simulation, {check['direct_label']}: one deck holding 20 ns against the two "
+                          f"decks, {direct:.3f} of the bound ({check['direct_move']})"]
+        for row in check["rows"]:
+            if row["verdict"] == "miss":
+                misses += 1
+                judged = max((row["against"][str(hold)] for hold in JUDGED_HOLDS_PS), key=lambda item: item[5])
+                lines.append(f"MISS hold {check['corner']}/{check['cell']}/{check['vector']} from {row['start']} "
+                             f"at point {row['point']}: {describe(judged, check['kind'])}, "
+                             f"{judged[5]:.2f} of the bound")
+            elif row["verdict"] == "not settled":
+                lines.append(f"not settled {check['corner']}/{check['cell']}/{check['vector']} from {row['start']} "
+                             f"at point {row['point']}: the last doubling moved {describe(row['doubling'], check['kind'])}, "
+                             f"{row['doubling'][5]:.2f} of the bound")
+    return misses
+
+
+# HISTORY REPORT
+
+def history_row(row, results):
+    """The row's largest share against the static state over both predecessors and both points,
+    and its largest share between the two predecessors."""
+    out = {key: row[key] for key in ("cell", "corner", "deck", "kind", "vector", "listed", "pair", "problem")}
+    out.update(worst=None, between=None, cpu_s=0.0)
+    if row["problem"]:
+        return out
+    found = []
+    between = []
+    try:
+        for job, result in zip(row["jobs"], results):
+            spec, point = job["static"]["spec"], job["static"]["point"]
+            out["cpu_s"] += result["static"]["cpu_s"]
+            decks = []
+            for start_job_, start_result in zip(job["starts"], result["starts"]):
+                out["cpu_s"] += start_result["hold"]["cpu_s"]
+                out["cpu_s"] += sum(record["cpu_s"] for record in start_result["decks"].values())
+                if start_result["hold"]["status"] != "converged":
+                    raise HoldError(f"hold run from {start_job_['start']['name']} failed: "
+                                    f"{start_result['hold']['error']}")
+                deck_record = start_result["decks"].get(str(HISTORY_HOLD_PS))
+                moved = figure_moves(spec, point, result["static"], deck_record)
+                found.append((*moved[0], start_job_["start"]["name"]))
+                decks.append(deck_record)
+            between.append(figure_moves(spec, point, decks[0], decks[1])[0])
+    except HoldError as error:
+        out["problem"] = str(error)
+        return out
+    out["worst"] = max(found, key=lambda item: item[5])
+    out["between"] = max(between, key=lambda item: item[5])
+    return out
+
+
+def history_order(rows):
+    """Rows with figures, largest share of the bound first; rows with a problem after them."""
+    measured = sorted((row for row in rows if row["worst"] is not None), key=lambda row: -row["worst"][5])
+    return measured + [row for row in rows if row["worst"] is None]
+
+
+def history_report(rows, lines, top=15):
+    ordered = history_order(rows)
+    measured = [row for row in ordered if row["worst"] is not None]
+    lines += ["", f"Deck states with a listed node: {len(rows)}; measured {len(measured)}; "
+                  f"{sum(row['cpu_s'] for row in rows):.0f} CPU-s", "",
+              "Largest move against the static state after a 1 ns hold, per cell and corner", "",
+              "| cell | corner | deck states | largest move | share of the bound | deck | from | "
+              "between the two vectors | CPU s |", "|---|---|---|---|---|---|---|---|---|"]
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["cell"], row["corner"]), []).append(row)
+    summary = []
+    for (cell, corner), group in groups.items():
+        best = history_order(group)[0]
+        summary.append((best["worst"][5] if best["worst"] else -1.0, cell, corner, group, best))
+    for _, cell, corner, group, best in sorted(summary, key=lambda item: -item[0]):
+        cpu = sum(row["cpu_s"] for row in group)
+        if best["worst"] is None:
+            lines.append(f"| {cell} | {corner} | {len(group)} | - | - | - | - | - | {cpu:.0f} |")
+            continue
+        item = best["worst"]
+        lines.append(f"| {cell} | {corner} | {len(group)} | {describe(item, best['kind'])} at point {item[0]} | "
+                     f"{item[5]:.2f} | {best['deck']} | {item[6]} | {best['between'][5]:.2f} | {cpu:.0f} |")
+    lines += ["", f"The {top} largest", "", "| cell | corner | deck | from | move | share of the bound |",
+              "|---|---|---|---|---|---|"]
+    for row in measured[:top]:
+        item = row["worst"]
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {item[6]} | "
+                     f"{describe(item, row['kind'])} at point {item[0]} | {item[5]:.2f} |")
+    for row in ordered:
+        if row["problem"]:
+            lines.append(f"no figure {row['corner']}/{row['cell']}/{row['deck']}: {row['problem']}")
+
+
+# MAIN
+
+def run_jobs(pool, jobs):
+    """Runs the static deck and every start of each job; returns results in the jobs' order."""
+    statics = [pool.submit(run_static, job["static"]) for job in jobs]
+    starts = [[pool.submit(run_start, start) for start in job["starts"]] for job in jobs]
+    return [{"static": static.result(), "starts": [future.result() for future in futures]}
+            for static, futures in zip(statics, starts)]
+
+
+def write(name, text, data):
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / f"{name}.md").write_text(text)
+    (OUT / f"{name}.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def command_check(arguments):
+    checks = []
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        planned = []
+        for cell_name, corner, deck_name in CHECKS:
+            try:
+                planned.append(plan_check(cell_name, corner, deck_name))
+            except HoldError as error:
+                planned.append({"cell": cell_name, "corner": corner, "deck": deck_name, "kind": "",
+                                "vector": "-", "listed": [], "error": str(error)})
+        futures = {}
+        for check in planned:
+            if "error" in check:
+                continue
+            futures[id(check)] = ([pool.submit(run_static, job["static"]) for job in check["jobs"]],
+                                  [[pool.submit(run_start, start) for start in job["starts"]] for job in check["jobs"]],
+                                  pool.submit(run_direct, check["direct"]))
+        for check in planned:
+            if "error" in check:
+                checks.append(check)
+                continue
+            statics, starts, direct = futures[id(check)]
+            results = {"jobs": [{"static": static.result(), "starts": [future.result() for future in group]}
+                                for static, group in zip(statics, starts)]}
+            entry = {key: check[key] for key in ("cell", "corner", "deck", "kind", "vector", "listed")}
+            cpu = sum(job["static"]["cpu_s"] + sum(start["hold"]["cpu_s"]
+                                                   + sum(d["cpu_s"] for d in start["decks"].values())
+                                                   for start in job["starts"]) for job in results["jobs"])
+            direct_record = direct.result()
+            entry["cpu_s"] = cpu + direct_record["cpu_s"]
+            try:
+                entry["rows"] = check_rows(check, results)
+                last = results["jobs"][-1]["starts"][0]["decks"][str(JUDGED_HOLDS_PS[0])]
+                moved = figure_moves(check["jobs"][-1]["static"]["spec"], check["direct"]["point"], direct_record,
+                                     last)[0]
+                entry.update(direct_share=moved[5], direct_move=describe(moved, check["kind"]),
+                             direct_label=f"from {check['direct']['start']['name']} at point "
+                                          f"{check['direct']['point']['id']}")
+            except HoldError as error:
+                entry["error"] = str(error)
+            checks.append(entry)
+    return checks
+
+
+def command_history(arguments):
+    targets = [(cell, corner) for cell in arguments.cells for corner in arguments.corners]
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        planned = [row for rows in pool.map(plan_history, *zip(*targets)) for row in rows]
+        # The long FAx1 decks go first so that they do not finish last.
+        order = sorted(range(len(planned)), key=lambda index: not planned[index]["cell"].startswith("FAx1"))
+        futures = {index: ([pool.submit(run_static, job["static"]) for job in planned[index]["jobs"]],
+                           [[pool.submit(run_start, start) for start in job["starts"]]
+                            for job in planned[index]["jobs"]]) for index in order}
+        rows = []
+        for index, row in enumerate(planned):
+            statics, starts = futures[index]
+            results = [{"static": static.result(), "starts": [future.result() for future in group]}
+                       for static, group in zip(statics, starts)]
+            rows.append(history_row(row, results))
+    return rows
+
+
+def report(checks, history):
+    """Writes check.md or history.md (and its .json) for what was run; 1 when a hold check misses
+    or could not run."""
+    failed = 0
+    text = ""
+    if checks is not None:
+        lines = ["# Hold check", "",
+                 "Share of the study bound by which the figures after each hold differ from those of the static "
+                 "state (largest measure), the share moved by the last doubling, and the largest distance of a "
+                 "listed node from its static voltage."]
+        failed += check_report(checks, lines)
+        part = "\n".join(lines) + "\n"
+        write("check", part, {"checks": checks})
+        text += part
+    if history is not None:
+        lines = ["# History sensitivity"]
+        history_report(history, lines)
+        part = "\n".join(lines) + "\n"
+        write("history", part, {"history": history})
+        text += part
+    print(text, end="")
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m poplin.study.holds")
+    parser.add_argument("what", choices=("check", "history", "both"))
+    parser.add_argument("--cells", nargs="+", default=[f"{base}_ASAP7_75t_R" for base in CELLS])
+    parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--rows", type=Path, help="write the report again from a check.json or history.json of an earlier run")
+    arguments = parser.parse_args(argv)
+    if arguments.rows:
+        saved = json.loads(arguments.rows.read_text())
+        return report(saved.get("checks"), saved.get("history"))
+    checks = command_check(arguments) if arguments.what in ("check", "both") else None
+    history = command_history(arguments) if arguments.what in ("history", "both") else None
+    return report(checks, history)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (asap7.KitError, config.ConfigError, nodes.NodeError, states.StateError, HoldError,
+            runner.SimulationError) as error:
+        print(f"holds: {error}", file=sys.stderr)
+        sys.exit(1)

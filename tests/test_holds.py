@@ -69,7 +69,7 @@ def test_hold_deck_moves_from_the_start_and_reads_each_hold():
     assert "vb b 0 pwl(0 0.7 1e-11 0.7 2e-11 0.7 1 0.7)" in text
     # Vector 01 drives m, so the start sets it and holds nothing.
     assert ".nodeset v(xdut.m)=0.5" in text and ".nodeset v(xdut.y)=0.7" in text and ".ic" not in text
-    assert "tran 1e-12 1.0002e-07 0 1e-11" in text
+    assert "tran 1e-12 1.0002e-07 0 1e-11" in text and "stop after 30007" in text
     assert "meas tran h0n0 find v(xdut.m) at=2.002e-08" in text
     assert "meas tran h1n0 find v(xdut.m) at=1.0002e-07" in text
     assert 'echo "poplin 1 n0 $&h1n0"' in text
@@ -164,10 +164,21 @@ def test_history_table_puts_the_larger_move_first(first, second):
     header = next(index for index, line in enumerate(lines) if line.startswith("| cell | corner | deck states"))
     table = lines[header + 2:lines.index("", header)]
     larger = "one" if first > second else "two"
-    assert len(table) == 1 and "| 2.50 |" in table[0] and f"| {larger} |" in table[0]
+    assert len(table) == 1 and "| 2.50 |" in table[0] and f"| {larger} from01 |" in table[0]
     largest = lines.index("The 15 largest")
     assert "| 2.50 |" in lines[largest + 4] and "| 0.30 |" in lines[largest + 5]
     assert any(line.startswith("no figure tt/NAND3xp33_ASAP7_75t_R/three") for line in lines)
+
+
+def test_history_summary_keeps_timing_and_charge_apart():
+    rows = [history("timing", 0.4), dict(history("cap", 3.0), kind="capacitance")]
+    lines = []
+    holds.history_report(rows, lines)
+    header = next(index for index, line in enumerate(lines) if line.startswith("| cell | corner | deck states"))
+    row = lines[header + 2]
+    assert "| 0.40 | timing from01 |" in row and "| 3.00 | cap from01 |" in row
+    timing = lines.index("The 15 largest delay and slew moves")
+    assert "| timing |" in lines[timing + 4] and len(lines) == timing + 5
 
 
 def test_history_row_with_a_failed_hold_has_a_problem_and_no_figure():
@@ -227,20 +238,27 @@ def _uncached(simulate):
     return run
 
 
-def test_hold_run_falls_back_to_gear_once(monkeypatch):
+def test_hold_run_takes_the_first_rung_that_finishes(monkeypatch):
     tried = []
 
     def run(spec, wanted, study):
-        tried.append(spec["options"])
-        failed = spec["options"] == "method=trap"
+        tried.append((spec["name"], spec.get("options"), spec.get("print_step_ps")))
+        failed = spec.get("options") != "method=gear"
         return {"status": "failed" if failed else "converged", "error": "crawled" if failed else None,
                 "points": {}, "cpu_s": 2.0}
 
     monkeypatch.setattr(holds, "run", run)
-    record = holds.run_hold(hold_spec(), "test")
-    assert tried == ["method=trap", "method=gear"]
-    assert record["status"] == "converged" and record["method"] == "gear" and record["cpu_s"] == 4.0
+    spec = hold_spec()
+    record = holds.run_hold(spec, "test")
+    assert tried == [(spec["name"], None, None), (spec["name"] + "_fine", None, 0.01),
+                     (spec["name"] + "_gear", "method=gear", 0.01)]
+    assert record["status"] == "converged" and record["method"] == "gear" and record["cpu_s"] == 6.0
     tried.clear()
-    monkeypatch.setattr(holds, "HOLD_METHODS", ("trap",))
-    record = holds.run_hold(hold_spec(), "test")
-    assert tried == ["method=trap"] and record["status"] == "failed"
+    monkeypatch.setattr(holds, "HOLD_RUNGS", holds.HOLD_RUNGS[:2])
+    record = holds.run_hold(spec, "test")
+    assert len(tried) == 2 and record["status"] == "failed" and record["method"] == "fine"
+
+
+def test_print_step_of_a_hold_run():
+    spec = dict(hold_spec(), print_step_ps=0.01)
+    assert "tran 1e-14 1.0002e-07 0 1e-11" in deck.render(spec, NETLIST, MODEL)

@@ -28,9 +28,11 @@ JUDGED_HOLDS_PS = (20 * NS, 100 * NS)
 LAST_DOUBLING_PS = (50 * NS, 100 * NS)
 HISTORY_HOLD_PS = 1 * NS
 
-# On FAx1 at ff a trapezoidal hold run can crawl for thousands of femtosecond steps while its
-# listed nodes leak back from below ground; Gear's method passes those runs.
-HOLD_METHODS = ("trap", "gear")
+# A hold run is tried in this order and the first that finishes stands. A print step of 1 ps let
+# ngspice fail with "timestep too small" during the input move on XOR2xp5 and AOI22xp5, and a
+# trapezoidal run on FAx1 at ff can crawl for thousands of femtosecond steps while its listed
+# nodes leak back from below ground.
+HOLD_RUNGS = (("", "", None), ("fine", "", 0.01), ("gear", "method=gear", 0.01))
 # FAx1 in DR18's state at each corner, and every deck of the NAND3xp33 state of DR19 at tt.
 CHECKS = (("FAx1_ASAP7_75t_R", "ff", "timing_SN_A_rise_B0CI0"),
           ("FAx1_ASAP7_75t_R", "tt", "timing_SN_A_rise_B0CI0"),
@@ -144,15 +146,19 @@ def hold_wanted(spec):
 
 
 def run_hold(spec, study):
-    """The hold run by trapezoidal integration, and where that fails, once more by Gear's."""
+    """The hold run on the first rung that finishes, with the CPU time of every rung tried."""
     cpu = 0.0
-    for method in HOLD_METHODS:
-        record = run(dict(spec, name=f"{spec['name']}_{method}", options=f"method={method}"),
-                     hold_wanted(spec), study)
+    for label, options, print_step in HOLD_RUNGS:
+        rung = dict(spec, name="_".join(filter(None, (spec["name"], label))))
+        if options:
+            rung["options"] = options
+        if print_step is not None:
+            rung["print_step_ps"] = print_step
+        record = run(rung, hold_wanted(spec), study)
         cpu += record["cpu_s"]
         if record["status"] == "converged":
             break
-    return dict(record, method=method, cpu_s=cpu)
+    return dict(record, method=label or "trap", cpu_s=cpu)
 
 
 def run_start(job):
@@ -415,49 +421,54 @@ def history_order(rows):
     return measured + [row for row in rows if row["worst"] is None]
 
 
+def largest_text(row):
+    if row is None:
+        return "- | - | -"
+    item = row["worst"]
+    return f"{describe(item, row['kind'])} at point {item[0]} | {item[5]:.2f} | {row['deck']} {item[6]}"
+
+
+def ranked_lines(title, rows, top):
+    lines = ["", title, "", "| cell | corner | deck | from | move | share of the bound | between the two vectors |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows[:top]:
+        item = row["worst"]
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {item[6]} | "
+                     f"{describe(item, row['kind'])} at point {item[0]} | {item[5]:.2f} | {row['between'][5]:.2f} |")
+    return lines
+
+
 def history_report(rows, lines, top=15):
+    """Per cell and corner the largest delay or slew move and the largest charge move, then the
+    largest moves of all and of timing alone; shares are of the study bound."""
     ordered = history_order(rows)
     measured = [row for row in ordered if row["worst"] is not None]
     lines += ["", f"Deck states with a listed node: {len(rows)}; measured {len(measured)}; "
                   f"{sum(row['cpu_s'] for row in rows):.0f} CPU-s", "",
-              "Largest move against the static state after a 1 ns hold, per cell and corner", "",
-              "| cell | corner | deck states | largest move | share of the bound | deck | from | "
-              "between the two vectors | CPU s |", "|---|---|---|---|---|---|---|---|---|"]
+              "| cell | corner | deck states | largest delay or slew move | share | deck, from | "
+              "largest charge move | share | deck, from | CPU s |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     groups = {}
-    for row in rows:
+    for row in ordered:
         groups.setdefault((row["cell"], row["corner"]), []).append(row)
     summary = []
     for (cell, corner), group in groups.items():
-        best = history_order(group)[0]
-        summary.append((best["worst"][5] if best["worst"] else -1.0, cell, corner, group, best))
-    for _, cell, corner, group, best in sorted(summary, key=lambda item: -item[0]):
-        cpu = sum(row["cpu_s"] for row in group)
-        if best["worst"] is None:
-            lines.append(f"| {cell} | {corner} | {len(group)} | - | - | - | - | - | {cpu:.0f} |")
-            continue
-        item = best["worst"]
-        lines.append(f"| {cell} | {corner} | {len(group)} | {describe(item, best['kind'])} at point {item[0]} | "
-                     f"{item[5]:.2f} | {best['deck']} | {item[6]} | {best['between'][5]:.2f} | {cpu:.0f} |")
-    lines += ["", f"The {top} largest", "", "| cell | corner | deck | from | move | share of the bound |",
-              "|---|---|---|---|---|---|"]
-    for row in measured[:top]:
-        item = row["worst"]
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['deck']} | {item[6]} | "
-                     f"{describe(item, row['kind'])} at point {item[0]} | {item[5]:.2f} |")
+        timing = next((row for row in group if row["worst"] is not None and row["kind"] == "timing"), None)
+        charge = next((row for row in group if row["worst"] is not None and row["kind"] == "capacitance"), None)
+        largest = max([row["worst"][5] for row in (timing, charge) if row is not None], default=-1.0)
+        summary.append((largest, cell, corner, group, timing, charge))
+    for _, cell, corner, group, timing, charge in sorted(summary, key=lambda item: -item[0]):
+        lines.append(f"| {cell} | {corner} | {len(group)} | {largest_text(timing)} | {largest_text(charge)} | "
+                     f"{sum(row['cpu_s'] for row in group):.0f} |")
+    lines += ranked_lines(f"The {top} largest", measured, top)
+    lines += ranked_lines(f"The {top} largest delay and slew moves",
+                          [row for row in measured if row["kind"] == "timing"], top)
     for row in ordered:
         if row["problem"]:
             lines.append(f"no figure {row['corner']}/{row['cell']}/{row['deck']}: {row['problem']}")
 
 
 # MAIN
-
-def run_jobs(pool, jobs):
-    """Runs the static deck and every start of each job; returns results in the jobs' order."""
-    statics = [pool.submit(run_static, job["static"]) for job in jobs]
-    starts = [[pool.submit(run_start, start) for start in job["starts"]] for job in jobs]
-    return [{"static": static.result(), "starts": [future.result() for future in futures]}
-            for static, futures in zip(statics, starts)]
-
 
 def write(name, text, data):
     OUT.mkdir(parents=True, exist_ok=True)

@@ -89,6 +89,13 @@ cell unless the two agree within a tenth of the bound (0.2 % or 0.1 ps, 0.2 % or
 search fails stops the plan. `make static-states` does the same for the six cells of the specification in
 R at every corner and compares each deck with a start from the deck's own search.
 
+Two studies hold the static states against what a cell does when it holds a vector (`poplin/study/holds.py`).
+`make hold-checks` holds FAx1 R in the state of DR18 at each corner and the NAND3xp33 R stack node at tt
+for 20 to 100 ns after two other vectors and from each rail, and compares the figures after each hold with
+those from the static state. `make history` gives the history sensitivity: how far every deck state with a
+listed node moves after a 1 ns hold that follows two different vectors. Neither runs in CI, and their
+figures are in `doc/simulation_settings.md` (Holds).
+
 Pin capacitance is the input charge between the slew thresholds over the voltage swing between them. It is
 run at the smallest load of the cell's grid, once with side inputs that switch an output and once with side
 inputs that hold every output. We write on every input pin:

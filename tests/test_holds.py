@@ -186,7 +186,7 @@ def test_history_row_with_a_failed_hold_has_a_problem_and_no_figure():
     point = spec["points"][-1]
     row = {"cell": "c", "corner": "tt", "deck": spec["name"], "kind": "timing", "vector": "11", "listed": ["M"],
            "pair": ["00", "01"], "problem": None,
-           "jobs": [{"static": {"spec": spec, "point": point}, "starts": [{"start": {"name": "from00"}},
+           "jobs": [{"point": point["id"], "static": {"spec": spec, "point": point}, "starts": [{"start": {"name": "from00"}},
                                                                          {"start": {"name": "from01"}}]}]}
     good = start_result((10e-12,) * 4)
     good["decks"][str(holds.HISTORY_HOLD_PS)] = timing(10.05e-12)
@@ -196,6 +196,9 @@ def test_history_row_with_a_failed_hold_has_a_problem_and_no_figure():
     out = holds.history_row(row, [{"static": dict(timing(10e-12), cpu_s=0.1), "starts": [good, good]}])
     assert out["worst"][5] == pytest.approx(0.5) and out["worst"][6] == "from00"
     assert out["between"][5] == pytest.approx(0.0)
+    lines = []
+    holds.history_report([out], lines)
+    assert "first grid point only tt/c" in lines
 
 
 # AGAINST NGSPICE

@@ -221,22 +221,22 @@ def start_job(study, spec, point, record, start, holds_ps):
             "hold": hold_spec(spec, point, record, start, holds_ps)}
 
 
-def plan_history(cell_name, corner):
+def plan_history(cell_name, corner, first_only=False):
     """Jobs of every deck state with a listed node: the static deck and both predecessors at the
-    first and last point. A state without a static state is a row without runs."""
+    first and last point, or at the first alone. A state without a static state is a row without runs."""
     found, cell, chosen = deck_states(cell_name, corner, config.load(), "history")
     rows = []
     for spec, record in chosen:
         row = {"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
                "vector": record["vector"], "listed": sorted(record["listed"]), "pair": None, "problem": None,
-               "jobs": []}
+               "points": [point["id"] for point in spec["points"][:1 if first_only else None]], "jobs": []}
         if record["error"]:
             row["problem"] = f"vector {record['vector']} has no static state"
             rows.append(row)
             continue
         first, second, distance = predecessor_pair(found, record["vector"])
         row.update(pair=[first, second], pair_distance_v=distance)
-        for point in spec["points"]:
+        for point in spec["points"][:len(row["points"])]:
             row["jobs"].append({"point": point["id"],
                                 "static": {"study": "history", "spec": spec, "point": point, "record": record},
                                 "starts": [start_job("history", spec, point, record, vector_start(cell, found, other),
@@ -386,6 +386,7 @@ def history_row(row, results):
     """The row's largest share against the static state over both predecessors and both points,
     and its largest share between the two predecessors."""
     out = {key: row[key] for key in ("cell", "corner", "deck", "kind", "vector", "listed", "pair", "problem")}
+    out["points"] = row.get("points") or [job["point"] for job in row["jobs"]]
     out.update(worst=None, between=None, cpu_s=0.0)
     if row["problem"]:
         return out
@@ -463,6 +464,9 @@ def history_report(rows, lines, top=15):
     lines += ranked_lines(f"The {top} largest", measured, top)
     lines += ranked_lines(f"The {top} largest delay and slew moves",
                           [row for row in measured if row["kind"] == "timing"], top)
+    first_only = sorted({(row["corner"], row["cell"]) for row in rows if len(row.get("points") or ()) == 1})
+    for corner, cell in first_only:
+        lines.append(f"first grid point only {corner}/{cell}")
     for row in ordered:
         if row["problem"]:
             lines.append(f"no figure {row['corner']}/{row['cell']}/{row['deck']}: {row['problem']}")
@@ -522,8 +526,9 @@ def command_check(arguments):
 
 def command_history(arguments):
     targets = [(cell, corner) for cell in arguments.cells for corner in arguments.corners]
+    first_only = [f"{corner}/{cell}" in arguments.first_point_only for cell, corner in targets]
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        planned = [row for rows in pool.map(plan_history, *zip(*targets)) for row in rows]
+        planned = [row for rows in pool.map(plan_history, *zip(*targets), first_only) for row in rows]
         # The long FAx1 decks go first so that they do not finish last.
         order = sorted(range(len(planned)), key=lambda index: not planned[index]["cell"].startswith("FAx1"))
         futures = {index: ([pool.submit(run_static, job["static"]) for job in planned[index]["jobs"]],
@@ -568,6 +573,8 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", default=[f"{base}_ASAP7_75t_R" for base in CELLS])
     parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--first-point-only", nargs="+", default=[], metavar="CORNER/CELL",
+                        help="history at the first grid point alone for these")
     parser.add_argument("--rows", type=Path, help="write the report again from a check.json or history.json of an earlier run")
     arguments = parser.parse_args(argv)
     if arguments.rows:

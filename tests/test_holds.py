@@ -265,3 +265,13 @@ def test_hold_run_takes_the_first_rung_that_finishes(monkeypatch):
 def test_print_step_of_a_hold_run():
     spec = dict(hold_spec(), print_step_ps=0.01)
     assert "tran 1e-14 1.0002e-07 0 1e-11" in deck.render(spec, NETLIST, MODEL)
+
+
+def test_cached_report_counts_a_run_missing_from_the_cache_as_not_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(holds, "cache", lambda: runner.Cache(tmp_path / "cache"))
+    monkeypatch.setattr(holds, "CACHED_ONLY", True)
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    record = holds.run(spec, ["delay", "transition"], "test")
+    assert record["status"] == "not run" and record["error"] == "no result in the cache"
+    with pytest.raises(HoldError, match="the run was not run: no result in the cache"):
+        holds.figure_moves(spec, spec["points"][0], timing(10e-12, point="0"), record)

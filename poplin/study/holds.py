@@ -128,12 +128,22 @@ def point_deck(spec, point, state, label):
     return dict(spec, name=f"{spec['name']}_p{point['id']}_{label}", points=[point], state=state)
 
 
+CACHED_ONLY = False      # report from the cache alone; a run without a result there is not run
+
+
 def run(spec, wanted, study):
-    """{"status", "error", "points", "cpu_s"} of one run through the cache, in the study's own folder."""
+    """{"status", "error", "points", "cpu_s"} of one run, in the study's own folder. A result from
+    the cache keeps the CPU time it took."""
+    store = cache()
+    stored = runner.cached_record(spec, ".", store) if store is not None else None
+    if stored is not None and runner.incomplete(stored["points"], spec, wanted) is None:
+        return {"status": "converged", "error": None, "points": stored["points"], "cpu_s": stored.get("cpu_s", 0.0)}
+    if CACHED_ONLY:
+        return {"status": "not run", "error": "no result in the cache", "points": {}, "cpu_s": 0.0}
     folder = OUT / "run" / study / spec["corner"] / spec["cell"]["name"] / spec["name"]
     before = settings.children_cpu()
     try:
-        points = runner.simulate(spec, ".", folder, cache(), wanted)
+        points = runner.simulate(spec, ".", folder, store, wanted)
         record = {"status": "converged", "error": None, "points": {str(k): v for k, v in points.items()}}
     except runner.SimulationError as error:
         record = {"status": "failed", "error": str(error).splitlines()[0], "points": {}}
@@ -276,7 +286,8 @@ def figure_moves(spec, point, reference, record):
         if run_record is None:
             raise HoldError(f"{spec['name']}: the {name} has no result")
         if run_record["status"] != "converged":
-            raise HoldError(f"{spec['name']}: the {name} failed: {run_record['error']}")
+            verb = "was not run" if run_record["status"] == "not run" else "failed"
+            raise HoldError(f"{spec['name']}: the {name} {verb}: {run_record['error']}")
     try:
         return states.proof_moves(dict(spec, points=[point]), reference["points"], record["points"])
     except states.StateError as error:
@@ -576,7 +587,10 @@ def main(argv=None):
     parser.add_argument("--first-point-only", nargs="+", default=[], metavar="CORNER/CELL",
                         help="history at the first grid point alone for these")
     parser.add_argument("--rows", type=Path, help="write the report again from a check.json or history.json of an earlier run")
+    parser.add_argument("--cached", action="store_true", help="report from the run cache alone, running nothing")
     arguments = parser.parse_args(argv)
+    global CACHED_ONLY
+    CACHED_ONLY = arguments.cached
     if arguments.rows:
         saved = json.loads(arguments.rows.read_text())
         return report(saved.get("checks"), saved.get("history"))

@@ -259,6 +259,28 @@ and its receiver tables moved by up to 0.040 %, so the receiver moves come mostl
 below. The kit medians of `signoff` moved only at ff, from 2.1032 % to 2.1034 %, and the pin-capacitance
 medians by less than 0.001 of a point.
 
+## Holds
+
+The static state is a DC operating point, so two studies hold it against transients of the cell holding a
+vector (`poplin/study/holds.py`). A hold runs in two decks. The hold run starts the cell in one state, moves
+the inputs to the held vector with a 10 ps edge, and reads every listed node at each hold time. The
+measured deck then starts from those voltages as it does from a static state, with the listed nodes held
+through `.ic` and every other node started from the static state. Driven nodes restart from their DC
+levels, so a hold carries the memory of the listed nodes and not an output that is still settling. In
+one deck the whole hold would run at the edge's step ceiling of 0.75 ps, while the hold run takes steps
+of up to 10 ps. A hold run is tried with ngspice's defaults, then with a print step of 0.01 ps, then by
+Gear's method, and the first that finishes stands. With a print step of 1 ps ngspice stopped with
+"timestep too small" during the input move on XOR2xp5 and AOI22xp5, and the trapezoidal runs of FAx1 at
+ff can crawl while their listed nodes leak back from below ground. A hold run that needs more than three
+times the points of its largest step counts as crawling.
+
+Figures are compared with the study bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF) and given as a share of
+it. The starts are the two other vectors whose static states put the listed nodes farthest apart, entered
+from their own static states, and for the hold check also the listed nodes held at 0 V and at VDD
+through the operating point of the held vector (DR20).
+
+HOLDS_RESULTS
+
 ## Transient settings
 
 Each timing deck covers one arc, side state and input edge. It loads the models once and

@@ -275,3 +275,23 @@ def test_cached_report_counts_a_run_missing_from_the_cache_as_not_run(tmp_path, 
     assert record["status"] == "not run" and record["error"] == "no result in the cache"
     with pytest.raises(HoldError, match="the run was not run: no result in the cache"):
         holds.figure_moves(spec, spec["points"][0], timing(10e-12, point="0"), record)
+
+
+def test_failed_start_is_a_failed_row_beside_the_others():
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    point = spec["points"][-1]
+    record = found_states()["11"]
+    starts = [{"start": {"name": "from00"}}, {"start": {"name": "low"}}]
+    check = {"cell": "c", "corner": "tt", "deck": spec["name"], "kind": "timing", "vector": "11", "listed": ["M"],
+             "jobs": [{"static": {"spec": spec, "point": point, "record": record}, "starts": starts}]}
+    good = start_result((10e-12,) * 4)
+    good["voltages"] = {str(hold): {"xdut.m": 0.03} for hold in holds.CHECK_HOLDS_PS}
+    bad = dict(start_result((10e-12,) * 4), hold={"status": "failed", "error": "crawled", "cpu_s": 0.1,
+                                                  "method": "gear"})
+    rows = holds.check_rows(check, {"jobs": [{"static": timing(10e-12), "starts": [good, bad]}]})
+    assert [row["verdict"] for row in rows] == ["pass", "failed"]
+    lines = []
+    failed = holds.check_report([dict(check, rows=rows, cpu_s=1.0)], lines)
+    assert failed == 1
+    assert any(line.startswith("FAIL hold tt/c/11 from low at point 1: ") and "crawled" in line for line in lines)
+    assert any(line.startswith("| from00 (None) | 1 | 0.00") and line.endswith("| pass |") for line in lines)

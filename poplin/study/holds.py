@@ -339,14 +339,18 @@ def start_verdict(spec, point, static, result):
 
 
 def check_rows(check, results):
-    """Rows of one hold check, a row per start and point; a missing or failed run raises HoldError."""
+    """Rows of one hold check, a row per start and point. A start whose runs failed or are missing
+    is a row with the verdict failed."""
     record = check["jobs"][0]["static"]["record"]
     static_voltages = {node: record["voltages"][node] for node in record["listed_nodes"]}
     rows = []
     for job, found in zip(check["jobs"], results["jobs"]):
         spec, point = job["static"]["spec"], job["static"]["point"]
         for start_job_, result in zip(job["starts"], found["starts"]):
-            row = start_verdict(spec, point, found["static"], result)
+            try:
+                row = start_verdict(spec, point, found["static"], result)
+            except HoldError as error:
+                row = {"verdict": "failed", "error": str(error)}
             row.update(start=start_job_["start"]["name"], point=point["id"], method=result["hold"].get("method"),
                        distance_mv={hold: 1e3 * max_distance(voltages, static_voltages)
                                     for hold, voltages in result["voltages"].items()})
@@ -355,7 +359,8 @@ def check_rows(check, results):
 
 
 def check_report(checks, lines):
-    """Lines of the hold-check report; returns the number of misses and failed checks."""
+    """Lines of the hold-check report; returns the number of misses and of starts or checks that
+    could not be judged."""
     misses = 0
     for check in checks:
         lines += ["", f"### {check['cell']} at {check['corner']}, {check['deck']} (state {check['vector']}, "
@@ -368,26 +373,35 @@ def check_report(checks, lines):
                   + " | last doubling | listed nodes from static, 20 / 100 ns (mV) | verdict |",
                   "|---|---|" + "---|" * len(CHECK_HOLDS_PS) + "---|---|---|"]
         for row in check["rows"]:
+            distances = " / ".join(f"{row['distance_mv'][str(hold)]:.3f}" if str(hold) in row["distance_mv"] else "-"
+                                   for hold in JUDGED_HOLDS_PS)
+            if row["verdict"] == "failed":
+                lines.append(f"| {row['start']} ({row['method']}) | {row['point']} | "
+                             + " | ".join("-" for _ in CHECK_HOLDS_PS) + f" | - | {distances} | failed |")
+                continue
             shares = " | ".join(f"{row['against'][str(hold)][5]:.2f} ({describe(row['against'][str(hold)], check['kind'])})"
                                 for hold in CHECK_HOLDS_PS)
-            distances = " / ".join(f"{row['distance_mv'][str(hold)]:.3f}" for hold in JUDGED_HOLDS_PS)
             lines.append(f"| {row['start']} ({row['method']}) | {row['point']} | {shares} | {row['doubling'][5]:.2f} | "
                          f"{distances} | {row['verdict']} |")
-        direct = check.get("direct_share")
-        if direct is not None:
+        lines += ["", f"{check.get('cpu_s', 0.0):.0f} CPU-s"]
+        if check.get("direct_share") is not None:
             lines += ["", f"Second simulation, {check['direct_label']}: one deck holding 20 ns against the two "
-                          f"decks, {direct:.3f} of the bound ({check['direct_move']})"]
+                          f"decks, {check['direct_share']:.3f} of the bound ({check['direct_move']})"]
+        elif check.get("direct_error"):
+            lines += ["", f"Second simulation, {check['direct_label']}: {check['direct_error']}"]
+        where = f"{check['corner']}/{check['cell']}/{check['vector']}"
         for row in check["rows"]:
-            if row["verdict"] == "miss":
+            if row["verdict"] == "failed":
+                misses += 1
+                lines.append(f"FAIL hold {where} from {row['start']} at point {row['point']}: {row['error']}")
+            elif row["verdict"] == "miss":
                 misses += 1
                 judged = max((row["against"][str(hold)] for hold in JUDGED_HOLDS_PS), key=lambda item: item[5])
-                lines.append(f"MISS hold {check['corner']}/{check['cell']}/{check['vector']} from {row['start']} "
-                             f"at point {row['point']}: {describe(judged, check['kind'])}, "
-                             f"{judged[5]:.2f} of the bound")
+                lines.append(f"MISS hold {where} from {row['start']} at point {row['point']}: "
+                             f"{describe(judged, check['kind'])}, {judged[5]:.2f} of the bound")
             elif row["verdict"] == "not settled":
-                lines.append(f"not settled {check['corner']}/{check['cell']}/{check['vector']} from {row['start']} "
-                             f"at point {row['point']}: the last doubling moved {describe(row['doubling'], check['kind'])}, "
-                             f"{row['doubling'][5]:.2f} of the bound")
+                lines.append(f"not settled {where} from {row['start']} at point {row['point']}: the last doubling "
+                             f"moved {describe(row['doubling'], check['kind'])}, {row['doubling'][5]:.2f} of the bound")
     return misses
 
 
@@ -521,16 +535,16 @@ def command_check(arguments):
                                                    for start in job["starts"]) for job in results["jobs"])
             direct_record = direct.result()
             entry["cpu_s"] = cpu + direct_record["cpu_s"]
+            entry["rows"] = check_rows(check, results)
+            entry["direct_label"] = (f"from {check['direct']['start']['name']} at point "
+                                     f"{check['direct']['point']['id']}")
             try:
-                entry["rows"] = check_rows(check, results)
-                last = results["jobs"][-1]["starts"][0]["decks"][str(JUDGED_HOLDS_PS[0])]
+                last = results["jobs"][-1]["starts"][0]["decks"].get(str(JUDGED_HOLDS_PS[0]))
                 moved = figure_moves(check["jobs"][-1]["static"]["spec"], check["direct"]["point"], direct_record,
                                      last)[0]
-                entry.update(direct_share=moved[5], direct_move=describe(moved, check["kind"]),
-                             direct_label=f"from {check['direct']['start']['name']} at point "
-                                          f"{check['direct']['point']['id']}")
+                entry.update(direct_share=moved[5], direct_move=describe(moved, check["kind"]))
             except HoldError as error:
-                entry["error"] = str(error)
+                entry["direct_error"] = str(error)
             checks.append(entry)
     return checks
 

@@ -69,7 +69,7 @@ def test_hold_deck_moves_from_the_start_and_reads_each_hold():
     assert "vb b 0 pwl(0 0.7 1e-11 0.7 2e-11 0.7 1 0.7)" in text
     # Vector 01 drives m, so the start sets it and holds nothing.
     assert ".nodeset v(xdut.m)=0.5" in text and ".nodeset v(xdut.y)=0.7" in text and ".ic" not in text
-    assert "tran 1e-12 1.0002e-07 0 1e-11" in text and "stop after 30007" in text
+    assert "tran 1e-12 1.0002e-07 0 1e-11" in text and "stop after 100021" in text
     assert "meas tran h0n0 find v(xdut.m) at=2.002e-08" in text
     assert "meas tran h1n0 find v(xdut.m) at=1.0002e-07" in text
     assert 'echo "poplin 1 n0 $&h1n0"' in text

@@ -58,7 +58,7 @@ RECIPES = {recipe.name: recipe for recipe in (
 ADOPTED = "tranop-step"
 
 
-def point_limit(points_text, limit=POINT_LIMIT):
+def point_limit(points_text):
     """The stop line for the transients of a deck, or nothing for a deck without one."""
     needed = []
     for line in points_text.splitlines():
@@ -67,7 +67,7 @@ def point_limit(points_text, limit=POINT_LIMIT):
             needed.append(float(words[2]) / float(words[4]))
     if not needed:
         return ""
-    return f"\nstop after {math.ceil(limit * max(needed))}"
+    return f"\nstop after {math.ceil(POINT_LIMIT * max(needed))}"
 
 
 def settings_text(spec):
@@ -112,8 +112,8 @@ def template(name):
     return Template(resources.files("poplin.spice").joinpath("templates", name).read_text())
 
 
-def substitute(name, fields, limit=POINT_LIMIT):
-    fields = dict(fields, search=fields["search"] + point_limit(fields["points"], limit))
+def substitute(name, fields):
+    fields = dict(fields, search=fields["search"] + point_limit(fields["points"]))
     return template(name).substitute(fields)
 
 
@@ -438,9 +438,6 @@ def render_state(spec, netlist_path, model_card):
 # after the move, so the run takes steps up to HOLD_STEP_PS; the measured edge runs in a deck of
 # its own that starts from the voltages read here.
 HOLD_STEP_PS = 10.0
-# A hold run that has not finished in three times the points it needs at the largest step
-# is crawling, and the ten times of a deck cost FAx1 at ff more than ten minutes a run.
-HOLD_POINT_LIMIT = 3
 
 
 def hold_end_ps(hold_ps):
@@ -466,7 +463,7 @@ def render_hold(spec, netlist_path, model_card):
         lines.append(f'echo "{" ".join(echo)}"')
     fields = common(spec, netlist_path, model_card)
     fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points="\n".join(lines))
-    return substitute("cell.sp", fields, HOLD_POINT_LIMIT)
+    return substitute("cell.sp", fields)
 
 
 RENDERERS = {

@@ -271,8 +271,7 @@ one deck the whole hold would run at the edge's step ceiling of 0.75 ps, while t
 of up to 10 ps. A hold run is tried with ngspice's defaults, then with a print step of 0.01 ps, then by
 Gear's method, and the first that finishes stands. With a print step of 1 ps ngspice stopped with
 "timestep too small" during the input move on XOR2xp5 and AOI22xp5, and the trapezoidal runs of FAx1 at
-ff can crawl while their listed nodes leak back from below ground. A hold run that needs more than three
-times the points of its largest step counts as crawling.
+ff can crawl while their listed nodes leak back from below ground.
 
 Figures are compared with the study bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF) and given as a share of
 it. The starts are the two other vectors whose static states put the listed nodes farthest apart, entered

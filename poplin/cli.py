@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -39,9 +38,7 @@ def static_states(cell_plan, view, corner, netlist):
 
 def deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found):
     cell = planning.cell_dict(view)
-    thresholds = kit_header.thresholds(shipped)
-    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
-             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
+    specs = planning.deck_specs(cell_plan, cell, corner, str(netlist), kit_header.thresholds(shipped), table, arcs)
     digest = asap7.file_digest(netlist)
     specs = [states.attach(spec, found) for spec in specs]
     for spec in specs:

@@ -99,3 +99,9 @@ def capacitance_specs(plan, cell, corner, netlist, thresholds, table):
 
 def walk_spec(plan, cell, corner, netlist):
     return function.walk_spec(cell, corner, netlist, plan.loads[0])
+
+
+def deck_specs(plan, cell, corner, netlist, thresholds, table, arcs):
+    """Every timing and capacitance deck of one cell at one corner."""
+    return (timing_specs(plan, cell, corner, netlist, thresholds, arcs)
+            + capacitance_specs(plan, cell, corner, netlist, thresholds, table))

@@ -156,9 +156,7 @@ def plan_decks(data, flavours=None, targets=None):
                   "its decks are not planned", file=sys.stderr)
             continue
         arcs = function.arcs(cell, table)
-        specs = (planning.timing_specs(cell_plan, cell, corner, netlist, thresholds, arcs)
-                 + planning.capacitance_specs(cell_plan, cell, corner, netlist, thresholds, table))
-        for spec in specs:
+        for spec in planning.deck_specs(cell_plan, cell, corner, netlist, thresholds, table, arcs):
             spec = first_and_last(spec)
             cases.append({"kind": spec["kind"], "cell": cell_name, "corner": corner, "deck": spec["name"],
                           "spec": spec,

@@ -5,12 +5,12 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from poplin import config
-from poplin.char import nodes, plan as planning, states
+from poplin.char import nodes, states
 from poplin.char.bound import first_and_last
-from poplin.char.prepare import WANTED, cache, function_of, prepare
-from poplin.kit import asap7, header as kit_header
-from poplin.spice import deck, runner, settings
-from poplin.study.states import CELLS
+from poplin.char.prepare import WANTED, cache
+from poplin.kit import asap7
+from poplin.spice import runner, settings
+from poplin.study.states import CELLS, cell_decks
 
 # A hold runs in two decks. The hold run moves the inputs from a start to the held vector and reads
 # the listed nodes at each hold time, and the measured deck starts from those voltages as it would
@@ -207,17 +207,9 @@ def run_direct(job):
 
 # PLANS
 
-def deck_states(cell_name, corner, data, study):
-    """(found states, [(deck spec, its state's record)]) of every deck whose state has a listed node."""
-    cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
-    circuit = nodes.read_circuit(view.netlist, view.name)
-    cell = planning.cell_dict(view)
-    found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0],
-                               OUT / "run" / study / corner / cell_name / "states", cache())
-    _, table, arcs = function_of(cell_plan, view, corner, netlist)
-    thresholds = kit_header.thresholds(shipped)
-    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
-             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
+def deck_states(cell_name, corner, study):
+    """(found states, cell, [(deck spec, its state's record)]) of every deck whose state has a listed node."""
+    cell, found, specs, _ = cell_decks(cell_name, corner, OUT / "run" / study / corner / cell_name / "states")
     chosen = []
     for spec in specs:
         record = found[states.initial_vector(spec)]
@@ -234,7 +226,7 @@ def start_job(study, spec, point, record, start, holds_ps):
 def plan_history(cell_name, corner, first_only=False):
     """Jobs of every deck state with a listed node: the static deck and both predecessors at the
     first and last point, or at the first alone. A state without a static state is a row without runs."""
-    found, cell, chosen = deck_states(cell_name, corner, config.load(), "history")
+    found, cell, chosen = deck_states(cell_name, corner, "history")
     rows = []
     for spec, record in chosen:
         row = {"cell": cell_name, "corner": corner, "deck": spec["name"], "kind": spec["kind"],
@@ -256,7 +248,7 @@ def plan_history(cell_name, corner, first_only=False):
 
 
 def plan_check(cell_name, corner, deck_name):
-    found, cell, chosen = deck_states(cell_name, corner, config.load(), "check")
+    found, cell, chosen = deck_states(cell_name, corner, "check")
     matches = [(spec, record) for spec, record in chosen if spec["name"] == deck_name]
     if not matches:
         raise HoldError(f"{cell_name} at {corner} has no deck {deck_name} whose state has a listed node")

@@ -18,20 +18,23 @@ VARIANTS = ("today", "static", "alternate")
 
 # STATES
 
-def plan_cell(cell_name, corner):
-    """Static states of every vector, and the deck jobs of each state with a listed node."""
-    data = config.load()
-    cell_plan, view, netlist, shipped = prepare(cell_name, corner, data)
+def cell_decks(cell_name, corner, folder):
+    """(cell, static states of every vector, every timing and capacitance deck, CPU seconds of the
+    state solves) of one cell at one corner."""
+    cell_plan, view, netlist, shipped = prepare(cell_name, corner, config.load())
     circuit = nodes.read_circuit(view.netlist, view.name)
     cell = planning.cell_dict(view)
     before = settings.children_cpu()
-    found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0],
-                               OUT / "run" / corner / cell_name / "states", cache())
+    found = states.cell_states(cell, circuit, corner, str(netlist), cell_plan.loads[0], folder, cache())
     state_cpu = settings.children_cpu() - before
     _, table, arcs = function_of(cell_plan, view, corner, netlist)
-    thresholds = kit_header.thresholds(shipped)
-    specs = (planning.timing_specs(cell_plan, cell, corner, str(netlist), thresholds, arcs)
-             + planning.capacitance_specs(cell_plan, cell, corner, str(netlist), thresholds, table))
+    specs = planning.deck_specs(cell_plan, cell, corner, str(netlist), kit_header.thresholds(shipped), table, arcs)
+    return cell, found, specs, state_cpu
+
+
+def plan_cell(cell_name, corner):
+    """Static states of every vector, and the deck jobs of each state with a listed node."""
+    cell, found, specs, state_cpu = cell_decks(cell_name, corner, OUT / "run" / corner / cell_name / "states")
     jobs = []
     for spec in specs:
         record = found[states.initial_vector(spec)]

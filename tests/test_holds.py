@@ -295,3 +295,25 @@ def test_failed_start_is_a_failed_row_beside_the_others():
     assert failed == 1
     assert any(line.startswith("FAIL hold tt/c/11 from low at point 1: ") and "crawled" in line for line in lines)
     assert any(line.startswith("| from00 (None) | 1 | 0.00") and line.endswith("| pass |") for line in lines)
+
+
+def test_second_simulation_takes_the_largest_move(monkeypatch):
+    spec = make_spec("timing", output="Y", output_edge="fall")
+    point = spec["points"][-1]
+
+    def planned_row():
+        return {"jobs": [{"point": point["id"], "static": {"spec": spec, "point": point},
+                          "starts": [{"start": {"name": "from00"}}, {"start": {"name": "from01"}}]}]}
+
+    def kept(delays):
+        return [{"static": timing(10e-12), "starts": [{"decks": {str(holds.HISTORY_HOLD_PS): timing(delay)}}
+                                                     for delay in delays]}]
+
+    small, large = history("small", 0.3), history("large", 2.5)
+    large["worst"] = ("1", "delay", 0.25, 2.5, 0.1, 2.5, "from01")
+    ran = []
+    monkeypatch.setattr(holds, "run_direct", lambda job: ran.append(job["start"]["name"]) or timing(10.26e-12))
+    second = holds.second_simulation([planned_row(), planned_row()], [small, large],
+                                     [kept((10.03e-12, 10e-12)), kept((10e-12, 10.25e-12))])
+    assert ran == ["from01"] and "large from from01 at point 1" in second["label"]
+    assert second["share"] == pytest.approx(0.1) and "+0.2600 ps" in second["one_deck"]

@@ -551,13 +551,38 @@ def command_history(arguments):
         futures = {index: ([pool.submit(run_static, job["static"]) for job in planned[index]["jobs"]],
                            [[pool.submit(run_start, start) for start in job["starts"]]
                             for job in planned[index]["jobs"]]) for index in order}
-        rows = []
+        rows, kept = [], []
         for index, row in enumerate(planned):
             statics, starts = futures[index]
             results = [{"static": static.result(), "starts": [future.result() for future in group]}
                        for static, group in zip(statics, starts)]
             rows.append(history_row(row, results))
-    return rows
+            kept.append(results)
+    return rows, second_simulation(planned, rows, kept)
+
+
+def second_simulation(planned, rows, kept):
+    """The largest move once more in one deck that holds 1 ns after its predecessor and carries
+    every node through the transient, against the two decks."""
+    measured = [index for index, row in enumerate(rows) if row["worst"] is not None]
+    if not measured:
+        return {"error": "no row has figures"}
+    index = max(measured, key=lambda position: rows[position]["worst"][5])
+    row, item = rows[index], rows[index]["worst"]
+    position = next(number for number, job in enumerate(planned[index]["jobs"]) if str(job["point"]) == str(item[0]))
+    job = planned[index]["jobs"][position]
+    which = next(number for number, start in enumerate(job["starts"]) if start["start"]["name"] == item[6])
+    two = kept[index][position]["starts"][which]["decks"][str(HISTORY_HOLD_PS)]
+    one = run_direct(dict(job["starts"][which], hold_ps=HISTORY_HOLD_PS))
+    label = f"{row['corner']}/{row['cell']}/{row['deck']} from {item[6]} at point {item[0]}"
+    try:
+        moved = figure_moves(job["static"]["spec"], job["static"]["point"], one, two)[0]
+        against = figure_moves(job["static"]["spec"], job["static"]["point"], kept[index][position]["static"], one)
+    except HoldError as error:
+        return {"label": label, "error": str(error)}
+    return {"label": label, "share": moved[5], "move": describe(moved, row["kind"]),
+            "one_deck": describe(next(entry for entry in against if entry[1] == item[1]), row["kind"]),
+            "cpu_s": one["cpu_s"]}
 
 
 def report(checks, history):
@@ -575,10 +600,17 @@ def report(checks, history):
         write("check", part, {"checks": checks})
         text += part
     if history is not None:
+        rows, second = history
         lines = ["# History sensitivity"]
-        history_report(history, lines)
+        history_report(rows, lines)
+        if "share" in second:
+            lines += ["", f"Second simulation, {second['label']}: one deck holding 1 ns gives {second['one_deck']} "
+                          f"against the static state; one deck against the two decks, {second['share']:.2f} of the "
+                          f"bound ({second['move']})"]
+        else:
+            lines += ["", f"Second simulation, {second.get('label', '-')}: {second['error']}"]
         part = "\n".join(lines) + "\n"
-        write("history", part, {"history": history})
+        write("history", part, {"history": rows, "history_second": second})
         text += part
     print(text, end="")
     return 1 if failed else 0
@@ -599,7 +631,8 @@ def main(argv=None):
     CACHED_ONLY = arguments.cached
     if arguments.rows:
         saved = json.loads(arguments.rows.read_text())
-        return report(saved.get("checks"), saved.get("history"))
+        history = (saved["history"], saved.get("history_second", {"error": "not saved"})) if "history" in saved else None
+        return report(saved.get("checks"), history)
     checks = command_check(arguments) if arguments.what in ("check", "both") else None
     history = command_history(arguments) if arguments.what in ("history", "both") else None
     return report(checks, history)

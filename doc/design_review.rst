@@ -147,8 +147,12 @@ name the step of the plan's order of work that will cover them.
      - high
      - The state a table assumes is the DC operating point of the vector, solved once per cell and corner
        and saved in the plan, and every deck starts from it. Run from that state, the same deck gave
-       453.85 ps in the static-state study, and 434.25 ps with its own search.
-     - ``make static-states``; ``tests/test_states.py``; ``doc/simulation_settings.md`` (Static states).
+       453.85 ps in the static-state study, and 434.25 ps with its own search. Held 20 to 100 ns from 101,
+       110 and 0 V, the deck comes within the study bound of the static state at ff, tt and ss, at both grid
+       points. From VDD its first point stays 0.91 to 1.53 of the bound away after 100 ns, and at the last
+       point three holds land 19 to 32 ps short, as DR18's recipe did. Both stand in ``signoff/pending``.
+     - ``make static-states``; ``make hold-checks``; ``tests/test_states.py``; ``tests/test_holds.py``;
+       ``doc/simulation_settings.md`` (Static states, Holds).
    * - DR19
      - Holding does not settle a NAND3xp33 stack node at tt: after 64 ns the first-half charge still moved
        by 0.7 to 3 times the 0.001 fF bound per doubling, and two node sets put the node 2.5 mV apart.
@@ -156,15 +160,23 @@ name the step of the plan's order of work that will cover them.
      - The static state is proven by solving it again from both rails and running each deck with a listed
        node from the solution farthest from the saved one. A node set is released after the first
        iterations of the operating point, and the listed nodes are held by ``.ic`` only until the
-       transient starts.
+       transient starts. The hold check confirms the finding: on ``cap_C_rise_holding_A1B0`` the charges
+       after 100 ns from 110 are still 39 to 46 times the bound from the static state and move 1.5 to 2 times
+       it a doubling, with the stack node 255 mV above its static voltage. The two other decks of the state
+       pass from every start.
      - ``tests/test_states.py`` (the stack node of state 100 at 26.42 mV from both rails; a deck keeps a
-       held node at its saved voltage up to its edge; a proof run just past a tenth of the bound fails).
+       held node at its saved voltage up to its edge; a proof run just past a tenth of the bound fails);
+       ``tests/test_holds.py`` (a hold still moving after its last doubling is not settled); ``make
+       hold-checks``.
    * - DR20
      - No pair of predecessor vectors drives every undriven node of FAx1's states 000 and 111 to both levels.
      - high
      - Each listed node is started at 0 V and at VDD directly, all together and each alone at the other
-       rail, as node sets of the operating point.
-     - ``tests/test_states.py`` (the starts of two listed nets; FAx1 000 lists four floating nodes).
+       rail, as node sets of the operating point. The hold check starts the listed nodes at each rail as
+       well as from the two vectors that leave them farthest apart. On FAx1 000 the start from VDD is the
+       only one that misses after 100 ns, with the nodes still 560 to 715 mV from the static state.
+     - ``tests/test_states.py`` (the starts of two listed nets; FAx1 000 lists four floating nodes);
+       ``tests/test_holds.py`` (the pair of vectors in both orders; the rail start).
    * - DR21
      - Moving the edge of a capacitance deck by 3 to 10 ps moved the 5 ps charges by up to 0.0025 fF.
      - medium

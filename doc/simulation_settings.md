@@ -278,7 +278,149 @@ it. The starts are the two other vectors whose static states put the listed node
 from their own static states, and for the hold check also the listed nodes held at 0 V and at VDD
 through the operating point of the held vector (DR20).
 
-HOLDS_RESULTS
+### Hold check
+
+`make hold-checks` (`python3 -m poplin.study.holds check`) holds FAx1 R in DR18's state (000, A rising,
+B=CI=0, SN) at ff, tt and ss, and NAND3xp33 R at tt in DR19's state (100) on its three decks. Each deck runs
+at its first and last grid point after holds of 20, 25, 50 and 100 ns from four starts. The shares below
+are the largest over delay and slew, or over the three charges, against the figures from the static
+state. A start counts as settled when the last doubling (50 to 100 ns) moves no figure by more than the
+bound. It passes when it is settled and lies within the bound after 20 and after 100 ns, and a settled
+start that lies outside is a miss. The figures come from the run of the code of this change on 8 cores
+shared with the history study, with the report written from the run cache
+(`python3 -m poplin.study.holds check --cached`) after the last crawling runs were stopped. The five checks
+took 1,677 (FAx1 ff), 3,858 (tt) and 1,186 (ss) CPU-s and 33 to 35 CPU-s each on NAND3xp33, counting only
+the runs that finished.
+
+| cell, corner, deck | start | point | 20 ns | 100 ns | last doubling | listed nodes off at 100 ns (mV) | verdict |
+|---|---|---|---|---|---|---|---|
+| FAx1 ff, timing_SN_A_rise_B0CI0 | from 101 | 0 | 0.79 | 0.15 | 0.22 | 320 | pass |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | from 110 | 0 | 0.78 | 0.15 | 0.22 | 60 | pass |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | 0 V | 0 | 0.74 | 0.13 | 0.21 | 30 | pass |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 0 | 0.95 | 1.29 | 0.43 | 715 | miss |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.11 | 21.45 | 21.40 | 320 | not settled |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.11 | 0.02 | 0.03 | 60 | pass |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.10 | 0.02 | 0.03 | 30 | pass |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 55 | - | - | - | - | failed |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | from 101 | 0 | 1.16 | 0.19 | 0.32 | 282 | miss |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | from 110 | 0 | - | - | - | - | failed |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 0 | 3.09 | 0.16 | 2.93 | 23 | not settled |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | VDD | 0 | 2.56 | 1.53 | 0.59 | 647 | miss |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.13 | 0.02 | 0.04 | 282 | pass |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.13 | 0.02 | 0.04 | 42 | pass |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 55 | 21.84 | 0.02 | 26.25 | 23 | not settled |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.24 | 0.13 | 0.06 | 647 | pass |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | from 101 | 0 | 0.13 | 0.00 | 0.01 | 29 | pass |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | from 110 | 0 | 0.13 | 0.00 | 0.01 | 1 | pass |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | 0 V | 0 | 0.11 | 0.00 | 0.00 | 1 | pass |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | VDD | 0 | 1.82 | 0.91 | 0.34 | 563 | miss |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.01 | 0.00 | 12.72 | 29 | not settled |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.01 | 0.00 | 0.00 | 1 | pass |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.02 | 0.00 | 0.00 | 1 | pass |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.11 | 0.05 | 0.02 | 563 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 011 | 0 | 0.00 | 0.00 | 0.00 | 20 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 110 | 0 | 0.00 | 0.00 | 0.00 | 255 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | 0 V | 0 | 0.00 | 0.00 | 0.00 | 11 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | VDD | 0 | 0.00 | 0.00 | 0.00 | 612 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 011 | 12 | 0.02 | 0.00 | 0.00 | 20 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 110 | 12 | 0.00 | 0.00 | 0.00 | 255 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | 0 V | 12 | 0.00 | 0.00 | 0.00 | 11 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | VDD | 12 | 0.00 | 0.00 | 0.00 | 612 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 011 | 0 | 0.98 | 0.33 | 0.26 | 20 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 110 | 0 | 0.59 | 0.59 | 0.00 | 255 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | 0 V | 0 | 0.36 | 0.17 | 0.09 | 11 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | VDD | 0 | 0.59 | 0.59 | 0.00 | 612 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 011 | 12 | 0.02 | 0.00 | 0.00 | 20 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 110 | 12 | 0.05 | 0.05 | 0.00 | 255 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | 0 V | 12 | 0.00 | 0.00 | 0.00 | 11 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | VDD | 12 | 0.03 | 0.04 | 0.00 | 612 | pass |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 0 | 9.54 | 3.36 | 2.46 | 20 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 0 | 41.58 | 39.10 | 1.55 | 255 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 0 | 3.66 | 1.83 | 0.94 | 11 | miss |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 0 | 73.85 | 71.46 | 1.49 | 612 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 12 | 10.15 | 3.59 | 2.62 | 20 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 12 | 49.38 | 46.06 | 2.06 | 255 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 12 | 3.91 | 1.96 | 1.00 | 11 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 12 | 119.43 | 110.66 | 5.35 | 612 | not settled |
+
+The static state is what the cell approaches from every start that settles. On FAx1 at all three
+corners, the starts from the two predecessors and from 0 V come within the bound after 100 ns at both
+points, although the listed nodes are still 30 to 320 mV from their static voltages. The figures of this
+deck depend little on those nodes. The starts from VDD miss at the first point at every corner (1.29 of
+the bound at ff after 100 ns, 1.53 at tt, 0.91 at ss but 1.82 after 20 ns), with the listed nodes still
+560 to 715 mV from the static state and moving by about 30 mV a doubling. FAx1 at tt from 101 misses
+after 20 ns (1.16) and passes after 100 ns (0.19). These misses stand in `signoff/pending`. None of them
+says that the static state is wrong, since every trend runs towards it, but the holds do not reach it
+within 100 ns from a rail.
+
+The NAND3xp33 stack node of DR19 does not settle. On `cap_C_rise_holding_A1B0` the charges after a hold
+from 110 are 39 to 46 times the bound from the static state after 100 ns and move by 1.5 to 2 times the
+bound a doubling, and from VDD by 71 to 111 times. The stack node is still 255 mV (from 110) and 612 mV
+(from VDD) above its static voltage. From 0 V the charge at the first point moves from 3.66 to 1.83 of the
+bound between 20 and 100 ns, so this start counts as settled and misses. The other two decks of the state
+pass from every start, which shows how little most figures depend on the node.
+
+Three results are not explained yet and stand in `signoff/pending`. FAx1's SN delay at the last point
+(320 ps, 92.16 fF) falls by 19.5 ps (4.3 %) at ff after 100 ns from 101, by 28 to 32 ps (4.4 to 5.0 %) at tt
+after 20 to 50 ns from 0 V and by 24.2 ps at ss after 50 ns from 101, while the neighbouring holds of the
+same start agree with the static state within 0.13 of the bound. The jump is as large as the 4.3 % of
+DR18's recipe. It is not monotonic in the hold, so it is the deck landing in another outcome and not a
+trend. The hold runs of FAx1 at tt from 110 at the first point crawl in all three rungs, and so does the
+deck after 20 ns from VDD at the last point at ff.
+
+A second simulation checks the two-deck hold. One deck that holds 20 ns from the first predecessor,
+with every node carried by the transient, gives the last-point figures of the two decks within 0.001 of
+the bound on FAx1 at each corner and within 0.002 on NAND3xp33.
+
+### History sensitivity
+
+`make history` (`python3 -m poplin.study.holds history --first-point-only ss/FAx1_ASAP7_75t_R
+ff/FAx1_ASAP7_75t_R`) runs every deck state with a listed node of the six R cells at tt, ss and ff after a
+1 ns hold from each of the two predecessors, against the static state, at the first and the last grid
+point. FAx1 at ss and ff ran at the first point only, because its decks after holds crawl at the last
+point for 20 to 40 CPU-min each and did not fit this change. The report was written from the run cache
+(`--cached`) once the last crawling run was stopped. Of 576 deck states, 516 have figures. The others are
+32 FAx1 deck states without a static state (the failed vectors), 18 FAx1 deck states whose runs crawled or
+did not finish, and 10 AOI22xp5 deck states at tt whose hold runs from 0000 and 1100 stop with "timestep
+too small" during the input move in every rung. The runs with a result took 1,629 CPU-s; the runs that
+crawled to their point limit are not counted and took most of the wall time.
+
+| cell | corner | largest delay or slew move | share of the bound | deck, from | largest charge move | share of the bound | deck, from |
+|---|---|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | ff | delay -0.2212 ps (-2.71 %) at point 0 | 2.2 | timing_Y_C_rise_A1B1, from 011 | second -0.1687 fF (-34.90 %) at point 12 | 168.7 | cap_B_fall_holding_A0C0, from 100 |
+| NAND3xp33_ASAP7_75t_R | tt | delay -0.3287 ps (-2.94 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.1191 fF (-29.65 %) at point 12 | 119.1 | cap_B_fall_holding_A0C0, from 100 |
+| NAND3xp33_ASAP7_75t_R | ss | delay -0.3331 ps (-2.02 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.0878 fF (-25.15 %) at point 12 | 87.8 | cap_B_fall_holding_A0C0, from 100 |
+| AOI22xp5_ASAP7_75t_R | tt | delay +0.2202 ps (+2.40 %) at point 0 | 2.2 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0398 fF (-12.62 %) at point 12 | 39.8 | cap_B1_rise_holding_A11A21B20, from 0010 |
+| AOI22xp5_ASAP7_75t_R | ff | delay +0.1642 ps (+2.58 %) at point 0 | 1.6 | timing_Y_A2_fall_A11B10B20, from 1110 | first -0.0393 fF (-7.86 %) at point 12 | 39.3 | cap_A2_rise_holding_A10B11B21, from 0100 |
+| AOI22xp5_ASAP7_75t_R | ss | delay +0.2492 ps (+1.88 %) at point 0 | 2.5 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0351 fF (-11.53 %) at point 12 | 35.1 | cap_B1_rise_holding_A11A21B20, from 0010 |
+| MAJIxp5_ASAP7_75t_R | tt | transition +0.6937 ps (+4.35 %) at point 0 | 6.9 | timing_Y_B_fall_A0C1, from 011 | first +0.0589 fF (+6.90 %) at point 12 | 34.5 | cap_C_rise_holding_A0B0, from 011 |
+| FAx1_ASAP7_75t_R | tt | transition +0.6507 ps (+1.91 %) at point 0 | 6.5 | timing_CON_B_fall_A1CI0, from 101 | second -0.1231 fF (-6.28 %) at point 12 | 31.4 | cap_A_fall_switching_B0CI0, from 101 |
+| MAJIxp5_ASAP7_75t_R | ff | transition +0.4790 ps (+4.19 %) at point 0 | 4.8 | timing_Y_B_fall_A0C1, from 011 | first +0.0314 fF (+6.89 %) at point 12 | 31.4 | cap_A_rise_holding_B0C0, from 011 |
+| XOR2xp5_ASAP7_75t_R | ss | delay -0.1223 ps (-0.75 %) at point 0 | 1.2 | timing_Y_B_fall_A1, from 10 | first +0.0457 fF (+5.51 %) at point 12 | 27.5 | cap_A_fall_switching_B1, from 10 |
+| MAJIxp5_ASAP7_75t_R | ss | transition +0.8512 ps (+3.34 %) at point 0 | 8.5 | timing_Y_B_fall_A0C1, from 011 | first +0.0403 fF (+5.17 %) at point 12 | 25.8 | cap_C_rise_holding_A0B0, from 011 |
+| FAx1_ASAP7_75t_R | ff | delay -0.9456 ps (-5.46 %) at point 0 | 9.5 | timing_SN_A_fall_B0CI0, from 101 | second -0.0987 fF (-5.16 %) at point 0 | 25.8 | cap_A_fall_switching_B0CI0, from 101 |
+| XOR2xp5_ASAP7_75t_R | tt | delay -0.1611 ps (-1.48 %) at point 0 | 1.6 | timing_Y_B_fall_A1, from 10 | first +0.0439 fF (+4.92 %) at point 12 | 24.6 | cap_A_fall_switching_B1, from 10 |
+| XOR2xp5_ASAP7_75t_R | ff | delay -0.1284 ps (-1.66 %) at point 0 | 1.3 | timing_Y_B_fall_A1, from 10 | first +0.0443 fF (+4.42 %) at point 12 | 22.1 | cap_A_fall_switching_B1, from 10 |
+| FAx1_ASAP7_75t_R | ss | delay -1.4894 ps (-3.88 %) at point 0 | 14.9 | timing_SN_A_fall_B0CI0, from 101 | second -0.0372 fF (-2.42 %) at point 0 | 12.1 | cap_B_rise_switching_A1CI0, from 101 |
+
+The five largest moves are all NAND3xp33 input charges at the 320 ps point.
+
+| cell | corner | deck | from | move | share of the bound |
+|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | ff | cap_B_fall_holding_A0C0 | 100 | second -0.1687 fF (-34.90 %) at point 12 | 168.7 |
+| NAND3xp33_ASAP7_75t_R | tt | cap_B_fall_holding_A0C0 | 100 | second -0.1191 fF (-29.65 %) at point 12 | 119.1 |
+| NAND3xp33_ASAP7_75t_R | ff | cap_C_rise_holding_A0B1 | 100 | first -0.0952 fF (-23.03 %) at point 12 | 95.2 |
+| NAND3xp33_ASAP7_75t_R | ss | cap_B_fall_holding_A0C0 | 100 | second -0.0878 fF (-25.15 %) at point 12 | 87.8 |
+| NAND3xp33_ASAP7_75t_R | tt | cap_C_rise_holding_A0B1 | 100 | first -0.0617 fF (-16.75 %) at point 12 | 61.7 |
+
+The largest delay and slew moves are FAx1's and MAJIxp5's: SN delay of A falling with B=CI=0 at ss,
+-1.49 ps (-3.9 %) from 101, and MAJIxp5 B falling with A=0, C=1 at ss, transition +0.85 ps (+3.3 %) from
+011, both at the first point. So a table that assumes the static state leaves out up to 35 % of an input
+charge on NAND3xp33 (B falling with A=C=0, second half, 320 ps), up to 5.8 % of a delay (FAx1 SN, A rising
+with B=CI=1 at ff) and up to 4.4 % of a slew (MAJIxp5), 1 ns after the inputs last moved. One deck that holds 1 ns and carries every node gives
+the largest move within 0.00 of the bound of the two decks. On the same NAND3xp33 deck at ff a script
+outside the repository ran all four starts and points this way: the two methods agreed within 2.7 times
+the bound where the moves were 68 to 169 times it.
 
 ## Transient settings
 

@@ -288,7 +288,7 @@ state. A start counts as settled when the last doubling (50 to 100 ns) moves no 
 bound. It passes when it is settled and lies within the bound after 20 and after 100 ns, and a settled
 start that lies outside is a miss. The figures come from the run of the code of this change on 8 cores
 shared with the history study, with the report written from the run cache
-(`python3 -m poplin.study.holds check --cached`) after the last crawling runs were stopped. The five checks
+(`python3 -m poplin.study.holds check --cached`) after the last crawling runs were stopped. The six checks
 took 1,677 (FAx1 ff), 3,858 (tt) and 1,186 (ss) CPU-s and 33 to 35 CPU-s each on NAND3xp33, counting only
 the runs that finished.
 
@@ -343,24 +343,23 @@ the runs that finished.
 | NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 12 | 3.91 | 1.96 | 1.00 | 11 | not settled |
 | NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 12 | 119.43 | 110.66 | 5.35 | 612 | not settled |
 
-The static state is what the cell approaches from every start that settles. On FAx1 at all three
-corners, the starts from the two predecessors and from 0 V come within the bound after 100 ns at both
-points, although the listed nodes are still 30 to 320 mV from their static voltages. The figures of this
+On FAx1 at all three corners, the starts from the two predecessors and from 0 V come within the bound
+after 100 ns at both points, apart from the single holds below, although the listed nodes are still 30 to 320 mV from their static voltages. The figures of this
 deck depend little on those nodes. The starts from VDD miss at the first point at every corner (1.29 of
 the bound at ff after 100 ns, 1.53 at tt, 0.91 at ss but 1.82 after 20 ns), with the listed nodes still
 560 to 715 mV from the static state and moving by about 30 mV a doubling. FAx1 at tt from 101 misses
-after 20 ns (1.16) and passes after 100 ns (0.19). These misses stand in `signoff/pending`. None of them
-says that the static state is wrong, since every trend runs towards it, but the holds do not reach it
-within 100 ns from a rail.
+after 20 ns (1.16) and passes after 100 ns (0.19). These misses stand in `signoff/pending`. In each of them the listed nodes
+are still 11 to 715 mV from their static voltages after 100 ns, so the holds have not reached the static
+state, and the study does not show whether they would.
 
 The NAND3xp33 stack node of DR19 does not settle. On `cap_C_rise_holding_A1B0` the charges after a hold
 from 110 are 39 to 46 times the bound from the static state after 100 ns and move by 1.5 to 2 times the
 bound a doubling, and from VDD by 71 to 111 times. The stack node is still 255 mV (from 110) and 612 mV
 (from VDD) above its static voltage. From 0 V the charge at the first point moves from 3.66 to 1.83 of the
 bound between 20 and 100 ns, so this start counts as settled and misses. The other two decks of the state
-pass from every start, which shows how little most figures depend on the node.
+pass from every start, so most figures of this state depend little on the node.
 
-Three results are not explained yet and stand in `signoff/pending`. FAx1's SN delay at the last point
+Three findings are not explained yet and stand in `signoff/pending`. FAx1's SN delay at the last point
 (320 ps, 92.16 fF) falls by 19.5 ps (4.3 %) at ff after 100 ns from 101, by 28 to 32 ps (4.4 to 5.0 %) at tt
 after 20 to 50 ns from 0 V and by 24.2 ps at ss after 50 ns from 101, while the neighbouring holds of the
 same start agree with the static state within 0.13 of the bound. The jump is as large as the 4.3 % of
@@ -382,8 +381,8 @@ point for 20 to 40 CPU-min each and did not fit this change. The report was writ
 (`--cached`) once the last crawling run was stopped. Of 576 deck states, 516 have figures. The others are
 32 FAx1 deck states without a static state (the failed vectors), 18 FAx1 deck states whose runs crawled or
 did not finish, and 10 AOI22xp5 deck states at tt whose hold runs from 0000 and 1100 stop with "timestep
-too small" during the input move in every rung. The runs with a result took 1,629 CPU-s; the runs that
-crawled to their point limit are not counted and took most of the wall time.
+too small" during the input move in every rung. The runs with a result took 1,629 CPU-s. The runs that
+crawled to their point limit are not counted, and they took most of the wall time.
 
 | cell | corner | largest delay or slew move | share of the bound | deck, from | largest charge move | share of the bound | deck, from |
 |---|---|---|---|---|---|---|---|
@@ -413,12 +412,13 @@ The five largest moves are all NAND3xp33 input charges at the 320 ps point.
 | NAND3xp33_ASAP7_75t_R | ss | cap_B_fall_holding_A0C0 | 100 | second -0.0878 fF (-25.15 %) at point 12 | 87.8 |
 | NAND3xp33_ASAP7_75t_R | tt | cap_C_rise_holding_A0B1 | 100 | first -0.0617 fF (-16.75 %) at point 12 | 61.7 |
 
-The largest delay and slew moves are FAx1's and MAJIxp5's: SN delay of A falling with B=CI=0 at ss,
--1.49 ps (-3.9 %) from 101, and MAJIxp5 B falling with A=0, C=1 at ss, transition +0.85 ps (+3.3 %) from
-011, both at the first point. So a table that assumes the static state leaves out up to 35 % of an input
-charge on NAND3xp33 (B falling with A=C=0, second half, 320 ps), up to 5.8 % of a delay (FAx1 SN, A rising
-with B=CI=1 at ff) and up to 4.4 % of a slew (MAJIxp5), 1 ns after the inputs last moved. One deck that holds 1 ns and carries every node gives
-the largest move within 0.00 of the bound of the two decks. On the same NAND3xp33 deck at ff a script
+The largest delay and slew moves in shares of the bound are FAx1's SN delay of A falling with B=CI=0 at
+ss, -1.49 ps (-3.9 %) from 101, and the transition of MAJIxp5 B falling with A=0, C=1 at ss, +0.85 ps
+(+3.3 %) from 011, both at the first point. So a table that assumes the static state leaves out up to 35 %
+of an input charge on NAND3xp33 (B falling with A=C=0, second half, 320 ps), up to 5.8 % of a delay (FAx1
+SN, A rising with B=CI=1 at ff) and up to 4.4 % of a slew (MAJIxp5), 1 ns after the inputs last moved.
+One deck that holds 1 ns and carries every node gives the largest move within 0.00 of the bound of the
+two decks. On the same NAND3xp33 deck at ff a script
 outside the repository ran all four starts and points this way: the two methods agreed within 2.7 times
 the bound where the moves were 68 to 169 times it.
 

@@ -270,7 +270,9 @@ def test_print_step_of_a_hold_run():
 def test_cached_report_counts_a_run_missing_from_the_cache_as_not_run(tmp_path, monkeypatch):
     monkeypatch.setattr(holds, "cache", lambda: runner.Cache(tmp_path / "cache"))
     monkeypatch.setattr(holds, "CACHED_ONLY", True)
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt NAND3xp33_ASAP7_75t_R VSS VDD A B C Y\n.ends\n")
+    spec = make_spec("timing", output="Y", output_edge="fall", netlist=str(netlist))
     record = holds.run(spec, ["delay", "transition"], "test")
     assert record["status"] == "not run" and record["error"] == "no result in the cache"
     with pytest.raises(HoldError, match="the run was not run: no result in the cache"):

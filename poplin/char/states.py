@@ -14,11 +14,13 @@ PROOF_SHARE = 0.1
 
 # Newton stops once a step is under reltol of the node voltage, and a node held only by leakage
 # creeps, so solutions from different starts land up to reltol x VDD apart (0.7 mV at tt). Each
-# solution is solved again from itself with the voltage test tightened and the current test eased,
-# one rung at a time. Where a rung does not converge the last solution stands and the proof judges it.
-REFINE_LADDER = ("reltol=1e-4 abstol=1e-10", "reltol=1e-5 abstol=1e-10")
+# solution is solved again from itself with the voltage test tightened, one rung at a time, at the
+# current tolerance of the solve. Where a rung does not converge the last solution stands and the
+# proof judges it.
+REFINE_LADDER = ("reltol=1e-4", "reltol=1e-5")
 INSTANCE = "xdut"
 PRINTED = re.compile(r"^(\S+) = (\S+)$")
+ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 
 
 class StateError(RuntimeError):
@@ -53,10 +55,11 @@ def vector_text(vector):
     return "".join(str(bit) for bit in vector)
 
 
-def state_spec(cell, corner, netlist, load, vector, label, start):
+def state_spec(cell, corner, netlist, load, vector, label, start, options=""):
     return {"kind": "state", "name": f"state_{vector_text(vector)}_{label}", "cell": cell,
             "corner": corner, "netlist": netlist, "vector": list(vector), "load": load,
-            "recipe": "none", "state": {"start": start}, "points": [{"id": 0, "settle": 0.0}]}
+            "recipe": "none", "options": options, "state": {"start": start},
+            "points": [{"id": 0, "settle": 0.0}]}
 
 
 # SOLVES
@@ -84,57 +87,83 @@ def read_voltages(log, circuit):
     return {node: voltages[node] for node in sorted(expected)}
 
 
+def search_counts(log):
+    """Newton iterations in all, gmin steps and source steps of one operating point."""
+    match = ITERATIONS.search(log)
+    if not match:
+        raise StateError("the operating point printed no iteration count")
+    return {"iterations": int(match.group(1)), "gmin_steps": log.count("Trying gmin"),
+            "source_steps": log.count("Supplies reduced to")}
+
+
 def solve(spec, circuit, folder, cache):
-    """Node voltages of one state spec, through the cache when one is given."""
+    """(node voltages, search counts) of one state spec, through the cache when one is given."""
     text = runner.rendered(spec, ".")[0]
     key = runner.deck_key(text)
     if cache is not None:
         record = cache.get(key)
-        if record is not None and isinstance(record["points"].get("0"), dict):
-            return record["points"]["0"]
+        if (record is not None and isinstance(record["points"].get("0"), dict)
+                and isinstance(record.get("search"), dict)):
+            return record["points"]["0"], record["search"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     label = f"{spec['cell']['name']} at {spec['corner']}"
     log = runner.run_log(text, Path(folder) / spec["name"], spec["name"], label=label)
     try:
         voltages = read_voltages(log, circuit)
+        counts = search_counts(log)
     except StateError as error:
         raise StateError(f"{label}: {spec['name']}: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     if cache is not None:
         cache.put(key, {"deck": spec["name"], "cell": spec["cell"]["name"], "corner": spec["corner"],
-                        "cpu_s": round(cpu, 3), "points": {"0": voltages}})
-    return voltages
+                        "cpu_s": round(cpu, 3), "search": counts, "points": {"0": voltages}})
+    return voltages, counts
 
 
 def inside(voltages):
     return {node: volts for node, volts in voltages.items() if node.startswith(INSTANCE + ".")}
 
 
-def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen, folder, cache):
-    """(voltages, rungs of the refinement it passed) of one start. Newton starts from the driven nets
-    at their rails, and where that fails, from the listed nets alone."""
+def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen, folder, cache, options=""):
+    """(voltages, rungs of the refinement it passed, search counts of each converged solve) of one start. Newton starts from the driven nets
+    at their rails, and where that fails, from the listed nets alone. The options (a study's
+    current tolerance) go on every solve after the search settings."""
     vdd = asap7.CORNERS[corner].vdd
     attempts = [start_voltages(circuit, known, chosen, vdd), start_voltages(circuit, {}, chosen, vdd)]
     for attempt, start in enumerate(attempts):
         name = label if not attempt else f"{label}_listed"
-        spec = state_spec(cell, corner, netlist, load, vector, name, start)
+        spec = state_spec(cell, corner, netlist, load, vector, name, start, options)
         try:
-            first = solve(spec, circuit, folder, cache)
+            first, counts = solve(spec, circuit, folder, cache)
             break
         except (StateError, runner.SimulationError):
             if attempt == len(attempts) - 1:
                 raise
-    solution, rungs = first, 0
-    for rung, options in enumerate(REFINE_LADDER, 1):
-        finer = dict(spec, name=f"{spec['name']}_refined{rung}", options=options,
+    solution, rungs, searches = first, 0, [dict(counts, fallback=bool(attempt))]
+    for rung, tightened in enumerate(REFINE_LADDER, 1):
+        finer = dict(spec, name=f"{spec['name']}_refined{rung}", options=f"{options} {tightened}".strip(),
                      state={"start": inside(solution)})
         try:
-            solution = solve(finer, circuit, folder, cache)
+            solution, counts = solve(finer, circuit, folder, cache)
         except (StateError, runner.SimulationError):
             break
         rungs = rung
-    return solution, rungs
+        searches.append(dict(counts, fallback=False))
+    return solution, rungs, searches
+
+
+def tally(searches):
+    """The largest counts over several solves. A solve that took no gmin or source step converged
+    in its first Newton search, whose iterations itl1 bounds."""
+    direct = [item["iterations"] for item in searches if not item["gmin_steps"] and not item["source_steps"]]
+    return {"solves": len(searches),
+            "newton": max(direct, default=0),
+            "stepped": sum(bool(item["gmin_steps"] or item["source_steps"]) for item in searches),
+            "fallbacks": sum(item["fallback"] for item in searches),
+            "iterations": max((item["iterations"] for item in searches), default=0),
+            "gmin_steps": max((item["gmin_steps"] for item in searches), default=0),
+            "source_steps": max((item["source_steps"] for item in searches), default=0)}
 
 
 def spread(solutions):
@@ -158,28 +187,29 @@ def farthest(saved, solutions):
     return best
 
 
-def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache):
+def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, options=""):
     """The static state of one vector: the free solve's voltages, with the solution of another
     start that lies farthest from them for the proof."""
     known, listed = nodes.levels(circuit, cell["inputs"], vector)
     record = {"vector": vector_text(vector), "listed": listed,
               "listed_nodes": sorted(node for net in listed for node in circuit.nodes[net]),
               "solves": 0, "refined": 0, "spread_v": None, "worst_node": None, "error": None,
-              "voltages": {}, "alternate": None}
-    solutions, labels = [], []
+              "voltages": {}, "alternate": None, "search": None}
+    solutions, labels, searches = [], [], []
     for label, chosen in starts(listed):
         try:
-            solution, refined = solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen,
-                                            folder, cache)
+            solution, refined, counts = solve_start(cell, circuit, corner, netlist, load, vector, label, known,
+                                                    chosen, folder, cache, options)
         except (StateError, runner.SimulationError) as error:
             record["error"] = str(error).splitlines()[0]
             return record
         solutions.append(solution)
         labels.append(label)
+        searches += counts
         record["solves"] += 1
         record["refined"] += refined
     gap, node = spread(solutions)
-    record.update(spread_v=gap, worst_node=node, voltages=solutions[0])
+    record.update(spread_v=gap, worst_node=node, voltages=solutions[0], search=tally(searches))
     if listed:
         index, distance = farthest(solutions[0], solutions[1:])
         record["alternate"] = {"start": labels[index + 1], "distance_v": distance,
@@ -187,8 +217,8 @@ def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache):
     return record
 
 
-def cell_states(cell, circuit, corner, netlist, load, folder, cache):
-    return {vector_text(vector): vector_state(cell, circuit, corner, netlist, load, vector, folder, cache)
+def cell_states(cell, circuit, corner, netlist, load, folder, cache, options=""):
+    return {vector_text(vector): vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, options)
             for vector in function.vectors(cell["inputs"])}
 
 

@@ -194,7 +194,15 @@ def loads(cell, value_ff):
 
 
 def options_line(spec):
-    return " ".join(filter(None, [SEARCH_OPTIONS, recipe(spec).options, spec.get("options", "")]))
+    """The search settings, then the recipe's and the spec's options, each name once with its
+    last value. ngspice keeps the first value of a name repeated on one .options line, so a
+    later setting could not override an earlier one otherwise."""
+    merged = {}
+    for text in (SEARCH_OPTIONS, recipe(spec).options, spec.get("options", "")):
+        for word in text.split():
+            name = word.split("=")[0].lower()
+            merged[name] = word
+    return " ".join(merged.values())
 
 
 # STATIC STATE
@@ -426,9 +434,12 @@ def render_op(spec, netlist_path, model_card):
     return operating_point(spec, netlist_path, model_card, f'op\necho "poplin 0 {echo}"')
 
 
+# ngdebug makes ngspice print each gmin and source step of the search, and rusage the Newton
+# iterations, so that a plan can count them.
 def render_state(spec, netlist_path, model_card):
     """One operating point from the node set in spec["state"]; every node voltage is printed."""
-    return operating_point(spec, netlist_path, model_card, 'op\nprint all\necho "poplin 0 solved 1"')
+    return operating_point(spec, netlist_path, model_card,
+                           'set ngdebug\nop\nrusage totiter\nprint all\necho "poplin 0 solved 1"')
 
 
 # HOLD

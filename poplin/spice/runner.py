@@ -212,10 +212,13 @@ def cached_record(spec, project_root, cache):
     return cache.get(deck_key(rendered(spec, project_root)[0]))
 
 
-def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
+def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True, transform=None):
     """Runs a deck spec, growing the window of any point whose measurement did not cross.
-    Returns {point id: {name: value}}; stores in the cache only a complete result."""
+    Returns {point id: {name: value}}; stores in the cache only a complete result. A transform
+    (a study's fine reference) rewrites every rendered text before it is keyed and run."""
+    transform = transform or (lambda text: text)
     text, netlist, model_card = rendered(spec, project_root)
+    text = transform(text)
     key = deck_key(text)
     label = f"{spec['cell']['name']} at {spec['corner']}"
     if use_cache:
@@ -234,7 +237,7 @@ def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True):
             break
         retry = copy.deepcopy(spec)
         retry["points"] = [dict(p, settle=p["settle"] * GROWTH ** (attempt + 1)) for p in pending]
-        retry_text = deck.render(retry, netlist, model_card)
+        retry_text = transform(deck.render(retry, netlist, model_card))
         more = run_ngspice(retry_text, Path(run_folder) / f"retry{attempt + 1}", spec["name"],
                            label=label)
         results.update({k: v for k, v in more.items() if not missing(v, wanted)})

@@ -14,7 +14,7 @@ $(error $(CELLS))
 endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence static-states hold-checks history charge-noise
+.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence tolerance static-states hold-checks history charge-noise
 
 all: | $(SETUP)
 	$(MAKE) libs LIST=default
@@ -113,6 +113,12 @@ convergence: | $(SETUP)
 	$(STUDY) references
 	$(MAKE) -f build/convergence/references.mk
 	$(STUDY) report
+
+# CURRENT TOLERANCE
+# Every timing and capacitance deck of the six R cells at three corners, first and last points, at
+# each candidate abstol against the fine reference, with each candidate's walks and static states.
+tolerance: | $(SETUP)
+	$(PYTHON) -m poplin.study.tolerance --jobs $(JOBS)
 
 # STATIC STATES
 # The static state of every vector of the six R cells at three corners, and each deck with a listed

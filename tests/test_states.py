@@ -349,3 +349,14 @@ def test_study_counts_a_failed_run_and_a_failed_state(tmp_path, monkeypatch, cap
     state_rows[0]["error"] = "deck state_100_low failed in ngspice"
     study.report(state_rows, deck_rows[1:], {})
     assert "MISS state tt/NAND3xp33_ASAP7_75t_R/100" in capsys.readouterr().out
+
+
+def test_study_fails_a_proof_run_that_crawls_to_its_point_limit(tmp_path, monkeypatch, capsys):
+    study, state_rows, deck_rows = study_rows(0.01, 0.02)
+    monkeypatch.setattr(study, "OUT", tmp_path)
+    deck_rows[1].update(proof=None, problems=["alternate: FAx1_ASAP7_75t_R at ss: deck proof_second failed in "
+                                              "ngspice (exit 0): tran simulation interrupted"])
+    assert study.report(state_rows, deck_rows, {}) == 1
+    text = capsys.readouterr().out
+    assert "MISS run tt/NAND3xp33_ASAP7_75t_R/second" in text and "interrupted" in text
+    assert "1 of 2 deck states proven" in text

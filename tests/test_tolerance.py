@@ -124,16 +124,43 @@ def test_fine_transform_keeps_the_fine_tolerances_and_sets_abstol():
     assert "reltol=1e-5" in line and "vntol=1e-8" in line
 
 
+def test_fine_reference_of_fax1_timing_runs_the_first_point_alone():
+    spec = dict(timing_spec(), cell=dict(timing_spec()["cell"], name="FAx1_ASAP7_75t_R"))
+    assert [p["id"] for p in tolerance.fine_spec(spec)["points"]] == [0]
+    capacitance = dict(make_spec("capacitance"), cell=spec["cell"])
+    assert len(tolerance.fine_spec(capacitance)["points"]) == 2
+    assert len(tolerance.fine_spec(timing_spec())["points"]) == 2
+
+
+def test_last_point_without_a_fine_reference_is_compared_with_the_tightest_finished_candidate():
+    spec = dict(timing_spec(), cell=dict(timing_spec()["cell"], name="FAx1_ASAP7_75t_R"))
+    finished = lambda delay: {"status": "finished", "error": None, "cpu_s": 1.0,
+                              "points": {"0": {"delay": 10e-12, "transition": 15e-12},
+                                         "1": {"delay": delay * 1e-12, "transition": 15e-12}}}
+    coarse = {"1e-12": {"status": "crawled", "error": "interrupted", "cpu_s": 9.0, "points": {}},
+              "1e-11": finished(20.0), "1e-10": finished(20.15), "1e-9": finished(20.05)}
+    fine = {"status": "finished", "ran_at": "1e-11", "notes": [], "cpu_s": 5.0,
+            "points": {"0": {"delay": 10e-12, "transition": 15e-12}}}
+    row = tolerance.deck_row(spec, coarse, fine)
+    assert row["first_point_only"]
+    assert row["candidates"]["1e-10"]["share"] == pytest.approx(0.0)
+    assert row["candidates"]["1e-10"]["spread"] == pytest.approx(1.5)
+    assert row["candidates"]["1e-9"]["spread"] == pytest.approx(0.5)
+    assert row["candidates"]["1e-10"]["spread_worst"][-1] == "1e-11"
+    assert row["candidates"]["1e-12"]["spread"] is None
+
+
 # REPORT
 
 def deck_row(statuses, shares, fine_at="1e-12"):
     candidates = {}
     for abstol, status, share in zip(tolerance.CANDIDATES, statuses, shares):
         candidates[abstol] = {"status": status, "error": None if status == "finished" else "interrupted",
-                              "cpu_s": 2.0, "share": share,
+                              "cpu_s": 2.0, "share": share, "spread": None, "spread_worst": None,
                               "worst": ["0", "delay", share * 0.1, share * 0.1, 0.1] if share is not None else None}
     return {"cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "deck": "timing_Y_A_rise_B1C1", "kind": "timing",
-            "fine_at": fine_at, "fine_notes": [], "fine_cpu_s": 20.0, "candidates": candidates}
+            "fine_at": fine_at, "fine_notes": [], "fine_cpu_s": 20.0, "first_point_only": False,
+            "candidates": candidates}
 
 
 def solve_row(abstol, error=None):

@@ -47,8 +47,8 @@ def plan_cell(cell_name, corner):
                                "alternate": dict(spec, state=states.deck_state(record, alternate=True))}})
     rows = []
     for record in found.values():
-        row = {"cell": cell_name, "corner": corner, **{key: record[key] for key in
-               ("vector", "listed", "solves", "refined", "spread_v", "worst_node", "error")}}
+        row = {"cell": cell_name, "corner": corner, **{key: record.get(key) for key in
+               ("vector", "listed", "solves", "refined", "spread_v", "worst_node", "error", "search")}}
         alternate = record["alternate"] or {}
         row.update(alternate=alternate.get("start"), distance_v=alternate.get("distance_v"))
         rows.append(row)
@@ -114,6 +114,23 @@ def state_table(state_rows, cpu):
     return lines
 
 
+def search_table(state_rows):
+    """Largest search counts over every solve of the vectors of each cell and corner."""
+    lines = ["| cell | corner | solves | largest Newton iterations of a solve without steps | solves with gmin "
+             "or source steps | fallback starts | largest iterations of any solve | largest gmin steps | "
+             "largest source steps |", "|---|---|---|---|---|---|---|---|---|"]
+    groups = {}
+    for row in state_rows:
+        if row.get("search"):
+            groups.setdefault((row["cell"], row["corner"]), []).append(row["search"])
+    for (cell, corner), found in groups.items():
+        lines.append(f"| {cell} | {corner} | {sum(item['solves'] for item in found)} | "
+                     f"{max(item['newton'] for item in found)} | {sum(item['stepped'] for item in found)} | "
+                     f"{sum(item['fallbacks'] for item in found)} | {max(item['iterations'] for item in found)} | "
+                     f"{max(item['gmin_steps'] for item in found)} | {max(item['source_steps'] for item in found)} |")
+    return lines
+
+
 def deck_rows_of(jobs, runs):
     rows = []
     for job in jobs:
@@ -152,6 +169,7 @@ def report(state_rows, deck_rows, cpu):
     lines += ["", f"{len(state_rows) - len(failed_states)} of {len(state_rows)} vectors solved from every start"]
     for row in failed_states:
         lines.append(f"MISS state {row['corner']}/{row['cell']}/{row['vector']}: {row['error']}")
+    lines += [""] + search_table(state_rows)
     lines += [""] + summary_table(deck_rows)
 
     over = [row for row in deck_rows if row["moves"] and worst_ratio(row["moves"]) > 1.0]

@@ -12,9 +12,14 @@ from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner, settings
 
 OUT = Path("build") / "study" / "tolerance"
+CACHED_ONLY = False      # a report from the run cache alone counts a run without a result as not run
 CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
 # Current tolerances tried, tightest first. The fine reference tries them in the same order.
 CANDIDATES = ("1e-12", "1e-11", "1e-10", "1e-9")
+# The fine reference of FAx1's timing decks at the last grid point (320 ps, 92.16 fF) took 300 to
+# more than 1,000 CPU-s a deck in a first run, and four times more with each window growth, so it
+# runs at the first point alone there. Those last points are compared between candidates instead.
+FIRST_POINT_ONLY = {("FAx1", "timing")}
 
 
 def options(abstol):
@@ -31,6 +36,11 @@ def run(spec, folder, transform=None):
     """One deck through the cache: status, first error line, points and the CPU seconds of the
     run that made the result (kept with a cached result)."""
     before = cpu_now()
+    if CACHED_ONLY:
+        text = runner.rendered(spec, ".")[0]
+        record = cache().get(runner.deck_key(transform(text) if transform else text))
+        if record is None or runner.incomplete(record["points"], spec, WANTED[spec["kind"]]):
+            return {"status": "not run", "error": "no result in the cache", "points": {}, "cpu_s": 0.0}
     try:
         points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]], transform=transform)
     except runner.SimulationError as error:
@@ -99,13 +109,21 @@ def run_candidate(spec, abstol):
     return run(spec, folder)
 
 
+def first_point_only(spec):
+    return (spec["cell"]["name"].split("_")[0], spec["kind"]) in FIRST_POINT_ONLY
+
+
+def fine_spec(spec):
+    return dict(spec, points=spec["points"][:1]) if first_point_only(spec) else spec
+
+
 def run_fine(specs, coarse):
     """The fine reference of one deck: the tightest tolerance at which the deck's own run finished
     and the fine run finishes too. A fine run where the deck's own run did not finish is not tried,
     because a crawl of the fine run costs ten times that of the deck."""
     notes = []
     for abstol in CANDIDATES:
-        spec = specs[abstol]
+        spec = specs[abstol] and fine_spec(specs[abstol])
         if coarse[abstol]["status"] != "finished":
             notes.append(f"{abstol}: not tried, the deck's own run {coarse[abstol]['status']}")
             continue
@@ -122,7 +140,8 @@ def run_fine(specs, coarse):
 
 def worst_move(spec, points, reference):
     """(share of the bound, point, measure, move, move in %, bound) of the largest move of a deck's
-    figures against its reference; a figure missing on either side is an error."""
+    figures against its reference, at the points the reference has; a figure missing on either side
+    is an error."""
     shares = dict(zip(("whole", "first", "second"),
                       deck.charge_shares(deck.Thresholds(**spec["thresholds"]), spec["edge"])))
     found = moves(spec["kind"], points, reference, shares, asap7.CORNERS[spec["corner"]].vdd)
@@ -133,16 +152,24 @@ def worst_move(spec, points, reference):
 
 
 def deck_row(spec, coarse, fine):
+    """Each candidate against the fine reference, and where the reference has the first point alone,
+    at the last point against the tightest candidate that finished (the spread)."""
     row = {"cell": spec["cell"]["name"], "corner": spec["corner"], "deck": spec["name"], "kind": spec["kind"],
            "fine_at": fine.get("ran_at"), "fine_notes": fine.get("notes", []), "fine_cpu_s": fine["cpu_s"],
-           "candidates": {}}
+           "first_point_only": first_point_only(spec), "candidates": {}}
+    finished = [abstol for abstol in CANDIDATES if coarse[abstol]["status"] == "finished"]
+    last = str(spec["points"][-1]["id"])
     for abstol in CANDIDATES:
         run_record = coarse[abstol]
         entry = {"status": run_record["status"], "error": run_record["error"], "cpu_s": run_record["cpu_s"],
-                 "share": None, "worst": None}
+                 "share": None, "worst": None, "spread": None, "spread_worst": None}
         if run_record["status"] == "finished" and fine["status"] == "finished":
             share, *worst = worst_move(spec, run_record["points"], fine["points"])
             entry.update(share=share, worst=worst)
+        if row["first_point_only"] and run_record["status"] == "finished":
+            tightest = coarse[finished[0]]["points"]
+            spread, *worst = worst_move(spec, {last: run_record["points"][last]}, {last: tightest[last]})
+            entry.update(spread=spread, spread_worst=[*worst, finished[0]])
         row["candidates"][abstol] = entry
     return row
 
@@ -168,6 +195,11 @@ def summarise(abstol, solves, deck_rows):
         "cpu_s": sum(entry["cpu_s"] for _, entry in entries)
         + sum(solve["walk_cpu_s"] + solve["states_cpu_s"] for solve in mine),
     }
+    spreads = [(row, entry) for row, entry in entries if entry["spread"] is not None]
+    widest = max(spreads, key=lambda pair: pair[1]["spread"], default=None)
+    summary.update(spread_share=widest[1]["spread"] if widest else None,
+                   spread_deck=f"{widest[0]['corner']}/{widest[0]['cell']}/{widest[0]['deck']}" if widest else None,
+                   spread_worst=widest[1]["spread_worst"] if widest else None)
     summary["complete"] = (summary["walks_finished"] == summary["walks"]
                            and summary["vectors_solved"] == summary["vectors"]
                            and summary["decks_finished"] == summary["decks"]
@@ -223,6 +255,15 @@ def report(solves, deck_rows):
                      f"{s['worst_deck'] or '-'} | {describe(s['worst'], kinds.get(s['worst_deck']))} | "
                      f"{s['cpu_s']:.0f} |")
     lines += ["", f"Adopted: {chosen or 'none, no candidate finished every run within the rule'}", ""]
+    lines += ["Last point of the decks whose fine reference ran at the first point alone, against the tightest "
+              "candidate that finished", "", "| abstol (A) | largest share of the bound | deck | move |",
+              "|---|---|---|---|"]
+    for s in summaries:
+        worst = s["spread_worst"]
+        against = f" against {worst[5]}" if worst else ""
+        lines.append(f"| {s['abstol']} | {shown(s['spread_share'])} | {s['spread_deck'] or '-'} | "
+                     f"{describe(worst[:5] if worst else None, 'timing')}{against} |")
+    lines.append("")
 
     at = {}
     for row in deck_rows:
@@ -283,7 +324,13 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--rows", type=Path, help="write the report again from a rows.json of an earlier run")
+    parser.add_argument("--cached", action="store_true",
+                        help="report from the run cache alone; a deck run without a result counts as not run")
     arguments = parser.parse_args(argv)
+    global CACHED_ONLY, OUT
+    CACHED_ONLY = arguments.cached
+    if CACHED_ONLY:
+        OUT = OUT / "cached"
 
     if arguments.rows:
         saved = json.loads(arguments.rows.read_text())

@@ -79,13 +79,20 @@ def test_charge_move_in_femtofarads():
 
 # RUNS
 
-def test_a_crawl_is_a_crawled_run(monkeypatch):
+def test_a_crawl_is_a_crawled_run_and_is_not_run_again(monkeypatch, tmp_path):
+    calls = []
+
     def crawl(*arguments, **keywords):
+        calls.append(1)
         raise runner.SimulationError("deck timing_x failed in ngspice (exit 0): tran simulation interrupted\nlog: x")
     monkeypatch.setattr(runner, "simulate", crawl)
+    monkeypatch.setattr(tolerance, "deck_key", lambda spec, transform=None: "k" + spec["name"])
+    monkeypatch.setattr(tolerance, "FAILED", tmp_path)
     record = tolerance.run(timing_spec(), "unused")
     assert record["status"] == "crawled"
     assert record["points"] == {}
+    assert tolerance.run(timing_spec(), "unused") == record
+    assert len(calls) == 1
 
 
 def test_fine_reference_passes_over_a_tolerance_whose_deck_did_not_finish(monkeypatch):
@@ -175,7 +182,7 @@ def test_report_adopts_the_candidate_that_finishes_within_the_rule(tmp_path, mon
     rows = [deck_row(["crawled", "finished", "finished", "finished"], [None, 0.8, 0.3, 1.2])]
     assert tolerance.report(solves, rows) == 0
     text = capsys.readouterr().out
-    assert "Adopted: 1e-10" in text
+    assert "Adopted by the rule: 1e-10" in text
     assert "MISS run tt/NAND3xp33_ASAP7_75t_R/timing_Y_A_rise_B1C1 at 1e-12: crawled" in text
     assert "MISS figure tt/NAND3xp33_ASAP7_75t_R/timing_Y_A_rise_B1C1 at 1e-9" in text
 
@@ -186,8 +193,37 @@ def test_report_with_a_failed_vector_adopts_nothing(tmp_path, monkeypatch, capsy
     rows = [deck_row(["finished"] * 4, [0.1, 0.1, 0.1, 0.1])]
     assert tolerance.report(solves, rows) == 1
     text = capsys.readouterr().out
-    assert "Adopted: none" in text
+    assert "Adopted by the rule: none" in text
+    assert "Within the rule past those decks: none" in text
     assert "MISS state tt/NAND3xp33_ASAP7_75t_R/100 at 1e-12: op failed" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decks_outside_at_every_candidate_are_kept_apart(order, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tolerance, "OUT", tmp_path)
+    solves = [solve_row(abstol) for abstol in tolerance.CANDIDATES]
+    common = deck_row(["finished"] * 4, [2.70, 2.74, 2.74, 2.75])
+    other = dict(deck_row(["finished"] * 4, [0.5, 0.8, 0.3, 0.9][::order]), deck="timing_Y_B_rise_A1C1")
+    rows = [common, other]
+    assert tolerance.common_misses(rows) == {("tt", "NAND3xp33_ASAP7_75t_R", "timing_Y_A_rise_B1C1")}
+    summaries = [tolerance.summarise(abstol, solves, rows) for abstol in tolerance.CANDIDATES]
+    assert tolerance.pick(summaries) is None
+    assert tolerance.pick_past_common_misses(summaries) == ("1e-10" if order == 1 else "1e-11")
+    assert tolerance.report(solves, rows) == 0
+    text = capsys.readouterr().out
+    assert "Decks outside the rule at every candidate compared on them: 1" in text
+    assert "2.74 of the bound (outside at every candidate)" in text
+
+
+def test_a_deck_outside_at_one_candidate_only_rules_that_candidate_out():
+    solves = [solve_row(abstol) for abstol in tolerance.CANDIDATES]
+    rows = [deck_row(["finished"] * 4, [0.5, 0.4, 1.01, 0.9])]
+    assert tolerance.common_misses(rows) == set()
+    summaries = [tolerance.summarise(abstol, solves, rows) for abstol in tolerance.CANDIDATES]
+    assert tolerance.pick(summaries) == "1e-11"
+    rows = [deck_row(["finished"] * 4, [1.5, 1.4, 1.01, 0.9])]
+    summaries = [tolerance.summarise(abstol, solves, rows) for abstol in tolerance.CANDIDATES]
+    assert tolerance.pick(summaries) == "1e-9"
 
 
 def test_report_without_a_reference_adopts_nothing(tmp_path, monkeypatch, capsys):

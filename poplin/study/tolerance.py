@@ -12,6 +12,7 @@ from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner, settings
 
 OUT = Path("build") / "study" / "tolerance"
+FAILED = OUT / "failed"  # failed and crawled runs by deck key
 CACHED_ONLY = False      # a report from the run cache alone counts a run without a result as not run
 CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
 # Current tolerances tried, tightest first. The fine reference tries them in the same order.
@@ -34,23 +35,35 @@ def cpu_now():
 
 def run(spec, folder, transform=None):
     """One deck through the cache: status, first error line, points and the CPU seconds of the
-    run that made the result (kept with a cached result)."""
+    run that made the result (kept with a cached result). The run cache keeps only finished runs,
+    so a failed or crawled run is kept under the study's own folder by the same key and is not run
+    again."""
     before = cpu_now()
+    key = deck_key(spec, transform)
+    failed = FAILED / f"{key}.json"
+    if failed.is_file():
+        return json.loads(failed.read_text())
     if CACHED_ONLY:
-        text = runner.rendered(spec, ".")[0]
-        record = cache().get(runner.deck_key(transform(text) if transform else text))
+        record = cache().get(key)
         if record is None or runner.incomplete(record["points"], spec, WANTED[spec["kind"]]):
             return {"status": "not run", "error": "no result in the cache", "points": {}, "cpu_s": 0.0}
     try:
         points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]], transform=transform)
     except runner.SimulationError as error:
-        text = str(error)
-        status = "crawled" if "interrupted" in text.lower() else "failed"
-        return {"status": status, "error": text.splitlines()[0], "points": {}, "cpu_s": cpu_now() - before}
-    text = runner.rendered(spec, ".")[0]
-    record = cache().get(runner.deck_key(transform(text) if transform else text)) or {}
+        message = str(error)
+        status = "crawled" if "interrupted" in message.lower() else "failed"
+        result = {"status": status, "error": message.splitlines()[0], "points": {}, "cpu_s": cpu_now() - before}
+        failed.parent.mkdir(parents=True, exist_ok=True)
+        failed.write_text(json.dumps(result, indent=1) + "\n")
+        return result
+    record = cache().get(key) or {}
     return {"status": "finished", "error": None, "points": {str(k): v for k, v in points.items()},
             "cpu_s": record.get("cpu_s", cpu_now() - before)}
+
+
+def deck_key(spec, transform=None):
+    text = runner.rendered(spec, ".")[0]
+    return runner.deck_key(transform(text) if transform else text)
 
 
 def fine_transform(abstol):
@@ -152,13 +165,13 @@ def worst_move(spec, points, reference):
 
 
 def deck_row(spec, coarse, fine):
-    """Each candidate against the fine reference, and where the reference has the first point alone,
-    at the last point against the tightest candidate that finished (the spread)."""
+    """Each candidate against the fine reference, and at every point against the tightest candidate
+    that finished (the spread), which is the move the tolerance alone makes. Where the fine reference
+    has the first point alone, the spread is the only comparison at the last point."""
     row = {"cell": spec["cell"]["name"], "corner": spec["corner"], "deck": spec["name"], "kind": spec["kind"],
            "fine_at": fine.get("ran_at"), "fine_notes": fine.get("notes", []), "fine_cpu_s": fine["cpu_s"],
            "first_point_only": first_point_only(spec), "candidates": {}}
     finished = [abstol for abstol in CANDIDATES if coarse[abstol]["status"] == "finished"]
-    last = str(spec["points"][-1]["id"])
     for abstol in CANDIDATES:
         run_record = coarse[abstol]
         entry = {"status": run_record["status"], "error": run_record["error"], "cpu_s": run_record["cpu_s"],
@@ -166,21 +179,35 @@ def deck_row(spec, coarse, fine):
         if run_record["status"] == "finished" and fine["status"] == "finished":
             share, *worst = worst_move(spec, run_record["points"], fine["points"])
             entry.update(share=share, worst=worst)
-        if row["first_point_only"] and run_record["status"] == "finished":
-            tightest = coarse[finished[0]]["points"]
-            spread, *worst = worst_move(spec, {last: run_record["points"][last]}, {last: tightest[last]})
+        if run_record["status"] == "finished":
+            spread, *worst = worst_move(spec, run_record["points"], coarse[finished[0]]["points"])
             entry.update(spread=spread, spread_worst=[*worst, finished[0]])
         row["candidates"][abstol] = entry
     return row
 
 
+def common_misses(deck_rows):
+    """Decks outside the rule at every candidate that was compared on them. The tolerance does not
+    put these outside, so they are misses of the deck's other settings."""
+    found = set()
+    for row in deck_rows:
+        shares = [entry["share"] for entry in row["candidates"].values() if entry["share"] is not None]
+        if shares and min(shares) > 1.0:
+            found.add((row["corner"], row["cell"], row["deck"]))
+    return found
+
+
 def summarise(abstol, solves, deck_rows):
-    """Counts and the worst figure of one candidate over every cell and corner."""
+    """Counts and the worst figure of one candidate over every cell and corner, over all decks and over
+    the decks that some candidate brings within the rule."""
     mine = [solve for solve in solves if solve["abstol"] == abstol]
     vectors = [record for solve in mine for record in solve["states"].values()]
     entries = [(row, row["candidates"][abstol]) for row in deck_rows]
     compared = [(row, entry) for row, entry in entries if entry["share"] is not None]
     worst = max(compared, key=lambda pair: pair[1]["share"], default=None)
+    common = common_misses(deck_rows)
+    own = [(row, entry) for row, entry in compared if (row["corner"], row["cell"], row["deck"]) not in common]
+    worst_own = max(own, key=lambda pair: pair[1]["share"], default=None)
     summary = {
         "abstol": abstol,
         "walks": len(mine), "walks_finished": sum(solve["walk"] == "finished" for solve in mine),
@@ -192,6 +219,10 @@ def summarise(abstol, solves, deck_rows):
         "worst_share": worst[1]["share"] if worst else None,
         "worst_deck": f"{worst[0]['corner']}/{worst[0]['cell']}/{worst[0]['deck']}" if worst else None,
         "worst": worst[1]["worst"] if worst else None,
+        "common_misses": len(common),
+        "worst_share_own": worst_own[1]["share"] if worst_own else None,
+        "worst_deck_own": f"{worst_own[0]['corner']}/{worst_own[0]['cell']}/{worst_own[0]['deck']}" if worst_own else None,
+        "worst_own": worst_own[1]["worst"] if worst_own else None,
         "cpu_s": sum(entry["cpu_s"] for _, entry in entries)
         + sum(solve["walk_cpu_s"] + solve["states_cpu_s"] for solve in mine),
     }
@@ -214,6 +245,16 @@ def pick(summaries):
     if not eligible:
         return None
     return min(eligible, key=lambda s: (s["worst_share"], float(s["abstol"])))["abstol"]
+
+
+def pick_past_common_misses(summaries):
+    """As pick, with the worst share taken over the decks that some candidate brings within the rule,
+    for a study where every candidate misses the same decks; None when no candidate qualifies."""
+    eligible = [s for s in summaries if s["complete"] and s["worst_share_own"] is not None
+                and s["worst_share_own"] <= 1.0]
+    if not eligible:
+        return None
+    return min(eligible, key=lambda s: (s["worst_share_own"], float(s["abstol"])))["abstol"]
 
 
 # REPORT
@@ -244,6 +285,7 @@ def describe(worst, kind):
 def report(solves, deck_rows):
     summaries = [summarise(abstol, solves, deck_rows) for abstol in CANDIDATES]
     chosen = pick(summaries)
+    past = pick_past_common_misses(summaries)
     kinds = {f"{row['corner']}/{row['cell']}/{row['deck']}": row["kind"] for row in deck_rows}
     lines = ["| abstol (A) | walks finished | vectors solved | decks finished | crawled | without a state | "
              "figures within the rule | worst share of the bound | worst deck | worst move | CPU s |",
@@ -254,15 +296,20 @@ def report(solves, deck_rows):
                      f"{s['decks_without_state']} | {s['within']} of {s['compared']} | {shown(s['worst_share'])} | "
                      f"{s['worst_deck'] or '-'} | {describe(s['worst'], kinds.get(s['worst_deck']))} | "
                      f"{s['cpu_s']:.0f} |")
-    lines += ["", f"Adopted: {chosen or 'none, no candidate finished every run within the rule'}", ""]
-    lines += ["Last point of the decks whose fine reference ran at the first point alone, against the tightest "
-              "candidate that finished", "", "| abstol (A) | largest share of the bound | deck | move |",
-              "|---|---|---|---|"]
+    lines += ["", f"Adopted by the rule: {chosen or 'none, no candidate finished every run within the rule'}", "",
+              f"Decks outside the rule at every candidate compared on them: {summaries[0]['common_misses']}", "",
+              "| abstol (A) | worst share over the other decks | deck | move |", "|---|---|---|---|"]
+    for s in summaries:
+        lines.append(f"| {s['abstol']} | {shown(s['worst_share_own'])} | {s['worst_deck_own'] or '-'} | "
+                     f"{describe(s['worst_own'], kinds.get(s['worst_deck_own']))} |")
+    lines += ["", f"Within the rule past those decks: {past or 'none'}", ""]
+    lines += ["Largest move of any figure against the tightest candidate that finished the deck", "",
+              "| abstol (A) | largest share of the bound | deck | move |", "|---|---|---|---|"]
     for s in summaries:
         worst = s["spread_worst"]
         against = f" against {worst[5]}" if worst else ""
         lines.append(f"| {s['abstol']} | {shown(s['spread_share'])} | {s['spread_deck'] or '-'} | "
-                     f"{describe(worst[:5] if worst else None, 'timing')}{against} |")
+                     f"{describe(worst[:5] if worst else None, kinds.get(s['spread_deck']))}{against} |")
     lines.append("")
 
     at = {}
@@ -294,21 +341,23 @@ def report(solves, deck_rows):
             if record["error"]:
                 lines.append(f"MISS state {solve['corner']}/{solve['cell']}/{key} at {solve['abstol']}: "
                              f"{record['error']}")
+    common = common_misses(deck_rows)
     for row in deck_rows:
         name = f"{row['corner']}/{row['cell']}/{row['deck']}"
+        every = " (outside at every candidate)" if (row["corner"], row["cell"], row["deck"]) in common else ""
         for abstol, entry in row["candidates"].items():
             if entry["status"] != "finished":
                 lines.append(f"MISS run {name} at {abstol}: {entry['status']}, {entry['error']}")
             elif entry["share"] is not None and entry["share"] > 1.0:
                 lines.append(f"MISS figure {name} at {abstol}: {describe(entry['worst'], row['kind'])}, "
-                             f"{entry['share']:.2f} of the bound")
+                             f"{entry['share']:.2f} of the bound{every}")
         if row["fine_at"] is None:
             lines.append(f"MISS reference {name}: {'; '.join(row['fine_notes'])}")
     text = "\n".join(lines) + "\n"
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "report.md").write_text(text)
     print(text, end="")
-    return 0 if chosen else 1
+    return 0 if chosen or past else 1
 
 
 def save(solves, deck_rows):

@@ -200,6 +200,20 @@ name the step of the plan's order of work that will cover them.
      - A net counts as driven only through a full-swing path: NMOS from a low, PMOS from a high. Nets held
        through a threshold drop are listed with the floating ones.
      - ``tests/test_states.py`` (NAND3xp33 100 and 101, BUFx8, FAx1 000, and a NAND2 case of our own).
+   * - DR25
+     - FAx1_ASAP7_75t_R at tt, vector 010, from the rail start: Newton fails at itl1 100 to 200 with
+       ``abstol`` at ngspice's 1e-12 A and converges in 0.1 CPU-s at 1e-10 A. At 1e-12 A four FAx1 R
+       vectors have no operating point and FAx1 decks crawl to their point limit.
+     - high
+     - The current tolerance is a setting of its own, measured on every timing and capacitance deck of the
+       six R cells at three corners, first and last points, at 1e-12, 1e-11, 1e-10 and 1e-9 A against the
+       fine reference. 1e-11 A is adopted on every deck kind. At 1e-11, 1e-10 and 1e-9 A every vector
+       solves and every deck finishes, and every figure lies within the rule but those of four FAx1 decks at
+       ss, which miss at every candidate and stand in ``signoff/pending``.
+     - ``make tolerance``; ``tests/test_tolerance.py``; ``tests/test_convergence.py`` (the tolerance on
+       every deck kind, and the stalled state that fails by name at 1e-12 A converges without a recipe at
+       the adopted one); ``tests/test_states.py`` (FAx1 tt vector 001); ``doc/simulation_settings.md``
+       (Current tolerance).
    * - S1
      - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two
        falling receiver tables are exchanged, and no planned check would see it.

@@ -12,6 +12,7 @@ from poplin.spice.runner import SimulationError
 from test_deck import MODEL, NETLIST, make_spec
 
 ADOPTED_LINE = "optran 1 1 1 1e-11 2e-09 0"
+OPTIONS_LINE = f".options itl1=100 itl2=50 itl4=10 abstol={deck.ABSTOL}"
 
 
 # SETTINGS IN EVERY DECK KIND
@@ -30,7 +31,7 @@ def control_lines(text):
 def test_recipe_in_cell_decks(kind, extra):
     text = deck.render(make_spec(kind, **extra), NETLIST, MODEL)
     assert control_lines(text)[0] == ADOPTED_LINE
-    assert ".options itl1=100 itl2=50 itl4=10" in text.splitlines()
+    assert OPTIONS_LINE in text.splitlines()
 
 
 def test_recipe_in_walk_and_op():
@@ -44,11 +45,42 @@ def test_recipe_in_walk_and_op():
           "points": [{"id": 0, "settle": 0.0}]}
     text = deck.render(op, NETLIST, MODEL)
     assert control_lines(text)[0] == ADOPTED_LINE and control_lines(text)[2] == "op"
+    assert OPTIONS_LINE in text.splitlines()
+    assert OPTIONS_LINE in deck.render(walk, NETLIST, MODEL).splitlines()
+
+
+def test_tolerance_in_state_and_hold_decks():
+    cell = make_spec("timing")["cell"]
+    state = {"kind": "state", "name": "state_101_free", "cell": cell, "corner": "tt", "vector": [1, 0, 1],
+             "load": 0.36, "recipe": "none", "state": {"start": {}}, "points": [{"id": 0, "settle": 0.0}]}
+    assert OPTIONS_LINE in deck.render(state, NETLIST, MODEL).splitlines()
+    hold = {"kind": "hold", "name": "hold_101", "cell": cell, "corner": "tt", "vector": [1, 0, 1], "load": 0.36,
+            "nodes": ["xdut.n_7_1"], "points": [{"id": 0, "hold_ps": 1000.0}]}
+    assert OPTIONS_LINE in deck.render(hold, NETLIST, MODEL).splitlines()
+
+
+def test_a_later_tolerance_replaces_the_adopted_one_on_the_same_line():
+    text = deck.render(make_spec("timing", output="Y", output_edge="fall", options="abstol=1e-12 reltol=1e-4"),
+                       NETLIST, MODEL)
+    assert ".options itl1=100 itl2=50 itl4=10 abstol=1e-12 reltol=1e-4" in text.splitlines()
+
+
+def test_ngspice_takes_the_tolerance_of_the_options_line(tmp_path):
+    # ngspice keeps the first value of a name repeated on one .options line, so the merged line
+    # must hold each name once for a later value to count.
+    deck_text = "\n".join(["* tolerance", f".options {deck.options_line({'options': 'abstol=3e-11'})}",
+                           "r1 a 0 1k", "v1 a 0 1", ".control", "op", "option", ".endc", ".end", ""])
+    (tmp_path / "t.sp").write_text(deck_text)
+    import subprocess
+    result = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, check=False)
+    assert "abstol      (current) = 3e-11" in result.stdout + result.stderr
 
 
 def test_recipe_in_fine_reference():
     text = settings.fine(deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL))
     assert control_lines(text)[0] == ADOPTED_LINE
+    line = next(line for line in text.splitlines() if line.startswith(".options"))
+    assert line.count("abstol=") == 1 and line.endswith("reltol=1e-5 abstol=1e-12 vntol=1e-8 chgtol=1e-18")
 
 
 def test_recipe_in_timed_path(monkeypatch, tmp_path):
@@ -60,7 +92,7 @@ def test_recipe_in_timed_path(monkeypatch, tmp_path):
     chain = {"top": "t", "instances": [("INVx1_ASAP7_75t_R", "u1", {"A": "a", "Y": "y"})],
              "net_load_ff": {"y": 1.0}}
     lines, _ = paths.chain_deck(chain, "tt", build=tmp_path)
-    assert ".options itl1=100 itl2=50 itl4=10" in lines
+    assert OPTIONS_LINE in lines
 
 
 def test_point_limit_follows_the_longest_transient():
@@ -216,23 +248,26 @@ def write_netlist(tmp_path, text):
 
 
 def test_stalled_state_fails_by_name_without_recipe(tmp_path):
-    # FAx1 R at tt with A on a ramp, B=1 and CI=0: the operating point that once hung for
-    # minutes in ngspice's own transient operating point.
+    # FAx1 R at tt with A on a ramp, B=1 and CI=0: the operating point that once hung for minutes
+    # in ngspice's own transient operating point. At ngspice's own current tolerance of 1e-12 A
+    # its search runs out and fails by name; at the adopted tolerance it converges without a recipe.
     _, cell, netlist = kit_cell("FAx1_ASAP7_75t_R", "tt")
     spec = {"kind": "timing", "name": "timing_CON_A_rise_B1CI0", "cell": cell, "corner": "tt",
             "netlist": write_netlist(tmp_path, netlist), "thresholds": make_spec("timing")["thresholds"],
             "output": "CON", "pin": "A", "edge": "rise", "output_edge": "fall", "side": {"B": 1, "CI": 0},
-            "points": [{"id": 0, "slew": 5.0, "load": 0.72, "settle": 40.0}], "recipe": "none"}
+            "points": [{"id": 0, "slew": 5.0, "load": 0.72, "settle": 40.0}], "recipe": "none",
+            "options": "abstol=1e-12"}
     text = deck.render(spec, spec["netlist"], str(asap7.model_card("tt")))
     with pytest.raises(SimulationError) as caught:
         runner.run_ngspice(text, tmp_path / "none", spec["name"], label="FAx1_ASAP7_75t_R at tt")
     first = str(caught.value).splitlines()[0]
     assert first.startswith("FAx1_ASAP7_75t_R at tt: deck timing_CON_A_rise_B1CI0 failed in ngspice")
 
-    spec["recipe"] = deck.ADOPTED
-    text = deck.render(spec, spec["netlist"], str(asap7.model_card("tt")))
-    values = runner.run_ngspice(text, tmp_path / "adopted", spec["name"])
-    assert values[0]["delay"] > 0 and values[0]["transition"] > 0
+    for name, options in (("adopted", "abstol=1e-12"), ("tolerance", "")):
+        recipe = deck.ADOPTED if name == "adopted" else "none"
+        text = deck.render(dict(spec, recipe=recipe, options=options), spec["netlist"], str(asap7.model_card("tt")))
+        values = runner.run_ngspice(text, tmp_path / name, spec["name"])
+        assert values[0]["delay"] > 0 and values[0]["transition"] > 0
 
 
 @pytest.mark.parametrize("target", ["tt/NAND3xp33_ASAP7_75t_L", "ff/AOI22xp5_ASAP7_75t_R",

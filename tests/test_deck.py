@@ -134,7 +134,7 @@ def test_timing_deck_window():
 def test_options_hold_search_limits():
     text = deck.render(make_spec("timing", output="Y", output_edge="fall", options="gmin=1e-15"),
                        NETLIST, MODEL)
-    assert lines_of(text, ".options") == [".options itl1=100 itl2=50 itl4=10 gmin=1e-15"]
+    assert lines_of(text, ".options") == [f".options itl1=100 itl2=50 itl4=10 abstol={deck.ABSTOL} gmin=1e-15"]
 
 
 # CAPACITANCE DECKS

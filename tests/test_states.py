@@ -360,3 +360,19 @@ def test_study_fails_a_proof_run_that_crawls_to_its_point_limit(tmp_path, monkey
     text = capsys.readouterr().out
     assert "MISS run tt/NAND3xp33_ASAP7_75t_R/second" in text and "interrupted" in text
     assert "1 of 2 deck states proven" in text
+
+
+def test_fax1_vector_001_solves_at_the_adopted_tolerance(tmp_path):
+    """FAx1 R at tt, vector 001: Newton, dynamic gmin and source stepping all failed from one start
+    with ngspice's 1e-12 A, and every start converges at the adopted tolerance."""
+    view, circuit = kit_circuit("FAx1_ASAP7_75t_R")
+    netlist = tmp_path / "fax1.sp"
+    netlist.write_text(view.netlist)
+    cell = planning.cell_dict(view)
+    failed = states.vector_state(cell, circuit, "tt", str(netlist), 0.72, [0, 0, 1], tmp_path / "old", None,
+                                 options="abstol=1e-12")
+    assert failed["error"] is not None
+    record = states.vector_state(cell, circuit, "tt", str(netlist), 0.72, [0, 0, 1], tmp_path / "new", None)
+    assert record["error"] is None
+    assert record["solves"] == len(states.starts(record["listed"]))
+    assert record["search"]["stepped"] == 0 and 0 < record["search"]["newton"] < 100

@@ -18,9 +18,16 @@ SERIES_R = 1e10
 # The operating point is searched by Newton (itl1 iterations), then ngspice's dynamic gmin
 # stepping and Gillespie's source stepping (steps of itl2 iterations each), then a transient
 # operating point when the recipe names one. Every time point of a transient gets itl4
-# iterations. ngspice's own transient operating point runs 10 us in 100 ns steps, which kept
-# one FAx1 deck busy for more than nine minutes, so every deck names its own or none.
-SEARCH_OPTIONS = "itl1=100 itl2=50 itl4=10"
+# iterations. ngspice raises any of these counts below 100 to 100 (NIiter), so itl2 and itl4
+# bound at 100, while itl2 still sets the thresholds at which a gmin or source step grows or
+# shrinks. ngspice's own transient operating point runs 10 us in 100 ns steps, which kept one
+# FAx1 deck busy for more than nine minutes, so every deck names its own or none.
+#
+# Newton meets the current test only once every node's current is under abstol. At ngspice's
+# 1e-12 A it did not on FAx1's nodes that only leakage holds, where operating points failed and
+# transients crawled to their point limit, so the current tolerance is a measured setting.
+ABSTOL = "1e-11"
+SEARCH_OPTIONS = f"itl1=100 itl2=50 itl4=10 abstol={ABSTOL}"
 INITIAL_NEWTON = 1       # optran's first three fields: Newton first, dynamic gmin, Gillespie
 GMIN_STEPPING = 1
 SOURCE_STEPPING = 1

@@ -71,7 +71,9 @@ fails the run. Grids are in `cells/asap7.toml`.
 Every deck takes its operating-point search and convergence recipe from one place (`deck.ADOPTED`):
 Newton, then ngspice's dynamic gmin and source stepping, then a transient operating point of 10 ps steps
 for 2 ns, and every transient is interrupted after ten times the time points its window needs at its
-largest step. A search that runs out fails the run with the deck's name and the log's tail. `make convergence`
+largest step. The current tolerance is 1e-11 A (`deck.ABSTOL`) on every deck kind. At ngspice's own
+1e-12 A, Newton did not meet the current test on FAx1's nodes that only leakage holds, and `make tolerance`
+measures each candidate against a fine reference (`doc/simulation_settings.md`, Current tolerance). A search that runs out fails the run with the deck's name and the log's tail. `make convergence`
 runs the convergence study behind that choice, on every cell of the cell list in R, L and SL at every
 corner. It is a design measurement, not part of CI, and its figures are in `doc/simulation_settings.md`.
 

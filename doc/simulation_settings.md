@@ -13,6 +13,7 @@ which bounds every transient of the deck.
 | Newton iterations of the operating point (`itl1`) | 100 |
 | iterations of each gmin or source step (`itl2`) | 50 |
 | iterations of each time point (`itl4`) | 10 |
+| current tolerance (`abstol`) | 1e-11 A, chosen by the tolerance study below |
 | gmin stepping | ngspice's dynamic stepping (`optran` field 2 = 1), which ends when its step factor falls below 1.00005 |
 | source stepping | Gillespie's stepping (`optran` field 3 = 1), which ends when its raise becomes too small |
 | transient operating point | 10 ps steps for 2 ns, supplies not ramped (`optran 1 1 1 1e-11 2e-09 0`) |
@@ -142,6 +143,84 @@ capacitance moves against the settled references were measured with edges that s
 flow's. A rebuild of the sample before the fix moved 1,751 charges by up to 0.14 %, and after it none.
 `tests/test_deck.py` now checks that every point starts its edge at the same time.
 
+## Current tolerance
+
+Newton accepts a time point or an operating point only once every node's current is within `abstol` (and
+`reltol` of the largest current), and ngspice's default is 1e-12 A. FAx1's internal nodes that only leakage
+holds did not meet that test on this BSIM-CMG build, so four FAx1 R vectors had no operating point and
+several decks crawled to their point limit (DR25). The current tolerance is therefore a setting like the
+step ceiling, taken on measurement. `make tolerance` (`python3 -m poplin.study.tolerance`) runs, for each
+candidate, the function walk and the static states of the six R cells at tt, ss and ff, and every timing
+and capacitance deck at its first and last grid point from that candidate's own static states. Each deck is
+compared with a fine reference with the study's rule (0.2 % or 0.1 ps for delay and transition, 0.2 % or
+0.001 fF for charge). The fine reference keeps its tenth of the step and `reltol=1e-5 vntol=1e-8
+chgtol=1e-18`, and tries the candidates from the tightest: it runs at the tightest at which the deck's own
+run finished, and at the next where it fails there.
+
+The figures below come from `python3 -m poplin.study.tolerance --jobs 8` at commit 552efc7 (report in
+`build/study/tolerance/report.md`), on 8 cores.
+
+| abstol (A) | vectors solved | decks finished | crawled | without a state | figures within the rule | worst share of the bound | worst share past the four decks below | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| 1e-12 | 134 of 138 | 664 of 702 | 6 | 32 | 657 of 664 | 2.88 | 2.88 | 3,084 |
+| 1e-11 | 138 of 138 | 702 of 702 | 0 | 0 | 698 of 702 | 2.74 | 0.998 | 915 |
+| 1e-10 | 138 of 138 | 702 of 702 | 0 | 0 | 698 of 702 | 2.74 | 0.998 | 896 |
+| 1e-9 | 138 of 138 | 702 of 702 | 0 | 0 | 698 of 702 | 2.74 | 0.998 | 880 |
+
+Every walk finished at every candidate with the flow's truth table. At 1e-12 A the four vectors of DR25 fail
+(FAx1 tt 001, 010, 011 and ff 010), so 32 decks have no state, and six FAx1 capacitance decks at ss and ff
+crawl to their point limit. Its worst figure is the SN delay of FAx1 at ff, CI rising with A=B=0, at the
+first point, 0.288 ps (3.0 %) below the fine reference, which ran at 1e-11 A there because its run at
+1e-12 A crawled.
+
+No candidate meets the rule on every figure. Four FAx1 decks at ss, all of vector 001 (A or B rising into
+CON and SN), miss at every candidate by 2.15 to 2.74 times the bound at the first point, with our delays
+0.21 to 0.28 ps (0.4 to 1.2 %) above the reference, and the four candidates within 0.03 of the bound of
+each other. A probe of `timing_CON_B_rise_A0CI1` at its first point, from a script outside the repository,
+put the cause in the reference rather than in the candidates.
+
+| settings | delay (ps) |
+|---|---|
+| the deck at 1e-12, 1e-11 or 1e-10 A, or with its step divided by ten, by 3.1, with `reltol=1e-5`, with `vntol=1e-8 chgtol=1e-18` or with Gear's method | 22.310 to 22.317 |
+| the fine reference at 1e-11 or 1e-10 A | 22.317 |
+| the deck's step, 1e-12 A and `reltol=1e-5` | 22.213 |
+| the deck's step, 1e-12 A and the fine reference's `reltol`, `vntol` and `chgtol` | 22.044 |
+| the fine reference at 1e-12 A | 22.043 |
+
+The figure moves only where 1e-12 A and the tight voltage and charge tolerances come together, and the step
+does not move it. The fine reference at 1e-13 A had not finished after 790 CPU-s and was stopped, so which
+value is converged is not decided. These four decks stand in `signoff/pending`.
+
+Past those four decks, 1e-11, 1e-10 and 1e-9 A give the same worst figure, the second-half charge of FAx1
+`cap_A_rise_switching_B0CI1` at ss at the first point, 0.998 of the bound. The study picks the least worst
+figure and the tighter tolerance on a tie, so 1e-11 A is adopted for every deck kind (`deck.ABSTOL`). The
+state solves take it too, and their refinement rungs tighten `reltol` alone.
+
+The fine reference ran at 1e-12 A on 645 decks and at 1e-11 A on 57, all FAx1. On 32 of those the deck has
+no state at 1e-12 A, on six the deck's own run crawled there, and on 13 timing decks the fine run itself
+crawled at 1e-12 A. On six capacitance decks at ss and ff the fine run at 1e-12 A was stopped by hand after
+384 to 473 CPU-s, its memory already several times what its window needs. So on these 57 decks the
+reference shares the current tolerance of the adopted value, and it cannot show an error that the current
+tolerance makes there. The fine reference of FAx1's timing decks ran at the first point alone, because at
+the last point (320 ps, 92.16 fF) it took 300 to over 1,000 CPU-s a deck in a first run and needed window
+growths there. Those last points are compared between candidates only, and they agree within 0.005 of the
+bound.
+
+CPU per point of the first and last grid points, every deck of each cell (ngspice CPU of the finished runs
+divided by two points):
+
+| cell | tt, 1e-12 | tt, 1e-11 | ss, 1e-12 | ss, 1e-11 | ff, 1e-12 | ff, 1e-11 |
+|---|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | 0.15 | 0.14 | 0.22 | 0.21 | 0.16 | 0.15 |
+| BUFx8_ASAP7_75t_R | 0.46 | 0.48 | 0.48 | 0.47 | 0.44 | 0.44 |
+| AOI22xp5_ASAP7_75t_R | 0.19 | 0.18 | 0.25 | 0.24 | 0.20 | 0.19 |
+| XOR2xp5_ASAP7_75t_R | 0.23 | 0.23 | 0.36 | 0.35 | 0.19 | 0.18 |
+| MAJIxp5_ASAP7_75t_R | 0.22 | 0.20 | 0.34 | 0.31 | 0.23 | 0.21 |
+| FAx1_ASAP7_75t_R | 1.93 | 1.66 | 2.81 | 2.11 | 1.78 | 1.32 |
+
+The 1e-12 column counts the decks that finished and leaves out the crawls. FAx1 stays above the 0.3 s a
+point that step 3c aims at, by 4 to 7 times at these two points.
+
 ## Static states
 
 A table assumes that the cell has held its input vector indefinitely, so every deck starts from the DC
@@ -163,8 +242,8 @@ no pair of earlier vectors is needed to bracket them (DR20). Each solve runs New
 stepping and Gillespie's source stepping, and no transient operating point. A log that shows a transient
 operating point fails the solve, because a transient from zero does not reach the static state (DR18). Where the solve fails from the
 rail start, it is tried once more with the driven nets left to ngspice's own first guess. Each solution is
-then solved again from itself, first with `reltol=1e-4 abstol=1e-10` and then with `reltol=1e-5
-abstol=1e-10`, which tighten the voltage test and ease the current test. Where a rung does not converge,
+then solved again from itself, first with `reltol=1e-4` and then with `reltol=1e-5`, which tighten the
+voltage test at the adopted current tolerance. Where a rung does not converge,
 the solution before it stands. The free solution is saved in `build/plan/CORNER/CELL/states.json`, together
 with the solution of another start that lies farthest from it (the alternate).
 
@@ -248,6 +327,36 @@ own search gives 434.25 ps, as DR18 found.
 
 The dynamic gmin and source stepping of these solves end by their factor floors, as in the recipe study.
 The study did not count their steps, so that row stays in `signoff/pending`.
+
+### FAx1 vector 111
+
+FAx1 R misses the proof in state 111 at tt and ff, where the solutions from different starts lie up to
+3.6 mV (tt) and 14.4 mV (ff) apart on N_8_1. Probes at abstol 1e-10 and 1e-11 A, run from scripts outside
+the repository on the kit netlist, show one DC state that Newton cannot resolve in double precision, not two
+states.
+
+- The PM_ network of net 8 holds a 10 uOhm resistor (r19). At 0.68 V its matrix entry is near 68 kA, whose
+  rounding step is 14.55 pA, and with N_8_1 held by a source its current reads only in steps of that size
+  over a 5 mV sweep. The listed nets are held by 0.44 to 6.8 nS at tt and 0.12 to 2.3 nS at ff, so one step
+  is about 7 mV at tt and 17 mV at ff on N_8_1.
+- Refinement at `reltol=1e-6` and `1e-7` (`vntol=1e-9`) from every solution failed in all 208 solves, and the
+  existing rungs failed from every start but one (ff, 1e-10 A).
+- With r19 raised to 0.031 Ohm, the KCL residual on N_8_1 at each solution (0.36 to 7.6 pA at tt, 0.65 to
+  10.0 pA at ff) divided by the Jacobian gives back that solution's distance from the state (2.609 mV against
+  2.610 mV measured), and every eigenvalue of the Jacobian is positive.
+- With every source moved down by VDD, so that the nets near VDD sit near 0 V, and r19 at 0.031 Ohm, the 13
+  starts meet within 3.5 to 21 uV at tt and 16 to 145 uV at ff, and a 10 us pseudo-transient from the two
+  farthest starts ends within 0.06 mV of them.
+- A 10 us pseudo-transient on the kit netlist, inputs held, ends at a common point from every start, but
+  5.5 mV (tt) and 18 mV (ff) from that state, and the end point moves with the step (725.7 mV at a 0.5 ns
+  step, 750 to 756 mV at 2 ns, at ff).
+
+On `cap_A_fall_switching_B1CI1` at ff, first and last points, the saved and alternate states give 0.96 of
+the bound at 1e-12 A and 0.70 at 1e-10 A. The two farthest starts give 0.056 with r19 at 0.031 Ohm, and
+0.010 with the reference at VDD as well. The current tolerance therefore does not cure this vector. A state
+solve that floors resistors below 1 mOhm and solves nets near VDD with the reference at VDD took about
+5 CPU-s per vector and corner in the probes, against 10 to 13 CPU-s today. It is not built, and the ss
+corner, the other vectors and the other proof decks were not probed.
 
 ### NAND3xp33 and BUFx8 from static states
 
@@ -428,9 +537,10 @@ Each timing deck covers one arc, side state and input edge. It loads the models 
 runs one `tran` per slew and load point. `deck.transient()` sets the step limit tmax to
 max(0.05 ps, min(full ramp / 20, settle / 100, 0.75 ps)), the print step to a tenth of tmax
 and the window to the end of the input ramp plus the settle time. The 0.75 ps ceiling was
-added after the first measurement below, which failed without it. The options line holds only the
-iteration bounds in `deck.SEARCH_LIMITS`, so ngspice runs with its default tolerances and
-trapezoidal integration. A point whose output has not finished inside the window is run
+added after the first measurement below, which failed without it. The options line holds the
+iteration bounds and the current tolerance in `deck.SEARCH_OPTIONS`, so ngspice runs with its
+default voltage and charge tolerances and trapezoidal integration. The measurements in this section
+were made before the current tolerance was set, at ngspice's 1e-12 A. A point whose output has not finished inside the window is run
 again with the window grown fourfold, up to three times.
 
 ## Reference and bound
@@ -447,7 +557,7 @@ a tenth of our step limit and print step, and the options line gains tighter tol
 | tmax | max(0.05 ps, min(full ramp / 20, settle / 100, 0.75 ps)) | a tenth of ours |
 | tstep | tmax / 10 | a tenth of ours |
 | reltol | 1e-3 (default) | 1e-5 |
-| abstol | 1e-12 (default) | 1e-12 |
+| abstol | 1e-12 (default) at the time of this run, 1e-11 now | 1e-12 |
 | vntol | 1e-6 (default) | 1e-8 |
 | chgtol | 1e-14 (default) | 1e-18 |
 | method | trap (default) | trap |

@@ -288,7 +288,7 @@ def report(solves, deck_rows):
     past = pick_past_common_misses(summaries)
     kinds = {f"{row['corner']}/{row['cell']}/{row['deck']}": row["kind"] for row in deck_rows}
     lines = ["| abstol (A) | walks finished | vectors solved | decks finished | crawled | without a state | "
-             "figures within the rule | worst share of the bound | worst deck | worst move | CPU s |",
+             "decks within the rule | worst share of the bound | worst deck | worst move | CPU s |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in summaries:
         lines.append(f"| {s['abstol']} | {s['walks_finished']} of {s['walks']} | {s['vectors_solved']} of "

@@ -160,15 +160,15 @@ run finished, and at the next where it fails there.
 The figures below come from `python3 -m poplin.study.tolerance --jobs 8` at commit 552efc7 (report in
 `build/study/tolerance/report.md`), on 8 cores.
 
-| abstol (A) | vectors solved | decks finished | crawled | without a state | figures within the rule | worst share of the bound | worst share past the four decks below | CPU s |
+| abstol (A) | vectors solved | decks finished | crawled | without a state | decks within the rule | worst share of the bound | worst share past the four decks below | CPU s |
 |---|---|---|---|---|---|---|---|---|
 | 1e-12 | 134 of 138 | 664 of 702 | 6 | 32 | 657 of 664 | 2.88 | 2.88 | 3,084 |
 | 1e-11 | 138 of 138 | 702 of 702 | 0 | 0 | 698 of 702 | 2.74 | 0.998 | 915 |
 | 1e-10 | 138 of 138 | 702 of 702 | 0 | 0 | 698 of 702 | 2.74 | 0.998 | 896 |
 | 1e-9 | 138 of 138 | 702 of 702 | 0 | 0 | 698 of 702 | 2.74 | 0.998 | 880 |
 
-Every walk finished at every candidate with the flow's truth table. At 1e-12 A the four vectors of DR25 fail
-(FAx1 tt 001, 010, 011 and ff 010), so 32 decks have no state, and six FAx1 capacitance decks at ss and ff
+Every walk finished at every candidate with the flow's truth table. At 1e-12 A the four vectors that failed
+in the static-state study fail again (FAx1 tt 001, 010, 011 and ff 010), so 32 decks have no state, and six FAx1 capacitance decks at ss and ff
 crawl to their point limit. Its worst figure is the SN delay of FAx1 at ff, CI rising with A=B=0, at the
 first point, 0.288 ps (3.0 %) below the fine reference, which ran at 1e-11 A there because its run at
 1e-12 A crawled.
@@ -181,7 +181,7 @@ put the cause in the reference rather than in the candidates.
 
 | settings | delay (ps) |
 |---|---|
-| the deck at 1e-12, 1e-11 or 1e-10 A, or with its step divided by ten, by 3.1, with `reltol=1e-5`, with `vntol=1e-8 chgtol=1e-18` or with Gear's method | 22.310 to 22.317 |
+| the deck at 1e-12, 1e-11 or 1e-10 A, or at 1e-10 A with its step divided by 3.1 or by ten, with `reltol=1e-5`, with `vntol=1e-8 chgtol=1e-18` or with Gear's method | 22.310 to 22.317 |
 | the fine reference at 1e-11 or 1e-10 A | 22.317 |
 | the deck's step, 1e-12 A and `reltol=1e-5` | 22.213 |
 | the deck's step, 1e-12 A and the fine reference's `reltol`, `vntol` and `chgtol` | 22.044 |
@@ -192,8 +192,9 @@ does not move it. The fine reference at 1e-13 A had not finished after 790 CPU-s
 value is converged is not decided. These four decks stand in `signoff/pending`.
 
 Past those four decks, 1e-11, 1e-10 and 1e-9 A give the same worst figure, the second-half charge of FAx1
-`cap_A_rise_switching_B0CI1` at ss at the first point, 0.998 of the bound. The study picks the least worst
-figure and the tighter tolerance on a tie, so 1e-11 A is adopted for every deck kind (`deck.ABSTOL`). The
+`cap_A_rise_switching_B0CI1` at ss at the first point, 0.998 of the bound. Among the candidates that finish
+every run, the study then takes the least worst figure and the tighter tolerance on a tie. That is 1e-11 A,
+adopted for every deck kind (`deck.ABSTOL`). The
 state solves take it too, and their refinement rungs tighten `reltol` alone.
 
 The fine reference ran at 1e-12 A on 645 decks and at 1e-11 A on 57, all FAx1. On 32 of those the deck has
@@ -203,8 +204,9 @@ crawled at 1e-12 A. On six capacitance decks at ss and ff the fine run at 1e-12 
 reference shares the current tolerance of the adopted value, and it cannot show an error that the current
 tolerance makes there. The fine reference of FAx1's timing decks ran at the first point alone, because at
 the last point (320 ps, 92.16 fF) it took 300 to over 1,000 CPU-s a deck in a first run and needed window
-growths there. Those last points are compared between candidates only, and they agree within 0.005 of the
-bound.
+growths there. Those last points are compared between candidates only. Against 1e-11 A, at both points of
+every deck, 1e-10 A moved no figure by more than 0.13 of the bound and 1e-9 A none by more than 0.20, in a
+pass over the run cache from a script outside the repository.
 
 CPU per point of the first and last grid points, every deck of each cell (ngspice CPU of the finished runs
 divided by two points):
@@ -218,8 +220,16 @@ divided by two points):
 | MAJIxp5_ASAP7_75t_R | 0.22 | 0.20 | 0.34 | 0.31 | 0.23 | 0.21 |
 | FAx1_ASAP7_75t_R | 1.93 | 1.66 | 2.81 | 2.11 | 1.78 | 1.32 |
 
-The 1e-12 column counts the decks that finished and leaves out the crawls. FAx1 stays above the 0.3 s a
-point that step 3c aims at, by 4 to 7 times at these two points.
+The 1e-12 column counts the decks that finished and leaves out the crawls. FAx1 stays above a mean of
+0.3 s a point, the target set for its characterisation, by 4 to 7 times at these two points.
+
+NAND3xp33 R and BUFx8 R were built again at 1e-11 A (`make sample` at commit adec79b) and every value of
+their per-cell libraries compared with the build at commit ab1f91a, from a script outside the repository.
+The largest moves are 0.025 % on a Miller part (NAND3xp33 A `miller_fall_capacitance` at ss, a difference of
+two charges), 0.016 % on a capacitance range, 0.011 % on a receiver table, 0.0064 % on a transition table
+(BUFx8 at tt), 0.0012 % on a delay table and 0.0022 % on `rise_capacitance` and `fall_capacitance`. The kit
+medians of `signoff` went from 2.9109, 3.9401 and 2.1034 % to 2.9109, 3.9384 and 2.1021 % at tt, ss and ff,
+and the pin-capacitance medians of our own check moved by less than 0.001 of a point.
 
 ## Static states
 
@@ -328,6 +338,48 @@ own search gives 434.25 ps, as DR18 found.
 The dynamic gmin and source stepping of these solves end by their factor floors, as in the recipe study.
 The study did not count their steps, so that row stays in `signoff/pending`.
 
+### At the adopted current tolerance
+
+The study was run again at 1e-11 A, with FAx1 L added, by `python3 -m poplin.study.states --cells
+NAND3xp33_ASAP7_75t_R BUFx8_ASAP7_75t_R AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R
+FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L --jobs 4` at commit adec79b, on 8 cores shared with the hold studies.
+
+| figure, six R cells at three corners | at 1e-12 A (commit 98799a7) | at 1e-11 A |
+|---|---|---|
+| vectors solved from every start | 134 of 138 | 138 of 138 |
+| deck states with a listed node | 544 | 576 |
+| proven within a tenth of the bound | 526 | 569 |
+| decks that crawl from the saved or alternate state | 11 | 0 |
+| largest proof share | 0.96 (FAx1 ff, vector 111) | 0.70 (FAx1 ff, vector 111) |
+| moves against the deck's own search over the bound | 6 | 3 |
+| CPU-s of the deck runs | 15,723 | 1,412 |
+
+The seven proofs that still miss are all FAx1 R from vector 111, three at tt (0.12 to 0.20) and four at ff
+(0.17 to 0.70). The three moves over the bound are FAx1 R at tt falling from 111, charges 1.5 to 1.8 % below
+those of the deck's own search. The SN delay of state 000 at ff, which the deck's own search put 4.5 % short
+at 1e-12 A, now agrees with the static state. FAx1 L solves all 24 of its vectors and proves all 180 of its
+deck states (largest share 0.061 at ff), none crawls, and its own search fails on none. The function walk of
+FAx1 L at ff, which crawled from 1.46 ns at 1e-12 A, finishes.
+
+The state solves now print their Newton iterations (`rusage totiter`) and each gmin and source step
+(`set ngdebug`), and `poplin plan` keeps the largest counts of each vector in `states.json`.
+
+| figure, converged solves of the seven cells at three corners | at itl1=100 (2,685 solves) | at itl1=300 (2,736 solves) |
+|---|---|---|
+| largest Newton iterations of a solve without steps | 100 | 293 |
+| solves that went on to gmin stepping | 147 | 105 |
+| largest gmin steps of a solve | 191 (NAND3xp33 ff) | 191 |
+| largest iterations of a solve | 6,550 | 6,750 |
+| source steps | 0 | 0 |
+
+The itl1=300 column comes from a script outside the repository over the same starts. Newton from these
+starts either converges or wanders to its limit, so raising itl1 leaves no margin over the largest count,
+and itl1 stays at 100. ngspice raises any count below 100 to 100 in each Newton search, so `itl2=50` and
+`itl4=10` take 100 iterations too, while itl2 still sets the thresholds at which a gmin step grows or
+shrinks. Every solve that stepped converged by gmin stepping, whose count is bounded by its factor floor
+and not by a stated number. The operating points of the walks and of the decks' own transients were not
+counted.
+
 ### FAx1 vector 111
 
 FAx1 R misses the proof in state 111 at tt and ff, where the solutions from different starts lie up to
@@ -395,35 +447,35 @@ at its first and last grid point after holds of 20, 25, 50 and 100 ns from four 
 are the largest over delay and slew, or over the three charges, against the figures from the static
 state. A start counts as settled when the last doubling (50 to 100 ns) moves no figure by more than the
 bound. It passes when it is settled and lies within the bound after 20 and after 100 ns, and a settled
-start that lies outside is a miss. The figures come from the run of the code of this change on 8 cores
-shared with the history study, with the report written from the run cache
-(`python3 -m poplin.study.holds check --cached`) after the last crawling runs were stopped. The six checks
-took 1,677 (FAx1 ff), 3,858 (tt) and 1,186 (ss) CPU-s and 33 to 35 CPU-s each on NAND3xp33, counting only
-the runs that finished.
+start that lies outside is a miss. The figures come from `python3 -m poplin.study.holds check --jobs 2` at
+commit adec79b, at the adopted current tolerance of 1e-11 A, on 8 cores shared with the static-state study.
+Every hold run and deck finished in the first rung. The checks took 66 (FAx1 ff), 60 (tt) and 156 (ss)
+CPU-s and 23 to 24 CPU-s each on NAND3xp33. At 1e-12 A the same checks had taken 1,186 to 3,858 CPU-s each
+on FAx1, counting only the runs that finished, with one hold run and one deck that crawled in every rung.
 
 | cell, corner, deck | start | point | 20 ns | 100 ns | last doubling | listed nodes off at 100 ns (mV) | verdict |
 |---|---|---|---|---|---|---|---|
 | FAx1 ff, timing_SN_A_rise_B0CI0 | from 101 | 0 | 0.79 | 0.15 | 0.22 | 320 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | from 110 | 0 | 0.78 | 0.15 | 0.22 | 60 | pass |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | from 110 | 0 | 0.78 | 0.14 | 0.22 | 60 | pass |
 | FAx1 ff, timing_SN_A_rise_B0CI0 | 0 V | 0 | 0.74 | 0.13 | 0.21 | 30 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 0 | 0.95 | 1.29 | 0.43 | 715 | miss |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.11 | 21.45 | 21.40 | 320 | not settled |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 0 | 2.02 | 1.29 | 0.44 | 715 | miss |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.11 | 0.02 | 0.03 | 320 | pass |
 | FAx1 ff, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.11 | 0.02 | 0.03 | 60 | pass |
 | FAx1 ff, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.10 | 0.02 | 0.03 | 30 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 55 | - | - | - | - | failed |
+| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.25 | 0.15 | 0.06 | 715 | pass |
 | FAx1 tt, timing_SN_A_rise_B0CI0 | from 101 | 0 | 1.16 | 0.19 | 0.32 | 282 | miss |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | from 110 | 0 | - | - | - | - | failed |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 0 | 3.09 | 0.16 | 2.93 | 23 | not settled |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | VDD | 0 | 2.56 | 1.53 | 0.59 | 647 | miss |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | from 110 | 0 | 1.15 | 0.18 | 0.32 | 42 | miss |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 0 | 1.10 | 0.16 | 0.31 | 23 | miss |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | VDD | 0 | 2.57 | 1.53 | 0.59 | 647 | miss |
 | FAx1 tt, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.13 | 0.02 | 0.04 | 282 | pass |
 | FAx1 tt, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.13 | 0.02 | 0.04 | 42 | pass |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 55 | 21.84 | 0.02 | 26.25 | 23 | not settled |
+| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.13 | 0.02 | 0.04 | 23 | pass |
 | FAx1 tt, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.24 | 0.13 | 0.06 | 647 | pass |
 | FAx1 ss, timing_SN_A_rise_B0CI0 | from 101 | 0 | 0.13 | 0.00 | 0.01 | 29 | pass |
 | FAx1 ss, timing_SN_A_rise_B0CI0 | from 110 | 0 | 0.13 | 0.00 | 0.01 | 1 | pass |
 | FAx1 ss, timing_SN_A_rise_B0CI0 | 0 V | 0 | 0.11 | 0.00 | 0.00 | 1 | pass |
 | FAx1 ss, timing_SN_A_rise_B0CI0 | VDD | 0 | 1.82 | 0.91 | 0.34 | 563 | miss |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.01 | 0.00 | 12.72 | 29 | not settled |
+| FAx1 ss, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.01 | 0.00 | 0.00 | 29 | pass |
 | FAx1 ss, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.01 | 0.00 | 0.00 | 1 | pass |
 | FAx1 ss, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.02 | 0.00 | 0.00 | 1 | pass |
 | FAx1 ss, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.11 | 0.05 | 0.02 | 563 | pass |
@@ -432,7 +484,7 @@ the runs that finished.
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | 0 V | 0 | 0.00 | 0.00 | 0.00 | 11 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | VDD | 0 | 0.00 | 0.00 | 0.00 | 612 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 011 | 12 | 0.02 | 0.00 | 0.00 | 20 | pass |
-| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 110 | 12 | 0.00 | 0.00 | 0.00 | 255 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 110 | 12 | 0.01 | 0.00 | 0.00 | 255 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | 0 V | 12 | 0.00 | 0.00 | 0.00 | 11 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | VDD | 12 | 0.00 | 0.00 | 0.00 | 612 | pass |
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 011 | 0 | 0.98 | 0.33 | 0.26 | 20 | pass |
@@ -443,42 +495,36 @@ the runs that finished.
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 110 | 12 | 0.05 | 0.05 | 0.00 | 255 | pass |
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | 0 V | 12 | 0.00 | 0.00 | 0.00 | 11 | pass |
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | VDD | 12 | 0.03 | 0.04 | 0.00 | 612 | pass |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 0 | 9.54 | 3.36 | 2.46 | 20 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 0 | 41.58 | 39.10 | 1.55 | 255 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 0 | 3.66 | 1.83 | 0.94 | 11 | miss |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 0 | 9.54 | 3.35 | 2.46 | 20 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 0 | 41.59 | 39.10 | 1.55 | 255 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 0 | 3.65 | 1.82 | 0.94 | 11 | miss |
 | NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 0 | 73.85 | 71.46 | 1.49 | 612 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 12 | 10.15 | 3.59 | 2.62 | 20 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 12 | 49.38 | 46.06 | 2.06 | 255 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 12 | 3.91 | 1.96 | 1.00 | 11 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 12 | 119.43 | 110.66 | 5.35 | 612 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 12 | 10.14 | 3.59 | 2.61 | 20 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 12 | 49.37 | 46.05 | 2.06 | 255 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 12 | 3.91 | 1.96 | 1.01 | 11 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 12 | 119.41 | 110.64 | 5.35 | 612 | not settled |
 
-On FAx1 at all three corners, the starts from the two predecessors and from 0 V come within the bound
-after 100 ns at both points, apart from the single holds below, although the listed nodes are still 30 to 320 mV from their static voltages. The figures of this
-deck depend little on those nodes. The starts from VDD miss at the first point at every corner (1.29 of
-the bound at ff after 100 ns, 1.53 at tt, 0.91 at ss but 1.82 after 20 ns), with the listed nodes still
-560 to 715 mV from the static state and moving by about 30 mV a doubling. FAx1 at tt from 101 misses
-after 20 ns (1.16) and passes after 100 ns (0.19). These misses stand in `signoff/pending`. In each of them the listed nodes
-are still 11 to 715 mV from their static voltages after 100 ns, so the holds have not reached the static
-state, and the study does not show whether they would.
+On FAx1 at all three corners, every start at the last point lies within 0.25 of the bound after every hold.
+The SN delay that single holds had put 19.5 to 32 ps (4.3 to 5.0 %) short at 1e-12 A, at ff after 100 ns
+from 101, at tt after 20 to 50 ns from 0 V and at ss after 50 ns from 101, does not recur, so it came from
+the current tolerance. At the first point, the starts from the two predecessors and from 0 V come within
+the bound after 100 ns at every corner, although the listed nodes are still 1 to 320 mV from their static
+voltages, and at tt they lie 1.10 to 1.16 of the bound away after 20 ns. The starts from VDD miss at the
+first point at every corner (1.29 of the bound at ff after 100 ns, 1.53 at tt, 0.91 at ss but 1.82 after
+20 ns), with the listed nodes still 563 to 715 mV from the static state and moving by about 30 mV a
+doubling. These misses stand in `signoff/pending`. The holds have not reached the static state in them, and
+the study does not show whether they would.
 
-The NAND3xp33 stack node of DR19 does not settle. On `cap_C_rise_holding_A1B0` the charges after a hold
-from 110 are 39 to 46 times the bound from the static state after 100 ns and move by 1.5 to 2 times the
-bound a doubling, and from VDD by 71 to 111 times. The stack node is still 255 mV (from 110) and 612 mV
-(from VDD) above its static voltage. From 0 V the charge at the first point moves from 3.66 to 1.83 of the
-bound between 20 and 100 ns, so this start counts as settled and misses. The other two decks of the state
-pass from every start, so most figures of this state depend little on the node.
-
-Three findings are not explained yet and stand in `signoff/pending`. FAx1's SN delay at the last point
-(320 ps, 92.16 fF) falls by 19.5 ps (4.3 %) at ff after 100 ns from 101, by 28 to 32 ps (4.4 to 5.0 %) at tt
-after 20 to 50 ns from 0 V and by 24.2 ps at ss after 50 ns from 101, while the neighbouring holds of the
-same start agree with the static state within 0.13 of the bound. The jump is as large as the 4.3 % of
-DR18's recipe. It is not monotonic in the hold, so it is the deck landing in another outcome and not a
-trend. The hold runs of FAx1 at tt from 110 at the first point crawl in all three rungs, and so does the
-deck after 20 ns from VDD at the last point at ff.
+The NAND3xp33 stack node of DR19 does not settle, as at 1e-12 A. On `cap_C_rise_holding_A1B0` the charges
+after a hold from 110 are 39 to 46 times the bound from the static state after 100 ns and move by 1.5 to 2
+times the bound a doubling, and from VDD by 71 to 111 times. The stack node is still 255 mV (from 110) and
+612 mV (from VDD) above its static voltage. From 0 V the charge at the first point moves from 3.65 to 1.82
+of the bound between 20 and 100 ns, so this start counts as settled and misses. The other two decks of the
+state pass from every start, so most figures of this state depend little on the node.
 
 A second simulation checks the two-deck hold. One deck that holds 20 ns from the first predecessor,
 with every node carried by the transient, gives the last-point figures of the two decks within 0.001 of
-the bound on FAx1 at each corner and within 0.002 on NAND3xp33.
+the bound on FAx1 at each corner and within 0.004 on NAND3xp33.
 
 ### History sensitivity
 

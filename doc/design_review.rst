@@ -137,8 +137,8 @@ name the step of the plan's order of work that will cover them.
      - high
      - The walk takes steps of at most 0.75 ps. In the study five of the six failed again with the walk's
        10 ps step, and so did AOI22xp5 L and FAx1 L at ff. XOR2xp5 SL at ff did not fail again. All six
-       converge with the adopted recipe. FAx1 L at ff does not (its step collapsed at 1.46 ns) and stands in
-       ``signoff/pending``.
+       converge with the adopted recipe. FAx1 L at ff did not at 1e-12 A (its step collapsed at 1.46 ns),
+       and does at the adopted current tolerance of 1e-11 A (DR25).
      - ``tests/test_convergence.py`` runs the six walks; ``make convergence``.
    * - DR18
      - The settled reference of the recipe study held each state about 3 ns, which does not settle FAx1's
@@ -147,10 +147,12 @@ name the step of the plan's order of work that will cover them.
      - high
      - The state a table assumes is the DC operating point of the vector, solved once per cell and corner
        and saved in the plan, and every deck starts from it. Run from that state, the same deck gave
-       453.85 ps in the static-state study, and 434.25 ps with its own search. Held 20 to 100 ns from 101,
-       110 and 0 V, the deck comes within the study bound of the static state at ff, tt and ss, at both grid
-       points. From VDD its first point stays 0.91 to 1.53 of the bound away after 100 ns, and at the last
-       point three holds land 19 to 32 ps short, as DR18's recipe did. Both stand in ``signoff/pending``.
+       453.85 ps in the static-state study, and 434.25 ps with its own search at ngspice's current
+       tolerance of 1e-12 A. At the adopted 1e-11 A (DR25) its own search agrees with the static state.
+       Held 100 ns from 101, 110 and 0 V, the deck comes within the study bound of the static state at ff, tt
+       and ss, at both grid points, and every hold at the last point lies within 0.25 of the bound. From VDD
+       its first point stays 0.91 to 1.53 of the bound away after 100 ns, and that stands in
+       ``signoff/pending``. The last-point holds that had landed 19 to 32 ps short at 1e-12 A do not recur.
      - ``make static-states``; ``make hold-checks``; ``tests/test_states.py``; ``tests/test_holds.py``;
        ``doc/simulation_settings.md`` (Static states, Holds).
    * - DR19

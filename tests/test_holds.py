@@ -201,6 +201,22 @@ def test_history_row_with_a_failed_hold_has_a_problem_and_no_figure():
     assert "first grid point only tt/c" in lines
 
 
+def test_two_workers_run_one_hold_in_folders_of_their_own(tmp_path, monkeypatch):
+    folders = []
+
+    def simulate(spec, root, folder, store, wanted):
+        folders.append(folder)
+        return {0: {"n0": 0.1}}
+    monkeypatch.setattr(holds, "OUT", tmp_path)
+    monkeypatch.setattr(holds, "cache", lambda: None)
+    monkeypatch.setattr(runner, "simulate", simulate)
+    spec = dict(make_spec("hold"), name="hold_100_from110", nodes=["xdut.n_8_1"], points=[{"id": 0, "hold_ps": 1e3}])
+    for worker in (101, 102):
+        monkeypatch.setattr(holds.os, "getpid", lambda worker=worker: worker)
+        assert holds.run(spec, ["n0"], "history")["status"] == "converged"
+    assert folders[0] != folders[1] and folders[0].parent == folders[1].parent
+
+
 # AGAINST NGSPICE
 
 def test_two_decks_agree_with_one_deck_that_holds(tmp_path, monkeypatch):

@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -140,7 +141,8 @@ def run(spec, wanted, study):
         return {"status": "converged", "error": None, "points": stored["points"], "cpu_s": stored.get("cpu_s", 0.0)}
     if CACHED_ONLY:
         return {"status": "not run", "error": "no result in the cache", "points": {}, "cpu_s": 0.0}
-    folder = OUT / "run" / study / spec["corner"] / spec["cell"]["name"] / spec["name"]
+    # Several starts share one hold run, so two workers can run it at once. Each takes a folder of its own.
+    folder = OUT / "run" / study / spec["corner"] / spec["cell"]["name"] / spec["name"] / f"worker{os.getpid()}"
     before = settings.children_cpu()
     try:
         points = runner.simulate(spec, ".", folder, store, wanted)

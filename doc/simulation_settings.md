@@ -528,54 +528,44 @@ the bound on FAx1 at each corner and within 0.004 on NAND3xp33.
 
 ### History sensitivity
 
-`make history` (`python3 -m poplin.study.holds history --first-point-only ss/FAx1_ASAP7_75t_R
-ff/FAx1_ASAP7_75t_R`) runs every deck state with a listed node of the six R cells at tt, ss and ff after a
-1 ns hold from each of the two predecessors, against the static state, at the first and the last grid
-point. FAx1 at ss and ff ran at the first point only, because its decks after holds crawl at the last
-point for 20 to 40 CPU-min each and did not fit this change. The report was written from the run cache
-(`--cached`) once the last crawling run was stopped. Of 576 deck states, 516 have figures. The others are
-32 FAx1 deck states without a static state (the failed vectors), 18 FAx1 deck states whose runs crawled or
-did not finish, and 10 AOI22xp5 deck states at tt whose hold runs from 0000 and 1100 stop with "timestep
-too small" during the input move in every rung. The runs with a result took 1,629 CPU-s. The runs that
-crawled to their point limit are not counted, and they took most of the wall time.
+`make history` (`python3 -m poplin.study.holds history --jobs 7`) runs every deck state with a listed node
+of the six R cells at tt, ss and ff after a 1 ns hold from each of the two predecessors, against the static
+state, at the first and the last grid point. The figures below come from that run at commit adec79b with
+the fix of this change for two workers that share one hold run (each takes a run folder of its own), at
+1e-11 A, on 8 cores. Of 576 deck states, 523 have figures, in 3,341 CPU-s. The others are 10 AOI22xp5 deck
+states at tt whose hold runs from 0000 and 1100 stop with "timestep too small" during the input move in
+every rung, 14 FAx1 deck states at ff whose hold runs from 101 and 010 stop the same way at 14.6 ps, and 29
+FAx1 deck states at tt (12), ss (13) and ff (4) whose decks after the hold do not measure their output
+transition at the last point (320 ps, 92.16 fF) within three window growths. At 1e-12 A, FAx1 at ss and ff
+had run at the first point only, because their decks after holds crawled at the last point for 20 to 40
+CPU-min each, and 32 deck states had no static state.
 
 | cell | corner | largest delay or slew move | share of the bound | deck, from | largest charge move | share of the bound | deck, from |
 |---|---|---|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | ff | delay -0.2212 ps (-2.71 %) at point 0 | 2.2 | timing_Y_C_rise_A1B1, from 011 | second -0.1687 fF (-34.90 %) at point 12 | 168.7 | cap_B_fall_holding_A0C0, from 100 |
-| NAND3xp33_ASAP7_75t_R | tt | delay -0.3287 ps (-2.94 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.1191 fF (-29.65 %) at point 12 | 119.1 | cap_B_fall_holding_A0C0, from 100 |
-| NAND3xp33_ASAP7_75t_R | ss | delay -0.3331 ps (-2.02 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.0878 fF (-25.15 %) at point 12 | 87.8 | cap_B_fall_holding_A0C0, from 100 |
-| AOI22xp5_ASAP7_75t_R | tt | delay +0.2202 ps (+2.40 %) at point 0 | 2.2 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0398 fF (-12.62 %) at point 12 | 39.8 | cap_B1_rise_holding_A11A21B20, from 0010 |
-| AOI22xp5_ASAP7_75t_R | ff | delay +0.1642 ps (+2.58 %) at point 0 | 1.6 | timing_Y_A2_fall_A11B10B20, from 1110 | first -0.0393 fF (-7.86 %) at point 12 | 39.3 | cap_A2_rise_holding_A10B11B21, from 0100 |
-| AOI22xp5_ASAP7_75t_R | ss | delay +0.2492 ps (+1.88 %) at point 0 | 2.5 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0351 fF (-11.53 %) at point 12 | 35.1 | cap_B1_rise_holding_A11A21B20, from 0010 |
-| MAJIxp5_ASAP7_75t_R | tt | transition +0.6937 ps (+4.35 %) at point 0 | 6.9 | timing_Y_B_fall_A0C1, from 011 | first +0.0589 fF (+6.90 %) at point 12 | 34.5 | cap_C_rise_holding_A0B0, from 011 |
-| FAx1_ASAP7_75t_R | tt | transition +0.6507 ps (+1.91 %) at point 0 | 6.5 | timing_CON_B_fall_A1CI0, from 101 | second -0.1231 fF (-6.28 %) at point 12 | 31.4 | cap_A_fall_switching_B0CI0, from 101 |
-| MAJIxp5_ASAP7_75t_R | ff | transition +0.4790 ps (+4.19 %) at point 0 | 4.8 | timing_Y_B_fall_A0C1, from 011 | first +0.0314 fF (+6.89 %) at point 12 | 31.4 | cap_A_rise_holding_B0C0, from 011 |
-| XOR2xp5_ASAP7_75t_R | ss | delay -0.1223 ps (-0.75 %) at point 0 | 1.2 | timing_Y_B_fall_A1, from 10 | first +0.0457 fF (+5.51 %) at point 12 | 27.5 | cap_A_fall_switching_B1, from 10 |
-| MAJIxp5_ASAP7_75t_R | ss | transition +0.8512 ps (+3.34 %) at point 0 | 8.5 | timing_Y_B_fall_A0C1, from 011 | first +0.0403 fF (+5.17 %) at point 12 | 25.8 | cap_C_rise_holding_A0B0, from 011 |
-| FAx1_ASAP7_75t_R | ff | delay -0.9456 ps (-5.46 %) at point 0 | 9.5 | timing_SN_A_fall_B0CI0, from 101 | second -0.0987 fF (-5.16 %) at point 0 | 25.8 | cap_A_fall_switching_B0CI0, from 101 |
-| XOR2xp5_ASAP7_75t_R | tt | delay -0.1611 ps (-1.48 %) at point 0 | 1.6 | timing_Y_B_fall_A1, from 10 | first +0.0439 fF (+4.92 %) at point 12 | 24.6 | cap_A_fall_switching_B1, from 10 |
-| XOR2xp5_ASAP7_75t_R | ff | delay -0.1284 ps (-1.66 %) at point 0 | 1.3 | timing_Y_B_fall_A1, from 10 | first +0.0443 fF (+4.42 %) at point 12 | 22.1 | cap_A_fall_switching_B1, from 10 |
-| FAx1_ASAP7_75t_R | ss | delay -1.4894 ps (-3.88 %) at point 0 | 14.9 | timing_SN_A_fall_B0CI0, from 101 | second -0.0372 fF (-2.42 %) at point 0 | 12.1 | cap_B_rise_switching_A1CI0, from 101 |
+| NAND3xp33_ASAP7_75t_R | ff | delay -0.2212 ps (-2.709 %) at point 0 | 2.2 | timing_Y_C_rise_A1B1, from 011 | second -0.1687 fF (-34.908 %) at point 12 | 168.7 | cap_B_fall_holding_A0C0, from 100 |
+| NAND3xp33_ASAP7_75t_R | tt | delay -0.3287 ps (-2.941 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.1191 fF (-29.650 %) at point 12 | 119.1 | cap_B_fall_holding_A0C0, from 100 |
+| NAND3xp33_ASAP7_75t_R | ss | delay -0.3332 ps (-2.017 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.0878 fF (-25.151 %) at point 12 | 87.8 | cap_B_fall_holding_A0C0, from 100 |
+| FAx1_ASAP7_75t_R | ff | transition +34.8490 ps (+3.489 %) at point 55 | 17.4 | timing_SN_A_fall_B0CI1, from 001 | second +0.1842 fF (+8.167 %) at point 12 | 40.8 | cap_A_rise_switching_B1CI1, from 010 |
+| AOI22xp5_ASAP7_75t_R | tt | delay +0.2202 ps (+2.396 %) at point 0 | 2.2 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0398 fF (-12.625 %) at point 12 | 39.8 | cap_B1_rise_holding_A11A21B20, from 0010 |
+| AOI22xp5_ASAP7_75t_R | ff | delay +0.1642 ps (+2.581 %) at point 0 | 1.6 | timing_Y_A2_fall_A11B10B20, from 1101 | first -0.0393 fF (-7.863 %) at point 12 | 39.3 | cap_A2_rise_holding_A10B11B21, from 0100 |
+| AOI22xp5_ASAP7_75t_R | ss | delay +0.2492 ps (+1.877 %) at point 0 | 2.5 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0351 fF (-11.534 %) at point 12 | 35.1 | cap_B1_rise_holding_A11A21B20, from 0010 |
+| FAx1_ASAP7_75t_R | ss | delay -67.9600 ps (-6.973 %) at point 55 | 34.9 | timing_SN_A_rise_B0CI0, from 110 | second -0.0906 fF (-5.090 %) at point 12 | 25.4 | cap_A_fall_switching_B0CI0, from 101 |
+| FAx1_ASAP7_75t_R | tt | transition +0.6507 ps (+1.913 %) at point 0 | 6.5 | timing_CON_B_fall_A1CI0, from 101 | second +0.1378 fF (+6.969 %) at point 12 | 34.8 | cap_A_rise_switching_B1CI1, from 010 |
+| MAJIxp5_ASAP7_75t_R | tt | transition +0.6937 ps (+4.353 %) at point 0 | 6.9 | timing_Y_B_fall_A0C1, from 011 | first +0.0589 fF (+6.902 %) at point 12 | 34.5 | cap_C_rise_holding_A0B0, from 011 |
+| MAJIxp5_ASAP7_75t_R | ff | transition +0.4788 ps (+4.191 %) at point 0 | 4.8 | timing_Y_B_fall_A0C1, from 011 | first -0.0314 fF (-6.954 %) at point 12 | 31.4 | cap_A_fall_holding_B1C1, from 100 |
+| XOR2xp5_ASAP7_75t_R | ss | delay -0.1223 ps (-0.746 %) at point 0 | 1.2 | timing_Y_B_fall_A1, from 10 | first +0.0457 fF (+5.505 %) at point 12 | 27.5 | cap_A_fall_switching_B1, from 10 |
+| MAJIxp5_ASAP7_75t_R | ss | transition +0.8512 ps (+3.338 %) at point 0 | 8.5 | timing_Y_B_fall_A0C1, from 011 | first +0.0404 fF (+5.168 %) at point 12 | 25.8 | cap_C_rise_holding_A0B0, from 011 |
+| XOR2xp5_ASAP7_75t_R | tt | delay -0.1611 ps (-1.480 %) at point 0 | 1.6 | timing_Y_B_fall_A1, from 10 | first +0.0439 fF (+4.916 %) at point 12 | 24.6 | cap_A_fall_switching_B1, from 10 |
+| XOR2xp5_ASAP7_75t_R | ff | delay -0.1284 ps (-1.659 %) at point 0 | 1.3 | timing_Y_B_fall_A1, from 10 | first +0.0443 fF (+4.423 %) at point 12 | 22.1 | cap_A_fall_switching_B1, from 10 |
 
-The five largest moves are all NAND3xp33 input charges at the 320 ps point.
-
-| cell | corner | deck | from | move | share of the bound |
-|---|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | ff | cap_B_fall_holding_A0C0 | 100 | second -0.1687 fF (-34.90 %) at point 12 | 168.7 |
-| NAND3xp33_ASAP7_75t_R | tt | cap_B_fall_holding_A0C0 | 100 | second -0.1191 fF (-29.65 %) at point 12 | 119.1 |
-| NAND3xp33_ASAP7_75t_R | ff | cap_C_rise_holding_A0B1 | 100 | first -0.0952 fF (-23.03 %) at point 12 | 95.2 |
-| NAND3xp33_ASAP7_75t_R | ss | cap_B_fall_holding_A0C0 | 100 | second -0.0878 fF (-25.15 %) at point 12 | 87.8 |
-| NAND3xp33_ASAP7_75t_R | tt | cap_C_rise_holding_A0B1 | 100 | first -0.0617 fF (-16.75 %) at point 12 | 61.7 |
-
-The largest delay and slew moves in shares of the bound are FAx1's SN delay of A falling with B=CI=0 at
-ss, -1.49 ps (-3.9 %) from 101, and the transition of MAJIxp5 B falling with A=0, C=1 at ss, +0.85 ps
-(+3.3 %) from 011, both at the first point. So a table that assumes the static state leaves out up to 35 %
-of an input charge on NAND3xp33 (B falling with A=C=0, second half, 320 ps), up to 5.8 % of a delay (FAx1
-SN, A rising with B=CI=1 at ff) and up to 4.4 % of a slew (MAJIxp5), 1 ns after the inputs last moved.
-One deck that holds 1 ns and carries every node gives the largest move within 0.00 of the bound of the
-two decks. On the same NAND3xp33 deck at ff a script
-outside the repository ran all four starts and points this way: the two methods agreed within 2.7 times
-the bound where the moves were 68 to 169 times it.
+The largest charge moves are NAND3xp33 input charges at the 320 ps point, as at 1e-12 A: B falling with
+A=C=0, second half, 34.9 % at ff after a hold from 100. The largest delay and slew moves are now FAx1's SN
+delays at the last point at ss, 67.6 to 68.0 ps (7.0 %) short after a hold from 110 with A, B or CI rising
+from 000, and 175 to 177 ps (6.3 %) short from 101 with A or B rising and CI=1. At the first point the
+largest is 1.17 ps (4.2 %) on the SN delay of FAx1 at ss with A rising and B=CI=1 after a hold from 101, and
+on the other cells 0.85 ps (3.3 %) on the slew of MAJIxp5 B falling at ss. So a table that assumes the static state leaves out up to 35 % of an input charge on NAND3xp33, and up
+to 7 % of a FAx1 SN delay at the last point, 1 ns after the inputs last moved. One deck that holds 1 ns and
+carries every node gives the largest move within 0.00 of the bound of the two decks.
 
 ## Transient settings
 

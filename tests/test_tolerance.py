@@ -257,3 +257,17 @@ def test_tally_keeps_newton_apart_from_stepped_solves(order):
     counts = states.tally(searches)
     assert counts == {"solves": 3, "newton": 31, "stepped": 1, "fallbacks": 1, "iterations": 900,
                       "gmin_steps": 14, "source_steps": 3}
+
+
+# ENTRY POINT
+
+def test_a_known_failure_is_one_line_and_exit_one(capsys):
+    from poplin.study import run_study
+
+    def fails():
+        raise StateError("vector 001 has no static state")
+    assert run_study(fails, "tolerance") == 1
+    assert capsys.readouterr().err == "tolerance: vector 001 has no static state\n"
+    assert run_study(lambda: 0, "tolerance") == 0
+    with pytest.raises(KeyError):
+        run_study(lambda: {}["missing"], "tolerance")

@@ -126,9 +126,9 @@ def inside(voltages):
 
 
 def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen, folder, cache, options=""):
-    """(voltages, rungs of the refinement it passed, search counts of each converged solve) of one start. Newton starts from the driven nets
-    at their rails, and where that fails, from the listed nets alone. The options (a study's
-    current tolerance) go on every solve after the search settings."""
+    """(voltages, rungs of the refinement it passed, search counts of each converged solve) of one
+    start. Newton starts from the driven nets at their rails, and where that fails, from the listed
+    nets alone. The options (a study's current tolerance) go on every solve after the search settings."""
     vdd = asap7.CORNERS[corner].vdd
     attempts = [start_voltages(circuit, known, chosen, vdd), start_voltages(circuit, {}, chosen, vdd)]
     for attempt, start in enumerate(attempts):

@@ -5,13 +5,13 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from poplin import config
-from poplin.char import nodes, states
+from poplin.char import states
 from poplin.char.bound import first_and_last
 from poplin.char.prepare import WANTED, cache
 from poplin.kit import asap7
 from poplin.spice import runner, settings
-from poplin.study.states import CELLS, cell_decks
+from poplin.study import CELLS, run_study
+from poplin.study.states import cell_decks
 
 # A hold runs in two decks. The hold run moves the inputs from a start to the held vector and reads
 # the listed nodes at each hold time, and the measured deck starts from those voltages as it would
@@ -641,9 +641,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (asap7.KitError, config.ConfigError, nodes.NodeError, states.StateError, HoldError,
-            runner.SimulationError) as error:
-        print(f"holds: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_study(main, "holds", (HoldError,)))

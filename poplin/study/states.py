@@ -1,4 +1,3 @@
-import argparse
 import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -8,11 +7,11 @@ from poplin import config
 from poplin.char import nodes, plan as planning, states
 from poplin.char.bound import first_and_last
 from poplin.char.prepare import WANTED, cache, function_of, prepare
-from poplin.kit import asap7, header as kit_header
+from poplin.kit import header as kit_header
 from poplin.spice import runner, settings
+from poplin.study import run_study, study_parser
 
 OUT = Path("build") / "study" / "states"
-CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
 VARIANTS = ("today", "static", "alternate")
 
 
@@ -215,11 +214,7 @@ def report(state_rows, deck_rows, cpu):
 # MAIN
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m poplin.study.states")
-    parser.add_argument("--cells", nargs="+", default=[f"{base}_ASAP7_75t_R" for base in CELLS])
-    parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--rows", type=Path, help="write the report again from a rows.json of an earlier run")
+    parser = study_parser("python3 -m poplin.study.states")
     arguments = parser.parse_args(argv)
 
     if arguments.rows:
@@ -243,9 +238,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (asap7.KitError, config.ConfigError, nodes.NodeError, states.StateError,
-            runner.SimulationError) as error:
-        print(f"states: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_study(main, "states"))

@@ -1,4 +1,3 @@
-import argparse
 import json
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -10,11 +9,11 @@ from poplin.char.bound import WANTED, first_and_last, moves
 from poplin.char.prepare import cache, function_of, prepare
 from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner, settings
+from poplin.study import CELLS, run_study, study_parser
 
 OUT = Path("build") / "study" / "tolerance"
 FAILED = OUT / "failed"  # failed and crawled runs by deck key
 CACHED_ONLY = False      # a report from the run cache alone counts a run without a result as not run
-CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
 # Current tolerances tried, tightest first. The fine reference tries them in the same order.
 CANDIDATES = ("1e-12", "1e-11", "1e-10", "1e-9")
 # The fine reference of FAx1's timing decks at the last grid point (320 ps, 92.16 fF) took 300 to
@@ -368,11 +367,7 @@ def save(solves, deck_rows):
 # MAIN
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m poplin.study.tolerance")
-    parser.add_argument("--cells", nargs="+", default=[f"{base}_ASAP7_75t_R" for base in CELLS])
-    parser.add_argument("--corners", nargs="+", default=list(asap7.CORNERS))
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--rows", type=Path, help="write the report again from a rows.json of an earlier run")
+    parser = study_parser("python3 -m poplin.study.tolerance")
     parser.add_argument("--cached", action="store_true",
                         help="report from the run cache alone; a deck run without a result counts as not run")
     arguments = parser.parse_args(argv)
@@ -419,9 +414,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (asap7.KitError, config.ConfigError, nodes.NodeError, states.StateError,
-            runner.SimulationError) as error:
-        print(f"tolerance: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_study(main, "tolerance"))

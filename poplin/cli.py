@@ -2,15 +2,15 @@ import argparse
 import hashlib
 import json
 import sys
-from pathlib import Path
 
 from poplin import config, pending
 from poplin.char import assemble, checks, function, nodes, paths, plan as planning, states
-from poplin.char.prepare import BUILD, WANTED, cache, function_of, plan_folder, prepare, write_if_changed
+from poplin.char.prepare import (BUILD, WANTED, WriteError, cache, function_of, plan_folder, prepare,
+                                  write_all, write_if_changed)
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, parse_file, write
 from poplin.liberty.merge import MergeError, merge
-from poplin.spice import deck, runner
+from poplin.spice import deck, runner, spec as deck_spec
 
 
 def split_target(target):
@@ -42,6 +42,7 @@ def deck_specs(cell_plan, view, corner, netlist, shipped, table, arcs, found):
     digest = asap7.file_digest(netlist)
     specs = [states.attach(spec, found) for spec in specs]
     for spec in specs:
+        deck_spec.check(spec, f"deck spec {spec.get('name')} of {corner}/{view.name}")
         spec["netlist_digest"] = digest
         spec["settings"] = deck.settings_text(spec)
     return specs
@@ -128,7 +129,7 @@ def command_plan(arguments):
 
 
 def command_run(arguments):
-    spec = json.loads(Path(arguments.spec).read_text())
+    spec = deck_spec.read(arguments.spec)
     folder = BUILD / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"]
     points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]])
     write_if_changed(arguments.out, json.dumps({"spec": spec_digest(spec),
@@ -156,7 +157,7 @@ def load_results(corner, cell_name, specs):
 
 def planned_specs(corner, cell_name):
     folder = plan_folder(corner, cell_name)
-    return [json.loads(path.read_text()) for path in sorted((folder / "specs").glob("*.json"))]
+    return [deck_spec.read(path) for path in sorted((folder / "specs").glob("*.json"))]
 
 
 def command_cell(arguments):
@@ -178,6 +179,20 @@ def command_cell(arguments):
     write_if_changed(out / f"{cell_name}.json", json.dumps(provenance, indent=1, sort_keys=True) + "\n")
 
 
+def per_cell_file(path, cell_name):
+    """A per-cell library, which must hold exactly the cell its file is named after."""
+    if not path.is_file():
+        raise MergeError(f"{path} is missing; build the cell first")
+    library = parse_file(path)
+    found = [cell.args[0] if cell.args else "" for cell in library.groups("cell")]
+    if found.count(cell_name) > 1:
+        raise MergeError(f"{path}: cell {cell_name} is in the file {found.count(cell_name)} times")
+    if found != [cell_name]:
+        raise MergeError(f"{path}: holds {', '.join(found) or 'no cell'} where the per-cell file "
+                         f"of {cell_name} holds that cell alone")
+    return library
+
+
 def command_merge(arguments):
     data = config.load(arguments.list)
     names = config.cells(data, arguments.which)
@@ -186,28 +201,35 @@ def command_merge(arguments):
         families = {}
         for cell_name in names:
             cell_plan = config.cell_plan(data, cell_name)
-            key = (cell_plan.family, cell_plan.flavour)
-            families.setdefault(key, []).append(BUILD / "cells" / corner / f"{cell_name}.lib")
-        for (family, flavour), paths in sorted(families.items()):
-            for path in paths:
-                if not path.is_file():
-                    raise MergeError(f"{path} is missing; build the cell first")
+            families.setdefault((cell_plan.family, cell_plan.flavour), []).append(cell_name)
+        for (family, flavour), cell_names in sorted(families.items()):
             shipped = kit_header.shipped_header(family, flavour, corner)
             name = f"{kit_header.library_name(shipped)}_poplin"
-            merged = merge([parse_file(path) for path in paths], name=name)
+            parts = []
+            for cell_name in cell_names:
+                path = BUILD / "cells" / corner / f"{cell_name}.lib"
+                parts.append((path, per_cell_file(path, cell_name)))
+            merged = merge(parts, name=name, header=assemble.library_header(name, shipped))
             libraries[BUILD / "lib" / corner / f"{name}.lib"] = write(merged)
 
-    # Every input is read and merged before the first library is written, so that a
-    # failure leaves the libraries of an earlier merge as they were.
-    for path, text in libraries.items():
-        write_if_changed(path, text)
+    # Every input is read and merged, and every output written beside its target, before the
+    # first library is replaced, so a failure leaves the libraries of an earlier merge as they were.
+    write_all(libraries)
+
+
+CHECKS = ("scalar", "series", "unseen", "kit", "paths")
 
 
 def command_check(arguments):
     data = config.load(arguments.list)
     names = config.cells(data, arguments.which)
-    only = (set(arguments.only.split(",")) if arguments.only
-            else {"scalar", "series", "unseen", "kit", "paths"})
+    only = set(CHECKS)
+    if arguments.only is not None:
+        only = set(arguments.only.split(","))
+        unknown = sorted(only - set(CHECKS))
+        if unknown:
+            raise checks.CheckError(f"unknown check {', '.join(map(repr, unknown))} in --only "
+                                    f"(known: {', '.join(CHECKS)})")
     families = {}
     for cell_name in names:
         cell_plan = config.cell_plan(data, cell_name)
@@ -318,7 +340,8 @@ def main(argv=None):
         return arguments.handler(arguments) or 0
     except (asap7.KitError, config.ConfigError, runner.SimulationError, kit_header.HeaderError,
             function.FunctionError, assemble.AssemblyError, MergeError, checks.CheckError,
-            LibertyError, pending.PendingError, nodes.NodeError, states.StateError) as error:
+            LibertyError, pending.PendingError, nodes.NodeError, states.StateError, deck_spec.SpecError,
+            WriteError) as error:
         print(f"poplin: {error}", file=sys.stderr)
         return 1
 

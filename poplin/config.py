@@ -125,13 +125,17 @@ def validate(data, path):
 
 def load(path=DEFAULT_LIST):
     path = Path(path)
-    if not path.is_file():
+    if path.is_dir():
+        raise ConfigError(f"cell list {path} is a folder; --list takes a TOML file such as cells/asap7.toml")
+    if not path.exists():
         raise ConfigError(f"cell list {path} does not exist")
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ConfigError(f"{path}: does not read as TOML ({error})") from None
+    except OSError as error:
+        raise ConfigError(f"cannot read cell list {path} ({error.strerror or error})") from None
     validate(data, path)
     return data
 

@@ -126,12 +126,13 @@ def test_stale_results_are_removed(project):
 # MERGE
 
 def test_merge_writes_nothing_when_one_corner_fails(project, capsys):
-    good = project / "build" / "cells" / "tt" / f"{CELL}.lib"
+    buffer = "BUFx8_ASAP7_75t_R"
+    good = project / "build" / "cells" / "tt" / f"{buffer}.lib"
     good.parent.mkdir(parents=True)
-    good.write_text((CASES / "liberty" / "small.lib").read_text())
-    assert cli.main(["--list", str(LISTS / "good.toml"), "merge", "sample"]) == 1
-    assert f"build/cells/ss/{CELL}.lib is missing" in capsys.readouterr().err
-    assert written(project / "build") == [f"cells/tt/{CELL}.lib"]
+    good.write_text((CASES / "merge" / "tt" / f"{buffer}.lib").read_text())
+    assert cli.main(["--list", str(LISTS / "buffer.toml"), "merge", "sample"]) == 1
+    assert capsys.readouterr().err == f"poplin: build/cells/ss/{buffer}.lib is missing; build the cell first\n"
+    assert written(project / "build") == [f"cells/tt/{buffer}.lib"]
 
 
 # SHIPPED LIBERTY

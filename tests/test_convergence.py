@@ -41,7 +41,7 @@ def test_recipe_in_walk_and_op():
     assert control_lines(text)[0] == ADOPTED_LINE
     # 8 vectors of 400 ps in 0.75 ps steps need 4,267 points
     assert control_lines(text)[1:4] == ["stop after 42667", "set wr_singlescale", "tran 7.5e-14 3.2e-09 0 7.5e-13"]
-    op = {"kind": "op", "name": "op", "cell": cell, "corner": "tt", "vector": [1, 0, 1], "load": 0.36,
+    op = {"kind": "op", "name": "op", "cell": cell, "corner": "tt", "netlist": NETLIST, "vector": [1, 0, 1], "load": 0.36,
           "points": [{"id": 0, "settle": 0.0}]}
     text = deck.render(op, NETLIST, MODEL)
     assert control_lines(text)[0] == ADOPTED_LINE and control_lines(text)[2] == "op"
@@ -51,10 +51,12 @@ def test_recipe_in_walk_and_op():
 
 def test_tolerance_in_state_and_hold_decks():
     cell = make_spec("timing")["cell"]
-    state = {"kind": "state", "name": "state_101_free", "cell": cell, "corner": "tt", "vector": [1, 0, 1],
+    state = {"kind": "state", "name": "state_101_free", "cell": cell, "corner": "tt", "netlist": NETLIST,
+             "vector": [1, 0, 1],
              "load": 0.36, "recipe": "none", "state": {"start": {}}, "points": [{"id": 0, "settle": 0.0}]}
     assert OPTIONS_LINE in deck.render(state, NETLIST, MODEL).splitlines()
-    hold = {"kind": "hold", "name": "hold_101", "cell": cell, "corner": "tt", "vector": [1, 0, 1], "load": 0.36,
+    hold = {"kind": "hold", "name": "hold_101", "cell": cell, "corner": "tt", "netlist": NETLIST,
+            "vector": [1, 0, 1], "load": 0.36,
             "nodes": ["xdut.n_7_1"], "points": [{"id": 0, "hold_ps": 1000.0}]}
     assert OPTIONS_LINE in deck.render(hold, NETLIST, MODEL).splitlines()
 

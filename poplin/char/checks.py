@@ -10,7 +10,7 @@ from poplin.char.plan import EDGES, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import TableError, lookup, parse_file, read_table
 from poplin.liberty.table import templates_by_name
-from poplin.spice import runner
+from poplin.spice import runner, spec as deck_spec
 from poplin.spice.deck import Thresholds, charge_shares
 
 SCALAR_BOUND = 0.005          # written scalar against its own rerun
@@ -98,7 +98,7 @@ def base_spec(corner, cell_name, build="build"):
     specs = sorted(Path(build, "plan", corner, cell_name, "specs").glob("cap_*.json"))
     if not specs:
         raise CheckError(f"no capacitance specs for {cell_name} at {corner}")
-    return json.loads(specs[0].read_text())
+    return deck_spec.read(specs[0])
 
 
 def with_state(spec, build="build"):

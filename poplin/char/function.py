@@ -53,12 +53,41 @@ def table_text(table):
     return json.dumps(record, indent=1, sort_keys=True) + "\n"
 
 
+def _table_problem(record):
+    if not isinstance(record, dict) or not isinstance(record.get("table"), dict) or not record["table"]:
+        return "no table of outputs"
+    widths = set()
+    for out, column in record["table"].items():
+        if not isinstance(column, dict) or not column:
+            return f"output {out} has no column"
+        width = len(next(iter(column)))
+        widths.add(width)
+        if len(widths) > 1:
+            return f"output {out} has vectors of {width} inputs, unlike the other outputs"
+        if len(column) != 2 ** width:
+            return f"output {out} has {len(column)} vectors, not {2 ** width}"
+        for key, value in column.items():
+            if len(key) != width or set(key) - {"0", "1"}:
+                return f"output {out} has vector {key!r}"
+            if value not in (0, 1) or isinstance(value, bool):
+                return f"output {out} has level {json.dumps(value)} at vector {key}"
+    return None
+
+
 def read_table(path):
-    if not Path(path).is_file():
+    """The truth table of a plan; a file that is missing or not one is a FunctionError."""
+    path = Path(path)
+    if not path.is_file():
         raise FunctionError(f"{path} is missing; plan the cell first")
-    columns = json.loads(Path(path).read_text())["table"]
+    try:
+        record = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise FunctionError(f"{path} does not read as JSON ({error}); plan the cell again") from None
+    problem = _table_problem(record)
+    if problem is not None:
+        raise FunctionError(f"{path} is not a truth table ({problem}); plan the cell again")
     return {out: {tuple(int(bit) for bit in key): value for key, value in column.items()}
-            for out, column in columns.items()}
+            for out, column in record["table"].items()}
 
 
 # LIBERTY FUNCTION

@@ -17,15 +17,76 @@ WANTED = {
 }
 
 
+class WriteError(RuntimeError):
+    pass
+
+
+def _cannot_write(path, error):
+    return WriteError(f"cannot write {path} ({error.strerror or error})")
+
+
+def _unchanged(path, text):
+    try:
+        return path.is_file() and path.read_text() == text
+    except (OSError, UnicodeDecodeError):
+        return False
+
+
+def _discard(temporary):
+    try:
+        temporary.unlink(missing_ok=True)
+    except OSError:
+        pass
+
+
+def _temporary(path, text):
+    """The text in a file beside path, to be moved over it."""
+    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
+    for folder in reversed(path.parents):
+        if folder.exists() and not folder.is_dir():
+            raise WriteError(f"cannot write {path} ({folder} is not a folder)")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary.write_text(text)
+    except OSError as error:
+        _discard(temporary)
+        raise _cannot_write(path, error) from None
+    return temporary
+
+
 def write_if_changed(path, text):
     path = Path(path)
-    if path.is_file() and path.read_text() == text:
+    if _unchanged(path, text):
         return False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
-    temporary.write_text(text)
-    temporary.replace(path)
+    temporary = _temporary(path, text)
+    try:
+        temporary.replace(path)
+    except OSError as error:
+        _discard(temporary)
+        raise _cannot_write(path, error) from None
     return True
+
+
+def write_all(texts):
+    """Writes {path: text} whole or not at all. Every changed file is first written beside its
+    target, so a folder that cannot be written stops the set before any target is replaced."""
+    changed = {Path(path): text for path, text in texts.items() if not _unchanged(Path(path), text)}
+    written = {}
+    try:
+        for path, text in changed.items():
+            written[path] = _temporary(path, text)
+    except WriteError:
+        for temporary in written.values():
+            _discard(temporary)
+        raise
+    for path, temporary in written.items():
+        try:
+            temporary.replace(path)
+        except OSError as error:
+            for left in written.values():
+                _discard(left)
+            raise _cannot_write(path, error) from None
+    return sorted(written)
 
 
 def plan_folder(corner, cell):

@@ -313,7 +313,7 @@ def read_states(path):
     try:
         states = json.loads(path.read_text())
     except ValueError as error:
-        raise StateError(f"{path} does not read as JSON ({error})") from None
+        raise StateError(f"{path} does not read as JSON ({error}); plan the cell again") from None
     if not isinstance(states, dict) or not states:
         raise StateError(f"{path} holds no states")
     return states

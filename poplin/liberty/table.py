@@ -1,7 +1,7 @@
 import re
 from bisect import bisect_right
 from functools import lru_cache
-from math import prod
+from math import isfinite, prod
 from numbers import Real
 from typing import NamedTuple
 
@@ -109,6 +109,12 @@ _NUMBER_LIST = re.compile(rf"{_SEPARATOR}*+{_NUMBER}(?:{_SEPARATOR}++{_NUMBER})*
 _COMMA_LIST = re.compile(rf" ?{_NUMBER}(?:, ?{_NUMBER})*+")
 _SEPARATORS = re.compile(f"{_SEPARATOR}+")
 _EDGE = " \t\r\n\f\v,\\"
+_ONE_NUMBER = re.compile(_NUMBER)
+
+
+def is_number(text: str) -> bool:
+    """A Liberty number that is also finite as a double (1e999 is not)."""
+    return _ONE_NUMBER.fullmatch(text) is not None and isfinite(float(text))
 
 
 def _row_lengths(values: Attr) -> list[int]:

@@ -4,6 +4,7 @@ from importlib import resources
 from string import Template
 
 from poplin.kit import asap7
+from poplin.spice import spec as deck_spec
 
 PS = 1e-12
 FF = 1e-15
@@ -496,4 +497,5 @@ RENDERERS = {
 
 
 def render(spec, netlist_path, model_card):
+    deck_spec.check(spec, f"deck spec {spec.get('name') if isinstance(spec, dict) else ''}".strip())
     return RENDERERS[spec["kind"]](spec, netlist_path, model_card)

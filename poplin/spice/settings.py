@@ -1,6 +1,5 @@
 import argparse
 import csv
-import json
 import math
 import re
 import resource
@@ -10,7 +9,7 @@ from pathlib import Path
 
 from poplin import config
 from poplin.kit import asap7
-from poplin.spice import deck, runner
+from poplin.spice import deck, runner, spec as deck_spec
 
 BUILD = Path("build")
 OUT = BUILD / "settings"
@@ -129,7 +128,7 @@ def chosen_points(spec, extra=()):
 
 def timing_specs(corner, cell):
     folder = BUILD / "plan" / corner / cell / "specs"
-    specs = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json"))]
+    specs = [deck_spec.read(path) for path in sorted(folder.glob("*.json"))]
     return [spec for spec in specs if spec["kind"] == "timing" and not spec["name"].startswith("proof_")]
 
 

@@ -11,7 +11,7 @@ from poplin.char import function, plan as planning
 from poplin.char.bound import WANTED, first_and_last, moves
 from poplin.char.prepare import prepare
 from poplin.kit import asap7, header as kit_header
-from poplin.spice import deck, runner
+from poplin.spice import deck, runner, spec as deck_spec
 
 OUT = Path("build") / "convergence"
 FLAVOURS = ("R", "L", "SL")
@@ -43,7 +43,7 @@ def job_name(spec):
 
 
 def run_job(spec_path, out_path):
-    spec = json.loads(Path(spec_path).read_text())
+    spec = deck_spec.read(spec_path)
     folder = OUT / "run" / Path(spec_path).stem
     wanted = spec["cell"]["outputs"] if spec["kind"] in ("walk", "op") else WANTED[spec["kind"]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

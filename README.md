@@ -29,16 +29,32 @@ its `[cell.BASE]` entry each stop the command with the file and the key named, b
 | `build/checks/LIST.txt` | every row of our own checks |
 | `build/cache/` | measurements keyed by the hash of each deck and its included files |
 
-A cache entry holds a SHA-256 digest of its own contents. An entry that does not read as JSON, does not
-match its digest or lacks a point or a value of its deck is named on stderr (`poplin: cache entry PATH ...;
-not used`) and its deck is run again, which replaces the entry. The cell step takes deck results only when
-each records the digest of the deck spec it was run from and holds every point of that spec, and the plan
-step removes any other result so that make runs its deck again. Merge reads every per-cell file of every
-corner before it writes the first library, and neither merge nor the writer accepts an empty or ragged
-table. A table has as many axes as the highest `index_N` that it or its template declares (a CCS noise
-`vector` has four). It must hold one quoted row for each combination of points on every axis but the last,
-and each row as many numbers as the last axis has points. `read_table` reads such a table for a lookup on
-all its axes.
+Bad input stops a command with one line on stderr (`poplin: ...`) that names the file and, where there is
+one, the cell, pin, attribute, point or line, and exit status 1. Nothing already written is replaced by it.
+
+- Merge checks every per-cell file of every corner before it writes: the file must hold exactly the cell it
+  is named after, its header must be the one we derive from its corner's shipped header (units, thresholds,
+  voltage, temperature, operating conditions), every table must fit its index, and every numeric attribute
+  (`capacitance`, `area`, the `define`d floats and the like) must read as a finite number. It then writes
+  each new library beside its target and replaces them only when all are written, so merge replaces all of
+  its libraries or none. A folder that cannot be written gives `poplin: cannot write PATH (Permission
+  denied)`.
+- A deck spec is checked before it is rendered, by `poplin run`, the plan and cell steps and the studies
+  alike. It must read as JSON, and every point must have a unique whole-number id and a positive finite
+  slew, load and settle time. Every deck kind but timing takes one load for the whole deck.
+- A plan file (`function.json`, `states.json`) that does not read says so and asks for the cell to be
+  planned again. `poplin check --only` takes only the names of our own checks, so a misspelt one is refused
+  before any check runs and `build/checks/LIST.txt` is kept.
+- A cache entry holds a SHA-256 digest of its own contents. An entry that does not read as JSON, does not
+  match its digest or lacks a point or a value of its deck is named on stderr (`poplin: cache entry PATH
+  ...; not used`) and its deck is run again, which replaces the entry. The cell step takes deck results
+  only when each records the digest of the deck spec it was run from and holds every point of that spec,
+  and the plan step removes any other result so that make runs its deck again.
+
+Neither merge nor the writer accepts an empty or ragged table. A table has as many axes as the highest
+`index_N` that it or its template declares (a CCS noise `vector` has four). It must hold one quoted row for
+each combination of points on every axis but the last, and each row as many numbers as the last axis has
+points. `read_table` reads such a table for a lookup on all its axes.
 
 ## Tools
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from poplin.liberty import Attr, Group, LibertyError, Value, parse, parse_file, read_header
+from poplin.liberty.parser import DEPTH_LIMIT, check_cells, read_text
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -266,7 +267,9 @@ BAD = CASES / "bad"
     ("stray_brace.lib", 6, "the library group closes here, but 'cell (BUFx2_POPLIN) {' follows at line 7"),
     ("extra_brace.lib", 7, "a '}' with no group open"),
     ("zero_filled.lib", 4, "binary data, not Liberty text"),
-    ("random.lib.gz", 1, "binary data, not Liberty text"),
+    ("random.lib.gz", 1, "byte 0xb4 is not UTF-8"),
+    ("not_utf8.lib", 7, "byte 0xb0 is not UTF-8"),
+    ("deep.lib", 65, "a group opens here at depth 65, past the nesting limit of 64"),
     ("inverter.sp", 1, "not Liberty text, found '* poplin_bad: an inverter netlist given ...' where a group"),
     ("library.json", 1, "not Liberty text, found '{' where a group such as library (name) { should begin"),
 ])
@@ -282,3 +285,102 @@ def test_bad_text_names_the_line_without_a_source():
     text = (BAD / "unclosed_row.lib").read_text()
     with pytest.raises(LibertyError, match=r"^line 9: a string opens here"):
         parse(text)
+
+
+# NESTING DEPTH
+
+def nested(levels: int, head: str, last: str | None = None) -> str:
+    """A chain of groups that is levels deep with the library, each head on its own line."""
+    heads = [head] * (levels - 1)
+    if last is not None:
+        heads[-1] = last
+    return "library (poplin_deep) {\n" + "".join(heads) + "  depth : 1;\n" + "}\n" * levels
+
+
+def depth(group: Group) -> int:
+    inner = [depth(item) for item in group.items if isinstance(item, Group)]
+    return 1 + max(inner, default=0)
+
+
+# The last four levels lex as one token, every brace after a comment is a token of
+# its own, a comment inside each group leaves only heads, and the last a leaf token.
+LAYOUTS = [("group () {\n", None), ("group () /* note */ {\n", None),
+           ("group () { // note\n", None), ("group () { // note\n", "group () {\n")]
+
+
+@pytest.mark.parametrize("head, last", LAYOUTS)
+def test_depth_limit(head, last):
+    with pytest.raises(LibertyError) as caught:
+        parse(nested(DEPTH_LIMIT + 1, head, last), "deep.lib")
+    assert str(caught.value) == f"deep.lib, line {DEPTH_LIMIT + 1}: a group opens here at depth " \
+                                f"{DEPTH_LIMIT + 1}, past the nesting limit of {DEPTH_LIMIT}"
+    assert depth(parse(nested(DEPTH_LIMIT, head, last))) == DEPTH_LIMIT
+
+
+@pytest.mark.parametrize("head, last", LAYOUTS)
+def test_depth_counts_closed_groups_out(head, last):
+    chain = nested(DEPTH_LIMIT, head, last)
+    inner = chain[chain.index("\n") + 1:chain.rindex("}")]
+    tree = parse(chain.replace(inner, inner * 3))
+    assert depth(tree) == DEPTH_LIMIT and len(tree.items) == 3
+
+
+def test_depth_of_a_truncated_chain():
+    text = nested(DEPTH_LIMIT, "group () {\n")
+    with pytest.raises(LibertyError, match=f"^line {DEPTH_LIMIT + 1}: end of input inside group \\(\\)"):
+        parse(text[:text.index("}")])
+
+
+# ENCODING
+
+def test_utf8_text_is_kept(tmp_path):
+    path = tmp_path / "degree.lib"
+    path.write_bytes('library (x) {\n  comment : "25°C, grün";\n}\n'.encode())
+    assert parse_file(path).value("comment") == Value("25°C, grün", True)
+
+
+@pytest.mark.parametrize("ending", [b"\n", b"\r\n", b"\r"])
+def test_byte_not_utf8_names_its_line(tmp_path, ending):
+    data = (BAD / "not_utf8.lib").read_bytes().replace(b"\n", ending)
+    for path in (tmp_path / "latin.lib", tmp_path / "latin.lib.gz"):
+        path.write_bytes(gzip.compress(data) if path.suffix == ".gz" else data)
+        for reader in (read_text, parse_file, read_header):
+            with pytest.raises(LibertyError) as caught:
+                reader(path)
+            assert str(caught.value) == f"{path}, line 7: byte 0xb0 is not UTF-8"
+
+
+def test_truncated_gzip_with_a_byte_not_utf8(tmp_path):
+    path = tmp_path / "latin.lib.gz"
+    path.write_bytes(gzip.compress((BAD / "not_utf8.lib").read_bytes())[:-12])
+    with pytest.raises(LibertyError, match="compressed file is truncated or corrupt"):
+        read_text(path)
+
+
+# REPEATED CELLS
+
+def test_repeated_cell_names_both_lines():
+    path = BAD / "repeated_cell.lib"
+    text = read_text(path)
+    with pytest.raises(LibertyError) as caught:
+        check_cells(parse(text), text, str(path))
+    assert str(caught.value) == f"{path}, line 12: cell (INVx1_POPLIN) is repeated, first at line 3"
+
+
+def test_cell_names_that_differ_pass():
+    text = (BAD / "repeated_cell.lib").read_text().replace("cell (INVx1_POPLIN)", "cell (INVX1_POPLIN)", 1)
+    check_cells(parse(text), text)
+    check_cells(parse_file(CASES / "small.lib"), read_text(CASES / "small.lib"))
+
+
+def test_quoted_and_bare_cell_are_one_cell():
+    text = 'library (x) {\n  cell ("A") {\n  }\n  cell (A) {\n  }\n}\n'
+    with pytest.raises(LibertyError, match="^line 4: cell \\(A\\) is repeated, first at line 2$"):
+        check_cells(parse(text), text)
+
+
+def test_repeated_cell_lines_skip_braces_in_comments_and_strings():
+    text = ('library (x) {\n  /* cell (A) { */\n  comment : "{ {";\n  // {\n  cell (A) {\n'
+            '    pin (Y) {\n    }\n  }\n  cell (A) {\n  }\n}\n')
+    with pytest.raises(LibertyError, match="^line 9: cell \\(A\\) is repeated, first at line 5$"):
+        check_cells(parse(text), text)

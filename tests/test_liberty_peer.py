@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from poplin.liberty.peer import (PeerError, check_file, compare, family_and_flav
                                  read_text, result_name, summarise)
 
 CASES = Path(__file__).parent / "cases" / "liberty" / "peer"
+BAD = Path(__file__).parent / "cases" / "liberty" / "bad"
 CI_LIST = Path(__file__).parent / "cases" / "peer_files.txt"
 
 
@@ -140,6 +142,35 @@ def test_garbled_and_truncated_files_fail(tmp_path):
         assert result.errors[0].startswith(f"ours cannot read, line {line}: ")
         assert result.errors[1].startswith("peer cannot read, line ")
         assert main([str(CASES / name), "--out", str(tmp_path / "out.txt")]) == 1
+
+
+def without_times(line: str) -> str:
+    return re.sub(r"ours [\d.]+ s, peer [\d.]+ s", "ours T s, peer T s", line)
+
+
+def test_byte_not_utf8_fails_on_both_sides(tmp_path):
+    out = tmp_path / "not_utf8.txt"
+    assert main([str(BAD / "not_utf8.lib"), "--out", str(out)]) == 1
+    assert without_times(out.read_text()) == (
+        "FAIL not_utf8.lib: 0 groups, 0 attributes, 0 values, 0 disagreements, ours T s, peer T s; "
+        "ours cannot read, line 7: byte 0xb0 is not UTF-8; peer input cannot be read, line 7: byte 0xb0 is not UTF-8\n")
+
+
+def test_repeated_cell_fails(tmp_path):
+    out = tmp_path / "repeated_cell.txt"
+    assert main([str(BAD / "repeated_cell.lib"), "--out", str(out)]) == 1
+    line = out.read_text()
+    assert without_times(line) == (
+        "FAIL repeated_cell.lib: 6 groups, 6 attributes, 12 values, 0 disagreements, ours T s, peer T s; "
+        "line 12: cell (INVx1_POPLIN) is repeated, first at line 3\n")
+    assert summarise(tmp_path)[1] == ["repeated_cell.lib: line 12: cell (INVx1_POPLIN) is repeated, first at line 3"]
+
+
+def test_deep_nesting_fails_with_our_line():
+    result = check_file(BAD / "deep.lib")
+    assert not result.passed
+    assert result.errors[0] == "ours cannot read, line 65: a group opens here at depth 65, past the nesting limit of 64"
+    assert result.errors[1].startswith("peer cannot read, line ")
 
 
 def test_result_line_is_written_and_replaced(tmp_path):

@@ -9,6 +9,7 @@ from poplin.liberty import roundtrip
 from poplin.liberty.compare import first_difference
 
 CASES = Path(__file__).parent / "cases" / "liberty"
+BAD = CASES / "bad"
 
 TEXT = """library (x) {
   time_unit : "1ps";
@@ -146,6 +147,71 @@ def test_bad_file_fails(tmp_path, content, message):
         path.write_bytes(content)
     line = roundtrip.round_trip(path)
     assert line.startswith("FAIL bad.lib: ") and message in line
+
+
+def test_missing_file_with_out_writes_a_fail_line(tmp_path):
+    out = tmp_path / "missing.txt"
+    assert roundtrip.main([str(tmp_path / "missing.lib"), "--out", str(out)]) == 0
+    assert out.read_text() == (f"FAIL missing.lib: {tmp_path / 'missing.lib'}: cannot read the file "
+                               "(No such file or directory)\n")
+
+
+# BAD INPUT
+
+def test_deep_nesting_fails_with_its_line(tmp_path, capsys):
+    path = BAD / "deep.lib"
+    line = f"FAIL deep.lib: {path}, line 65: a group opens here at depth 65, past the nesting limit of 64"
+    out = tmp_path / "deep.txt"
+    assert roundtrip.main([str(path), "--out", str(out)]) == 0
+    assert out.read_text() == line + "\n"
+    assert capsys.readouterr().out == line + "\n"
+    assert roundtrip.main([str(path)]) == 1
+
+
+def test_nesting_at_the_limit_round_trips(tmp_path):
+    path = tmp_path / "deep.lib"
+    lines = (BAD / "deep.lib").read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:64]) + "".join(lines[-64:]))
+    assert roundtrip.round_trip(path).startswith("pass deep.lib: 64 groups, 0 attributes")
+    path.write_text("".join(lines[:65]) + "".join(lines[-65:]))
+    assert roundtrip.round_trip(path) == (f"FAIL deep.lib: {path}, line 65: a group opens here at depth 65, "
+                                          "past the nesting limit of 64")
+
+
+def test_recursion_error_is_a_fail_line(monkeypatch):
+    def recursing(group):
+        raise RecursionError("maximum recursion depth exceeded")
+
+    monkeypatch.setattr(roundtrip, "write", recursing)
+    assert roundtrip.round_trip(CASES / "small.lib") == \
+        "FAIL small.lib: groups nest too deep for Python's recursion limit"
+
+
+def test_byte_not_utf8_fails_and_writes_no_rewrite(tmp_path, capsys):
+    path = BAD / "not_utf8.lib"
+    rewrite = tmp_path / "rewrite.lib"
+    assert roundtrip.main([str(path), "--rewrite", str(rewrite)]) == 1
+    assert capsys.readouterr().out == f"FAIL not_utf8.lib: {path}, line 7: byte 0xb0 is not UTF-8\n"
+    assert not rewrite.exists()
+    assert roundtrip.round_trip(path, canonical=True).startswith("FAIL not_utf8.lib: ")
+
+
+def test_utf8_text_is_rewritten_byte_for_byte(tmp_path):
+    text = (CASES / "small.canonical.lib").read_text()
+    data = text.replace('time_unit : "1ps";', 'time_unit : "1ps";\n  comment : "25°C, grün";').encode()
+    assert data != text.encode()
+    path = tmp_path / "degree.lib"
+    path.write_bytes(data)
+    rewrite = tmp_path / "rewrite.lib"
+    assert roundtrip.round_trip(path, rewrite, canonical=True).startswith("pass degree.lib: ")
+    assert rewrite.read_bytes() == data
+
+
+def test_repeated_cell_fails(capsys):
+    path = BAD / "repeated_cell.lib"
+    assert roundtrip.main([str(path)]) == 1
+    assert capsys.readouterr().out == (f"FAIL repeated_cell.lib: {path}, line 12: cell (INVx1_POPLIN) "
+                                       "is repeated, first at line 3\n")
 
 
 # COMMAND AND SUMMARY

@@ -130,8 +130,63 @@ class _Build(Transformer):
         return Attr(str(children[0]), [Value(_bare_text(token), False)], False)
 
 
+# NESTING DEPTH
+# Real libraries nest under ten levels. The writer and the peer compare recurse on
+# every level, so a file past 64 is refused here instead of ending in a RecursionError.
+# The parser builds the tree from the leaves up, so the depth is counted as the lexer
+# reads each brace. Groups inside a whole-statement token are counted only near the limit.
+
+DEPTH_LIMIT = 64
+_TOKEN_LEVELS = 4  # levels one NEST token can hold
+
+
+class _TooDeep(Exception):
+    def __init__(self, line: int):
+        super().__init__(line)
+        self.line = line
+
+
+class _Depth:
+    def __init__(self):
+        self.open = 0
+
+    def _enter(self, line: int) -> None:
+        self.open += 1
+        if self.open > DEPTH_LIMIT:
+            raise _TooDeep(line)
+
+    def head(self, token):
+        self._enter(_token_line(token))
+        return token
+
+    def brace(self, token):
+        self._enter(token.line)
+        return token
+
+    def close(self, token):
+        self.open -= 1
+        return token
+
+    def whole(self, token):
+        if self.open + _TOKEN_LEVELS <= DEPTH_LIMIT:
+            return token
+        level = self.open
+        for match in _PART.finditer(token):
+            if not match[1]:
+                level -= 1
+            elif match[3] and match[3][-1] == "{":
+                level += 1
+                if level > DEPTH_LIMIT:
+                    raise _TooDeep(token.line + token.count("\n", 0, match.start(1)))
+        return token
+
+
+_depth = _Depth()
 _parser = Lark(_GRAMMAR.read_text(), parser="lalr", lexer="contextual",
-               transformer=_Build(), maybe_placeholders=False)
+               transformer=_Build(), maybe_placeholders=False,
+               lexer_callbacks={"GROUP_OPEN": _depth.head, "LBRACE": _depth.brace,
+                                "_GROUP_CLOSE": _depth.close, "NEST": _depth.whole,
+                                "LEAF_GROUP": _depth.whole})
 
 
 # STATEMENT SPLITTING
@@ -287,14 +342,54 @@ def parse(text: str, source: str | None = None) -> Group:
     # cycles, and collector passes over the new objects cost a fifth of the time.
     collecting = gc.isenabled()
     gc.disable()
+    _depth.open = 0
     try:
         return _parser.parse(text)
     except UnexpectedInput as error:
         message, line = _describe(error, text)
         raise LibertyError(message, line, source) from None
+    except _TooDeep as error:
+        raise LibertyError(f"a group opens here at depth {DEPTH_LIMIT + 1}, past the nesting limit "
+                           f"of {DEPTH_LIMIT}", error.line, source) from None
     finally:
         if collecting:
             gc.enable()
+
+
+# LIBRARY CHECKS
+
+_OPENING = re.compile(r'/\*[\s\S]*?\*/|//[^\n]*|"[^"\\]*(?:\\[\s\S][^"\\]*)*"|\{')
+
+
+def _opening_lines(tree: Group, text: str, wanted: list[Group]) -> list[int | None]:
+    # The n-th brace outside comments and strings opens the n-th group in pre-order
+    order = {}
+    count = 0
+    pending = [tree]
+    while pending:
+        group = pending.pop()
+        order[id(group)] = count
+        count += 1
+        pending.extend(reversed([item for item in group.items if isinstance(item, Group)]))
+    braces = [match.start() for match in _OPENING.finditer(text) if match[0] == "{"]
+    if len(braces) != count:
+        return [None] * len(wanted)
+    return [_line_of(text, braces[order[id(group)]]) for group in wanted]
+
+
+def check_cells(library: Group, text: str, source: str | None = None) -> None:
+    """A LibertyError at the second cell of a name that the library already holds."""
+    first = {}
+    for item in library.items:
+        if not isinstance(item, Group) or item.kind != "cell":
+            continue
+        name = item.args[0] if item.args else ""
+        if name not in first:
+            first[name] = item
+            continue
+        earlier, line = _opening_lines(library, text, [first[name], item])
+        where = f", first at line {earlier}" if earlier else ""
+        raise LibertyError(f"cell ({name}) is repeated{where}", line, source)
 
 
 # FILES
@@ -312,13 +407,32 @@ def _reading(source: str):
 def _open_text(path):
     with open(path, "rb") as raw:
         packed = raw.read(2) == b"\x1f\x8b"
-    return (gzip.open if packed else open)(path, "rt", encoding="utf-8", errors="replace")
+    return (gzip.open if packed else open)(path, "rt", encoding="utf-8")
+
+
+def _not_utf8(data: bytes, position: int, source: str) -> LibertyError:
+    before = data[:position]
+    line = before.count(b"\n") + before.count(b"\r") - before.count(b"\r\n") + 1
+    return LibertyError(f"byte 0x{data[position]:02x} is not UTF-8", line, source)
 
 
 def read_text(path) -> str:
     """The text of a plain or gzip Liberty file; a file that cannot be read is a LibertyError."""
-    with _reading(os.fspath(path)), _open_text(path) as stream:
-        return stream.read()
+    source = os.fspath(path)
+    with _reading(source), open(path, "rb") as raw:
+        data = raw.read()
+        if data[:2] == b"\x1f\x8b":
+            data = gzip.decompress(data)
+
+    # Refuse bytes that are not UTF-8 rather than replace them, since a replaced
+    # character would round trip unnoticed. Line ends are read as text mode reads them.
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise _not_utf8(data, error.start, source) from None
+    if "\r" in text:
+        text = text.replace("\r\n", "\n").replace("\r", "\n")
+    return text
 
 
 def parse_file(path) -> Group:
@@ -332,7 +446,12 @@ def read_header(path) -> Group:
     size = _CHUNK
     with _reading(source), _open_text(path) as stream:
         while True:
-            chunk = stream.read(size)
+            # The stream cannot tell where a bad byte lies, so the whole file is read to name its line
+            try:
+                chunk = stream.read(size)
+            except UnicodeDecodeError:
+                read_text(path)
+                raise
             text += chunk
             size *= 2
 

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from liberty.types import ArithExpression, EscapedString, NameBitSelection, WithUnit
 
 from .model import Attr, Group, Value
-from .parser import LibertyError, parse, parse_file, read_text
+from .parser import LibertyError, check_cells, parse, parse_file, read_text
 from .results import record, stem
 
 SHOWN = 10  # disagreements printed per file
@@ -410,6 +410,12 @@ def check_file(path) -> Result:
         theirs = None
         result.errors.append(f"peer cannot read, {_peer_error(error)}")
     result.peer_seconds = time.process_time() - started
+
+    if ours is not None and text is not None:
+        try:
+            check_cells(ours, text, str(path))
+        except LibertyError as error:
+            result.errors.append(_our_error(error))
 
     if ours is not None and theirs is not None:
         result.tally = compare(ours, theirs, text)

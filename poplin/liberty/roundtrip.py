@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .compare import first_difference
 from .model import Attr, Group
-from .parser import LibertyError, parse, read_text
+from .parser import LibertyError, check_cells, parse, read_text
 from .results import record, stem
 from .writer import write
 
@@ -43,25 +43,29 @@ def round_trip(path, rewrite=None, canonical=False) -> str:
         started = time.process_time()
         first = parse(text, source)
         parsed = time.process_time()
+        check_cells(first, text, source)
         written = write(first)
         wrote = time.process_time()
         again = parse(written, "rewrite of " + source)
         reparsed = time.process_time()
     except (LibertyError, ValueError) as error:
         return f"FAIL {name}: {error}"
+    except RecursionError:
+        return f"FAIL {name}: groups nest too deep for Python's recursion limit"
 
     if rewrite is not None:
         Path(rewrite).parent.mkdir(parents=True, exist_ok=True)
-        Path(rewrite).write_text(written)
+        Path(rewrite).write_text(written, encoding="utf-8")
 
     difference = first_difference(first, again)
     if difference is not None:
         return f"FAIL {name}: rewrite differs at {difference}"
     if canonical:
-        raw = Path(path).read_bytes().decode("utf-8", errors="replace")
-        if raw != written:
-            line = next(index for index, (a, b) in enumerate(zip(written.split("\n") + [None],
-                                                                   raw.split("\n") + [None])) if a != b)
+        raw = Path(path).read_bytes()
+        ours = written.encode("utf-8")
+        if raw != ours:
+            line = next(index for index, (a, b) in enumerate(zip(ours.split(b"\n") + [None],
+                                                                   raw.split(b"\n") + [None])) if a != b)
             return f"FAIL {name}: rewrite is not byte-identical from line {line + 1}"
     groups, attributes = count_items(first)
     return (f"pass {name}: {groups} groups, {attributes} attributes, {len(text) / 1e6:.2f} MB, "

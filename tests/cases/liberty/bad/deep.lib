@@ -1,0 +1,2001 @@
+library (poplin_deep) {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+group () {
+  depth : 1000;
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}
+}

@@ -45,6 +45,10 @@ one, the cell, pin, attribute, point or line, and exit status 1. Nothing already
 - A plan file (`function.json`, `states.json`) that does not read says so and asks for the cell to be
   planned again. `poplin check --only` takes only the names of our own checks, so a misspelt one is refused
   before any check runs and `build/checks/LIST.txt` is kept.
+- The Liberty reader refuses a byte that is not UTF-8, a group nested deeper than 64 levels and a cell
+  that a library holds twice, each with its line, so `make roundtrip` and `make peer` give a FAIL line for
+  such a file and never a pass with changed text. The shipped ASAP7 files are plain ASCII, nest 6 levels
+  deep at most and name each cell once.
 - A cache entry holds a SHA-256 digest of its own contents. An entry that does not read as JSON, does not
   match its digest or lacks a point or a value of its deck is named on stderr (`poplin: cache entry PATH
   ...; not used`) and its deck is run again, which replaces the entry. The cell step takes deck results

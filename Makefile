@@ -36,7 +36,7 @@ check: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 check-own: | $(SETUP)
-	$(POPLIN) check $(LIST)
+	$(POPLIN) check $(LIST) $(if $(ONLY),--only $(ONLY))
 
 pending: | $(SETUP)
 	$(POPLIN) pending signoff/pending

@@ -92,3 +92,23 @@ def test_missing_delay_fails():
     results["timing_Y_A_rise_B0"][2]["delay"] = None
     with pytest.raises(ValueError):
         assemble.timing_tables(plan(), arc, specs, results, 1.0)
+
+
+def test_non_unate_arc_takes_both_output_edges_from_each_input_edge():
+    arc = function.arcs(XOR2, XOR2_TABLE)[0]
+    specs, results = timing_results([10, 20, 30, 40], [11, 19, 31, 39])
+    # Output edges of B0 follow the input; B1 inverts it, so its rising input gives the output fall.
+    results["timing_Y_A_rise_B0"] = {i: {"delay": v * 1e-12, "transition": 2e-12}
+                                     for i, v in enumerate([1, 2, 3, 4])}
+    results["timing_Y_A_fall_B1"] = {i: {"delay": v * 1e-12, "transition": 3e-12}
+                                     for i, v in enumerate([5, 1, 7, 1])}
+    per_state, whole = assemble.timing_tables(plan(), arc, specs, results, 1.0)
+    assert set(per_state["B0"]) == set(per_state["B1"]) == {"rise", "fall"}
+    assert sum(whole["rise"][0], []) == pytest.approx([5, 2, 7, 4])
+    assert sum(whole["rise"][1], []) == pytest.approx([3, 3, 3, 3])
+    assert sum(whole["fall"][0], []) == pytest.approx([11, 20, 31, 40])
+    group = assemble.timing_group(plan(), arc, arc.sense, whole, None, [5.0, 20.0], [1.0, 2.0])
+    assert arc.sense == "non_unate"
+    assert group.value("timing_sense").text == "non_unate"
+    assert [item.kind for item in group.items if hasattr(item, "kind")] == [
+        "cell_rise", "rise_transition", "cell_fall", "fall_transition"]

@@ -129,6 +129,23 @@ def test_arcs_aoi22_side_states():
         {"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1}, {"A2": 1, "B1": 1, "B2": 0}]
 
 
+def test_when_strings_of_aoi22_a1():
+    inputs, rule = TABLES["AOI22"]
+    found = function.arcs(cell(inputs), {"Y": column(inputs, rule)})
+    a1 = next(arc for arc in found if arc.pin == "A1")
+    assert [function.when_string(side) for side, _ in a1.states] == [
+        "A2 * !B1 * !B2", "A2 * !B1 * B2", "A2 * B1 * !B2"]
+    assert {sense for _, sense in a1.states} == {"negative_unate"}
+
+
+def test_arcs_maji_side_states():
+    inputs, rule = TABLES["MAJI"]
+    found = function.arcs(cell(inputs), {"Y": column(inputs, rule)})
+    assert [(arc.pin, arc.sense) for arc in found] == [
+        ("A", "negative_unate"), ("B", "negative_unate"), ("C", "negative_unate")]
+    assert [function.when_string(side) for side, _ in found[1].states] == ["!A * C", "A * !C"]
+
+
 def test_arcs_leave_out_unused_input():
     found = function.arcs(cell(("A", "B")), {"Y": column(("A", "B"), lambda a, b: a)})
     assert [(arc.pin, arc.sense) for arc in found] == [("A", "positive_unate")]

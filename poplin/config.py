@@ -11,6 +11,7 @@ DEFAULT_LIST = Path(__file__).resolve().parent.parent / "cells" / "asap7.toml"
 LISTS = ("default", "sample")
 KEYS = {"kit", "corners", "slews_ps", "capacitance_slews_ps", "load_steps", "cell", *LISTS}
 CELL_KEYS = {"family", "first_load_ff", "settle_ps_per_ff"}
+OPTIONAL_CELL_KEYS = {"extra_loads_ff"}
 
 
 class ConfigError(ValueError):
@@ -106,12 +107,20 @@ def validate(data, path):
         key = f"cell.{base}"
         if not isinstance(entry, dict):
             check.fail(key, "is not a table")
-        check.table(entry, key, CELL_KEYS, CELL_KEYS)
+        check.table(entry, key, CELL_KEYS | OPTIONAL_CELL_KEYS, CELL_KEYS)
         if entry["family"] not in asap7.FAMILIES:
             check.fail(f"{key}.family", f"unknown family {entry['family']!r} "
                                         f"(known: {', '.join(asap7.FAMILIES)})")
         check.number(f"{key}.first_load_ff", entry["first_load_ff"])
         check.number(f"{key}.settle_ps_per_ff", entry["settle_ps_per_ff"])
+        if "extra_loads_ff" in entry:
+            doubling = doubling_loads(float(entry["first_load_ff"]), data["load_steps"])
+            for load in check.grid(f"{key}.extra_loads_ff", entry["extra_loads_ff"]):
+                if not doubling[0] < load < doubling[-1]:
+                    check.fail(f"{key}.extra_loads_ff", f"{load:g} lies outside the load grid "
+                                                        f"({doubling[0]:g} to {doubling[-1]:g} fF)")
+                if round(load, 6) in doubling:
+                    check.fail(f"{key}.extra_loads_ff", f"{load:g} is already on the load grid")
 
     for which in LISTS:
         for cell in check.names(which, data[which]):
@@ -140,13 +149,17 @@ def load(path=DEFAULT_LIST):
     return data
 
 
+def doubling_loads(first, steps):
+    return tuple(round(first * 2 ** step, 6) for step in range(steps))
+
+
 def cell_plan(data, cell):
     base, flavour = asap7.split_name(cell)
     entry = data["cell"].get(base)
     if entry is None:
         raise ConfigError(f"{base} has no entry in the cell list")
-    first = float(entry["first_load_ff"])
-    loads = tuple(round(first * 2 ** step, 6) for step in range(data["load_steps"]))
+    loads = doubling_loads(float(entry["first_load_ff"]), data["load_steps"])
+    loads = tuple(sorted(set(loads) | {round(float(load), 6) for load in entry.get("extra_loads_ff", ())}))
     return CellPlan(cell, base, flavour, entry["family"], tuple(float(s) for s in data["slews_ps"]),
                     loads, float(entry["settle_ps_per_ff"]),
                     tuple(float(s) for s in data["capacitance_slews_ps"]))

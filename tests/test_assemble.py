@@ -112,3 +112,10 @@ def test_non_unate_arc_takes_both_output_edges_from_each_input_edge():
     assert group.value("timing_sense").text == "non_unate"
     assert [item.kind for item in group.items if hasattr(item, "kind")] == [
         "cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+def test_template_name_carries_loads_off_the_doubling_grid():
+    doubling = CellPlan("X", "X", "R", "SIMPLE", (5.0, 20.0), (0.36, 0.72, 1.44), 10.0, (5.0,))
+    extra = CellPlan("X", "X", "R", "SIMPLE", (5.0, 20.0), (0.36, 0.72, 1.08, 1.44), 10.0, (5.0,))
+    assert assemble.delay_template_name(doubling) == "delay_template_2x3_0p36"
+    assert assemble.delay_template_name(extra) == "delay_template_2x4_0p36_1p08"

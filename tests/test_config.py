@@ -20,6 +20,13 @@ def test_good_list():
     assert config.cells(data, "sample") == ["NAND3xp33_ASAP7_75t_R"]
 
 
+def test_extra_loads_join_the_doubling_grid(tmp_path):
+    path = tmp_path / "list.toml"
+    path.write_text((CASES / "good.toml").read_text() + "extra_loads_ff = [0.54, 1.08]\n")
+    plan = config.cell_plan(config.load(path), "NAND3xp33_ASAP7_75t_R")
+    assert plan.loads == (0.36, 0.54, 0.72, 1.08, 1.44)
+
+
 def test_project_list():
     data = config.load()
     for which in config.LISTS:
@@ -47,6 +54,10 @@ def test_project_list():
     ("unknown_family", "cell.NAND3xp33.family", "unknown family 'SIMPEL'"),
     ("cell_without_entry", "sample", "BUFx8_ASAP7_75t_R has no [cell.BUFx8] entry"),
     ("nokit", "kit", "'nokit' is not on this machine"),
+    ("extra_load_on_grid", "cell.NAND3xp33.extra_loads_ff", "0.72 is already on the load grid"),
+    ("extra_load_outside", "cell.NAND3xp33.extra_loads_ff", "2 lies outside the load grid (0.36 to 1.44 fF)"),
+    ("extra_load_text", "cell.NAND3xp33.extra_loads_ff", "'0.5' is not a number"),
+    ("extra_load_unsorted", "cell.NAND3xp33.extra_loads_ff", "not strictly increasing at 1, 0.5"),
 ])
 def test_bad_list(case, key, words):
     path = CASES / f"{case}.toml"

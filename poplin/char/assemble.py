@@ -18,7 +18,12 @@ def tag(number):
 
 
 def delay_template_name(plan):
-    return f"delay_template_{len(plan.slews)}x{len(plan.loads)}_{tag(plan.loads[0])}"
+    """Named by its size and first load, and by every load off the doubling grid, so that two
+    cells of one library share a template only where their indices agree."""
+    first = plan.loads[0]
+    doubling = {round(first * 2 ** step, 6) for step in range(len(plan.loads))}
+    extras = "".join(f"_{tag(load)}" for load in plan.loads if load not in doubling)
+    return f"delay_template_{len(plan.slews)}x{len(plan.loads)}_{tag(first)}{extras}"
 
 
 def receiver_template_name(plan):

@@ -14,7 +14,7 @@ $(error $(CELLS))
 endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence tolerance static-states hold-checks history charge-noise
+.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence tolerance static-states hold-checks history charge-noise grid-study
 
 all: | $(SETUP)
 	$(MAKE) libs LIST=default
@@ -119,6 +119,13 @@ convergence: | $(SETUP)
 # each candidate abstol against the fine reference, with each candidate's walks and static states.
 tolerance: | $(SETUP)
 	$(PYTHON) -m poplin.study.tolerance --jobs $(JOBS)
+
+# GRID
+# Every timing deck of AOI22xp5, XOR2xp5 and MAJIxp5 R at three corners at the slew and load midpoints
+# of its grid, against the bilinear lookup of the tables built in build/cells. It reads the built plan
+# and cells and changes neither.
+grid-study: | $(SETUP)
+	$(PYTHON) -m poplin.study.grid --jobs $(JOBS) $(if $(STUDY_CELLS),--cells $(STUDY_CELLS)) $(if $(STUDY_CORNERS),--corners $(STUDY_CORNERS))
 
 # STATIC STATES
 # The static state of every vector of the six R cells at three corners, and each deck with a listed

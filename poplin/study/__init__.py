@@ -3,12 +3,13 @@ import sys
 from pathlib import Path
 
 from poplin import config
-from poplin.char import nodes, states
+from poplin.char import nodes
+from poplin.char.states import StateError
 from poplin.kit import asap7
 from poplin.spice import runner
 
 CELLS = ("NAND3xp33", "BUFx8", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1")
-STUDY_ERRORS = (asap7.KitError, config.ConfigError, nodes.NodeError, states.StateError, runner.SimulationError)
+STUDY_ERRORS = (asap7.KitError, config.ConfigError, nodes.NodeError, StateError, runner.SimulationError)
 
 
 def run_study(main, name, errors=()):
@@ -18,6 +19,15 @@ def run_study(main, name, errors=()):
     except STUDY_ERRORS + tuple(errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+
+
+def write_report(folder, lines):
+    """The report's lines as report.md in the study's folder, printed as well."""
+    text = "\n".join(lines) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.md").write_text(text)
+    print(text, end="")
+    return text
 
 
 def study_parser(prog):

@@ -11,7 +11,7 @@ from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, TableError, lookup, parse_file, read_table
 from poplin.liberty.table import templates_by_name
 from poplin.spice import runner, settings, spec as deck_spec
-from poplin.study import run_study, study_parser
+from poplin.study import run_study, study_parser, write_report
 
 # Every timing deck of a built cell at the points of its slew and load grid that the tables never
 # saw, against the bilinear lookup of the tables we wrote. A design measurement, not a check: a share
@@ -399,10 +399,7 @@ def report(rows, decks):
     failed_rows = sum(row["error"] is not None for row in rows)
     if failed_rows:
         lines.append(f"{failed_rows} rows failed.")
-    text = "\n".join(lines) + "\n"
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "report.md").write_text(text)
-    print(text, end="")
+    write_report(OUT, lines)
     return 1 if failed or failed_rows else 0
 
 

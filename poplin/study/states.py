@@ -9,7 +9,7 @@ from poplin.char.bound import first_and_last
 from poplin.char.prepare import WANTED, cache, function_of, prepare
 from poplin.kit import header as kit_header
 from poplin.spice import runner, settings
-from poplin.study import run_study, study_parser
+from poplin.study import run_study, study_parser, write_report
 
 OUT = Path("build") / "study" / "states"
 VARIANTS = ("today", "static", "alternate")
@@ -201,13 +201,10 @@ def report(state_rows, deck_rows, cpu):
                      f"{describe(row['proof'][0], row['kind'])}, {worst_ratio(row['proof']):.2f} of the bound")
     for row in failed:
         lines.append(f"MISS run {row['corner']}/{row['cell']}/{row['deck']}: {'; '.join(row['problems'])}")
-    text = "\n".join(lines) + "\n"
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "report.md").write_text(text)
+    write_report(OUT, lines)
     (OUT / "rows.json").write_text(json.dumps({"states": state_rows, "decks": deck_rows,
                                                "cpu": [[*key, value] for key, value in cpu.items()]},
                                               indent=1) + "\n")
-    print(text, end="")
     return 1 if failed_states or unproven or failed else 0
 
 

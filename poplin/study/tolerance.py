@@ -9,7 +9,7 @@ from poplin.char.bound import WANTED, first_and_last, moves
 from poplin.char.prepare import cache, function_of, prepare
 from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner, settings
-from poplin.study import CELLS, run_study, study_parser
+from poplin.study import CELLS, run_study, study_parser, write_report
 
 OUT = Path("build") / "study" / "tolerance"
 FAILED = OUT / "failed"  # failed and crawled runs by deck key
@@ -352,10 +352,7 @@ def report(solves, deck_rows):
                              f"{entry['share']:.2f} of the bound{every}")
         if row["fine_at"] is None:
             lines.append(f"MISS reference {name}: {'; '.join(row['fine_notes'])}")
-    text = "\n".join(lines) + "\n"
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "report.md").write_text(text)
-    print(text, end="")
+    write_report(OUT, lines)
     return 0 if chosen or past else 1
 
 

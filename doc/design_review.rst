@@ -56,7 +56,10 @@ name the step of the plan's order of work that will cover them.
      - high
      - Each written ``rise_capacitance`` and ``fall_capacitance`` is rerun at its own edge, slew and side
        state in a single-point deck that bypasses the cache, within 0.5 %.
-     - ``poplin check`` (scalar rows) in CI. The planted swap on XOR2xp5 B: step 3, on the pending list.
+     - ``poplin check`` (scalar rows) in CI. The ``[[fault]]`` swapped_capacitance swaps the two scalars
+       of XOR2xp5 B at ss, where our values lie furthest apart (0.8951 against 0.7970 fF, 12.3 %), and
+       ``make check-own ONLY=scalar`` must fail on it. ``tests/test_faults.py`` applies every patch to a
+       clean copy.
    * - DR6
      - NAND3xp33 A at tt: small-signal AC gave 0.36 to 2.2 fF against a written 0.539 fF, with no edge.
      - medium
@@ -85,7 +88,9 @@ name the step of the plan's order of work that will cover them.
    * - DR10
      - XOR2xp5 B at tt: rise and fall 12 % apart with 0.72 fF on Y, 5.7 % apart with 1.44 fF.
      - medium
-     - Every output carries the smallest load of the cell's grid in the capacitance runs.
+     - Every output carries the smallest load of the cell's grid in the capacitance runs. For XOR2xp5
+       that is 0.36 fF, where B's rise and fall values lie 11.9 % apart at tt, 12.3 % at ss and 10.9 % at
+       ff (``doc/results.md``).
      - ``tests/test_plan.py`` (capacitance specs carry the first load).
    * - DR11
      - ``method=gear`` cut one FAx1 point from 5.7 s to 0.24 s and raised another from 1.3 s to 181 s.
@@ -231,7 +236,16 @@ name the step of the plan's order of work that will cover them.
        corner. Pin capacitance keeps 25 %.
      - ``signoff/poplin.toml``; ``signoff run`` in CI.
 
-One more case came up while building. On the doubling slew grid, linear interpolation of
-``receiver_capacitance2_rise`` on NAND3xp33 A at ss missed a direct run at 120 ps by 0.0335 fF against a
-bound of 0.0318 fF. Pin capacitance runs now take a grid with midpoints (5, 7.5, 10, 15 up to 320 ps), and
-the worst unseen point is at 55 % of its bound (``make check-own LIST=sample``).
+Three more cases came up while building, each a grid that gained points.
+
+- On the doubling slew grid, linear interpolation of ``receiver_capacitance2_rise`` on NAND3xp33 A at ss
+  missed a direct run at 120 ps by 0.0335 fF against a bound of 0.0318 fF. Pin capacitance runs now take a
+  grid with midpoints (5, 7.5, 10, 15 up to 320 ps).
+- On XOR2xp5 B at ss the same table dips between 80 and 120 ps, where the second part of the A=0 state
+  falls and that of the A=1 state rises, and at 100 ps it missed a direct run by 0.0460 fF against a bound
+  of 0.0456 fF. The capacitance grid gained 100 ps, and every unseen point of the five R cells now lies
+  within 0.55 of its bound (``poplin check default``).
+- The default arcs of XOR2xp5 take the slower of two side states whose delays cross between loads of the
+  grid, so between grid points the table lies above both. At ss, 5 ps and 4.32 fF, B's default
+  ``cell_fall`` read 53.50 ps against 50.52 ps from direct runs, 1.18 of the unseen bound
+  (``make grid-study``). XOR2xp5 gained a load of 4.32 fF (``doc/grid_study.md``).

@@ -19,8 +19,9 @@ make check    # pass the tests
 own checks on it. `make` uses every core (`JOBS=N` sets another count).
 
 The cell list `cells/asap7.toml` is checked whole when it is read. An unknown or missing key, a grid that
-is empty, not positive or not strictly increasing, an unknown corner or family and a listed cell without
-its `[cell.BASE]` entry each stop the command with the file and the key named, before anything is written.
+is empty, not positive or not strictly increasing, an extra load outside a cell's load grid or already on
+it, an unknown corner or family and a listed cell without its `[cell.BASE]` entry each stop the command
+with the file and the key named, before anything is written.
 
 | output | contents |
 |---|---|
@@ -72,7 +73,8 @@ points. `read_table` reads such a table for a lookup on all its axes.
 `$PDK_ROOT` must hold `asap7` and `$FLOW_HOME` the ORFS flow with `platforms/asap7`. Only a last line
 `SIGNOFF PASS` from `signoff run` counts as signed off. `.ci/run` installs what it needs, runs the tests,
 builds the sample, runs our own checks and `signoff run signoff/poplin.toml` whole, and prints
-`signoff/pending`, the list of what is not built or not met yet.
+`signoff/pending`, the list of what is not built or not met yet. `signoff run signoff/poplin-full.toml`
+judges a `make` build of the default list in the same way. It is not run in CI.
 
 ## Method
 
@@ -86,7 +88,19 @@ per point after one model load. Inputs are straight ramps whose lower-to-upper t
 slew, each input on its own source. Delay runs from the input's delay threshold to the output's last
 crossing of its own, and transition between the slew thresholds, all read from the shipped header. A
 point whose output does not cross is rerun with a window four times longer, up to three times, and then
-fails the run. Grids are in `cells/asap7.toml`.
+fails the run.
+
+An input whose output follows it in several side states gets one timing group per state, with its `when`
+string and sense, and a default group without `when` that holds at each grid point the greatest delay and,
+taken separately, the greatest transition of those states. Its sense is the union of theirs, so XOR2xp5 A
+and B, which follow in one state and invert in the other, get `non_unate` default arcs with both output
+edges from both input edges. `python3 -m poplin.char.slowest LIB` prints, for every such input, the state
+that sets each entry of the default tables and its lead over the next.
+
+Grids are in `cells/asap7.toml`. Slews double from 5 to 320 ps, and loads double seven times from a first
+load per cell. A cell can take extra loads (`extra_loads_ff`) where the error between grid points needs
+them. `make grid-study` runs every timing deck at the midpoints of its grid and compares our tables with
+the direct runs. It is a design measurement, not part of CI, and `doc/grid_study.md` gives its figures.
 
 Every deck takes its operating-point search and convergence recipe from one place (`deck.ADOPTED`):
 Newton, then ngspice's dynamic gmin and source stepping, then a transient operating point of 10 ps steps
@@ -130,8 +144,8 @@ inputs that hold every output. We write on every input pin:
 | `receiver_capacitance1_rise` and the other three | switching capacitance against slew, group 1 from the first slew threshold the edge crosses to the delay threshold, group 2 from there to the last |
 | `miller_rise_capacitance`, `miller_fall_capacitance` | switching value less the value in the nearest holding state, at the slew of the scalar |
 
-The Miller attributes are declared with `define`. A pin with no holding state (BUFx8 A) has no Miller
-figure yet and stands in `signoff/pending`.
+The Miller attributes are declared with `define`. A pin with no holding state (BUFx8 A, XOR2xp5 A and B)
+has no Miller figure yet and stands in `signoff/pending`.
 
 ## Checks
 
@@ -140,7 +154,7 @@ compares them with the kit's tables. Our own checks cover what it does not judge
 
 | check | bound |
 |---|---|
-| written `rise_capacitance` and `fall_capacitance` against a fresh run of their own edge, slew and side state | 0.5 % |
+| written `rise_capacitance` and `fall_capacitance` against a fresh run of their own edge, slew and side state (the planted swap on XOR2xp5 B at ss must fail it) | 0.5 % |
 | pin capacitance and Miller part against a transient that reads the charge on a series capacitor | 2 % (Miller: 2 % or 0.005 fF) |
 | receiver tables against direct runs at the midpoints of their slew grid | 5 % or 0.02 fF |
 | median pin-capacitance error against the shipped tables, per library and corner | 25 % |

@@ -13,10 +13,6 @@ from poplin.liberty.table import templates_by_name
 from poplin.spice import runner, settings, spec as deck_spec
 from poplin.study import run_study, study_parser, write_report
 
-# Every timing deck of a built cell at the points of its slew and load grid that the tables never
-# saw, against the bilinear lookup of the tables we wrote. A design measurement, not a check: a share
-# above 1 is a figure of the report, and only a run that fails makes the exit status 1.
-
 OUT = Path("build") / "study" / "grid"
 BUILD = Path("build")
 CELLS = ("AOI22xp5_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R")

@@ -1,83 +1,73 @@
-# Grid study: our timing tables between their grid points
+# Grid study
 
-## What we ran
+Our timing tables are read between their grid points by bilinear interpolation, and the specification
+bounds the error there as at any unseen point: 5 % of the direct value or 2 ps, whichever is larger.
+`make grid-study` (`poplin/study/grid.py`) runs every timing deck of a built cell again at the points its
+grid never saw and compares each direct delay and transition with the lookup of the table we wrote. The
+points are each slew midpoint at every grid load and every load midpoint, and each grid slew at every load
+midpoint, so the last interval of both axes is covered. On the 7 by 8 grid that is 139 points a deck. A
+state's `when` table is compared with its own deck, and a default table with the slowest of its states'
+direct values at the point. A row's share is |table - direct| divided by the bound.
 
-We ran every timing deck of AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff at the points of the
-slew and load grid that the tables never saw. Those are each slew midpoint at every grid load and
-load midpoint, and each grid slew at every load midpoint: 139 points a deck on the 7 x 8 grid. We
-compared each direct delay and transition with the bilinear lookup of the table we wrote for it.
-A state's `when` table is compared with its own deck. The default arc is compared with the slowest
-of its states' direct values at the point. The bound is the specification's bound for unseen
-points, 5 % of the direct value or 2 ps, whichever is larger. A row's share is
-|table - direct| / bound.
+The study reads `build/plan` and `build/cells` and changes neither. It is a design measurement, not a CI
+check. `signoff`'s arcs check judges a point between grid points on every built arc in CI.
 
-The study (`poplin/study/grid.py`) reads the built plan and per-cell Liberty files and changes
-neither. It ran on a copy of `build/plan`, `build/cells` and `build/netlist` from a full build of
-the three cells, in `/work/h1` at commit 0df468d:
+## Runs
 
-    make grid-study PYTHON=/work/main/.venv/bin/python JOBS=3
+| run | cells | commit | decks | points | ngspice CPU |
+|---|---|---|---|---|---|
+| first | AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff | b4dfc2f | 132 | 18,348 | 1,965 s |
+| after the extra load | XOR2xp5 R at tt, ss and ff | 95bf658 | 24 | 3,792 | 507 s |
 
-That is 3 ngspice runs at a time on a machine of 8 cores, which we shared with other work. 132
-decks ran, 18,348 points in all. Every run finished, and 51,708 rows were compared with none
-failed. 104 decks needed one window growth for some of their points, and none needed a second.
-The build's own timing decks grew their windows as often.
-
-Before the run we put the build's own results at the grid points through the same comparison, in a
-one-off script outside the study. Every table value came back to within 2.3e-13 ps. The matching of
-decks to groups, the slowest-state pick and the units agree with the tables as written.
+The first ran as `make grid-study JOBS=3` on a `make` build of the five R cells with eight loads a
+deck on XOR2xp5. The second ran as `python3 -m poplin.study.grid --cells XOR2xp5_ASAP7_75t_R --jobs 3`,
+the command of the same target, on XOR2xp5 built again with nine loads. Both had three jobs on a machine
+of eight cores shared with other runs. Every deck finished. In
+the first run 104 decks grew their window once for some points and none twice, as the build's own decks
+did. Before the first run the study's comparison was put through the build's own results at the grid
+points, in a one-off script, and every table value came back within 2.3e-13 ps.
 
 ## Results
 
-| cell | worst share | deck, table (group) | slew, load | table, direct (ps) | worst corner |
+| cell | worst share | corner | table | slew, load | table, direct (ps) |
 |---|---|---|---|---|---|
-| AOI22xp5 | 0.582 (ff) | timing_Y_B2_rise_A11A20B11, cell_fall (when A1 * !A2 * B1) | 240 ps, 8.64 fF | 92.634, 95.410 | ff (tt 0.574, ss 0.578) |
-| XOR2xp5 | **1.178** (ss) | timing_Y_B_fall_A0, cell_fall (default arc of pin B) | 5 ps, 4.32 fF | 53.497, 50.520 | ss (tt 0.839, ff 0.780) |
-| MAJIxp5 | 0.576 (ff) | timing_Y_A_rise_B1C0, cell_fall (when B * !C) | 240 ps, 8.64 fF | 94.295, 97.090 | ff (tt 0.556, ss 0.530) |
+| AOI22xp5 | 0.582 | ff | B2 `cell_fall` when `A1 * !A2 * B1` | 240 ps, 8.64 fF | 92.634, 95.410 |
+| MAJIxp5 | 0.576 | ff | A `cell_fall` when `B * !C` | 240 ps, 8.64 fF | 94.295, 97.090 |
+| XOR2xp5, first run | 1.178 | ss | B default `cell_fall` | 5 ps, 4.32 fF | 53.497, 50.520 |
+| XOR2xp5, with 4.32 fF | 0.780 | ff | A default `cell_fall` | 320 ps, 2.16 fF | 46.337, 44.598 |
 
-The last interval of each axis, worst over the three corners:
+The worst corner of AOI22xp5 and MAJIxp5 is ff, with tt and ss within 0.05 of it. Their worst row at
+every corner lies in the last slew interval, where the table reads 2.5 to 3.3 ps under the direct delay.
+In the last load interval the worst shares are 0.174 (AOI22xp5), 0.248 (MAJIxp5) and 0.166 (XOR2xp5),
+all on a transition at 240 ps and 34.56 fF, at ff.
 
-| cell | last slew interval (240 ps) | last load interval (34.56 fF) |
-|---|---|---|
-| AOI22xp5 | 0.582, ff, the row above | 0.174, ff, timing_Y_B2_fall_A10A20B11 rise_transition at 240 ps: 317.391 against 314.648 ps |
-| XOR2xp5 | 0.557, ff, timing_Y_B_rise_A1 cell_fall (when A) at 8.64 fF: 94.447 against 97.153 ps | 0.166, ff, timing_Y_B_rise_A1 fall_transition at 240 ps: 331.342 against 328.617 ps |
-| MAJIxp5 | 0.576, ff, the row above | 0.248, ff, default arc (slowest timing_Y_B_rise_A1C0) fall_transition at 240 ps: 332.942 against 328.857 ps |
-
-For AOI22xp5 and MAJIxp5 the worst row of every corner lies in the last slew interval, where the
-table reads 2.5 to 3.3 ps under the direct delay. No row of these two cells is past the bound.
-
-Three rows of XOR2xp5 at ss are past the bound. All are the cell_fall table of pin B's default arc
-at 4.32 fF, at slews 5, 7.5 and 10 ps, with shares 1.178, 1.125 and 1.066. Each state's own table
-meets its deck there: at 5 ps and 4.32 fF the `!A` table reads 50.460 ps against 50.520 ps, and
-the `A` table reads 50.499 ps against 50.509 ps. The two states cross between 2.88 and 5.76 fF.
-At 2.88 fF, A=0 is slower (42.77 against 36.78 ps), and at 5.76 fF, A=1 is slower (64.22 against
-58.15 ps). The default table holds the slower state at each grid point, so between them it reads
-about 3 ps above both states. The table is then pessimistic, not optimistic. At tt the same
-arc and point give XOR2xp5's worst row (0.839). At ff the worst row (0.780) comes from the same
-effect on pin A's default arc at 320 ps and 2.16 fF, where its two states cross between 1.44 and
-2.88 fF. For pin B's default arc at ss, the grid needs a point between 2.88 and 5.76 fF at the low
-slews, or the way the default table is written has to change. We changed neither.
+In the first run three rows of XOR2xp5 at ss were past the bound, all in the `cell_fall` table of B's
+default arc at 4.32 fF, at 5, 7.5 and 10 ps (shares 1.178, 1.125 and 1.066). Each state's own table met
+its deck there: at 5 ps the `!A` table read 50.460 ps against 50.520 ps and the `A` table 50.499 against
+50.509 ps. The two states cross between the grid loads. At 2.88 fF A=0 is the slower (42.77 against
+36.78 ps) and at 5.76 fF A=1 (64.22 against 58.15 ps). The default table holds the slower state at each
+grid point, so between them it lies about 3 ps above both. XOR2xp5 therefore gained a load of 4.32 fF
+(`extra_loads_ff` in `cells/asap7.toml`), and the second run puts every row of it within 0.78 of the bound.
+Its worst row is now the same effect on A's default arc at ff, whose states cross between 1.44 and 2.88 fF.
 
 ## CPU
 
-The ngspice CPU time per deck is that of the run that made its result, as the run cache records
-it. No result came from the cache in this run.
+ngspice CPU per deck as the run cache records it. No result of these runs came from the cache.
 
-| cell | corner | decks | CPU s | CPU s per deck | CPU s per point |
-|---|---|---|---|---|---|
-| AOI22xp5 | tt | 24 | 310.0 | 12.92 | 0.093 |
-| AOI22xp5 | ss | 24 | 388.8 | 16.20 | 0.117 |
-| AOI22xp5 | ff | 24 | 217.6 | 9.07 | 0.065 |
-| XOR2xp5 | tt | 8 | 136.3 | 17.04 | 0.123 |
-| XOR2xp5 | ss | 8 | 154.3 | 19.29 | 0.139 |
-| XOR2xp5 | ff | 8 | 98.7 | 12.34 | 0.089 |
-| MAJIxp5 | tt | 12 | 217.6 | 18.13 | 0.130 |
-| MAJIxp5 | ss | 12 | 257.8 | 21.48 | 0.155 |
-| MAJIxp5 | ff | 12 | 183.9 | 15.33 | 0.110 |
+| cell | corner | decks | CPU s | CPU s per point |
+|---|---|---|---|---|
+| AOI22xp5 | tt | 24 | 310.0 | 0.093 |
+| AOI22xp5 | ss | 24 | 388.8 | 0.117 |
+| AOI22xp5 | ff | 24 | 217.6 | 0.065 |
+| XOR2xp5 | tt | 8 | 136.3 | 0.123 |
+| XOR2xp5 | ss | 8 | 154.3 | 0.139 |
+| XOR2xp5 | ff | 8 | 98.7 | 0.089 |
+| MAJIxp5 | tt | 12 | 217.6 | 0.130 |
+| MAJIxp5 | ss | 12 | 257.8 | 0.155 |
+| MAJIxp5 | ff | 12 | 183.9 | 0.110 |
 
-That is 1,965 ngspice CPU-s in all, taking 11 min 12 s of wall time. `/usr/bin/time` gave 1,954 s
-user and 36 s system for the whole make. CPU time on this shared machine is not steady. In an
-earlier trial, while the build was running beside it, the same eight XOR2xp5 decks at tt took
-207.5 CPU-s, not 136.3.
+The first run took 11 min 12 s of wall time. CPU time on the shared machine is not steady: in a trial
+beside a build, the eight XOR2xp5 decks at tt took 207.5 CPU-s instead of 136.3.
 
-`make grid-study` writes `build/study/grid/report.md` and `rows.json`, which is 19 MB and is not
-committed. `--rows` rewrites the report from that file.
+`build/study/grid/report.md` holds the tables of the last run and `rows.json` every row (19 MB, not
+committed). `--rows` writes the report again from a `rows.json`.

@@ -97,7 +97,9 @@ name the step of the plan's order of work that will cover them.
      - medium
      - No option is taken on general grounds. The transient settings are measured against a fine
        reference on NAND3xp33 and BUFx8 at every corner. The first measurement failed 160 of 1344
-       transitions, and a step ceiling of 0.75 ps brought all 1344 within 0.2 % or 0.1 ps.
+       transitions, and a step ceiling of 0.75 ps brought all 1344 within 0.2 % or 0.1 ps. On AOI22xp5,
+       XOR2xp5 and MAJIxp5 at every corner the adopted settings passed 660 of 660 points at the corners
+       and centre of each grid, the worst at 0.49 of the bound.
      - ``python3 -m poplin.spice.settings``; figures in ``doc/simulation_settings.md``.
    * - DR12
      - Every shipped SIMPLE library draws ten ``Warning 1212`` in OpenSTA for FAx1 arcs related to CON,

@@ -640,6 +640,35 @@ values are compared with the series-capacitor transient instead, within 2 %. Thi
 commit 0329437 with `python3 -m poplin.spice.settings --jobs 4 --points $(seq 0 55)`, while
 other builds shared the machine, so its CPU times run higher than a quiet machine gives.
 
+## Results on AOI22xp5, XOR2xp5 and MAJIxp5
+
+The adopted settings (the step ceiling and 1e-11 A) were measured the same way on every timing deck of
+AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff, at the four corners and the centre of each deck's grid.
+All 660 points pass. The worst figure of every cell and corner is a transition at the largest slew, our
+value the longer one.
+
+| Cell | Corner | Points | Failed | Worst delay difference | Worst transition difference | Worst share of the bound | CPU per point, ours | CPU per point, fine |
+|---|---|---|---|---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_R | tt | 120 | 0 | 0.010 ps (0.04 %) | 0.020 ps (0.04 %) | 0.19 | 0.21 s | 2.25 s |
+| AOI22xp5_ASAP7_75t_R | ss | 120 | 0 | 0.003 ps (0.02 %) | 0.015 ps (0.02 %) | 0.11 | 0.26 s | 3.20 s |
+| AOI22xp5_ASAP7_75t_R | ff | 120 | 0 | 0.008 ps (0.14 %) | 0.021 ps (0.07 %) | 0.21 | 0.13 s | 1.38 s |
+| XOR2xp5_ASAP7_75t_R | tt | 40 | 0 | 0.006 ps (0.02 %) | 0.039 ps (0.27 %) | 0.40 | 0.22 s | 2.23 s |
+| XOR2xp5_ASAP7_75t_R | ss | 40 | 0 | 0.007 ps (0.02 %) | 0.022 ps (0.10 %) | 0.22 | 0.34 s | 3.47 s |
+| XOR2xp5_ASAP7_75t_R | ff | 40 | 0 | 0.007 ps (0.02 %) | 0.049 ps (0.44 %) | 0.49 | 0.21 s | 2.01 s |
+| MAJIxp5_ASAP7_75t_R | tt | 60 | 0 | 0.004 ps (0.02 %) | 0.021 ps (0.04 %) | 0.21 | 0.27 s | 3.92 s |
+| MAJIxp5_ASAP7_75t_R | ss | 60 | 0 | 0.004 ps (0.02 %) | 0.015 ps (0.02 %) | 0.11 | 0.35 s | 4.21 s |
+| MAJIxp5_ASAP7_75t_R | ff | 60 | 0 | 0.017 ps (0.07 %) | 0.020 ps (0.05 %) | 0.20 | 0.19 s | 2.14 s |
+
+The worst share is 0.49, the fall transition of XOR2xp5 `timing_Y_A_fall_B0` at ff, 320 ps and 0.36 fF:
+11.329 ps against 11.280 ps. XOR2xp5 ran with its nine loads, so its centre point is 40 ps and 4.32 fF.
+The run was made at commit 0dd9608 with this command, three jobs on eight cores shared with other runs,
+in 10 min 37 s:
+
+```
+python3 -m poplin.spice.settings --cells AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R \
+    --corners tt ss ff --jobs 3 --csv build/settings/step3b.csv
+```
+
 ## Results without the ceiling
 
 We first ran the check with tmax = max(0.05 ps, min(full ramp / 20, settle / 100)). The

@@ -1,71 +1,84 @@
-# Results of the first two cells
+# Results of the R cells
 
-We characterised NAND3xp33_ASAP7_75t_R and BUFx8_ASAP7_75t_R at tt, ss and ff and held the libraries to
-`signoff` and to our own checks. Every figure on this page comes from one build at commit 0329437 (the step
-ceiling of 0.75 ps in place), made with these commands on 8 cores:
+We characterised NAND3xp33, BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff and held the
+libraries to `signoff` and to our own checks. The figures of this section come from one `make` build of
+the default list at commit 7368617 on 8 cores. Its decks came from the run cache of the builds made while
+the capacitance grid and the XOR2xp5 loads changed, with 5 to 7 jobs. These commands made the figures:
 
 ```
-make sample JOBS=8
-python3 -m poplin.cli check sample
-python3 -m poplin.cli budget sample
-signoff run signoff/poplin.toml
+make JOBS=6
+python3 -m poplin.cli check default
+python3 -m poplin.cli budget default
+signoff run signoff/poplin-full.toml
+python3 -m poplin.char.slowest build/cells/*/AOI22xp5_ASAP7_75t_R.lib
 ```
+
+`signoff run signoff/poplin-full.toml` ended in `SIGNOFF PASS`, with 57 liberty, 15 logic and 879 arcs
+items passed. Its arcs check reran one grid point and one point between grid points of every arc and edge,
+and the worst came to 0.26 of its bound (5 % or 2 ps) on the grid and 0.60 between grid points.
 
 ## Against the kit's tables
 
-`signoff` takes the median error of our delays and slews against the shipped tables of each corner, 784
-entries each. Its bound for ASAP7 is 25 %, and our `[[goal]]` holds it to 10 %, the bound for netlists
-with parasitics.
+`signoff` takes the median error of our delays and slews against the shipped tables of each corner. Its
+bound for ASAP7 is 25 %, and our `[[goal]]` holds it to 10 %, the bound for netlists with parasitics. The
+median per cell comes from the same comparison (`models/reference.CORNER.csv` of the run).
 
-| corner | median error | furthest cell |
-|---|---|---|
-| tt | 2.91 % | NAND3xp33_ASAP7_75t_R, 3.09 % |
-| ss | 3.94 % | BUFx8_ASAP7_75t_R, 4.08 % |
-| ff | 2.10 % | NAND3xp33_ASAP7_75t_R, 2.43 % |
+| corner | entries | median error | NAND3xp33 | BUFx8 | AOI22xp5 | XOR2xp5 | MAJIxp5 |
+|---|---|---|---|---|---|---|---|
+| tt | 7,028 | 2.53 % | 3.09 % | 2.69 % | 2.40 % | 2.66 % | 2.45 % |
+| ss | 7,028 | 3.67 % | 3.86 % | 4.08 % | 3.61 % | 4.02 % | 3.64 % |
+| ff | 7,028 | 1.87 % | 2.43 % | 1.73 % | 1.89 % | 1.76 % | 1.86 % |
 
 The median error of our `rise_capacitance` and `fall_capacitance` against the shipped values is held to
-25 %.
+25 % for each shipped library.
 
-| corner | SIMPLE RVT (6 values) | INVBUF RVT (2 values) |
-|---|---|---|
-| tt | 4.16 % | 4.20 % |
-| ss | 4.52 % | 3.66 % |
-| ff | 4.04 % | 3.86 % |
+| corner | SIMPLE RVT (16 values) | AO RVT (8 values) | INVBUF RVT (2 values) |
+|---|---|---|---|
+| tt | 3.21 % | 3.09 % | 4.20 % |
+| ss | 3.88 % | 3.40 % | 3.66 % |
+| ff | 3.37 % | 3.08 % | 3.86 % |
 
-Our scalars are the largest switching value over slews up to 320 ps. On NAND3xp33 A at tt our `capacitance`
-is 0.5418 fF against the kit's 0.5168 fF.
+## Side states
+
+An input that switches the output in several side states gets a timing group per state and a default
+group that takes the greatest delay and the greatest transition of those states at each grid point.
+On AOI22xp5 A1 at ss the slowest state for a rising output is `A2 * !B1 * B2`, at every one of the 56 grid
+points and in both delay and transition. For a falling output the slowest delay comes from
+`A2 * !B1 * !B2` and the slowest transition from `A2 * !B1 * B2`, again at every grid point. The same holds
+at tt and ff. At ss the lead of the slowest state over the next is greatest at the smallest slew and load
+(11.1 % on the rising delay) and least at the largest slew and load (0.06 % on the falling delay).
+
+Because the delay and the transition are taken separately, the default falling transition of AOI22xp5 A2
+is up to 11.5 % (1.10 ps, at ff) longer than that of the state with the slowest falling delay. On
+MAJIxp5 B and C and on both XOR2xp5 pins the slowest state changes across the grid (for example, MAJIxp5 B
+rising at ss: `A * !C` at 50 points and `!A * C` at 6).
 
 ## Own checks
 
 | check | rows | worst row | share of its bound |
 |---|---|---|---|
-| scalar rerun, 0.5 % | 24 | every rerun gave the written value to 1e-6 | 0.00 |
-| series capacitor, 2 % | 6 | NAND3xp33 C rise at ss, 0.4675 against 0.4655 fF | 0.22 |
-| Miller part against the series pair, 2 % or 0.005 fF | 3 | NAND3xp33 C rise at ss, 0.1174 against 0.1159 fF | 0.29 |
-| receiver tables at unseen slews, 5 % or 0.02 fF | 576 | BUFx8 A `receiver_capacitance2_fall` at ss and 200 ps, 0.9103 against 0.8858 fF | 0.55 |
+| scalar rerun, 0.5 % | 78 | every rerun gave the written value within 0.0004 % | 0.001 |
+| series capacitor, 2 % | 15 | XOR2xp5 B rise at ss, 0.8951 against 0.8921 fF | 0.17 |
+| Miller part against the series pair, 2 % or 0.005 fF | 9 | MAJIxp5 B fall at ff, 0.4032 against 0.4006 fF | 0.32 |
+| receiver tables at unseen slews, 5 % or 0.02 fF | 2,028 | BUFx8 A `receiver_capacitance2_fall` at ss and 200 ps, 0.9103 against 0.8858 fF | 0.55 |
+| pin capacitance against the kit, median per library, 25 % | 9 | INVBUF RVT at tt, 4.20 % | 0.17 |
 | timed path, 10 % | 6 | `sta/chain.v` falling at ff, 112.3 against 111.3 ps | 0.09 |
 
-## Run time
+XOR2xp5 A and B have no side state that holds the output, so they have no Miller figure and stand in
+`signoff/pending`, as BUFx8 A does. Before the capacitance grid gained 100 ps, XOR2xp5 B
+`receiver_capacitance2_rise` at ss missed the direct run at 100 ps by 1.01 of its bound
+(`doc/design_review.rst`). The grid study of the three new cells is in `doc/grid_study.md`.
 
-CPU time of the ngspice runs per cell and corner, from the cache records, with the step ceiling in place.
-A point is one slew and load of a timing deck or one slew of a capacitance deck.
+## Run time and the CI budget
 
-| cell | corner | decks | points | CPU s | s per point |
-|---|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | tt | 30 | 648 | 125.2 | 0.193 |
-| NAND3xp33_ASAP7_75t_R | ss | 30 | 648 | 150.4 | 0.232 |
-| NAND3xp33_ASAP7_75t_R | ff | 30 | 648 | 105.8 | 0.163 |
-| BUFx8_ASAP7_75t_R | tt | 4 | 138 | 62.3 | 0.451 |
-| BUFx8_ASAP7_75t_R | ss | 4 | 138 | 100.9 | 0.731 |
-| BUFx8_ASAP7_75t_R | ff | 4 | 138 | 60.7 | 0.440 |
+CPU time of the ngspice runs per cell and corner, from the cache records of RUN_SOURCE. A point is one
+slew and load of a timing deck or one slew of a capacitance or proof deck.
 
-The sample took 89 s on 8 cores (651 CPU-s with the walks and Python). The whole of `.ci/run` on a clean
-clone, run as `HOME= CI=true taskset -c 0,1 bash .ci/run`, took 798 s on two cores. The faults check of
-`signoff run`, which runs the sample build once for each planted fault, took 369 s of that. With the Liberty
-invariants in place (commit 34d177d) the same command took 1,254 s on two cores, 424 s of it the faults
-check, which now holds the dropped-when fault as its fourth entry.
+BUDGET_TABLE
 
-## From static states
+CI_TEXT
+
+## The first two cells from static states
 
 Rebuilt at commit 98799a7, every deck starts from the static state of its vector and NAND3xp33 runs 20
 proof decks of two points per corner (`doc/simulation_settings.md`, Static states). The figures below come

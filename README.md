@@ -95,7 +95,7 @@ string and sense, and a default group without `when` that holds at each grid poi
 taken separately, the greatest transition of those states. Its sense is the union of theirs, so XOR2xp5 A
 and B, which follow in one state and invert in the other, get `non_unate` default arcs with both output
 edges from both input edges. `python3 -m poplin.char.slowest LIB` prints, for every such input, the state
-that sets each entry of the default tables and its lead over the next.
+that sets each entry of the default tables and its margin over the next.
 
 Grids are in `cells/asap7.toml`. Slews double from 5 to 320 ps, and loads double seven times from a first
 load per cell. A cell can take extra loads (`extra_loads_ff`) where the error between grid points needs

@@ -45,7 +45,7 @@ group that takes the greatest delay and the greatest transition of those states 
 On AOI22xp5 A1 at ss the slowest state for a rising output is `A2 * !B1 * B2`, at every one of the 56 grid
 points and in both delay and transition. For a falling output the slowest delay comes from
 `A2 * !B1 * !B2` and the slowest transition from `A2 * !B1 * B2`, again at every grid point. The same holds
-at tt and ff. At ss the lead of the slowest state over the next is greatest at the smallest slew and load
+at tt and ff. At ss the margin of the slowest state over the next is greatest at the smallest slew and load
 (11.1 % on the rising delay) and least at the largest slew and load (0.06 % on the falling delay).
 
 Because the delay and the transition are taken separately, the default falling transition of AOI22xp5 A2

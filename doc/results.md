@@ -71,12 +71,51 @@ XOR2xp5 A and B have no side state that holds the output, so they have no Miller
 
 ## Run time and the CI budget
 
-CPU time of the ngspice runs per cell and corner, from the cache records of RUN_SOURCE. A point is one
-slew and load of a timing deck or one slew of a capacitance or proof deck.
+CPU time of the ngspice runs per cell and corner, from the cache records of the CI run of commit 7368617
+on two cores (below). A point is one slew and load of a timing deck or one slew of a capacitance or proof
+deck.
 
-BUDGET_TABLE
+| cell | corner | decks | points | CPU s | s per point |
+|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | tt | 50 | 712 | 48.5 | 0.068 |
+| NAND3xp33_ASAP7_75t_R | ss | 50 | 712 | 63.1 | 0.089 |
+| NAND3xp33_ASAP7_75t_R | ff | 50 | 712 | 52.8 | 0.074 |
+| BUFx8_ASAP7_75t_R | tt | 4 | 140 | 20.3 | 0.145 |
+| BUFx8_ASAP7_75t_R | ss | 4 | 140 | 32.8 | 0.234 |
+| BUFx8_ASAP7_75t_R | ff | 4 | 140 | 29.0 | 0.207 |
+| XOR2xp5_ASAP7_75t_R | tt | 32 | 648 | 78.0 | 0.120 |
+| XOR2xp5_ASAP7_75t_R | ss | 32 | 648 | 101.0 | 0.156 |
+| XOR2xp5_ASAP7_75t_R | ff | 32 | 648 | 73.4 | 0.113 |
+| MAJIxp5_ASAP7_75t_R | tt | 62 | 1060 | 140.4 | 0.132 |
+| MAJIxp5_ASAP7_75t_R | ss | 62 | 1060 | 198.9 | 0.188 |
+| MAJIxp5_ASAP7_75t_R | ff | 62 | 1060 | 199.9 | 0.189 |
+| AOI22xp5_ASAP7_75t_R | tt | 158 | 2380 | 217.9 | 0.092 |
+| AOI22xp5_ASAP7_75t_R | ss | 158 | 2380 | 340.1 | 0.143 |
+| AOI22xp5_ASAP7_75t_R | ff | 158 | 2380 | 270.4 | 0.114 |
 
-CI_TEXT
+Over the three corners that is 164 CPU-s for NAND3xp33, 82 for BUFx8, 252 for XOR2xp5, 539 for MAJIxp5
+and 828 for AOI22xp5, 1,867 CPU-s in all, or about 930 s of the sample's time on two cores. Decks run
+one ngspice each under make's job server, so the two cores stay busy while the sample builds.
+
+The CI sample holds all five cells. `.ci/run` on a clean clone, run as
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times on two cores:
+
+| part | commit 79a3462 | commit 7368617 |
+|---|---|---|
+| tests | 63 s | 57 s |
+| sample build, own checks and the second build from the cache | 1,256 s | 1,427 s |
+| Liberty invariants | 156 s | 248 s |
+| `signoff run`, of which the five planted faults | 277 s, 264 s | 408 s, 388 s |
+| whole | 1,753 s | 2,141 s |
+
+The first run had eight loads on XOR2xp5 and ran beside two studies on the other six cores, and the
+second had nine and ran mostly alone, so the spread between them is that of the machine as much as of
+the change. The second leaves 559 s of the 45 minutes (2,700 s) that CI may take. Before this step, with
+NAND3xp33 and BUFx8 alone, the same command took 751 s at commit aadf40d.
+
+FAx1 does not fit beside them. At the 1.32 to 2.11 CPU-s per point that its decks took at the adopted
+current tolerance (`doc/simulation_settings.md`, Current tolerance) and 24 timing decks of 56 points, its
+timing decks alone would need 1,800 to 2,800 CPU-s per corner.
 
 ## The first two cells from static states
 

@@ -116,7 +116,7 @@ def test_share_just_inside_and_just_past_the_bound(direct, bound):
 
 @pytest.mark.parametrize("first, second", [(10.0, 12.0), (12.0, 10.0)])
 def test_slowest_takes_the_greater_state_in_either_order(first, second):
-    assert grid.slowest({"b0": first, "b1": second}) == (12.0, "b1" if second > first else "b0")
+    assert grid.measure.worst({"b0": first, "b1": second}) == (12.0, "b1" if second > first else "b0")
 
 
 @pytest.mark.parametrize("first, second", [(0.4, 1.3), (1.3, 0.4)])

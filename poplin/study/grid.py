@@ -74,17 +74,6 @@ def share(table, direct):
     return abs(table - direct) / bound_ps(direct)
 
 
-def slowest(values):
-    """(value, deck) of the largest of {deck: value}, the first deck in sorted order on a tie."""
-    if not values:
-        raise GridError("no state values to take the slowest of")
-    deck = None
-    for name in sorted(values):
-        if deck is None or values[name] > values[deck]:
-            deck = name
-    return values[deck], deck
-
-
 def worst(rows):
     """The row of the largest share, None without a compared row; the first row on a tie."""
     found = None
@@ -267,7 +256,7 @@ def compare(cell_name, corner, library, cell, specs, results, plan, library_name
                 if errors:
                     row.update(error="; ".join(errors), deck=",".join(s["name"] for s in decks))
                 else:
-                    direct, deck = slowest(values)
+                    direct, deck = measure.worst(values)
                     row.update(deck=deck, direct=direct, bound=bound_ps(direct), share=share(row["table"], direct))
                 rows.append(row)
     return rows

@@ -137,8 +137,8 @@ name the step of the plan's order of work that will cover them.
      - The dropped-when fault round-trips one shipped file with 148 ``when`` strings
        (``asap7sc7p5t_INVBUF_RVT_TT_nldm_220122``). The CI sample grew by measured cost. At 0.09 to 0.19
        CPU-s per point, XOR2xp5, MAJIxp5 and AOI22xp5 all fit beside the first two cells, 1,867 ngspice
-       CPU-s for the five at three corners, and CI took 1,753 and 2,141 s on two cores in two runs,
-       within the 2,700 s budget. FAx1 does not fit.
+       CPU-s for the five at three corners, and CI took 1,753 to 2,470 s on two cores in three runs,
+       within the 2,700 s budget but with 230 s to spare at the slowest. FAx1 does not fit.
      - ``[[fault]]`` dropped_when in ``signoff/poplin.toml``; the budget table and CI times in
        ``doc/results.md``.
    * - DR17

@@ -100,18 +100,20 @@ one ngspice each under make's job server, so the two cores stay busy while the s
 The CI sample holds all five cells. `.ci/run` on a clean clone, run as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times on two cores:
 
-| part | commit 79a3462 | commit 7368617 |
-|---|---|---|
-| tests | 63 s | 57 s |
-| sample build, own checks and the second build from the cache | 1,256 s | 1,427 s |
-| Liberty invariants | 156 s | 248 s |
-| `signoff run`, of which the five planted faults | 277 s, 264 s | 408 s, 388 s |
-| whole | 1,753 s | 2,141 s |
+| part | commit 79a3462 | commit 7368617 | commit e83def3 |
+|---|---|---|---|
+| tests | 63 s | 57 s | 74 s |
+| sample build, own checks and the second build from the cache | 1,256 s | 1,427 s | 1,737 s |
+| Liberty invariants | 156 s | 248 s | 265 s |
+| `signoff run`, of which the five planted faults | 277 s, 264 s | 408 s, 388 s | 394 s, 378 s |
+| whole | 1,753 s | 2,141 s | 2,470 s |
 
-The first run had eight loads on XOR2xp5 and ran beside two studies on the other six cores, and the
-second had nine and ran mostly alone, so the spread between them is that of the machine as much as of
-the change. The second leaves 559 s of the 45 minutes (2,700 s) that CI may take. Before this step, with
-NAND3xp33 and BUFx8 alone, the same command took 751 s at commit aadf40d.
+The first run had eight loads on XOR2xp5 and ran beside two studies on the other six cores. The other two
+had nine loads, ran the same decks and ran mostly alone. The third took 2,423 ngspice CPU-s for the
+1,867 of the second, so the spread is the machine's speed more than the change. The slowest run leaves
+230 s of the 45 minutes (2,700 s) that CI may take. AOI22xp5, the costliest of the five, is the cell to
+move out of the sample if a run passes 45 minutes. Before this step, with NAND3xp33 and BUFx8 alone, the
+same command took 751 s at commit aadf40d.
 
 FAx1 does not fit beside them. At the 1.32 to 2.11 CPU-s per point that its decks took at the adopted
 current tolerance (`doc/simulation_settings.md`, Current tolerance) and 24 timing decks of 56 points, its

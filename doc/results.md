@@ -50,8 +50,8 @@ at tt and ff. At ss the margin of the slowest state over the next is greatest at
 
 Because the delay and the transition are taken separately, the default falling transition of AOI22xp5 A2
 is up to 11.5 % (1.10 ps, at ff) longer than that of the state with the slowest falling delay. On
-MAJIxp5 B and C and on both XOR2xp5 pins the slowest state changes across the grid (for example, MAJIxp5 B
-rising at ss: `A * !C` at 50 points and `!A * C` at 6).
+MAJIxp5 B and C and on both XOR2xp5 pins the slowest state changes across the grid in some tables (for
+example, the rising delay of MAJIxp5 B at ss: `A * !C` at 50 points and `!A * C` at 6).
 
 ## Own checks
 

@@ -1,3 +1,4 @@
+from poplin import config
 from poplin.char import function, measure
 from poplin.char.plan import EDGES, nearest_holding, output_edge, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
@@ -21,7 +22,7 @@ def delay_template_name(plan):
     """Named by its size and first load, and by every load off the doubling grid, so that two
     cells of one library share a template only where their indices agree."""
     first = plan.loads[0]
-    doubling = {round(first * 2 ** step, 6) for step in range(len(plan.loads))}
+    doubling = set(config.doubling_loads(first, len(plan.loads)))
     extras = "".join(f"_{tag(load)}" for load in plan.loads if load not in doubling)
     return f"delay_template_{len(plan.slews)}x{len(plan.loads)}_{tag(first)}{extras}"
 

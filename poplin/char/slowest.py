@@ -1,6 +1,9 @@
+import argparse
+import sys
 from collections import Counter
 
-from poplin.liberty import table as liberty_table
+from poplin.liberty import parser, table as liberty_table
+from poplin.liberty.parser import LibertyError
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -73,12 +76,6 @@ def report(library):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
-    from poplin.liberty import parser
-    from poplin.liberty.parser import LibertyError
-
     arguments = argparse.ArgumentParser(prog="python3 -m poplin.char.slowest")
     arguments.add_argument("library", nargs="+")
     options = arguments.parse_args(argv)

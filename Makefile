@@ -14,7 +14,7 @@ $(error $(CELLS))
 endif
 TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/cells/$(corner)/$(cell).lib))
 
-.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence tolerance static-states hold-checks history charge-noise grid-study
+.PHONY: all sample libs check check-own pending clean FORCE roundtrip roundtrip-file stacompare peer peer-ci bench convergence tolerance static-states hold-checks history charge-noise grid-study floor step-study
 
 all: | $(SETUP)
 	$(MAKE) libs LIST=default
@@ -126,6 +126,15 @@ tolerance: | $(SETUP)
 # and cells and changes neither.
 grid-study: | $(SETUP)
 	$(PYTHON) -m poplin.study.grid --jobs $(JOBS) $(if $(STUDY_CELLS),--cells $(STUDY_CELLS)) $(if $(STUDY_CORNERS),--corners $(STUDY_CORNERS))
+
+# NUMERICS OF THE SIX R CELLS
+# The resistor floor against the kit's netlist on every deck at its first and last point, and the step
+# rules against a fine reference on a fixed subset of points (FAx1 at three corners, the other cells at ff).
+floor: | $(SETUP)
+	$(PYTHON) -m poplin.study.floor --jobs $(JOBS)
+
+step-study: | $(SETUP)
+	$(PYTHON) -m poplin.study.step --jobs $(JOBS)
 
 # STATIC STATES
 # The static state of every vector of the six R cells at three corners, and each deck with a listed

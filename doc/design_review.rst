@@ -219,13 +219,64 @@ name the step of the plan's order of work that will cover them.
      - high
      - The current tolerance is a setting of its own, measured on every timing and capacitance deck of the
        six R cells at three corners, first and last points, at 1e-12, 1e-11, 1e-10 and 1e-9 A against the
-       fine reference. 1e-11 A is adopted on every deck kind. At 1e-11, 1e-10 and 1e-9 A every vector
-       solves and every deck finishes, and every figure lies within the rule but those of four FAx1 decks at
-       ss, which miss at every candidate and stand in ``signoff/pending``.
-     - ``make tolerance``; ``tests/test_tolerance.py``; ``tests/test_convergence.py`` (the tolerance on
-       every deck kind, and the stalled state that fails by name at 1e-12 A converges without a recipe at
-       the adopted one); ``tests/test_states.py`` (FAx1 tt vector 001); ``doc/simulation_settings.md``
-       (Current tolerance).
+       fine reference. 1e-11 A is adopted on every deck kind. Four FAx1 decks at ss from vector 001 missed at
+       every candidate, and the cause was r16, a 10 uOhm resistor on a net of that vector, in the fine
+       reference (DR37). With the resistor floor FAx1 was measured again at every candidate (FAx1 after the
+       floor, in ``doc/simulation_settings.md``), and the stalled state of DR1 and vector 001 at tt now
+       converge at 1e-12 A as well.
+     - ``make tolerance``; ``tests/test_tolerance.py``; ``tests/test_convergence.py`` (the stalled state
+       fails by name at 1e-12 A on the netlist without the floor, converges without a recipe at the adopted
+       tolerance, and at 1e-12 A with the floor); ``tests/test_states.py`` (FAx1 tt vector 001, both
+       netlists); ``doc/simulation_settings.md`` (Current tolerance).
+   * - DR36
+     - Vector 000 at ff, solved from every start with 10 uOhm resistors floored at 1 mOhm: with the reference
+       at VDD, NAND3xp33 N_7_1 spread 1.20 mV and FAx1 0.70 mV, where the reference at ground gave 0.037 and
+       0.016 mV. FAx1 111 is the mirror, and "nets near VDD" cannot choose, because 000 holds a net at 699 mV
+       beside floating nets at 11 to 39 mV.
+     - high
+     - Each vector is solved with the reference on the side of its floating nets: at VDD (every source moved
+       down by VDD) where they lie between PMOS devices, at ground otherwise, recorded in ``states.json``.
+       Nets held through a threshold drop do not choose. A vector with floating nets on both sides, or on a
+       net that devices of both kinds reach, fails by name. None of the six cells has one in R, L or SL. With
+       the floor, every deck state of the six R cells is proven at every corner, the largest share 0.049.
+     - ``tests/test_states.py`` (NAND3xp33 000, FAx1 000 and 111 at ff solved with both references, the
+       chosen one narrower and a capacitance deck proven from it; a made-up cell with floating nets on both
+       sides and one with a net that both kinds reach); ``make static-states``.
+   * - DR37
+     - ``timing_CON_B_rise_A0CI1`` at ss, point 0: ours 22.3166 ps against a fine reference of 22.0503 ps
+       on the kit netlist, 2.74 times the bound at every current tolerance.
+     - high
+     - Netlist preparation raises resistors below 1 mOhm to 1 mOhm. The six R cells hold three, 10 uOhm
+       stubs (FAx1 r16 and r19, NAND3xp33 r29). On the floored netlist the pair gives 22.3164 against
+       22.3171 ps (0.010 of the bound), with r16 on N_7_1, a net of vector 001. Against the kit netlist the
+       floor moves no figure of NAND3xp33 by more than 0.013 of the bound and none of the four other cells
+       at all. It moves seven FAx1 decks from vector 111 by 0.13 to 0.83 of the bound, the decks whose
+       proof had missed on the kit netlist.
+     - ``tests/test_kit.py`` (the floor changes only resistors below it, a netlist without one is unchanged,
+       a resistor without a value fails); ``make floor``; ``doc/simulation_settings.md`` (Resistor floor).
+   * - DR38
+     - Over FAx1's ss grid the step rule of the time took about 2,618 steps a point (2.2 CPU-s), and
+       lifting the 0.75 ps ceiling alone left about 1,484, because the ramp/20 term held the 5 and 10 ps
+       rows and the settle of 8 ps/fF made 59 % of the points grow their window.
+     - medium
+     - STEP38
+     - ``make step-study``; ``poplin budget``; ``doc/simulation_settings.md`` (Step rule);
+       ``doc/results.md``.
+   * - DR39
+     - A step taken from the previous load point would differ between a deck and its proof run, which
+       holds points 0 and 55 alone, by up to 26 times, and again in the runner's retries and the studies.
+     - medium
+     - Each timing point's step limit is planned with the point from its own settle time and load and
+       stored in the spec, and a window growth changes the settle alone.
+     - ``tests/test_step.py`` (point 55's ``tran`` line in the deck, its proof, a retry, the settings study
+       and the step study; a point just past the switch-over takes the other branch); ``tests/test_runner.py``
+       (a retry keeps the planned step).
+   * - DR40
+     - The fine reference is costliest at the large loads where the step rule changes the step: 300 to over
+       1,000 CPU-s a FAx1 deck at its last point.
+     - medium
+     - STEP40
+     - ``make step-study``; ``doc/simulation_settings.md`` (Step rule).
    * - S1
      - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two
        falling receiver tables are exchanged, and no planned check would see it.

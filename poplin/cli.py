@@ -270,23 +270,28 @@ def command_pending(arguments):
 def command_budget(arguments):
     data = config.load(arguments.list)
     names = config.cells(data, arguments.which)
-    print("| cell | corner | decks | points | CPU s | s per point |")
-    print("|---|---|---|---|---|---|")
+    print("| cell | corner | decks | points | CPU s | s per point | timing points grown | window growths |")
+    print("|---|---|---|---|---|---|---|---|")
     for cell_name in names:
         for corner in data["corners"]:
             specs = planned_specs(corner, cell_name)
             if not specs:
                 raise runner.SimulationError(f"{corner}/{cell_name} has no planned decks; plan it first")
-            decks = points = 0
+            decks = points = grown = growths = 0
             cpu = 0.0
             for spec in specs:
                 record = runner.cached_record(spec, ".", cache())
-                if record is None or "cpu_s" not in record:
-                    raise SystemExit(f"poplin: no timed cache record for {spec['name']} of {cell_name}")
+                if record is None or "cpu_s" not in record or not isinstance(record.get("growths"), dict):
+                    raise SystemExit(f"poplin: no timed cache record with its growths for {spec['name']} "
+                                     f"of {cell_name}")
                 decks += 1
                 points += len(record["points"])
                 cpu += record["cpu_s"]
-            print(f"| {cell_name} | {corner} | {decks} | {points} | {cpu:.1f} | {cpu / points:.3f} |")
+                if spec["kind"] == "timing":
+                    grown += len(record["growths"])
+                    growths += sum(record["growths"].values())
+            print(f"| {cell_name} | {corner} | {decks} | {points} | {cpu:.1f} | {cpu / points:.3f} | {grown} | "
+                  f"{growths} |")
 
 
 def command_list(arguments):

@@ -10,7 +10,7 @@ DEFAULT_LIST = Path(__file__).resolve().parent.parent / "cells" / "asap7.toml"
 
 LISTS = ("default", "sample")
 KEYS = {"kit", "corners", "slews_ps", "capacitance_slews_ps", "load_steps", "cell", *LISTS}
-CELL_KEYS = {"family", "first_load_ff", "settle_ps_per_ff"}
+CELL_KEYS = {"family", "first_load_ff", "settle_ps_per_ff", "transition_ps_per_ff"}
 OPTIONAL_CELL_KEYS = {"extra_loads_ff"}
 
 
@@ -28,6 +28,7 @@ class CellPlan:
     loads: tuple
     settle_ps_per_ff: float
     capacitance_slews: tuple
+    transition_ps_per_ff: float
 
 
 # VALIDATION
@@ -113,6 +114,7 @@ def validate(data, path):
                                         f"(known: {', '.join(asap7.FAMILIES)})")
         check.number(f"{key}.first_load_ff", entry["first_load_ff"])
         check.number(f"{key}.settle_ps_per_ff", entry["settle_ps_per_ff"])
+        check.number(f"{key}.transition_ps_per_ff", entry["transition_ps_per_ff"])
         if "extra_loads_ff" in entry:
             doubling = doubling_loads(float(entry["first_load_ff"]), data["load_steps"])
             for load in check.grid(f"{key}.extra_loads_ff", entry["extra_loads_ff"]):
@@ -162,7 +164,7 @@ def cell_plan(data, cell):
     loads = tuple(sorted(set(loads) | {round(float(load), 6) for load in entry.get("extra_loads_ff", ())}))
     return CellPlan(cell, base, flavour, entry["family"], tuple(float(s) for s in data["slews_ps"]),
                     loads, float(entry["settle_ps_per_ff"]),
-                    tuple(float(s) for s in data["capacitance_slews_ps"]))
+                    tuple(float(s) for s in data["capacitance_slews_ps"]), float(entry["transition_ps_per_ff"]))
 
 
 def cells(data, which):

@@ -56,7 +56,7 @@ def test_receiver_tables_take_the_largest_state_per_slew():
 # TIMING TABLES
 
 def plan():
-    return CellPlan("XOR2", "XOR2", "R", "SIMPLE", (5.0, 20.0), (1.0, 2.0), 10.0, (5.0, 20.0))
+    return CellPlan("XOR2", "XOR2", "R", "SIMPLE", (5.0, 20.0), (1.0, 2.0), 10.0, (5.0, 20.0), 3.4)
 
 
 THRESHOLDS = {"derate": 1.0}
@@ -115,7 +115,7 @@ def test_non_unate_arc_takes_both_output_edges_from_each_input_edge():
 
 
 def test_template_name_carries_loads_off_the_doubling_grid():
-    doubling = CellPlan("X", "X", "R", "SIMPLE", (5.0, 20.0), (0.36, 0.72, 1.44), 10.0, (5.0,))
-    extra = CellPlan("X", "X", "R", "SIMPLE", (5.0, 20.0), (0.36, 0.72, 1.08, 1.44), 10.0, (5.0,))
+    doubling = CellPlan("X", "X", "R", "SIMPLE", (5.0, 20.0), (0.36, 0.72, 1.44), 10.0, (5.0,), 3.4)
+    extra = CellPlan("X", "X", "R", "SIMPLE", (5.0, 20.0), (0.36, 0.72, 1.08, 1.44), 10.0, (5.0,), 3.4)
     assert assemble.delay_template_name(doubling) == "delay_template_2x3_0p36"
     assert assemble.delay_template_name(extra) == "delay_template_2x4_0p36_1p08"

@@ -150,3 +150,35 @@ def test_truncated_shipped_library(project, monkeypatch, capsys):
     assert message.startswith(f"poplin: {shipped}: ")
     assert len(message.splitlines()) == 1
     assert written(project) == []
+
+
+# BUDGET
+
+def budget_records(growths):
+    timing = {"name": "timing_one", "kind": "timing"}
+    capacitance = {"name": "cap_one", "kind": "capacitance"}
+    records = {"timing_one": {"cpu_s": 3.0, "growths": growths, "points": {"0": {}, "1": {}, "2": {}}},
+               "cap_one": {"cpu_s": 1.0, "growths": {"0": 1}, "points": {"0": {}}}}
+    return [timing, capacitance], records
+
+
+@pytest.mark.parametrize("growths, grown, total", [({}, 0, 0), ({"0": 1, "2": 3}, 2, 4), ({"2": 3, "0": 1}, 2, 4)])
+def test_budget_counts_window_growths_of_timing_points(project, monkeypatch, capsys, growths, grown, total):
+    from poplin.spice import runner
+    found, records = budget_records(growths)
+    monkeypatch.setattr(cli, "planned_specs", lambda corner, cell: found)
+    monkeypatch.setattr(runner, "cached_record", lambda spec, root, store: records[spec["name"]])
+    assert cli.main(["--list", str(LISTS / "good.toml"), "budget", "sample"]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith(f"| {CELL} |")]
+    assert rows[0] == f"| {CELL} | tt | 2 | 4 | 4.0 | 1.000 | {grown} | {total} |"
+    assert len(rows) == 3
+
+
+def test_budget_refuses_a_record_without_its_growths(project, monkeypatch):
+    from poplin.spice import runner
+    found, records = budget_records({})
+    del records["cap_one"]["growths"]
+    monkeypatch.setattr(cli, "planned_specs", lambda corner, cell: found)
+    monkeypatch.setattr(runner, "cached_record", lambda spec, root, store: records[spec["name"]])
+    with pytest.raises(SystemExit, match="no timed cache record with its growths for cap_one"):
+        cli.main(["--list", str(LISTS / "good.toml"), "budget", "sample"])

@@ -236,14 +236,15 @@ def test_garbled_job_fails(tmp_path):
 
 # NGSPICE CASES
 
-def kit_cell(name, corner):
+def kit_cell(name, corner, floor=asap7.RESISTOR_FLOOR_OHM):
     data = config.load()
     cell_plan = config.cell_plan(data, name)
-    view = asap7.load_cell(name)
+    view = asap7.load_cell(name, floor=floor)
     return cell_plan, planning.cell_dict(view), view.netlist
 
 
 def write_netlist(tmp_path, text):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     path = tmp_path / "netlist.sp"
     path.write_text(text)
     return str(path)
@@ -251,9 +252,10 @@ def write_netlist(tmp_path, text):
 
 def test_stalled_state_fails_by_name_without_recipe(tmp_path):
     # FAx1 R at tt with A on a ramp, B=1 and CI=0: the operating point that once hung for minutes
-    # in ngspice's own transient operating point. At ngspice's own current tolerance of 1e-12 A
-    # its search runs out and fails by name; at the adopted tolerance it converges without a recipe.
-    _, cell, netlist = kit_cell("FAx1_ASAP7_75t_R", "tt")
+    # in ngspice's own transient operating point. On the netlist without the resistor floor and at
+    # ngspice's own current tolerance of 1e-12 A its search runs out and fails by name; at the adopted
+    # tolerance it converges without a recipe. With the floor it converges at 1e-12 A as well.
+    _, cell, netlist = kit_cell("FAx1_ASAP7_75t_R", "tt", floor=None)
     spec = {"kind": "timing", "name": "timing_CON_A_rise_B1CI0", "cell": cell, "corner": "tt",
             "netlist": write_netlist(tmp_path, netlist), "thresholds": make_spec("timing")["thresholds"],
             "output": "CON", "pin": "A", "edge": "rise", "output_edge": "fall", "side": {"B": 1, "CI": 0},
@@ -265,9 +267,11 @@ def test_stalled_state_fails_by_name_without_recipe(tmp_path):
     first = str(caught.value).splitlines()[0]
     assert first.startswith("FAx1_ASAP7_75t_R at tt: deck timing_CON_A_rise_B1CI0 failed in ngspice")
 
-    for name, options in (("adopted", "abstol=1e-12"), ("tolerance", "")):
+    floored = write_netlist(tmp_path / "floored", kit_cell("FAx1_ASAP7_75t_R", "tt")[2])
+    for name, options, path in (("adopted", "abstol=1e-12", spec["netlist"]), ("tolerance", "", spec["netlist"]),
+                                ("floor", "abstol=1e-12", floored)):
         recipe = deck.ADOPTED if name == "adopted" else "none"
-        text = deck.render(dict(spec, recipe=recipe, options=options), spec["netlist"], str(asap7.model_card("tt")))
+        text = deck.render(dict(spec, recipe=recipe, options=options), path, str(asap7.model_card("tt")))
         values = runner.run_ngspice(text, tmp_path / name, spec["name"])
         assert values[0]["delay"] > 0 and values[0]["transition"] > 0
 

@@ -18,7 +18,7 @@ DELAY = [[1, 2, 5], [3, 7, 13]]
 
 
 def cell_plan(slews=SLEWS, loads=LOADS):
-    return CellPlan(CELL, "XOR2xp5", "R", "SIMPLE", tuple(slews), tuple(loads), 10.0, (5.0,))
+    return CellPlan(CELL, "XOR2xp5", "R", "SIMPLE", tuple(slews), tuple(loads), 10.0, (5.0,), 3.4)
 
 
 def table(kind, values, scale=1.0):

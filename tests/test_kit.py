@@ -79,6 +79,38 @@ def test_prepare_line(line, expected):
     assert asap7.prepare_line(line) == expected
 
 
+@pytest.mark.parametrize("line, expected", [
+    ("r16 1 7 1e-05 $l=2e-09 $X=0.054", "r16 1 7 0.001 $l=2e-09 $X=0.054"),
+    ("r2 4 5 0.00099", "r2 4 5 0.001"),
+    ("R3 4 5 10u", "R3 4 5 0.001"),
+    ("r4 4 5 0.001 $w=1e-08", "r4 4 5 0.001 $w=1e-08"),
+    ("r5 4 5 1m", "r5 4 5 1m"),
+    ("r6 4 5 0.0308642 $w=8.1e-08", "r6 4 5 0.0308642 $w=8.1e-08"),
+])
+def test_resistor_floor_raises_only_values_below_it(line, expected):
+    assert asap7.prepare_line(line) == expected
+    assert asap7.prepare_line(line, floor=None) == line
+
+
+@pytest.mark.parametrize("line", ["r1 4 5", "r1 4 5 ten", "r1 4 5 $w=1e-08"])
+def test_resistor_without_a_value_fails(line):
+    with pytest.raises(KitError, match="r1"):
+        asap7.prepare_line(line)
+
+
+def test_floor_changes_only_the_stub_of_a_netlist():
+    text = (CASES / "netlist.sp").read_text()
+    cell = "NOR2xp33_ASAP7_75t_R"
+    assert asap7.prepare_netlist(text, cell) == asap7.prepare_netlist(text, cell, floor=None)
+    stub = text.replace("\nc1 1 vss 0.00215f", "\nr99 3 1 1e-05 $l=2e-09\nc1 1 vss 0.00215f", 1)
+    assert stub != text
+    before = asap7.prepare_netlist(stub, cell, floor=None).splitlines()
+    after = asap7.prepare_netlist(stub, cell).splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [("r99 3 1 1e-05 $l=2e-09", "r99 3 1 0.001 $l=2e-09")]
+
+
 def test_netlist_without_cell():
     with pytest.raises(KitError, match="NAND2xp33_ASAP7_75t_R is not in the netlist"):
         asap7.prepare_netlist((CASES / "netlist.sp").read_text(), "NAND2xp33_ASAP7_75t_R")
@@ -164,7 +196,13 @@ def test_prepared_nand3_changes_only_devices(kit):
     assert names[-1] == cell
     assert sorted(names[:-1]) == [f"PM_{cell}%{part}" for part in ("7", "8", "A", "B", "C", "Y")]
     for name, block in zip(names, blocks):
-        assert block.split() == kit_words(text, name)
+        expected = kit_words(text, name)
+        if name.endswith("%Y"):
+            # r29, the 10 uOhm stub on Y, is raised to the resistor floor.
+            position = expected.index("r29") + 3
+            assert expected[position] == "1e-05"
+            expected[position] = "0.001"
+        assert block.split() == expected
     devices = [line for line in prepared.splitlines() if line.startswith(("M", "m", "N", "n"))]
     assert len(devices) == 6
     assert all(line.startswith("N") and " W=" not in line for line in devices)

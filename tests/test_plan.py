@@ -27,7 +27,7 @@ def xor2():
 def cell_plan():
     return CellPlan("NAND3xp33_ASAP7_75t_R", "NAND3xp33", "R", "SIMPLE",
                     slews=(20.0, 40.0), loads=(1.44, 2.88, 5.76), settle_ps_per_ff=10.0,
-                    capacitance_slews=(20.0, 30.0, 40.0))
+                    capacitance_slews=(20.0, 30.0, 40.0), transition_ps_per_ff=5.9)
 
 
 # SIDE STATES
@@ -111,7 +111,7 @@ def test_timing_specs(cell_plan):
 
 def test_timing_specs_non_unate():
     cell, table = xor2()
-    cell_plan = CellPlan(cell["name"], "XOR2xp5", "R", "SIMPLE", (20.0,), (1.44,), 10.0, (20.0,))
+    cell_plan = CellPlan(cell["name"], "XOR2xp5", "R", "SIMPLE", (20.0,), (1.44,), 10.0, (20.0,), 5.9)
     specs = plan.timing_specs(cell_plan, cell, "tt", "x.sp", THRESHOLDS, function.arcs(cell, table))
     edges = {spec["name"]: spec["output_edge"] for spec in specs if spec["pin"] == "A"}
     assert edges == {"timing_Y_A_rise_B0": "rise", "timing_Y_A_fall_B0": "fall",

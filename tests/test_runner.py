@@ -6,6 +6,7 @@ import pytest
 
 from poplin.kit import asap7
 from poplin.spice import runner
+from poplin.spice.deck import render as deck_render
 from poplin.spice.runner import Cache, SimulationError
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "cache"))
@@ -170,6 +171,23 @@ def test_simulate_retry_completes(project, monkeypatch):
     again = runner.simulate(timing_spec(), project, project / "run", cache, WANTED)
     assert again == points
     assert len(fake.runs) == 2
+    record = runner.cached_record(timing_spec(), project, cache)
+    assert record["growths"] == {"2": 1}
+
+
+def test_retry_keeps_the_planned_step(project, monkeypatch):
+    fake = FakeNgspice(late={1: 3})
+    monkeypatch.setattr(runner, "run_ngspice", fake)
+    spec = timing_spec()
+    spec["points"] = [dict(point, step=1.5) for point in spec["points"]]
+    seen = []
+    monkeypatch.setattr(runner.deck, "render", lambda planned, *paths: seen.append(planned) or
+                        deck_render(planned, *paths))
+    runner.simulate(spec, project, project / "run", Cache(project / "cache"), WANTED)
+    assert [[point["step"] for point in planned["points"]] for planned in seen] == [[1.5] * 3, [1.5], [1.5]]
+    assert [planned["points"][-1]["settle"] for planned in seen] == [40.0, 40.0 * runner.GROWTH,
+                                                                      40.0 * runner.GROWTH ** 2]
+    assert runner.cached_record(spec, project, Cache(project / "cache"))["growths"] == {"1": 2}
 
 
 # DAMAGED CACHE ENTRIES

@@ -6,7 +6,7 @@ from poplin.char.states import StateError
 from poplin.kit import asap7
 from poplin.spice import deck
 
-from test_deck import MODEL, NETLIST, make_spec
+from test_deck import CELL, MODEL, NETLIST, make_spec
 
 # A two-input NAND written for these tests: the stack node m sits between the A and B devices,
 # and a PM_ network joins m to its second name N_M0_S.
@@ -76,8 +76,8 @@ def test_fight_and_bad_vector_fail():
         nodes.levels(nand2(), ["A", "B"], [1, 2])
 
 
-def kit_circuit(name):
-    view = asap7.load_cell(name)
+def kit_circuit(name, floor=asap7.RESISTOR_FLOOR_OHM):
+    view = asap7.load_cell(name, floor=floor)
     return view, nodes.read_circuit(view.netlist, view.name)
 
 
@@ -102,6 +102,84 @@ def test_fax1_state_000_has_four_floating_nodes():
                                                                                   "N_7_1"]
     assert listed["N_10_1"] == "threshold"
     assert known["CON"] == 1 and known["SN"] == 1
+
+
+# REFERENCE
+# A cell written for these tests: a NAND2 on A and B beside a NOR2 on C and D. With A=B=0 the NAND's
+# stack node floats between off NMOS devices, and with C=D=1 the NOR's between off PMOS devices.
+BOTH = """
+.subckt BOTH VSS VDD A B C D Y Z
+N0 Y A NS VSS nmos_rvt L=2e-08 nfin=3
+N1 NS B VSS VSS nmos_rvt L=2e-08 nfin=3
+N2 Y A VDD VDD pmos_rvt L=2e-08 nfin=2
+N3 Y B VDD VDD pmos_rvt L=2e-08 nfin=2
+N4 PS C VDD VDD pmos_rvt L=2e-08 nfin=2
+N5 Z D PS VDD pmos_rvt L=2e-08 nfin=2
+N6 Z C VSS VSS nmos_rvt L=2e-08 nfin=3
+N7 Z D VSS VSS nmos_rvt L=2e-08 nfin=3
+.ends
+"""
+
+
+def both():
+    return nodes.read_circuit(BOTH, "BOTH")
+
+
+@pytest.mark.parametrize("vector, side", [([0, 0, 0, 0], "ground"), ([1, 1, 1, 1], "vdd"), ([1, 1, 0, 0], "ground"),
+                                          ([1, 0, 0, 0], "ground")])
+def test_reference_follows_the_floating_nets(vector, side):
+    circuit = both()
+    _, listed = nodes.levels(circuit, ["A", "B", "C", "D"], vector)
+    assert states.reference_side(circuit, listed) == side
+
+
+def test_floating_nets_on_both_sides_fail_by_name():
+    circuit = both()
+    _, listed = nodes.levels(circuit, ["A", "B", "C", "D"], [0, 0, 1, 1])
+    assert listed == {"NS": "floating", "PS": "floating"}
+    with pytest.raises(StateError, match=r"NS \(NMOS\), PS \(PMOS\)"):
+        states.reference_side(circuit, listed)
+    record = states.vector_state({"name": "BOTH", "inputs": ["A", "B", "C", "D"], "outputs": ["Y", "Z"],
+                                  "ports": circuit.ports}, circuit, "tt", "both.sp", 0.36, [0, 0, 1, 1],
+                                 "unused", None)
+    assert record["solves"] == 0 and record["voltages"] == {}
+    assert record["error"].startswith("BOTH at tt, vector 0011: floating nets on both sides")
+    assert states.failures({"0011": record}) == [f"vector 0011: {record['error']}"]
+
+
+def test_net_that_both_kinds_reach_fails_by_name():
+    gate = BOTH.replace("N5 Z D PS VDD pmos_rvt", "N5 NS D PS VDD pmos_rvt")
+    circuit = nodes.read_circuit(gate, "BOTH")
+    _, listed = nodes.levels(circuit, ["A", "B", "C", "D"], [0, 0, 1, 0])
+    assert listed.get("NS") == "floating"
+    with pytest.raises(StateError, match=r"NS \(both\)"):
+        states.reference_side(circuit, listed)
+
+
+def test_reference_at_vdd_moves_every_source_and_node_set():
+    spec = states.state_spec(CELL, "tt", NETLIST, 0.36, [1, 0, 1], "free", {"xdut.n_7_1": 0.65}, reference="vdd")
+    text = deck.render(spec, NETLIST, MODEL)
+    assert "vvdd vdd 0 0\n" in text and "vvss vss 0 -0.7\n" in text
+    assert "va a 0 0\n" in text and "vb b 0 -0.7\n" in text
+    assert ".nodeset v(xdut.n_7_1)=-0.05" in text
+    ground = deck.render(states.state_spec(CELL, "tt", NETLIST, 0.36, [1, 0, 1], "free", {"xdut.n_7_1": 0.65}),
+                         NETLIST, MODEL)
+    assert "vvdd vdd 0 0.7\n" in ground and "vvss vss 0 0\n" in ground and ".nodeset v(xdut.n_7_1)=0.65" in ground
+
+
+def test_only_an_operating_point_takes_the_reference_at_vdd():
+    with pytest.raises(ValueError, match="only an operating point"):
+        deck.render(make_spec("timing", output="Y", output_edge="fall", reference="vdd"), NETLIST, MODEL)
+    with pytest.raises(ValueError, match="unknown reference 'vss'"):
+        deck.render(dict(states.state_spec(CELL, "tt", NETLIST, 0.36, [1, 0, 1], "free", {}), reference="vss"),
+                    NETLIST, MODEL)
+
+
+def test_voltages_read_back_to_ground():
+    log = LOG.replace("= 2.6e-02", "= -6.74e-01").replace("vdd = 7e-01", "vdd = 0").replace("vss = 0", "vss = -7e-01")
+    voltages = states.read_voltages(log, nand2(), shift=-0.7)
+    assert voltages["xdut.n_m_1"] == pytest.approx(0.026)
+    assert voltages["vdd"] == pytest.approx(0.7) and voltages["vss"] == pytest.approx(0.0)
 
 
 # STARTS AND PROOF
@@ -362,17 +440,62 @@ def test_study_fails_a_proof_run_that_crawls_to_its_point_limit(tmp_path, monkey
     assert "1 of 2 deck states proven" in text
 
 
+@pytest.mark.parametrize("name, vector, chosen, pin, edge, side", [
+    ("NAND3xp33_ASAP7_75t_R", [0, 0, 0], "ground", "A", "rise", {"B": 0, "C": 0}),
+    ("FAx1_ASAP7_75t_R", [0, 0, 0], "ground", "A", "rise", {"B": 0, "CI": 0}),
+    ("FAx1_ASAP7_75t_R", [1, 1, 1], "vdd", "A", "fall", {"B": 1, "CI": 1}),
+])
+def test_reference_choice_at_ff_is_proven(tmp_path, name, vector, chosen, pin, edge, side):
+    """Solved with both references, the chosen one gives the narrower spread over the starts, and a
+    capacitance deck of the state moves by at most a tenth of the bound from its alternate solution,
+    at the first and last slew of the grid."""
+    from poplin import config
+    from poplin.spice import runner
+    view, circuit = kit_circuit(name)
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(view.netlist)
+    cell = planning.cell_dict(view)
+    plan = config.cell_plan(config.load(), name)
+    _, listed = nodes.levels(circuit, cell["inputs"], vector)
+    assert states.reference_side(circuit, listed) == chosen
+    records = {reference: states.vector_state(cell, circuit, "ff", str(netlist), plan.loads[0], vector,
+                                              tmp_path / reference, None, reference=reference)
+               for reference in ("ground", "vdd")}
+    other = "vdd" if chosen == "ground" else "ground"
+    assert records[chosen]["error"] is None and records[chosen]["reference"] == chosen
+    assert records[chosen]["spread_v"] < records[other]["spread_v"]
+
+    slews = plan.capacitance_slews
+    spec = dict(make_spec("capacitance", edge=edge), name=f"cap_{pin}_{edge}", cell=cell, corner="ff",
+                netlist=str(netlist), pin=pin, side=side, load=plan.loads[0],
+                points=[{"id": 0, "slew": slews[0], "settle": 20.0},
+                        {"id": len(slews) - 1, "slew": slews[-1], "settle": 20.0}])
+    found = {states.vector_text(vector): records[chosen]}
+    spec = states.attach(spec, found)
+    proof = states.proof_spec(spec, found)
+    wanted = ["whole", "first", "second"]
+    points = runner.simulate(spec, ".", tmp_path / "deck", None, wanted, use_cache=False)
+    proof_points = runner.simulate(proof, ".", tmp_path / "proof", None, wanted, use_cache=False)
+    moves = states.proof_moves(spec, points, proof_points)
+    assert moves[0][5] <= states.PROOF_SHARE, moves[0]
+
+
 def test_fax1_vector_001_solves_at_the_adopted_tolerance(tmp_path):
-    """FAx1 R at tt, vector 001: Newton, dynamic gmin and source stepping all failed from one start
-    with ngspice's 1e-12 A, and every start converges at the adopted tolerance."""
-    view, circuit = kit_circuit("FAx1_ASAP7_75t_R")
+    """FAx1 R at tt, vector 001: on the netlist without the resistor floor, Newton, dynamic gmin and
+    source stepping all failed from one start with ngspice's 1e-12 A, and every start converges at the
+    adopted tolerance. With the floor every start converges at either tolerance."""
+    view, circuit = kit_circuit("FAx1_ASAP7_75t_R", floor=None)
     netlist = tmp_path / "fax1.sp"
     netlist.write_text(view.netlist)
     cell = planning.cell_dict(view)
     failed = states.vector_state(cell, circuit, "tt", str(netlist), 0.72, [0, 0, 1], tmp_path / "old", None,
                                  options="abstol=1e-12")
     assert failed["error"] is not None
-    record = states.vector_state(cell, circuit, "tt", str(netlist), 0.72, [0, 0, 1], tmp_path / "new", None)
-    assert record["error"] is None
-    assert record["solves"] == len(states.starts(record["listed"]))
-    assert record["search"]["stepped"] == 0 and 0 < record["search"]["newton"] < 100
+    floored = tmp_path / "floored.sp"
+    floored.write_text(kit_circuit("FAx1_ASAP7_75t_R")[0].netlist)
+    for path, options in ((netlist, ""), (floored, ""), (floored, "abstol=1e-12")):
+        record = states.vector_state(cell, circuit, "tt", str(path), 0.72, [0, 0, 1], tmp_path / path.stem / options,
+                                     None, options=options)
+        assert record["error"] is None
+        assert record["solves"] == len(states.starts(record["listed"]))
+        assert record["search"]["stepped"] == 0 and 0 < record["search"]["newton"] < 100

@@ -228,3 +228,8 @@ def levels(circuit, inputs, vector):
                     frontier.append(there)
     listed = {net: "threshold" if net in joined else "floating" for net in sorted(undriven)}
     return known, listed
+
+
+def channel_kinds(circuit, net):
+    """Device kinds ("n", "p") whose drain or source lies on the net."""
+    return {device.kind for device in circuit.devices if net in (device.drain, device.source)}

@@ -1,6 +1,7 @@
 import itertools
 
 from poplin.char import function
+from poplin.spice import deck
 
 EDGES = ("rise", "fall")
 SETTLE_FLOOR_PS = 30.0
@@ -18,14 +19,17 @@ def settle_ps(plan, slew, load, derate=1.0, span=0.8):
     return SETTLE_FLOOR_PS + slew * derate / span + plan.settle_ps_per_ff * load
 
 
-def grid_points(plan, thresholds):
+def timing_point(plan, index, slew, load, thresholds):
+    """One point of a timing deck with its settle time and its step limit."""
     span = (thresholds["upper_rise"] - thresholds["lower_rise"]) / 100.0
-    points = []
-    for slew_index, slew in enumerate(plan.slews):
-        for load_index, load in enumerate(plan.loads):
-            points.append({"id": slew_index * len(plan.loads) + load_index, "slew": slew, "load": load,
-                           "settle": settle_ps(plan, slew, load, thresholds["derate"], span)})
-    return points
+    settle = settle_ps(plan, slew, load, thresholds["derate"], span)
+    return {"id": index, "slew": slew, "load": load, "settle": settle,
+            "step": deck.step_limit(settle, plan.transition_ps_per_ff * load)}
+
+
+def grid_points(plan, thresholds):
+    return [timing_point(plan, slew_index * len(plan.loads) + load_index, slew, load, thresholds)
+            for slew_index, slew in enumerate(plan.slews) for load_index, load in enumerate(plan.loads)]
 
 
 def output_edge(input_edge, sense):

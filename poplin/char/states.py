@@ -55,17 +55,47 @@ def vector_text(vector):
     return "".join(str(bit) for bit in vector)
 
 
-def state_spec(cell, corner, netlist, load, vector, label, start, options=""):
-    return {"kind": "state", "name": f"state_{vector_text(vector)}_{label}", "cell": cell,
+def state_spec(cell, corner, netlist, load, vector, label, start, options="", reference="ground"):
+    spec = {"kind": "state", "name": f"state_{vector_text(vector)}_{label}", "cell": cell,
             "corner": corner, "netlist": netlist, "vector": list(vector), "load": load,
             "recipe": "none", "options": options, "state": {"start": start},
             "points": [{"id": 0, "settle": 0.0}]}
+    if reference != "ground":
+        spec["reference"] = reference
+    return spec
+
+
+# REFERENCE
+# A floating net sits near the rail of the devices around it: between off NMOS devices near
+# ground, between off PMOS devices near VDD. Its vector is solved with the reference on that rail.
+# Nets held through a threshold drop do not choose, because a vector can hold one at 699 mV beside
+# floating nets at 11 to 39 mV.
+
+def reference_side(circuit, listed):
+    """"ground" or "vdd" for a vector's listed nets; StateError names the nets when its floating
+    nets lie on both sides or on a net that devices of both kinds reach."""
+    sides = {"n": [], "p": []}
+    mixed = []
+    for net, how in sorted(listed.items()):
+        if how != "floating":
+            continue
+        kinds = nodes.channel_kinds(circuit, net)
+        if len(kinds) == 1:
+            sides[kinds.pop()].append(net)
+        else:
+            mixed.append(net)
+    if mixed or (sides["n"] and sides["p"]):
+        where = [f"{net} (NMOS)" for net in sides["n"]] + [f"{net} (PMOS)" for net in sides["p"]]
+        where += [f"{net} (both)" for net in mixed]
+        raise StateError(f"floating nets on both sides, so no reference serves them all: {', '.join(where)}")
+    return "vdd" if sides["p"] else "ground"
 
 
 # SOLVES
 
-def read_voltages(log, circuit):
-    """Every node voltage of a printed operating point, checked against the cell's nodes."""
+def read_voltages(log, circuit, shift=0.0):
+    """Every node voltage of a printed operating point, checked against the cell's nodes and read
+    back to a ground reference (less the shift of the deck's sources)."""
     if "poplin 0 solved" not in log:
         raise StateError("the operating point printed no end line")
     if re.search(r"transient op", log, re.I):
@@ -84,7 +114,7 @@ def read_voltages(log, circuit):
     if missing:
         raise StateError(f"no voltage printed for {', '.join(missing[:4])}"
                          f"{' and more' if len(missing) > 4 else ''}")
-    return {node: voltages[node] for node in sorted(expected)}
+    return {node: voltages[node] - shift for node in sorted(expected)}
 
 
 def search_counts(log):
@@ -109,7 +139,7 @@ def solve(spec, circuit, folder, cache):
     label = f"{spec['cell']['name']} at {spec['corner']}"
     log = runner.run_log(text, Path(folder) / spec["name"], spec["name"], label=label)
     try:
-        voltages = read_voltages(log, circuit)
+        voltages = read_voltages(log, circuit, deck.offset(spec))
         counts = search_counts(log)
     except StateError as error:
         raise StateError(f"{label}: {spec['name']}: {error}") from None
@@ -125,7 +155,8 @@ def inside(voltages):
     return {node: volts for node, volts in voltages.items() if node.startswith(INSTANCE + ".")}
 
 
-def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen, folder, cache, options=""):
+def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chosen, folder, cache, options="",
+                reference="ground"):
     """(voltages, rungs of the refinement it passed, search counts of each converged solve) of one
     start. Newton starts from the driven nets at their rails, and where that fails, from the listed
     nets alone. The options (a study's current tolerance) go on every solve after the search settings."""
@@ -133,7 +164,7 @@ def solve_start(cell, circuit, corner, netlist, load, vector, label, known, chos
     attempts = [start_voltages(circuit, known, chosen, vdd), start_voltages(circuit, {}, chosen, vdd)]
     for attempt, start in enumerate(attempts):
         name = label if not attempt else f"{label}_listed"
-        spec = state_spec(cell, corner, netlist, load, vector, name, start, options)
+        spec = state_spec(cell, corner, netlist, load, vector, name, start, options, reference)
         try:
             first, counts = solve(spec, circuit, folder, cache)
             break
@@ -187,19 +218,26 @@ def farthest(saved, solutions):
     return best
 
 
-def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, options=""):
+def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, options="", reference=None):
     """The static state of one vector: the free solve's voltages, with the solution of another
-    start that lies farthest from them for the proof."""
+    start that lies farthest from them for the proof. The reference is chosen from the vector's
+    floating nets unless a study names one."""
     known, listed = nodes.levels(circuit, cell["inputs"], vector)
     record = {"vector": vector_text(vector), "listed": listed,
               "listed_nodes": sorted(node for net in listed for node in circuit.nodes[net]),
-              "solves": 0, "refined": 0, "spread_v": None, "worst_node": None, "error": None,
-              "voltages": {}, "alternate": None, "search": None}
+              "reference": reference, "solves": 0, "refined": 0, "spread_v": None, "worst_node": None,
+              "error": None, "voltages": {}, "alternate": None, "search": None}
+    if reference is None:
+        try:
+            record["reference"] = reference_side(circuit, listed)
+        except StateError as error:
+            record["error"] = f"{cell['name']} at {corner}, vector {record['vector']}: {error}"
+            return record
     solutions, labels, searches = [], [], []
     for label, chosen in starts(listed):
         try:
             solution, refined, counts = solve_start(cell, circuit, corner, netlist, load, vector, label, known,
-                                                    chosen, folder, cache, options)
+                                                    chosen, folder, cache, options, record["reference"])
         except (StateError, runner.SimulationError) as error:
             record["error"] = str(error).splitlines()[0]
             return record
@@ -217,8 +255,9 @@ def vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, op
     return record
 
 
-def cell_states(cell, circuit, corner, netlist, load, folder, cache, options=""):
-    return {vector_text(vector): vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, options)
+def cell_states(cell, circuit, corner, netlist, load, folder, cache, options="", reference=None):
+    return {vector_text(vector): vector_state(cell, circuit, corner, netlist, load, vector, folder, cache, options,
+                                              reference)
             for vector in function.vectors(cell["inputs"])}
 
 

@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from poplin.spice.numbers import spice_number
+
 
 class KitError(RuntimeError):
     pass
@@ -153,9 +155,32 @@ def extract_subcircuits(text, cell):
     return [(name, blocks[name]) for name in order if name in wanted]
 
 
-def prepare_line(line):
-    """Renames an M device to N for the OSDI model and drops W, which BSIM-CMG does not take."""
+# The kit's 10 uOhm stubs (FAx1 r16 and r19, NAND3xp33 r29) put conductances near 1e5 S into the
+# matrix, whose rounding steps (about 15 pA at 0.68 V) exceed the leakage currents that hold
+# FAx1's floating nets. They are raised to this floor; the next smallest resistor is 30.9 mOhm.
+RESISTOR_FLOOR_OHM = 1e-3
+
+
+def floor_resistor(words, floor=RESISTOR_FLOOR_OHM):
+    """A resistor line's words with a value below the floor raised to it."""
+    if len(words) < 4:
+        raise KitError(f"resistor line too short: {' '.join(words)}")
+    try:
+        value = spice_number(words[3])
+    except ValueError:
+        raise KitError(f"resistor {words[0]} has no value: {' '.join(words)}") from None
+    if value >= floor:
+        return words
+    return words[:3] + [f"{floor:g}"] + words[4:]
+
+
+def prepare_line(line, floor=RESISTOR_FLOOR_OHM):
+    """Renames an M device to N for the OSDI model and drops W, which BSIM-CMG does not take.
+    Raises a resistor below the floor to it, unless the floor is None."""
     words = line.split()
+    if words and words[0][0] in "Rr" and floor is not None:
+        kept = floor_resistor(words, floor)
+        return line if kept is words else " ".join(kept)
     if not words or not words[0][0] in "Mm":
         return line
     kept = ["N" + words[0][1:]]
@@ -166,12 +191,12 @@ def prepare_line(line):
     return " ".join(kept)
 
 
-def prepare_netlist(text, cell):
+def prepare_netlist(text, cell, floor=RESISTOR_FLOOR_OHM):
     blocks = extract_subcircuits(text, cell)
     out = []
     for name, lines in blocks:
         for line in lines:
-            out.append(prepare_line(line))
+            out.append(prepare_line(line, floor))
         out.append("")
     return "\n".join(out) + "\n"
 
@@ -191,11 +216,11 @@ def read_lef_macro(lef_text, cell):
     return float(size.group(1)) * float(size.group(2)), pins
 
 
-def load_cell(cell, kit="asap7"):
+def load_cell(cell, kit="asap7", floor=RESISTOR_FLOOR_OHM):
     check_kit(kit)
     base, flavour = split_name(cell)
     path = _kit_file(netlist_path(flavour), "netlist")
-    netlist = prepare_netlist(path.read_text(), cell)
+    netlist = prepare_netlist(path.read_text(), cell, floor)
     header = next(line for line in netlist.splitlines()
                   if line.lower().startswith(".subckt") and line.split()[1] == cell)
     ports = header.split()[2:]

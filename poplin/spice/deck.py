@@ -155,10 +155,13 @@ class Ramp:
             share = 1.0 - share
         return self.start + self.full * share
 
-    def pwl(self, first=None):
-        """The edge, after a move from the level `first` (share of VDD) when the deck has a preroll."""
+    def pwl(self, first=None, segments=1):
+        """The edge, after a move from the level `first` (share of VDD) when the deck has a preroll,
+        written as this many equal straight segments."""
         low, high = (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
-        return (f"{lead(first, low / self.vdd, self.vdd)}{seconds(self.start)} {low:g} "
+        corners = "".join(f"{seconds(self.start + self.full * k / segments)} {low + (high - low) * k / segments:.6g} "
+                          for k in range(1, segments))
+        return (f"{lead(first, low / self.vdd, self.vdd)}{seconds(self.start)} {low:g} {corners}"
                 f"{seconds(self.end)} {high:g} 1 {high:g}")
 
 
@@ -169,7 +172,9 @@ def lead(first, level, vdd):
             f"{seconds(START_PS + PREROLL_EDGE_PS)} {level * vdd:g} ")
 
 
-def level_source(pin, value, vdd, first=None):
+def level_source(pin, value, vdd, first=None, shift=0.0):
+    if shift:
+        return f"v{pin.lower()} {pin.lower()} 0 {value * vdd + shift:g}"
     return f"v{pin.lower()} {pin.lower()} 0 pwl({lead(first, value, vdd)}1 {value * vdd:g})"
 
 
@@ -184,10 +189,10 @@ def preroll(spec):
     return roll["from"], START_PS + PREROLL_EDGE_PS + roll["hold_ps"]
 
 
-def input_sources(spec, first_ramp, vdd):
+def input_sources(spec, first_ramp, vdd, segments=1):
     firsts, _ = preroll(spec)
     pin = spec["pin"].lower()
-    sources = [f"v{pin} {pin} 0 pwl({first_ramp.pwl(firsts.get(spec['pin']))})"]
+    sources = [f"v{pin} {pin} 0 pwl({first_ramp.pwl(firsts.get(spec['pin']), segments)})"]
     sources += [level_source(name, value, vdd, firsts.get(name))
                 for name, value in sorted(spec["side"].items())]
     return sources
@@ -219,17 +224,35 @@ def options_line(spec):
 # (.nodeset), so no deck searches on its own. A node set is released once it has served as the
 # start, while .ic stays until the transient begins.
 
-def state_lines(spec):
+def state_lines(spec, shift=0.0):
     state = spec.get("state")
     if not state:
         return ""
-    lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.get("held", {}).items())]
-    lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(state.get("start", {}).items())]
+    lines = [f".ic v({node})={volts + shift:.9g}" for node, volts in sorted(state.get("held", {}).items())]
+    lines += [f".nodeset v({node})={volts + shift:.9g}" for node, volts in sorted(state.get("start", {}).items())]
     return "\n".join(lines) + "\n" if lines else ""
+
+
+# REFERENCE
+# A state solve can put the circuit's reference on the VDD rail: every source moves down by VDD, so
+# nets that sit near VDD are solved near 0 V, where the rounding of their currents is far below the
+# leakage that holds them. Only operating points take it, and their voltages are read back up.
+REFERENCES = ("ground", "vdd")
+
+
+def offset(spec):
+    """Volts added to every source and node set of the deck: 0, or -VDD with the reference at VDD."""
+    reference = spec.get("reference", "ground")
+    if reference not in REFERENCES:
+        raise ValueError(f"{spec['name']}: unknown reference {reference!r} (known: {', '.join(REFERENCES)})")
+    if reference == "vdd" and spec["kind"] not in ("state", "op"):
+        raise ValueError(f"{spec['name']}: only an operating point takes its reference at VDD")
+    return -asap7.CORNERS[spec["corner"]].vdd if reference == "vdd" else 0.0
 
 
 def common(spec, netlist_path, model_card):
     corner = asap7.CORNERS[spec["corner"]]
+    shift = offset(spec)
     return {
         "title": f"{spec['name']} {spec['cell']['name']} {spec['corner']}",
         "model_card": model_card,
@@ -238,23 +261,52 @@ def common(spec, netlist_path, model_card):
         "options": options_line(spec),
         "search": recipe(spec).search_line(),
         "instance": instance(spec["cell"]),
-        "vdd": f"{corner.vdd:g}",
-        "state": state_lines(spec),
+        "vdd": f"{corner.vdd + shift:g}",
+        "vss": f"{shift:g}",
+        "state": state_lines(spec, shift),
     }
 
 
-# A step of settle/100 alone left transitions at large slews and small loads up to 1.3 ps
-# long against a fine reference, so the step is also held below 0.75 ps.
+# STEP LIMIT
+# A step of settle/100 alone left transitions at large slews and small loads up to 1.3 ps long
+# against a fine reference, so the step is held below 0.75 ps until the point's expected output
+# transition spans more than TRANSITION_STEPS such steps, and then follows the transition. A deck
+# with planned steps writes its input edge as EDGE_SEGMENTS straight pieces: ngspice cuts its step at
+# every PWL corner, which carries the edge. With the edge in one piece, steps of 3.2 to 6 ps ended
+# in "timestep too small" inside the 10 ps edge of a NAND3xp33 deck at ff.
+STEP_FLOOR_PS = 0.05
 STEP_CEILING_PS = 0.75
+TRANSITION_STEPS = 20
+EDGE_SEGMENTS = 10
+
+
+def step_limit(settle_ps, transition_ps, steps=TRANSITION_STEPS):
+    """Largest step of a timing point from its settle time and the lower bound of its output
+    transition; fixed when the point is planned, so a retry or a rerun of the point takes the same."""
+    return max(STEP_FLOOR_PS, min(settle_ps / 100.0, max(STEP_CEILING_PS, transition_ps / steps)))
+
+
+def ceiling_step(point, ramp):
+    """The step of a point without a planned one (capacitance and series decks)."""
+    return max(STEP_FLOOR_PS, min(ramp.full / 20.0, point["settle"] / 100.0, STEP_CEILING_PS))
 
 
 def transient(point, ramp):
     stop = ramp.end + point["settle"]
-    step = max(0.05, min(ramp.full / 20.0, point["settle"] / 100.0, STEP_CEILING_PS))
+    step = point.get("step") or ceiling_step(point, ramp)
     return f"tran {seconds(step / 10)} {seconds(stop)} 0 {seconds(step)}"
 
 
 # TIMING
+
+def edge_segments(spec):
+    """Pieces of the input edge: EDGE_SEGMENTS where the deck's points carry planned steps, else one.
+    A deck must not mix the two, because every alter of the source keeps its number of corners."""
+    planned = {"step" in point for point in spec["points"]}
+    if len(planned) > 1:
+        raise ValueError(f"{spec['name']}: some points have a planned step and some do not")
+    return EDGE_SEGMENTS if planned == {True} else 1
+
 
 def render_timing(spec, netlist_path, model_card):
     cell = spec["cell"]
@@ -264,7 +316,8 @@ def render_timing(spec, netlist_path, model_card):
     out = spec["output"].lower()
     edge, out_edge = spec["edge"], spec["output_edge"]
     firsts, start = preroll(spec)
-    sources = input_sources(spec, Ramp(spec["points"][0]["slew"], edge, thresholds, vdd, start), vdd)
+    segments = edge_segments(spec)
+    sources = input_sources(spec, Ramp(spec["points"][0]["slew"], edge, thresholds, vdd, start), vdd, segments)
 
     in_level = thresholds.input(edge) / 100 * vdd
     out_level = thresholds.output(out_edge) / 100 * vdd
@@ -276,7 +329,7 @@ def render_timing(spec, netlist_path, model_card):
         ramp = Ramp(point["slew"], edge, thresholds, vdd, start)
         index = point["id"]
         lines += [
-            f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']))} ]",
+            f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']), segments)} ]",
             *(f"alter cload_{o.lower()} = {farads(point['load'])}" for o in cell["outputs"]),
             transient(point, ramp),
             # The last crossing is taken so that a glitch ahead of the real edge is passed over.
@@ -431,7 +484,8 @@ def render_walk(spec, netlist_path, model_card):
 def operating_point(spec, netlist_path, model_card, points):
     cell = spec["cell"]
     vdd = asap7.CORNERS[spec["corner"]].vdd
-    sources = [level_source(pin, value, vdd) for pin, value in zip(cell["inputs"], spec["vector"])]
+    shift = offset(spec)
+    sources = [level_source(pin, value, vdd, shift=shift) for pin, value in zip(cell["inputs"], spec["vector"])]
     fields = common(spec, netlist_path, model_card)
     fields.update(sources="\n".join(sources), loads=loads(cell, spec["load"]), points=points)
     return substitute("cell.sp", fields)

@@ -232,15 +232,17 @@ def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True, tran
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = run_ngspice(text, run_folder, spec["name"], label=label)
     pending = [p for p in spec["points"] if missing(results.get(p["id"]), wanted)]
+    growths = {p["id"]: 0 for p in spec["points"]}
     for attempt in range(RETRIES):
         if not pending:
             break
-        retry = copy.deepcopy(spec)
-        retry["points"] = [dict(p, settle=p["settle"] * GROWTH ** (attempt + 1)) for p in pending]
+        retry = grown(spec, pending, attempt + 1)
         retry_text = transform(deck.render(retry, netlist, model_card))
         more = run_ngspice(retry_text, Path(run_folder) / f"retry{attempt + 1}", spec["name"],
                            label=label)
         results.update({k: v for k, v in more.items() if not missing(v, wanted)})
+        for point in pending:
+            growths[point["id"]] = attempt + 1
         pending = [p for p in pending if missing(results.get(p["id"]), wanted)]
     if pending:
         names = ", ".join(f"point {p['id']} (slew {p['slew']} ps, load {p.get('load')} fF)" for p in pending)
@@ -252,5 +254,14 @@ def simulate(spec, project_root, run_folder, cache, wanted, use_cache=True, tran
     cpu = (after.ru_utime - used.ru_utime) + (after.ru_stime - used.ru_stime)
     if use_cache:
         cache.put(key, {"deck": spec["name"], "cell": spec["cell"]["name"], "corner": spec["corner"],
-                        "cpu_s": round(cpu, 3), "points": {str(k): v for k, v in points.items()}})
+                        "cpu_s": round(cpu, 3), "growths": {str(k): v for k, v in growths.items() if v},
+                        "points": {str(k): v for k, v in points.items()}})
     return points
+
+
+def grown(spec, points, growth):
+    """The deck at these points with each window grown GROWTH**growth times. A planned step limit
+    stays as it is, so a point's step does not depend on the run that measured it."""
+    retry = copy.deepcopy(spec)
+    retry["points"] = [dict(p, settle=p["settle"] * GROWTH ** growth) for p in points]
+    return retry

@@ -10,6 +10,7 @@ from pathlib import Path
 from poplin import config
 from poplin.kit import asap7
 from poplin.spice import deck, runner, spec as deck_spec
+from poplin.spice.numbers import spice_number
 
 BUILD = Path("build")
 OUT = BUILD / "settings"
@@ -27,9 +28,6 @@ FINE_OPTIONS = {"reltol": "1e-5", "abstol": "1e-12", "vntol": "1e-8", "chgtol": 
 TRAN = re.compile(r"^(\s*\.?tran)\s+(.*)$", re.I)
 STOP = re.compile(r"^(\s*stop after)\s+(\d+)\s*$", re.I)
 OPTIONS = re.compile(r"^(\s*\.options?)\b(.*)$", re.I)
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$", re.I)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "mil": 25.4e-6,
-         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 # PASS RULE
@@ -49,13 +47,6 @@ def passes(ours, fine):
 
 
 # FINE REFERENCE
-
-def spice_number(word):
-    match = NUMBER.match(word)
-    if not match:
-        raise ValueError(f"not a number: {word!r}")
-    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
-
 
 def refine_tran(line):
     match = TRAN.match(line)
@@ -152,9 +143,7 @@ def run_deck(spec, variant, options=FINE_OPTIONS):
         for attempt in range(runner.RETRIES + 1):
             if not pending:
                 break
-            factor = runner.GROWTH ** attempt
-            trial = dict(spec, points=[dict(p, settle=p["settle"] * factor) for p in pending])
-            text = deck.render(trial, netlist, model_card)
+            text = deck.render(runner.grown(spec, pending, attempt), netlist, model_card)
             if variant == "fine":
                 text = fine(text, options)
             found = runner.run_ngspice(text, folder / f"window{attempt}", spec["name"])

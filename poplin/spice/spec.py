@@ -23,6 +23,8 @@ POSITIVE = {
     "op": (),
 }
 NOT_NEGATIVE = {"state": ("settle",), "op": ("settle",)}
+# Fields a point may leave out, positive where given: a timing point's planned step limit in ps.
+OPTIONAL_POSITIVE = {"timing": ("step",)}
 
 
 def _number(value):
@@ -74,6 +76,9 @@ def check(spec, source):
             _field(point, name, f"point {index}", True, source)
         for name in NOT_NEGATIVE.get(kind, ()):
             _field(point, name, f"point {index}", False, source)
+        for name in OPTIONAL_POSITIVE.get(kind, ()):
+            if name in point:
+                _field(point, name, f"point {index}", True, source)
     return spec
 
 

@@ -35,8 +35,7 @@ class GridError(RuntimeError):
 def off_grid(plan, thresholds):
     """Every point of the grid refined by its midpoints that is not a grid point, slew by slew in
     rising order: a midpoint slew at every load and load midpoint, a grid slew at every load
-    midpoint. Settle as plan.grid_points takes it."""
-    span = (thresholds["upper_rise"] - thresholds["lower_rise"]) / 100.0
+    midpoint. Settle and step as plan.grid_points takes them."""
     slew_mids, load_mids = midpoints(list(plan.slews)), midpoints(list(plan.loads))
     slews = sorted([(s, None) for s in plan.slews] + [(s, k) for k, s in enumerate(slew_mids)])
     loads = sorted([(c, None) for c in plan.loads] + [(c, k) for k, c in enumerate(load_mids)])
@@ -45,8 +44,7 @@ def off_grid(plan, thresholds):
         for load, load_interval in loads:
             if slew_interval is None and load_interval is None:
                 continue
-            points.append({"id": len(points), "slew": slew, "load": load,
-                           "settle": planning.settle_ps(plan, slew, load, thresholds["derate"], span)})
+            points.append(planning.timing_point(plan, len(points), slew, load, thresholds))
     return points
 
 

@@ -7,7 +7,7 @@ ${state}
 * CELL AND SUPPLIES
 xdut ${instance}
 vvdd vdd 0 ${vdd}
-vvss vss 0 0
+vvss vss 0 ${vss}
 
 * INPUTS
 ${sources}

@@ -10,3 +10,4 @@ sample = ["BUFx8_ASAP7_75t_R"]
 family = "INVBUF"
 first_load_ff = 2.88
 settle_ps_per_ff = 1.5
+transition_ps_per_ff = 5.9

@@ -10,3 +10,4 @@ sample = []
 family = "SIMPLE"
 first_load_ff = 0.36
 settle_ps_per_ff = 12.0
+transition_ps_per_ff = 5.9

@@ -10,3 +10,4 @@ sample = ["NAND3xp33_ASAP7_75t_R"]
 family = "SIMPLE"
 first_load_ff = 0.36
 settle_ps_per_ff = 12.0
+transition_ps_per_ff = 5.9

@@ -80,12 +80,20 @@ judges a `make` build of the default list in the same way. It is not run in CI.
 
 A cell is prepared from the kit's `.sp` netlist, the same netlist `signoff` simulates. Preparation keeps the
 cell and its `PM_` parasitic subcircuits, renames `M` devices to `N` for the OSDI model and drops `W`,
-which BSIM-CMG does not take. One ngspice transient walks the inputs through every vector to give the truth
-table, the Liberty `function` and the arcs with their side states and senses.
+which BSIM-CMG does not take. It also raises every resistor below 1 mOhm to 1 mOhm. Three such resistors
+exist in the six R cells, 10 uOhm stubs (FAx1 r16 and r19, NAND3xp33 r29), and the rounding steps of their
+matrix entries exceed the leakage currents that hold FAx1's floating nets. One ngspice transient walks the
+inputs through every vector to give the truth table, the Liberty `function` and the arcs with their side
+states and senses.
 
 Each timing deck covers one arc, side state and input edge, and steps through the grid with one `.tran`
 per point after one model load. Inputs are straight ramps whose lower-to-upper threshold time is the index
-slew, each input on its own source. Delay runs from the input's delay threshold to the output's last
+slew, each input on its own source. Each timing point carries its own step limit, planned from its settle
+time and a lower bound of its output transition (`transition_ps_per_ff` times the load in the cell list):
+0.75 ps or settle/100, whichever is less, until the expected transition spans more than 20 such steps, and
+the transition over 20 above that (`deck.step_limit`). The input edge of a timing deck is written as ten
+straight pieces on one line, and ngspice cuts its step at each corner, so the edge needs no term of its own.
+A point's step is the same in its deck, its proof run, a window growth and the settings studies. Delay runs from the input's delay threshold to the output's last
 crossing of its own, and transition between the slew thresholds, all read from the shipped header. A
 point whose output does not cross is rerun with a window four times longer, up to three times, and then
 fails the run.
@@ -116,8 +124,12 @@ point, with leakage balanced at every node. A switch-level pass over the prepare
 that no path of on transistors ties to a supply or an input at full swing (NMOS passing a low, PMOS a
 high), which takes in floating stack nodes and nodes behind a threshold drop. `poplin plan` solves each
 vector once with the driven nodes started at their rails and the listed ones free, and again with the
-listed ones started at 0 V, at VDD and, where there are several, each alone at the other rail. The first
-solution is saved in `build/plan/CORNER/CELL/states.json`. Each deck holds the listed nodes at their saved
+listed ones started at 0 V, at VDD and, where there are several, each alone at the other rail. A vector
+whose floating nets lie between PMOS devices is solved with the circuit's reference on the VDD rail (every
+source moved down by VDD), so that those nets are solved near 0 V, and every other vector with it at
+ground. A vector with floating nets on both sides, or on a net that devices of both kinds reach, stops the
+plan with the nets named. The first solution and the reference are saved in
+`build/plan/CORNER/CELL/states.json`. Each deck holds the listed nodes at their saved
 voltages through its operating point (`.ic`) and starts every other node of the cell there (`.nodeset`),
 so no deck searches on its own. The state is proven deck by deck: a deck with a listed node runs its first
 and last grid points again from the solution farthest from the saved one, and `poplin cell` refuses the

@@ -231,6 +231,55 @@ two charges), 0.016 % on a capacitance range, 0.011 % on a receiver table, 0.006
 medians of `signoff` went from 2.9109, 3.9401 and 2.1034 % to 2.9109, 3.9384 and 2.1021 % at tt, ss and ff,
 and the pin-capacitance medians of our own check moved by less than 0.001 of a point.
 
+## Resistor floor
+
+Netlist preparation raises every resistor below 1 mOhm to 1 mOhm (`asap7.RESISTOR_FLOOR_OHM`) in the copy
+that the state solves and every deck use. The six R cells hold exactly three such resistors, all 10 uOhm
+stubs: FAx1 r16 in the `PM_` network of net 7, r19 in that of net 8, and NAND3xp33 r29 on Y. The next
+smallest is 30.9 mOhm. The L and SL netlists hold the same three. At 0.68 V the matrix entry of a 10 uOhm
+resistor is near 68 kA, whose rounding step of about 15 pA exceeds the leakage currents (0.1 to 7 nS times
+millivolts) that hold FAx1's floating nets. `signoff` simulates the kit's own netlist, so a floor that
+moved a figure would show in its arcs check.
+
+`make floor` (`python3 -m poplin.study.floor`) prepares each R cell twice, as the kit writes it and with the
+floor, solves the static states of both with the reference at ground, and runs every timing and
+capacitance deck at its first and last grid point from each, with the step ceiling that every deck used
+before the step rule. A move is the difference of the floored netlist's figure from the kit netlist's, as a
+share of the study bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF). The figures below come from
+`python3 -m poplin.study.floor --jobs 2` on 8 cores shared with other runs. It took 787 CPU-s, with the kit
+netlist's decks found in the run cache of a baseline run of `make static-states` on the commit before the
+floor.
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | 0.005 | 0.002 | 0.013 |
+| FAx1_ASAP7_75t_R | 0.217 | 0.012 | 0.826 |
+| BUFx8, AOI22xp5, XOR2xp5, MAJIxp5 | 0 | 0 | 0 |
+
+Each entry is the largest share over the cell's decks. The four cells without such a resistor have the same
+netlist text and the same figures. On NAND3xp33 no figure moves by more than 0.013 of the bound. On FAx1
+seven decks move by more than a tenth, and all seven start from vector 111 at tt and ff: the three
+falling-edge capacitance decks of A, B and CI with the other two high at both corners (0.13 to 0.83, the
+largest `cap_A_fall_switching_B1CI1` at ff, +0.0033 fF at 320 ps) and `timing_SN_CI_fall_A1B1` at ff
+(-0.015 ps, 0.15). These are the decks whose proof missed before the floor (0.12 to 0.70 of the bound
+between the saved and alternate solutions), so the kit netlist's figure there was not resolved to begin
+with. Every other FAx1 deck moves by at most 0.012 of the bound at ss and by less elsewhere.
+
+### The ss gap of vector 001
+
+The tolerance study found four FAx1 decks at ss, all from vector 001, 2.2 to 2.7 times the bound above the
+fine reference at every current tolerance. The same study runs the deck `timing_CON_B_rise_A0CI1` at its first
+point (5 ps, 0.72 fF) on both netlists, ours at the adopted settings and the fine reference at 1e-12 A:
+
+| netlist | ours (ps) | fine reference at 1e-12 A (ps) | share of the bound |
+|---|---|---|---|
+| kit | 22.3166 | 22.0434 | 2.73 |
+| floored | 22.3164 | 22.3171 | 0.010 |
+
+Our figure moves by 0.0002 ps with the floor, and the fine reference moves by 0.27 ps to meet it. Vector 001
+lists N_7_1, the net that holds r16, and not net 8, which holds r19. So the converged figure is
+22.317 ps, and the gap came from r16 in the fine reference, not from the current tolerance (DR37).
+
 ## Static states
 
 A table assumes that the cell has held its input vector indefinitely, so every deck starts from the DC
@@ -279,92 +328,80 @@ within a tenth of the study bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF). The larg
 cell's provenance file. In the study below the largest share on NAND3xp33 R was 0.052 (ff), and BUFx8 R
 has no listed node.
 
+### Reference per vector
+
+A state solve can put the circuit's reference on the VDD rail. Every source then moves down by VDD, the
+node sets with it, and the printed voltages are read back up, so nets that sit near VDD are solved near
+0 V, where the rounding of their currents and Newton's voltage test are finer. A floating net lies between
+devices of one kind that are all off, and it sits near the rail of that kind: near ground between NMOS
+devices, near VDD between PMOS devices. So each vector is solved with the reference on the side of its
+floating nets (`states.reference_side`), and `states.json` records the choice. Nets held through a threshold
+drop do not choose, because FAx1's vector 000 holds N_10_1 at 699 mV beside four floating nets at 11 to
+39 mV. A vector whose floating nets lie on both sides, or on a net that devices of both kinds reach, stops
+the plan with the nets named. None of the six cells has such a vector in R, L or SL. The reference is at VDD
+for AOI22xp5 1111, XOR2xp5 11, MAJIxp5 110 and 111, and FAx1 011, 101, 110 and 111, and at ground for
+every other vector.
+
+One reference for every vector spreads the other side's nets. Solved from every start at ff with the floor,
+NAND3xp33 000 (floating nets between NMOS devices) spreads 0.091 mV with the reference at ground and
+1.25 mV at VDD, FAx1 000 0.069 and 3.09 mV, and FAx1 111 (floating nets between PMOS devices) 2.32 mV at
+ground and 0.217 mV at VDD (`tests/test_states.py`, which also proves a capacitance deck of each state from
+its alternate solution with the chosen reference).
+
+Before the floor, FAx1 missed the proof in state 111 at tt and ff, with solutions up to 3.4 mV (tt) and
+11.3 mV (ff) apart on N_8_1. Probes from scripts outside the repository traced that to r19: with N_8_1
+held by a source its current read only in steps of 14.55 pA over a 5 mV sweep, and the listed nets are held
+by 0.44 to 6.8 nS at tt and 0.12 to 2.3 nS at ff, so one step is about 7 mV at tt and 17 mV at ff. Refinement
+at `reltol=1e-6` and `1e-7` failed from every solution, and the current tolerance did not cure it (0.96 of
+the bound at 1e-12 A, 0.70 at 1e-10 A).
+
 ### Study
 
 `make static-states` runs the same on the six cells of the specification in R at tt, ss and ff, and every
 timing and capacitance deck of a state with a listed node at the first and last point of its grid three
-times: from the saved state, from the alternate and as before this change, with each deck's own search
-(the adopted recipe). The figures below come from `python3 -m poplin.study.states --jobs 6` at commit
-98799a7, on 8 cores shared with other runs.
+times: from the saved state, from the alternate and with each deck's own search (the adopted recipe). The
+figures below come from `python3 -m poplin.study.states --jobs 3`, with the floor, the reference per vector
+and the step rule, on 8 cores shared with other runs. The column before comes from the same command at
+commit e677550, before those changes.
 
-| cell | vectors per corner | with a listed node | failed at tt, ss, ff | largest spread at tt, ss, ff (mV) |
-|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | 8 | 6 | 0, 0, 0 | 0.147, 0.015, 0.112 |
-| BUFx8_ASAP7_75t_R | 2 | 0 | 0, 0, 0 | 0, 0, 0 |
-| AOI22xp5_ASAP7_75t_R | 16 | 13 | 0, 0, 0 | 0.210, 0.006, 0.389 |
-| XOR2xp5_ASAP7_75t_R | 4 | 4 | 0, 0, 0 | 0.179, 0.005, 0.611 |
-| MAJIxp5_ASAP7_75t_R | 8 | 6 | 0, 0, 0 | 0.205, 0.012, 1.279 |
-| FAx1_ASAP7_75t_R | 8 | 8 | 3, 0, 1 | 3.405, 0.157, 15.002 |
+| figure, six R cells at three corners | before | with the floor and the reference per vector |
+|---|---|---|
+| vectors solved from every start | 138 of 138 | 138 of 138 |
+| deck states with a listed node | 576 | 576 |
+| proven within a tenth of the bound | 569 | 576 |
+| largest proof share | 0.70 (FAx1 ff, vector 111) | 0.049 (NAND3xp33 ff) |
+| largest proof share on FAx1 | 0.70 | 0.011 (ff) |
+| decks that crawl from the saved or alternate state | 0 | 0 |
+| moves against the deck's own search over the bound | 3 | 0 |
 
-The spread is the widest gap between the solutions of one vector on any node. 134 of the 138 vectors
-solved from every start. The four that did not are FAx1 R at tt (001, 010, 011) and at ff (010), where
-Newton, dynamic gmin and source stepping all fail from one start and from its fallback. The fallback start,
-with the driven nets left to ngspice's first guess, was tried on six starts of FAx1 and rescued two.
+| cell | largest spread at tt, ss, ff before (mV) | with the floor and the reference per vector (mV) |
+|---|---|---|
+| NAND3xp33_ASAP7_75t_R | 0.153, 0.019, 0.213 | 0.138, 0.016, 0.153 |
+| BUFx8_ASAP7_75t_R | 0, 0, 0 | 0, 0, 0 |
+| AOI22xp5_ASAP7_75t_R | 0.082, 0.006, 0.741 | 0.082, 0.006, 0.138 |
+| XOR2xp5_ASAP7_75t_R | 0.179, 0.005, 0.789 | 0.033, 0.004, 0.240 |
+| MAJIxp5_ASAP7_75t_R | 0.205, 0.012, 1.127 | 0.067, 0.006, 0.158 |
+| FAx1_ASAP7_75t_R | 3.405, 0.157, 11.264 | 0.099, 0.009, 0.217 |
 
-Solving the states of all 138 vectors, with every start and rung, took 1,989 ngspice runs and 228 CPU-s
-(0.115 s a run) in a separate run of `states.cell_states` without the cache, from a script outside the
-repository. FAx1 took 180 CPU-s of it, most at tt and ff, where failing solves step through gmin and source
-stepping. NAND3xp33 takes 2 to 4 CPU-s per corner.
-
-Of the 544 deck states with a listed node, 526 were proven within a tenth of the bound. Every deck of
-NAND3xp33, BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 is among them, with largest shares of 0.052, none, 0.038,
-0.039 and 0.094 (MAJIxp5 at ff). The others are FAx1. Seven move by more from the alternate solution, the
-largest the first-half charge of A falling with B=CI=1 at ff and 320 ps, 0.0038 fF against a bound of
-0.0040 fF (0.96 of it), in state 111 whose solutions lie 15 mV apart. Eleven FAx1 decks at ss and ff crawl
-to their point limit when run from the saved or the alternate state. Each of these stands in
-`signoff/pending` by corner, cell and deck, and each failed vector by corner, cell and vector.
-
-Whether a FAx1 deck crawls depends on its start to within microvolts. In an earlier run of the study with
-one rung of refinement (`reltol=1e-5`), every deck converged from the saved and the alternate state,
-while MAJIxp5 and XOR2xp5 missed the proof at ff by up to 0.16 of the bound. With the second rung those
-proofs pass, and the three FAx1 capacitance decks at ss that crawled with the recipe of the convergence
-study (A rising with B=1, CI=0; B falling with A=CI=0; CI rising with A=0, B=1) crawl from the saved state,
-while their own search now converges on them. Their own search crawls instead on nine other FAx1
-capacitance decks at ss and ff, six of which converge from the saved state.
-
-Against the same decks run with their own search, the static state moved six deck states by more than
-0.2 % or 0.1 ps (0.2 % or 0.001 fF), all of them FAx1. At ff, with A, B or CI rising and the other two low
-(state 000, four floating nets), the SN delay at 320 ps and 92.16 fF rose by 19.4 to 19.6 ps (4.5 %). At tt,
-falling from state 111, the charges at 320 ps fell by 0.026 to 0.031 fF (1.5 to 1.8 %). On the five other
-cells the largest move was 0.009 % (a charge of AOI22xp5 A2 at ff and of MAJIxp5 C at ff), and on FAx1 at
-ss 0.002 %. The study's deck runs took 15,723 CPU-s, 14,732 of them FAx1 at ss and ff, mostly in decks that
-crawl to their point limit.
+The spread is the widest gap between the solutions of one vector on any node. The seven proofs that missed
+before were all FAx1 R from vector 111, three at tt (0.12 to 0.20) and four at ff (0.17 to 0.70), and the
+three moves over the bound were FAx1 R at tt falling from 111, charges 1.5 to 1.8 % below those of the
+deck's own search. Both are gone. The largest proof share of each of the other cells is 0.015 (AOI22xp5),
+0.011 (XOR2xp5) and 0.011 (MAJIxp5), and BUFx8 has no listed node.
 
 The static state reproduces the settled state of DR18. With FAx1 R at ff, A rising and B=CI=0, the SN delay
-at 320 ps and 92.16 fF is 453.85 ps from the saved state and from the alternate, where holds of
-20 and 100 ns had given 453.8 and 453.84 to 453.87 ps and a shunted operating point 453.86 ps. The deck's
-own search gives 434.25 ps, as DR18 found.
+at 320 ps and 92.16 fF was 453.85 ps from the saved state and from the alternate at commit 98799a7, where
+holds of 20 and 100 ns had given 453.8 and 453.84 to 453.87 ps and a shunted operating point 453.86 ps,
+while the deck's own search at 1e-12 A gave 434.25 ps.
 
-The dynamic gmin and source stepping of these solves end by their factor floors, as in the recipe study.
-The study did not count their steps, so that row stays in `signoff/pending`.
+### Search counts
 
-### At the adopted current tolerance
+The state solves print their Newton iterations (`rusage totiter`) and each gmin and source step
+(`set ngdebug`), and `poplin plan` keeps the largest counts of each vector in `states.json`. The table was
+measured over the converged solves of the six R cells and FAx1 L at three corners at 1e-11 A, before the
+floor, and the itl1=300 column comes from a script outside the repository over the same starts.
 
-The study was run again at 1e-11 A, with FAx1 L added, by `python3 -m poplin.study.states --cells
-NAND3xp33_ASAP7_75t_R BUFx8_ASAP7_75t_R AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R
-FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L --jobs 4` at commit adec79b, on 8 cores shared with the hold studies.
-
-| figure, six R cells at three corners | at 1e-12 A (commit 98799a7) | at 1e-11 A |
-|---|---|---|
-| vectors solved from every start | 134 of 138 | 138 of 138 |
-| deck states with a listed node | 544 | 576 |
-| proven within a tenth of the bound | 526 | 569 |
-| decks that crawl from the saved or alternate state | 11 | 0 |
-| largest proof share | 0.96 (FAx1 ff, vector 111) | 0.70 (FAx1 ff, vector 111) |
-| moves against the deck's own search over the bound | 6 | 3 |
-| CPU-s of the deck runs | 15,723 | 1,412 |
-
-The seven proofs that still miss are all FAx1 R from vector 111, three at tt (0.12 to 0.20) and four at ff
-(0.17 to 0.70). The three moves over the bound are FAx1 R at tt falling from 111, charges 1.5 to 1.8 % below
-those of the deck's own search. The SN delay of state 000 at ff, which the deck's own search put 4.5 % short
-at 1e-12 A, now agrees with the static state. FAx1 L solves all 24 of its vectors and proves all 180 of its
-deck states (largest share 0.061 at ff), none crawls, and its own search fails on none. The function walk of
-FAx1 L at ff, which crawled from 1.46 ns at 1e-12 A, finishes.
-
-The state solves now print their Newton iterations (`rusage totiter`) and each gmin and source step
-(`set ngdebug`), and `poplin plan` keeps the largest counts of each vector in `states.json`.
-
-| figure, converged solves of the seven cells at three corners | at itl1=100 (2,685 solves) | at itl1=300 (2,736 solves) |
+| figure | at itl1=100 (2,685 solves) | at itl1=300 (2,736 solves) |
 |---|---|---|
 | largest Newton iterations of a solve without steps | 100 | 293 |
 | solves that went on to gmin stepping | 147 | 105 |
@@ -372,43 +409,14 @@ The state solves now print their Newton iterations (`rusage totiter`) and each g
 | largest iterations of a solve | 6,550 | 6,750 |
 | source steps | 0 | 0 |
 
-The itl1=300 column comes from a script outside the repository over the same starts. Newton from these
-starts either converges or wanders to its limit, so raising itl1 leaves no margin over the largest count,
-and itl1 stays at 100. ngspice raises any count below 100 to 100 in each Newton search, so `itl2=50` and
-`itl4=10` take 100 iterations too, while itl2 still sets the thresholds at which a gmin step grows or
-shrinks. Every solve that stepped converged by gmin stepping, whose count is bounded by its factor floor
-and not by a stated number. The operating points of the walks and of the decks' own transients were not
-counted.
-
-### FAx1 vector 111
-
-FAx1 R misses the proof in state 111 at tt and ff, where the solutions from different starts lie up to
-3.6 mV (tt) and 14.4 mV (ff) apart on N_8_1. Probes at abstol 1e-10 and 1e-11 A, run from scripts outside
-the repository on the kit netlist, show one DC state that Newton cannot resolve in double precision, not two
-states.
-
-- The PM_ network of net 8 holds a 10 uOhm resistor (r19). At 0.68 V its matrix entry is near 68 kA, whose
-  rounding step is 14.55 pA, and with N_8_1 held by a source its current reads only in steps of that size
-  over a 5 mV sweep. The listed nets are held by 0.44 to 6.8 nS at tt and 0.12 to 2.3 nS at ff, so one step
-  is about 7 mV at tt and 17 mV at ff on N_8_1.
-- Refinement at `reltol=1e-6` and `1e-7` (`vntol=1e-9`) from every solution failed in all 208 solves, and the
-  existing rungs failed from every start but one (ff, 1e-10 A).
-- With r19 raised to 0.031 Ohm, the KCL residual on N_8_1 at each solution (0.36 to 7.6 pA at tt, 0.65 to
-  10.0 pA at ff) divided by the Jacobian gives back that solution's distance from the state (2.609 mV against
-  2.610 mV measured), and every eigenvalue of the Jacobian is positive.
-- With every source moved down by VDD, so that the nets near VDD sit near 0 V, and r19 at 0.031 Ohm, the 13
-  starts meet within 3.5 to 21 uV at tt and 16 to 145 uV at ff, and a 10 us pseudo-transient from the two
-  farthest starts ends within 0.06 mV of them.
-- A 10 us pseudo-transient on the kit netlist, inputs held, ends at a common point from every start, but
-  5.5 mV (tt) and 18 mV (ff) from that state, and the end point moves with the step (725.7 mV at a 0.5 ns
-  step, 750 to 756 mV at 2 ns, at ff).
-
-On `cap_A_fall_switching_B1CI1` at ff, first and last points, the saved and alternate states give 0.96 of
-the bound at 1e-12 A and 0.70 at 1e-10 A. The two farthest starts give 0.056 with r19 at 0.031 Ohm, and
-0.010 with the reference at VDD as well. The current tolerance therefore does not cure this vector. A state
-solve that floors resistors below 1 mOhm and solves nets near VDD with the reference at VDD took about
-5 CPU-s per vector and corner in the probes, against 10 to 13 CPU-s today. It is not built, and the ss
-corner, the other vectors and the other proof decks were not probed.
+Newton from these starts either converges or wanders to its limit, so raising itl1 leaves no margin over
+the largest count, and itl1 stays at 100. ngspice raises any count below 100 to 100 in each Newton search,
+so `itl2=50` and `itl4=10` take 100 iterations too, while itl2 still sets the thresholds at which a gmin step
+grows or shrinks. Every solve that stepped converged by gmin stepping, whose count is bounded by its factor
+floor and not by a stated number. In the study above, with the floor and the reference per vector, the six
+R cells' 2,011 solves took at most 100 Newton iterations without steps, 111 went on to gmin stepping, the
+largest took 138 gmin steps (FAx1 tt) and 5,125 iterations, and none took a source step. The operating
+points of the walks and of the decks' own transients were not counted.
 
 ### NAND3xp33 and BUFx8 from static states
 
@@ -569,15 +577,40 @@ carries every node gives the largest move within 0.00 of the bound of the two de
 
 ## Transient settings
 
-Each timing deck covers one arc, side state and input edge. It loads the models once and
-runs one `tran` per slew and load point. `deck.transient()` sets the step limit tmax to
-max(0.05 ps, min(full ramp / 20, settle / 100, 0.75 ps)), the print step to a tenth of tmax
-and the window to the end of the input ramp plus the settle time. The 0.75 ps ceiling was
-added after the first measurement below, which failed without it. The options line holds the
-iteration bounds and the current tolerance in `deck.SEARCH_OPTIONS`, so ngspice runs with its
-default voltage and charge tolerances and trapezoidal integration. The measurements in this section
-were made before the current tolerance was set, at ngspice's 1e-12 A. A point whose output has not finished inside the window is run
-again with the window grown fourfold, up to three times.
+Each timing deck covers one arc, side state and input edge. It loads the models once and runs one `tran`
+per slew and load point, with the print step a tenth of the step limit tmax and the window the end of the
+input ramp plus the point's settle time. The options line holds the iteration bounds and the current
+tolerance in `deck.SEARCH_OPTIONS`, so ngspice runs with its default voltage and charge tolerances and
+trapezoidal integration. A point whose output has not finished inside the window is run again with the
+window grown fourfold, up to three times, and the cache record keeps each point's count of growths.
+
+Every timing point carries its own tmax, planned with the point from its settle time and a lower bound of
+its output transition, T = `transition_ps_per_ff` x load from the cell list (`deck.step_limit`):
+
+- tmax = max(0.05 ps, min(settle / 100, 0.75 ps)) while T / 20 is at most 0.75 ps (the ceiling branch);
+- tmax = min(settle / 100, T / 20) above that (the transition branch).
+
+The switch-over load is 15 ps divided by `transition_ps_per_ff`: 2.5 fF for NAND3xp33, MAJIxp5 and FAx1,
+2.7 fF for AOI22xp5, 4.4 fF for XOR2xp5 and 31 fF for BUFx8. `transition_ps_per_ff` is 80 % of the least
+10-90 % transition per fF measured at the last load in SL at ff, the fastest flavour and corner, to two
+figures. SL ran 13 to 21 % below R there (from scripts outside the repository, on the deck of each cell whose R transition per
+fF at ff was least, and on every FAx1 timing deck). Because tmax is fixed when the point is planned, a point
+takes the same `tran` line in its deck, its proof run, a retry (the window apart) and every study
+(`tests/test_step.py`). Capacitance and series decks plan no step and keep the rule that every deck had
+before, max(0.05 ps, min(full ramp / 20, settle / 100, 0.75 ps)).
+
+The input edge of a timing deck is written as ten straight pieces on one PWL line. ngspice makes each
+corner a breakpoint and cuts its step there, so the edge needs no ramp/20 term of its own. With the edge
+in one piece, a NAND3xp33 deck at ff (`timing_Y_C_rise_A1B1`, 10 ps and 23.04 fF) ended in "timestep too
+small" inside the edge at steps of 3.19, 3.4 and 6 ps and ran at 3.0 and 4.0 ps, and with two pieces it
+still failed at 3.19 and 3.4 ps. With four or ten pieces it ran at every step from 0.75 to 6 ps, with delays
+within 0.01 ps of each other at ten pieces. On the kit netlist without the floor the same point ran at
+3.19 ps, so which step fails is not a property of the step alone.
+
+The 0.75 ps ceiling was added after the first measurement below, which failed without it, and the
+transition branch and the pieces of the edge after the step study (Step rule). The measurements of the next
+three sections were made with the ceiling alone and before the current tolerance was set, at ngspice's
+1e-12 A.
 
 ## Reference and bound
 

@@ -98,8 +98,9 @@ name the step of the plan's order of work that will cover them.
      - No option is taken on general grounds. The transient settings are measured against a fine
        reference on NAND3xp33 and BUFx8 at every corner. The first measurement failed 160 of 1344
        transitions, and a step ceiling of 0.75 ps brought all 1344 within 0.2 % or 0.1 ps. On AOI22xp5,
-       XOR2xp5 and MAJIxp5 at every corner the adopted settings passed 660 of 660 points at the corners
-       and centre of each grid, the worst at 0.49 of the bound.
+       XOR2xp5 and MAJIxp5 at every corner the ceiling passed 660 of 660 points at the corners and centre
+       of each grid, the worst at 0.49 of the bound. Above a switch-over load the step now follows the
+       expected output transition, adopted by the step study (DR38 to DR40).
      - ``python3 -m poplin.spice.settings``; figures in ``doc/simulation_settings.md``.
    * - DR12
      - Every shipped SIMPLE library draws ten ``Warning 1212`` in OpenSTA for FAx1 arcs related to CON,
@@ -118,7 +119,8 @@ name the step of the plan's order of work that will cover them.
      - Every deck names its transient operating point (10 ps steps for 2 ns) or leaves it out, so the
        search ends by its settings, and every transient is interrupted by a breakpoint (``stop after N``)
        after ten times the points its window needs at the largest step. Without the recipe the DR1 state
-       fails by name. Dynamic gmin and source stepping still end by their factor floors rather than a
+       fails by name on the netlist without the resistor floor (DR37), where it hung; with the floor it
+       converges without a recipe. Dynamic gmin and source stepping still end by their factor floors rather than a
        stated count, and that row stands in ``signoff/pending``.
      - ``tests/test_convergence.py``; ``doc/simulation_settings.md``.
    * - DR14
@@ -259,7 +261,14 @@ name the step of the plan's order of work that will cover them.
        lifting the 0.75 ps ceiling alone left about 1,484, because the ramp/20 term held the 5 and 10 ps
        rows and the settle of 8 ps/fF made 59 % of the points grow their window.
      - medium
-     - STEP38
+     - Each timing point's step limit follows a lower bound of its output transition above a switch-over
+       load (the transition over 20 steps), and the input edge is written in ten pieces whose PWL corners
+       carry it, so the ramp/20 term is gone. FAx1's settle is 60 ps/fF, sized from its own delays at ss,
+       and the cache records and ``poplin budget`` count window growths. On the study's subset FAx1 takes
+       501 steps and 0.26 to 0.36 CPU-s a point against 3,508 steps and 1.6 to 1.8 CPU-s with the ceiling.
+       Over its whole timing grid it took 0.193 to 0.231 CPU-s a point at the three corners with no window
+       growth, against 1.95 CPU-s and 1,406 of 2,016 points grown at ss before, so it meets the goal of
+       0.3 CPU-s a point.
      - ``make step-study``; ``poplin budget``; ``doc/simulation_settings.md`` (Step rule);
        ``doc/results.md``.
    * - DR39
@@ -275,7 +284,11 @@ name the step of the plan's order of work that will cover them.
      - The fine reference is costliest at the large loads where the step rule changes the step: 300 to over
        1,000 CPU-s a FAx1 deck at its last point.
      - medium
-     - STEP40
+     - The rule is measured on a fixed subset of points that holds the switch-over of every candidate and
+       the largest load, at three slews, on four FAx1 decks at every corner and on every timing deck of the
+       five other cells at ff, after the floor, so the reference runs at 1e-12 A. Its fine runs took 190 to
+       215 CPU-s a FAx1 deck of 12 points and 3,444 CPU-s in all. The rule with 20 steps kept all 792 points
+       within 0.2 % or 0.1 ps, the worst at 0.59 of the bound, and with 10 steps six points missed.
      - ``make step-study``; ``doc/simulation_settings.md`` (Step rule).
    * - S1
      - A falling edge on NAND3xp33 A: with group 1 defined as lower threshold to delay threshold, the two

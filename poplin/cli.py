@@ -76,8 +76,14 @@ def spec_digest(spec):
     return hashlib.sha256(spec_text(spec).encode()).hexdigest()
 
 
+def deck_key(spec):
+    """The run cache's key of the deck as the code renders it now."""
+    return runner.deck_key(runner.rendered(spec, ".")[0])
+
+
 def read_result(path, spec):
-    """A deck result made from exactly this spec; SimulationError names the path otherwise."""
+    """A deck result made from exactly this spec and rendered as the code renders it now;
+    SimulationError names the path otherwise."""
     try:
         record = json.loads(path.read_text())
     except (ValueError, UnicodeDecodeError) as error:
@@ -85,6 +91,11 @@ def read_result(path, spec):
     if not isinstance(record, dict) or record.get("spec") != spec_digest(spec):
         raise runner.SimulationError(f"{path} was not made from the current plan of "
                                      f"{spec['corner']}/{spec['cell']['name']}; plan and run the decks again")
+    # A change of the deck templates or their code leaves the spec as it was, so the result also
+    # names the deck it was run from.
+    if record.get("deck") != deck_key(spec):
+        raise runner.SimulationError(f"{path} was run from another rendering of its deck; plan and run the "
+                                     f"decks of {spec['corner']}/{spec['cell']['name']} again")
     return record
 
 
@@ -132,7 +143,7 @@ def command_run(arguments):
     spec = deck_spec.read(arguments.spec)
     folder = BUILD / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"]
     points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]])
-    write_if_changed(arguments.out, json.dumps({"spec": spec_digest(spec),
+    write_if_changed(arguments.out, json.dumps({"spec": spec_digest(spec), "deck": deck_key(spec),
                                                 "points": {str(k): v for k, v in points.items()}},
                                                indent=1, sort_keys=True) + "\n")
 

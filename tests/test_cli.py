@@ -70,10 +70,16 @@ def specs():
             for name in ("timing_one", "timing_two")]
 
 
-def write_result(spec, points, digest=None):
+@pytest.fixture
+def rendered(monkeypatch):
+    """Deck keys that stand for the rendering of each spec, so that these specs need no netlist."""
+    monkeypatch.setattr(cli, "deck_key", lambda spec: f"key of {spec['name']}")
+
+
+def write_result(spec, points, digest=None, deck=None):
     folder = cli.plan_folder("tt", CELL) / "results"
     folder.mkdir(parents=True, exist_ok=True)
-    record = {"spec": digest or cli.spec_digest(spec), "points": points}
+    record = {"spec": digest or cli.spec_digest(spec), "deck": deck or cli.deck_key(spec), "points": points}
     (folder / f"{spec['name']}.json").write_text(json.dumps(record))
     return folder / f"{spec['name']}.json"
 
@@ -82,7 +88,7 @@ def measured(*ids):
     return {str(index): {"delay": 1e-11, "transition": 2e-12} for index in ids}
 
 
-def test_results_of_the_plan(project):
+def test_results_of_the_plan(project, rendered):
     for spec in specs():
         write_result(spec, measured(0, 1))
     results = cli.load_results("tt", CELL, specs())
@@ -95,8 +101,9 @@ def test_results_of_the_plan(project):
     ("short", "lacks points 1 of the deck"),
     ("extra", "holds points 2 that the deck does not have"),
     ("garbled", "does not read as JSON"),
+    ("rendered", "was run from another rendering of its deck"),
 ])
-def test_results_not_of_the_plan(project, damage, words):
+def test_results_not_of_the_plan(project, rendered, damage, words):
     first, second = specs()
     write_result(first, measured(0, 1))
     if damage == "stale":
@@ -105,6 +112,8 @@ def test_results_not_of_the_plan(project, damage, words):
         path = write_result(second, measured(0))
     elif damage == "extra":
         path = write_result(second, measured(0, 1, 2))
+    elif damage == "rendered":
+        path = write_result(second, measured(0, 1), deck="key of an older template")
     else:
         path = cli.plan_folder("tt", CELL) / "results" / "timing_two.json"
         if damage == "garbled":
@@ -114,13 +123,16 @@ def test_results_not_of_the_plan(project, damage, words):
     assert str(caught.value).startswith(f"{path} {words}")
 
 
-def test_stale_results_are_removed(project):
+def test_stale_results_are_removed(project, rendered):
     first, second = specs()
     kept = write_result(first, measured(0, 1))
     stale = write_result(second, measured(0, 1), digest="0" * 64)
     other = write_result(dict(first, name="timing_gone"), measured(0, 1))
     cli.remove_stale_results(cli.plan_folder("tt", CELL), [first, second])
     assert (kept.is_file(), stale.exists(), other.exists()) == (True, False, False)
+    rerendered = write_result(second, measured(0, 1), deck="key of an older template")
+    cli.remove_stale_results(cli.plan_folder("tt", CELL), [first, second])
+    assert (kept.is_file(), rerendered.exists()) == (True, False)
 
 
 # MERGE

@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 import sys
@@ -110,7 +111,7 @@ TRAN = re.compile(r"^tran .*$", re.M)
 
 
 def counted(text):
-    count = iter(range(10 ** 6))
+    count = itertools.count()
     return TRAN.sub(lambda match: f"{match.group(0)}\nlet steps{next(count)} = length(time)", text)
 
 

@@ -93,7 +93,11 @@ time and a lower bound of its output transition (`transition_ps_per_ff` times th
 0.75 ps or settle/100, whichever is less, until the expected transition spans more than 20 such steps, and
 the transition over 20 above that (`deck.step_limit`). The input edge of a timing deck is written as ten
 straight pieces on one line, and ngspice cuts its step at each corner, so the edge needs no term of its own.
-A point's step is the same in its deck, its proof run, a window growth and the settings studies. Delay runs from the input's delay threshold to the output's last
+A point's step is the same in its deck, its proof run, a window growth and the settings studies.
+`make step-study` measures the rule against a fine reference on a fixed subset of points, and `make floor`
+measures what the resistor floor moves. Both are design measurements, not part of CI, and their figures
+are in `doc/simulation_settings.md`. `poplin budget default` prints the CPU time, points and window growths
+of every cell and corner from the cache records. Delay runs from the input's delay threshold to the output's last
 crossing of its own, and transition between the slew thresholds, all read from the shipped header. A
 point whose output does not cross is rerun with a window four times longer, up to three times, and then
 fails the run.
@@ -114,8 +118,10 @@ Every deck takes its operating-point search and convergence recipe from one plac
 Newton, then ngspice's dynamic gmin and source stepping, then a transient operating point of 10 ps steps
 for 2 ns, and every transient is interrupted after ten times the time points its window needs at its
 largest step. The current tolerance is 1e-11 A (`deck.ABSTOL`) on every deck kind. At ngspice's own
-1e-12 A, Newton did not meet the current test on FAx1's nodes that only leakage holds, and `make tolerance`
-measures each candidate against a fine reference (`doc/simulation_settings.md`, Current tolerance). A search that runs out fails the run with the deck's name and the log's tail. `make convergence`
+1e-12 A, Newton did not meet the current test on FAx1's nodes that only leakage holds, before the resistor
+floor. `make tolerance` measures each candidate against a fine reference, and with the floor every
+candidate meets the rule on FAx1 (`doc/simulation_settings.md`, Current tolerance). A search that runs out
+fails the run with the deck's name and the log's tail. `make convergence`
 runs the convergence study behind that choice, on every cell of the cell list in R, L and SL at every
 corner. It is a design measurement, not part of CI, and its figures are in `doc/simulation_settings.md`.
 
@@ -194,5 +200,5 @@ CI runs `make roundtrip`, `make stacompare` and `make peer-ci`. What the OpenSTA
 
 - FAx1 drives its sum stage from CON, so the SN delay depends on the CON load. NLDM cannot carry that, so
   every output carries the index load in each run, the kit's convention, and a user who loads CON
-  differently gets another delay. FAx1 is not built yet.
+  differently gets another delay. FAx1 is not in the default list or signed off yet.
 - The cells in `signoff/pending` are not written. Each row there says why.

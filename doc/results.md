@@ -2,20 +2,22 @@
 
 We characterised NAND3xp33, BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff and held the
 libraries to `signoff` and to our own checks. The figures of this section come from one `make` build of
-the default list at commit 7368617 on 8 cores. Its decks came from the run cache of the builds made while
-the capacitance grid and the XOR2xp5 loads changed, with 5 to 7 jobs. These commands made the figures:
+the default list with the resistor floor, the reference per vector and the step rule, made at commit
+277c22c and again after the deck results were keyed by their deck (the libraries did not change), on 6 of
+8 cores while CI ran on the other two. These commands made the figures:
 
 ```
 make JOBS=6
 python3 -m poplin.cli check default
-python3 -m poplin.cli budget default
 signoff run signoff/poplin-full.toml
 python3 -m poplin.char.slowest build/cells/*/AOI22xp5_ASAP7_75t_R.lib
 ```
 
 `signoff run signoff/poplin-full.toml` ended in `SIGNOFF PASS`, with 57 liberty, 15 logic and 879 arcs
 items passed. Its arcs check reran one grid point and one point between grid points of every arc and edge,
-and the worst came to 0.26 of its bound (5 % or 2 ps) on the grid and 0.60 between grid points.
+and the worst came to 0.26 of its bound (5 % or 2 ps) on the grid (the rising transition of AOI22xp5 A2 at
+tt, 160 ps and 0.72 fF) and 0.60 between grid points (the rising transition of NAND3xp33 C at ss, 240 ps and
+0.54 fF, 69.19 against 71.32 ps), as before these changes.
 
 ## Against the kit's tables
 
@@ -25,9 +27,9 @@ median per cell comes from the same comparison (`models/reference.CORNER.csv` of
 
 | corner | entries | median error | NAND3xp33 | BUFx8 | AOI22xp5 | XOR2xp5 | MAJIxp5 |
 |---|---|---|---|---|---|---|---|
-| tt | 7,028 | 2.53 % | 3.09 % | 2.69 % | 2.40 % | 2.66 % | 2.45 % |
+| tt | 7,028 | 2.53 % | 3.10 % | 2.70 % | 2.40 % | 2.65 % | 2.45 % |
 | ss | 7,028 | 3.67 % | 3.86 % | 4.08 % | 3.61 % | 4.02 % | 3.64 % |
-| ff | 7,028 | 1.87 % | 2.43 % | 1.73 % | 1.89 % | 1.76 % | 1.86 % |
+| ff | 7,028 | 1.87 % | 2.42 % | 1.74 % | 1.88 % | 1.76 % | 1.86 % |
 
 The median error of our `rise_capacitance` and `fall_capacitance` against the shipped values is held to
 25 % for each shipped library.
@@ -57,7 +59,7 @@ example, the rising delay of MAJIxp5 B at ss: `A * !C` at 50 points and `!A * C`
 
 | check | rows | worst row | share of its bound |
 |---|---|---|---|
-| scalar rerun, 0.5 % | 78 | every rerun gave the written value within 0.0004 % | 0.001 |
+| scalar rerun, 0.5 % | 78 | every rerun gave the written value within 0.0003 % | 0.001 |
 | series capacitor, 2 % | 15 | XOR2xp5 B rise at ss, 0.8951 against 0.8921 fF | 0.17 |
 | Miller part against the series pair, 2 % or 0.005 fF | 9 | MAJIxp5 B fall at ff, 0.4032 against 0.4006 fF | 0.32 |
 | receiver tables at unseen slews, 5 % or 0.02 fF | 2,028 | BUFx8 A `receiver_capacitance2_fall` at ss and 200 ps, 0.9103 against 0.8858 fF | 0.55 |
@@ -71,73 +73,79 @@ XOR2xp5 A and B have no side state that holds the output, so they have no Miller
 
 ## Run time and the CI budget
 
-CPU time of the ngspice runs per cell and corner, from the cache records of the CI run of commit 7368617
-on two cores (below). A point is one slew and load of a timing deck or one slew of a capacitance or proof
-deck.
+CPU time of the ngspice runs per cell and corner, from the cache records of a CI run on two cores
+(`poplin budget sample`), before and after the resistor floor, the reference per vector and the step rule.
+The column before is the CI run of commit 7368617, and the column after the CI run of commit 277c22c, made
+while other runs kept the other six cores busy. A point is one slew and load of a timing deck or one slew of
+a capacitance or proof deck. Window growths are counted over the timing points, and the run before did not
+record them.
 
-| cell | corner | decks | points | CPU s | s per point |
+| cell | corner | points | s per point, before | s per point, after | timing points grown, after |
 |---|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | tt | 50 | 712 | 48.5 | 0.068 |
-| NAND3xp33_ASAP7_75t_R | ss | 50 | 712 | 63.1 | 0.089 |
-| NAND3xp33_ASAP7_75t_R | ff | 50 | 712 | 52.8 | 0.074 |
-| BUFx8_ASAP7_75t_R | tt | 4 | 140 | 20.3 | 0.145 |
-| BUFx8_ASAP7_75t_R | ss | 4 | 140 | 32.8 | 0.234 |
-| BUFx8_ASAP7_75t_R | ff | 4 | 140 | 29.0 | 0.207 |
-| XOR2xp5_ASAP7_75t_R | tt | 32 | 648 | 78.0 | 0.120 |
-| XOR2xp5_ASAP7_75t_R | ss | 32 | 648 | 101.0 | 0.156 |
-| XOR2xp5_ASAP7_75t_R | ff | 32 | 648 | 73.4 | 0.113 |
-| MAJIxp5_ASAP7_75t_R | tt | 62 | 1060 | 140.4 | 0.132 |
-| MAJIxp5_ASAP7_75t_R | ss | 62 | 1060 | 198.9 | 0.188 |
-| MAJIxp5_ASAP7_75t_R | ff | 62 | 1060 | 199.9 | 0.189 |
-| AOI22xp5_ASAP7_75t_R | tt | 158 | 2380 | 217.9 | 0.092 |
-| AOI22xp5_ASAP7_75t_R | ss | 158 | 2380 | 340.1 | 0.143 |
-| AOI22xp5_ASAP7_75t_R | ff | 158 | 2380 | 270.4 | 0.114 |
+| NAND3xp33_ASAP7_75t_R | tt | 712 | 0.068 | 0.060 | 72 of 336 |
+| NAND3xp33_ASAP7_75t_R | ss | 712 | 0.089 | 0.065 | 145 of 336 |
+| NAND3xp33_ASAP7_75t_R | ff | 712 | 0.074 | 0.048 | 18 of 336 |
+| BUFx8_ASAP7_75t_R | tt | 140 | 0.145 | 0.143 | 0 of 112 |
+| BUFx8_ASAP7_75t_R | ss | 140 | 0.234 | 0.165 | 27 of 112 |
+| BUFx8_ASAP7_75t_R | ff | 140 | 0.207 | 0.111 | 0 of 112 |
+| XOR2xp5_ASAP7_75t_R | tt | 648 | 0.120 | 0.089 | 103 of 504 |
+| XOR2xp5_ASAP7_75t_R | ss | 648 | 0.156 | 0.101 | 207 of 504 |
+| XOR2xp5_ASAP7_75t_R | ff | 648 | 0.113 | 0.069 | 30 of 504 |
+| MAJIxp5_ASAP7_75t_R | tt | 1060 | 0.132 | 0.093 | 179 of 672 |
+| MAJIxp5_ASAP7_75t_R | ss | 1060 | 0.188 | 0.099 | 292 of 672 |
+| MAJIxp5_ASAP7_75t_R | ff | 1060 | 0.189 | 0.109 | 47 of 672 |
+| AOI22xp5_ASAP7_75t_R | tt | 2380 | 0.092 | 0.075 | 306 of 1344 |
+| AOI22xp5_ASAP7_75t_R | ss | 2380 | 0.143 | 0.076 | 554 of 1344 |
+| AOI22xp5_ASAP7_75t_R | ff | 2380 | 0.114 | 0.082 | 53 of 1344 |
 
-Over the three corners that is 164 CPU-s for NAND3xp33, 82 for BUFx8, 252 for XOR2xp5, 539 for MAJIxp5
-and 828 for AOI22xp5, 1,867 CPU-s in all, or about 930 s of the sample's time on two cores. Decks run
-one ngspice each under make's job server, so the two cores stay busy while the sample builds.
+Over the three corners that is 123 CPU-s for NAND3xp33, 59 for BUFx8, 168 for XOR2xp5, 320 for MAJIxp5 and
+555 for AOI22xp5, 1,224 CPU-s in all against 1,867 before. The settle figures of these cells are the first
+estimates of the cell list, and at ss a third to two fifths of their timing points still grow their window
+once. Decks run one ngspice each under make's job server, so the two cores stay busy while the sample
+builds.
 
-The CI sample holds all five cells. `.ci/run` on a clean clone, run as
+FAx1 R was planned and run at every corner with the same commands (`poplin plan`, its `decks.mk` and
+`poplin cell`) on six cores, and its cache records give its cost. Every deck state was proven, the largest
+share 0.011 at ff. Its settle of 60 ps/fF leaves no timing point to grow. The column before is the same
+run at commit e677550, at ss only, with the settle of 8 ps/fF, on seven cores shared with other runs.
+
+| corner | timing points | s per timing point, before | after | timing points grown, before | after | s per point of every deck, after |
+|---|---|---|---|---|---|---|
+| tt | 2,016 | | 0.193 | | 0 | 0.218 |
+| ss | 2,016 | 1.948 | 0.214 | 1,406 | 0 | 0.230 |
+| ff | 2,016 | | 0.231 | | 0 | 0.257 |
+
+That is 1,743 CPU-s for FAx1 at three corners, within the goal of 0.3 CPU-s a point at every corner. It
+has 36 timing decks a corner today, since the shared decks of its two outputs come with its
+characterisation. The figures after were taken with other runs on the machine, and a quiet machine gives
+lower ones.
+
+The CI sample holds the five cells. `.ci/run` on a clean clone, run as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times on two cores:
 
-| part | commit 79a3462 | commit 7368617 | commit e83def3 |
+| part | commit 7368617 | commit e83def3 | commit 277c22c, other runs on six cores |
 |---|---|---|---|
-| tests | 63 s | 57 s | 74 s |
-| sample build, own checks and the second build from the cache | 1,256 s | 1,427 s | 1,737 s |
-| Liberty invariants | 156 s | 248 s | 265 s |
-| `signoff run`, of which the five planted faults | 277 s, 264 s | 408 s, 388 s | 394 s, 378 s |
-| whole | 1,753 s | 2,141 s | 2,470 s |
+| tests | 57 s | 74 s | 130 s |
+| sample build, own checks and the second build from the cache | 1,427 s | 1,737 s | 1,161 s |
+| Liberty invariants | 248 s | 265 s | 215 s |
+| `signoff run`, of which the five planted faults | 408 s, 388 s | 394 s, 378 s | 330 s, 303 s |
+| whole | 2,141 s | 2,470 s | 1,836 s |
 
-The first run had eight loads on XOR2xp5 and ran beside two studies on the other six cores. The other two
-had nine loads, ran the same decks and ran mostly alone. The third took 2,423 ngspice CPU-s for the
-1,867 of the second, so the spread is the machine's speed more than the change. The slowest run leaves
-230 s of the 45 minutes (2,700 s) that CI may take. AOI22xp5, the costliest of the five, is the cell to
-move out of the sample if a run passes 45 minutes. Before this step, with NAND3xp33 and BUFx8 alone, the
-same command took 751 s at commit aadf40d.
+The tests now include three state solves of FAx1 at ff with both references and their proof decks, which
+take about a minute. AOI22xp5, the costliest of the five, stays the cell to move out of the sample if a run
+passes 45 minutes.
 
-FAx1 does not fit beside them. At the 1.32 to 2.11 CPU-s per point that its decks took at the adopted
-current tolerance (`doc/simulation_settings.md`, Current tolerance) and 24 timing decks of 56 points, its
-timing decks alone would need 1,800 to 2,800 CPU-s per corner.
+## The five cells with the floor, the reference per vector and the step rule
 
-## The first two cells from static states
-
-Rebuilt at commit 98799a7, every deck starts from the static state of its vector and NAND3xp33 runs 20
-proof decks of two points per corner (`doc/simulation_settings.md`, Static states). The figures below come
-from `make sample JOBS=2`, `python3 -m poplin.cli check sample`, `python3 -m poplin.cli budget sample` and
-`signoff run signoff/poplin.toml --only reference` on that build, on 8 cores shared with other runs, and are
-compared with a build of commit fdeb47a made with the same commands.
-
-| figure | before | after |
-|---|---|---|
-| `signoff` kit median at tt, ss, ff | 2.9109, 3.9401, 2.1032 % | 2.9109, 3.9401, 2.1034 % |
-| pin-capacitance median, SIMPLE RVT at tt, ss, ff | 4.1620, 4.5171, 4.0361 % | 4.1630, 4.5171, 4.0362 % |
-| pin-capacitance median, INVBUF RVT at tt, ss, ff | 4.1987, 3.6629, 3.8641 % | 4.1986, 3.6629, 3.8639 % |
-| largest move of a delay or transition | | 0.003 % |
-| largest move of a receiver table entry | | 0.134 % |
-| NAND3xp33 decks and points per corner | 30, 648 | 50, 688 |
-
-The own checks passed 621 of 621 rows before and after. Per point, NAND3xp33 took 0.166 to 0.225 CPU-s and
-BUFx8 0.318 to 0.802 CPU-s, from the cache records of runs made while other runs shared the machine.
+Every value of the per-cell libraries of the build above was compared with a `make` build of the default
+list at commit e677550, before these changes, from a script outside the repository. The delay and
+transition tables moved by at most 0.28 % (the rising transition of BUFx8 at ff, 9.804 to 9.832 ps) and by
+at most 0.22 ps (the rising delay of XOR2xp5 at tt, 381.98 to 382.20 ps), within the settings rule of 0.2 %
+or 0.1 ps. `rise_capacitance`, `fall_capacitance` and their ranges moved by at most 0.0085 % (AOI22xp5 B1 at
+ff), the receiver tables by at most 0.0057 % and the Miller parts by at most 0.018 % (MAJIxp5 C at ff). The
+`signoff` kit medians went from 2.527, 3.667 and 1.872 % to 2.526, 3.667 and 1.873 % at tt, ss and ff, the
+pin-capacitance medians of our own check by at most 0.0008 of a point (SIMPLE RVT at tt). The own checks
+passed 2,145 of 2,145 rows after, as they did at commit 7368617, with the same worst share for every check.
 
 # Liberty invariants
 

@@ -173,40 +173,49 @@ crawl to their point limit. Its worst figure is the SN delay of FAx1 at ff, CI r
 first point, 0.288 ps (3.0 %) below the fine reference, which ran at 1e-11 A there because its run at
 1e-12 A crawled.
 
-No candidate meets the rule on every figure. Four FAx1 decks at ss, all of vector 001 (A or B rising into
-CON and SN), miss at every candidate by 2.15 to 2.74 times the bound at the first point, with our delays
-0.21 to 0.28 ps (0.4 to 1.2 %) above the reference, and the four candidates within 0.03 of the bound of
-each other. A probe of `timing_CON_B_rise_A0CI1` at its first point, from a script outside the repository,
-put the cause in the reference rather than in the candidates.
+No candidate met the rule on every figure. Four FAx1 decks at ss, all of vector 001 (A or B rising into
+CON and SN), missed at every candidate by 2.15 to 2.74 times the bound at the first point, with our delays
+0.21 to 0.28 ps (0.4 to 1.2 %) above the reference and the four candidates within 0.03 of the bound of each
+other. The fine reference moved only where 1e-12 A and its tight voltage and charge tolerances came
+together, and the step did not move it. The cause was r16, a 10 uOhm resistor on a net of vector 001, in
+the fine reference (Resistor floor below, DR37).
 
-| settings | delay (ps) |
-|---|---|
-| the deck at 1e-12, 1e-11 or 1e-10 A, or at 1e-10 A with its step divided by 3.1 or by ten, with `reltol=1e-5`, with `vntol=1e-8 chgtol=1e-18` or with Gear's method | 22.310 to 22.317 |
-| the fine reference at 1e-11 or 1e-10 A | 22.317 |
-| the deck's step, 1e-12 A and `reltol=1e-5` | 22.213 |
-| the deck's step, 1e-12 A and the fine reference's `reltol`, `vntol` and `chgtol` | 22.044 |
-| the fine reference at 1e-12 A | 22.043 |
-
-The figure moves only where 1e-12 A and the tight voltage and charge tolerances come together, and the step
-does not move it. The fine reference at 1e-13 A had not finished after 790 CPU-s and was stopped, so which
-value is converged is not decided. These four decks stand in `signoff/pending`.
-
-Past those four decks, 1e-11, 1e-10 and 1e-9 A give the same worst figure, the second-half charge of FAx1
+Past those four decks, 1e-11, 1e-10 and 1e-9 A gave the same worst figure, the second-half charge of FAx1
 `cap_A_rise_switching_B0CI1` at ss at the first point, 0.998 of the bound. Among the candidates that finish
-every run, the study then takes the least worst figure and the tighter tolerance on a tie. That is 1e-11 A,
-adopted for every deck kind (`deck.ABSTOL`). The
-state solves take it too, and their refinement rungs tighten `reltol` alone.
+every run, the study takes the least worst figure and the tighter tolerance on a tie. That was 1e-11 A,
+adopted for every deck kind (`deck.ABSTOL`). The state solves take it too, and their refinement rungs
+tighten `reltol` alone.
 
-The fine reference ran at 1e-12 A on 645 decks and at 1e-11 A on 57, all FAx1. On 32 of those the deck has
-no state at 1e-12 A, on six the deck's own run crawled there, and on 13 timing decks the fine run itself
-crawled at 1e-12 A. On six capacitance decks at ss and ff the fine run at 1e-12 A was stopped by hand after
-384 to 473 CPU-s, its memory already several times what its window needs. So on these 57 decks the
-reference shares the current tolerance of the adopted value, and it cannot show an error that the current
-tolerance makes there. The fine reference of FAx1's timing decks ran at the first point alone, because at
-the last point (320 ps, 92.16 fF) it took 300 to over 1,000 CPU-s a deck in a first run and needed window
-growths there. Those last points are compared between candidates only. Against 1e-11 A, at both points of
-every deck, 1e-10 A moved no figure by more than 0.13 of the bound and 1e-9 A none by more than 0.20, in a
-pass over the run cache from a script outside the repository.
+The fine reference of that run ran at 1e-11 A on 57 FAx1 decks, because at 1e-12 A the deck had no state,
+the deck's own run crawled, or the fine run crawled. Six of those fine runs were ended after 384 to 473 CPU-s
+by a judgement of wall-clock time, not by their count of time points. On those decks the reference could
+not show an error of the current tolerance.
+
+### FAx1 after the resistor floor
+
+The study was run again on FAx1 R alone, with the floor, the reference per vector, the step rule and the
+settle of 60 ps/fF, by `python3 -m poplin.study.tolerance --cells FAx1_ASAP7_75t_R --jobs 3` on 8 cores
+shared with other runs, in 1,700 CPU-s. Every fine run is bounded by a count of time points, ten times the
+deck's own `stop after` count (`settings.fine`), and none was stopped otherwise.
+
+| abstol (A) | vectors solved | decks finished | decks within the rule | worst share of the bound | CPU s |
+|---|---|---|---|---|---|
+| 1e-12 | 24 of 24 | 180 of 180 | 180 of 180 | 0.267 | 228 |
+| 1e-11 | 24 of 24 | 180 of 180 | 180 of 180 | 0.267 | 180 |
+| 1e-10 | 24 of 24 | 180 of 180 | 180 of 180 | 0.267 | 232 |
+| 1e-9 | 24 of 24 | 180 of 180 | 180 of 180 | 0.267 | 226 |
+
+The fine reference ran at 1e-12 A on all 180 decks, at the first point of the timing decks and both points
+of the capacitance decks, in 918 CPU-s, the longest 17.9 CPU-s. Every walk finished with the flow's truth
+table. The worst figure at every candidate is the transition of `timing_SN_A_fall_B0CI1` at ff at the first
+point, 0.027 ps above the reference. The four decks of vector 001 at ss lie 0.011 to 0.093 of the bound
+from it at every candidate. Against 1e-12 A, 1e-11 A moves no figure by more than 0.015 of the bound,
+1e-10 A none by more than 0.059 and 1e-9 A none by more than 0.179, the last points included.
+
+On FAx1 the rule now takes 1e-12 A, the tighter tolerance on a tie, where 1e-11 A costs 0.32 to 0.36 CPU-s
+a point of these decks against 0.37 to 0.41. The study was not run again on the other five cells, whose
+netlists the floor leaves unchanged but NAND3xp33's, so 1e-11 A stays adopted, and a change would move no
+FAx1 figure by more than 0.015 of the bound.
 
 CPU per point of the first and last grid points, every deck of each cell (ngspice CPU of the finished runs
 divided by two points):
@@ -220,8 +229,9 @@ divided by two points):
 | MAJIxp5_ASAP7_75t_R | 0.22 | 0.20 | 0.34 | 0.31 | 0.23 | 0.21 |
 | FAx1_ASAP7_75t_R | 1.93 | 1.66 | 2.81 | 2.11 | 1.78 | 1.32 |
 
-The 1e-12 column counts the decks that finished and leaves out the crawls. FAx1 stays above a mean of
-0.3 s a point, the target set for its characterisation, by 4 to 7 times at these two points.
+These figures are from the run at commit 552efc7, with the step ceiling and before the floor. The 1e-12
+column counts the decks that finished and leaves out the crawls. The cost of FAx1 with the step rule is in
+Step rule below.
 
 NAND3xp33 R and BUFx8 R were built again at 1e-11 A (`make sample` at commit adec79b) and every value of
 their per-cell libraries compared with the build at commit ab1f91a, from a script outside the repository.
@@ -325,7 +335,7 @@ and none on FAx1). So the proof is made on the figures themselves. Each deck who
 runs its first and last grid points once more from the alternate solution (`proof_` decks in the plan),
 and `poplin cell` writes the cell only when every delay, transition and charge agrees with the deck's own
 within a tenth of the study bound (0.2 % or 0.1 ps, 0.2 % or 0.001 fF). The largest share goes into the
-cell's provenance file. In the study below the largest share on NAND3xp33 R was 0.052 (ff), and BUFx8 R
+cell's provenance file. In the study below the largest share on NAND3xp33 R was 0.049 (ff), and BUFx8 R
 has no listed node.
 
 ### Reference per vector
@@ -623,7 +633,7 @@ a tenth of our step limit and print step, and the options line gains tighter tol
 
 | Setting | Ours | Reference |
 |---|---|---|
-| tmax | max(0.05 ps, min(full ramp / 20, settle / 100, 0.75 ps)) | a tenth of ours |
+| tmax | the point's step limit (Transient settings), the ceiling rule in the runs below | a tenth of ours |
 | tstep | tmax / 10 | a tenth of ours |
 | reltol | 1e-3 (default) | 1e-5 |
 | abstol | 1e-12 (default) at the time of this run, 1e-11 now | 1e-12 |
@@ -760,6 +770,56 @@ the old step left all 160 failing, so the step limit was the cause.
 
 We took the ceiling. It leaves the capacitance decks, whose settle time is 20 ps, at their
 step, where settle / 400 would have made them 3.3 times slower.
+
+## Step rule
+
+The step ceiling held every point at 0.75 ps at most and the 5 and 10 ps rows at the ramp/20 term, so a
+point of a large load spent thousands of steps on an output that moves slowly. Counted over FAx1's ss grid,
+that rule took about 2,618 steps a point (DR38). The step rule above keeps the ceiling branch where the
+expected transition is short and lets the step follow the transition where it is long.
+
+`make step-study` (`python3 -m poplin.study.step`) measures it on a fixed subset of points (DR40): in every
+chosen deck, the first, middle and last slew (5, 40 and 320 ps) at the last grid load at or below the
+switch-over of the rule with 20 steps, the first load past the switch-over of each rule with 10, 20 and 40
+steps, and the largest load. The five cells signed off before are measured at ff with all their timing
+decks, because their transitions lie nearest the lower bound there and the settings check found their
+worst shares at ff. FAx1 is measured at every corner with one deck for each output and output edge, the
+first in name order (`timing_CON_A_fall_B0CI1`, `timing_CON_A_rise_B0CI1`, `timing_SN_A_fall_B0CI0` and
+`timing_SN_A_fall_B0CI1`, the last of which reaches SN through CON). Each point runs with the ceiling
+rule, with the transition rule at 10, 20 and 40 steps per expected transition, and as the fine reference:
+the ceiling deck with a tenth of its step and print step and `reltol=1e-5 vntol=1e-8 chgtol=1e-18` at
+1e-12 A, so the reference does not depend on the rule it judges. A point passes when its delay and its
+transition each lie within 0.2 % or 0.1 ps of the reference. The study adopts the rule whose every point
+passes with the fewest CPU seconds. Each run counts its time points (`length(time)` after every `tran`),
+and its windows grow as the runner grows them.
+
+The figures come from `python3 -m poplin.study.step --jobs 4` with the floor, the reference per vector and
+FAx1's settle of 60 ps/fF, on 8 cores shared with other runs. The study took 4,060 CPU-s, 3,444 of them in
+the fine reference, whose FAx1 decks took 190 to 215 CPU-s for 12 points.
+
+| cell | corner | points | worst share, ceiling | 10 steps | 20 steps | 40 steps | CPU s a point, ceiling | 20 steps | steps a point, ceiling | 20 steps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | ff | 72 | 0.173 | 0.512 | 0.221 | 0.165 | 0.122 | 0.048 | 1,300 | 419 |
+| BUFx8_ASAP7_75t_R | ff | 24 | 0.181 | 1.608 | 0.588 | 0.178 | 0.250 | 0.113 | 898 | 353 |
+| AOI22xp5_ASAP7_75t_R | ff | 288 | 0.247 | 0.587 | 0.234 | 0.234 | 0.137 | 0.064 | 1,045 | 413 |
+| XOR2xp5_ASAP7_75t_R | ff | 120 | 0.241 | 1.685 | 0.585 | 0.276 | 0.172 | 0.083 | 1,132 | 447 |
+| MAJIxp5_ASAP7_75t_R | ff | 144 | 0.196 | 0.680 | 0.185 | 0.185 | 0.189 | 0.083 | 1,176 | 418 |
+| FAx1_ASAP7_75t_R | tt | 48 | 0.121 | 0.744 | 0.180 | 0.127 | 1.836 | 0.358 | 3,508 | 501 |
+| FAx1_ASAP7_75t_R | ss | 48 | 0.087 | 0.248 | 0.102 | 0.102 | 1.601 | 0.351 | 3,508 | 501 |
+| FAx1_ASAP7_75t_R | ff | 48 | 0.212 | 1.066 | 0.346 | 0.211 | 1.671 | 0.264 | 3,508 | 501 |
+
+With 10 steps six points miss: two of BUFx8 (the worst the rising transition at 320 ps and 92.16 fF, 83.950
+against 83.681 ps), one of XOR2xp5 (the falling transition of B at 320 ps and 11.52 fF) and three of FAx1 at
+ff (the worst the SN transition at 5 ps and 92.16 fF, 1000.86 against 998.73 ps). With 20 steps every point
+of every cell and corner passes, the worst at 0.588 of the bound (the BUFx8 rising delay at 320 ps and
+368.64 fF, 190.545 against 190.321 ps), and it takes 0.39 to 0.48 of the ceiling's CPU on the five cells and
+0.16 to 0.22 on FAx1. 40 steps also passes every point, at up to 1.37 times the CPU of 20. The rule with 20
+steps is adopted (`deck.TRANSITION_STEPS`). The window growths are the same under every rule, because the
+settle does not change. The subset leans to the large loads and slews, where the rule changes the step, so
+its CPU figures are not those of a whole grid, which `doc/results.md` gives for the builds.
+
+The L and SL flavours were not measured. Their transitions per fF lie 13 to 21 % below R at ff, within the
+20 % margin that `transition_ps_per_ff` keeps below SL. Step 4a, which characterises them, measures them.
 
 ## Commands
 

@@ -119,7 +119,7 @@ name the step of the plan's order of work that will cover them.
      - Every deck names its transient operating point (10 ps steps for 2 ns) or leaves it out, so the
        search ends by its settings, and every transient is interrupted by a breakpoint (``stop after N``)
        after ten times the points its window needs at the largest step. Without the recipe the DR1 state
-       fails by name on the netlist without the resistor floor (DR37), where it hung; with the floor it
+       fails by name on the netlist without the resistor floor (DR37), where it hung. With the floor it
        converges without a recipe. Dynamic gmin and source stepping still end by their factor floors rather than a
        stated count, and that row stands in ``signoff/pending``.
      - ``tests/test_convergence.py``; ``doc/simulation_settings.md``.
@@ -286,7 +286,7 @@ name the step of the plan's order of work that will cover them.
      - medium
      - The rule is measured on a fixed subset of points that holds the switch-over of every candidate and
        the largest load, at three slews, on four FAx1 decks at every corner and on every timing deck of the
-       five other cells at ff, after the floor, so the reference runs at 1e-12 A. Its fine runs took 190 to
+       five other cells at ff, after the floor, so the reference runs at 1e-12 A. Its fine runs took 175 to
        215 CPU-s a FAx1 deck of 12 points and 3,444 CPU-s in all. The rule with 20 steps kept all 792 points
        within 0.2 % or 0.1 ps, the worst at 0.59 of the bound, and with 10 steps six points missed.
      - ``make step-study``; ``doc/simulation_settings.md`` (Step rule).
@@ -318,3 +318,13 @@ Three more cases came up while building, each a grid that gained points.
   grid, so between grid points the table lies above both. At ss, 5 ps and 4.32 fF, B's default
   ``cell_fall`` read 53.50 ps against 50.52 ps from direct runs, 1.18 of the unseen bound
   (``make grid-study``). XOR2xp5 gained a load of 4.32 fF (``doc/grid_study.md``).
+
+Two more came up while building the numerics of step 3c.
+
+- With the input edge of a timing deck in one PWL piece, the step rule's larger steps (3.19 to 6 ps) ended
+  in "timestep too small" inside a 10 ps edge of NAND3xp33 at ff on the floored netlist. The edge is now
+  written in ten pieces, and every step tried from 0.75 to 6 ps runs (``doc/simulation_settings.md``,
+  Transient settings). ``tests/test_step.py`` checks that the pieces lie on the straight edge.
+- A deck result was taken by the cell step when its spec was unchanged, so a result from before the
+  ten-piece edge passed for the new deck. Each result now records the cache key of the deck it was run
+  from, and a result from another rendering is refused and run again (``tests/test_cli.py``).

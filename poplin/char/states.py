@@ -68,8 +68,8 @@ def state_spec(cell, corner, netlist, load, vector, label, start, options="", re
 # REFERENCE
 # A floating net sits near the rail of the devices around it: between off NMOS devices near
 # ground, between off PMOS devices near VDD. Its vector is solved with the reference on that rail.
-# Nets held through a threshold drop do not choose, because a vector can hold one at 699 mV beside
-# floating nets at 11 to 39 mV.
+# Nets held through a threshold drop do not choose, because FAx1 at ff holds one at 699 mV beside
+# floating nets at 12 to 39 mV in vector 000.
 
 def reference_side(circuit, listed):
     """"ground" or "vdd" for a vector's listed nets; StateError names the nets when its floating

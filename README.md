@@ -53,8 +53,9 @@ one, the cell, pin, attribute, point or line, and exit status 1. Nothing already
 - A cache entry holds a SHA-256 digest of its own contents. An entry that does not read as JSON, does not
   match its digest or lacks a point or a value of its deck is named on stderr (`poplin: cache entry PATH
   ...; not used`) and its deck is run again, which replaces the entry. The cell step takes deck results
-  only when each records the digest of the deck spec it was run from and holds every point of that spec,
-  and the plan step removes any other result so that make runs its deck again.
+  only when each records the digest of the deck spec it was run from and the cache key of the deck as the
+  code renders it now, and holds every point of that spec. The plan step removes any other result so that
+  make runs its deck again, which a change of the deck templates alone also does.
 
 Neither merge nor the writer accepts an empty or ragged table. A table has as many axes as the highest
 `index_N` that it or its template declares (a CCS noise `vector` has four). It must hold one quoted row for

@@ -2,9 +2,8 @@
 
 We characterised NAND3xp33, BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff and held the
 libraries to `signoff` and to our own checks. The figures of this section come from one `make` build of
-the default list with the resistor floor, the reference per vector and the step rule, made at commit
-277c22c and again after the deck results were keyed by their deck (the libraries did not change), on 6 of
-8 cores while CI ran on the other two. These commands made the figures:
+the default list with the resistor floor, the reference per vector and the step rule, with the code of
+commit d7a5c3e, on 6 of 8 cores while CI ran on the other two. These commands made the figures:
 
 ```
 make JOBS=6

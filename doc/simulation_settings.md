@@ -273,7 +273,8 @@ falling-edge capacitance decks of A, B and CI with the other two high at both co
 largest `cap_A_fall_switching_B1CI1` at ff, +0.0033 fF at 320 ps) and `timing_SN_CI_fall_A1B1` at ff
 (-0.015 ps, 0.15). These are the decks whose proof missed before the floor (0.12 to 0.70 of the bound
 between the saved and alternate solutions), so the kit netlist's figure there was not resolved to begin
-with. Every other FAx1 deck moves by at most 0.012 of the bound at ss and by less elsewhere.
+with. Every other FAx1 deck moves by at most 0.060 of the bound at tt (`cap_A_rise_switching_B0CI1`), 0.003
+at ss and 0.056 at ff.
 
 ### The ss gap of vector 001
 
@@ -346,8 +347,8 @@ node sets with it, and the printed voltages are read back up, so nets that sit n
 devices of one kind that are all off, and it sits near the rail of that kind: near ground between NMOS
 devices, near VDD between PMOS devices. So each vector is solved with the reference on the side of its
 floating nets (`states.reference_side`), and `states.json` records the choice. Nets held through a threshold
-drop do not choose, because FAx1's vector 000 holds N_10_1 at 699 mV beside four floating nets at 11 to
-39 mV. A vector whose floating nets lie on both sides, or on a net that devices of both kinds reach, stops
+drop do not choose: at ff FAx1's vector 000 holds N_10_1, reached only through NMOS devices, at 699 mV
+beside four floating nets at 12 to 39 mV. A vector whose floating nets lie on both sides, or on a net that devices of both kinds reach, stops
 the plan with the nets named. None of the six cells has such a vector in R, L or SL. The reference is at VDD
 for AOI22xp5 1111, XOR2xp5 11, MAJIxp5 110 and 111, and FAx1 011, 101, 110 and 111, and at ground for
 every other vector.
@@ -795,7 +796,7 @@ and its windows grow as the runner grows them.
 
 The figures come from `python3 -m poplin.study.step --jobs 4` with the floor, the reference per vector and
 FAx1's settle of 60 ps/fF, on 8 cores shared with other runs. The study took 4,060 CPU-s, 3,444 of them in
-the fine reference, whose FAx1 decks took 190 to 215 CPU-s for 12 points.
+the fine reference, whose FAx1 decks took 175 to 215 CPU-s for 12 points.
 
 | cell | corner | points | worst share, ceiling | 10 steps | 20 steps | 40 steps | CPU s a point, ceiling | 20 steps | steps a point, ceiling | 20 steps |
 |---|---|---|---|---|---|---|---|---|---|---|

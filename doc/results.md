@@ -74,31 +74,30 @@ XOR2xp5 A and B have no side state that holds the output, so they have no Miller
 
 CPU time of the ngspice runs per cell and corner, from the cache records of a CI run on two cores
 (`poplin budget sample`), before and after the resistor floor, the reference per vector and the step rule.
-The column before is the CI run of commit 7368617, and the column after the CI run of commit 277c22c, made
-while other runs kept the other six cores busy. A point is one slew and load of a timing deck or one slew of
-a capacitance or proof deck. Window growths are counted over the timing points, and the run before did not
-record them.
+The column before is the CI run of commit 7368617, and the column after the CI run of commit d7a5c3e. A
+point is one slew and load of a timing deck or one slew of a capacitance or proof deck. Window growths are
+counted over the timing points, and the run before did not record them.
 
 | cell | corner | points | s per point, before | s per point, after | timing points grown, after |
 |---|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | tt | 712 | 0.068 | 0.060 | 72 of 336 |
-| NAND3xp33_ASAP7_75t_R | ss | 712 | 0.089 | 0.065 | 145 of 336 |
-| NAND3xp33_ASAP7_75t_R | ff | 712 | 0.074 | 0.048 | 18 of 336 |
-| BUFx8_ASAP7_75t_R | tt | 140 | 0.145 | 0.143 | 0 of 112 |
-| BUFx8_ASAP7_75t_R | ss | 140 | 0.234 | 0.165 | 27 of 112 |
-| BUFx8_ASAP7_75t_R | ff | 140 | 0.207 | 0.111 | 0 of 112 |
-| XOR2xp5_ASAP7_75t_R | tt | 648 | 0.120 | 0.089 | 103 of 504 |
-| XOR2xp5_ASAP7_75t_R | ss | 648 | 0.156 | 0.101 | 207 of 504 |
-| XOR2xp5_ASAP7_75t_R | ff | 648 | 0.113 | 0.069 | 30 of 504 |
-| MAJIxp5_ASAP7_75t_R | tt | 1060 | 0.132 | 0.093 | 179 of 672 |
-| MAJIxp5_ASAP7_75t_R | ss | 1060 | 0.188 | 0.099 | 292 of 672 |
-| MAJIxp5_ASAP7_75t_R | ff | 1060 | 0.189 | 0.109 | 47 of 672 |
-| AOI22xp5_ASAP7_75t_R | tt | 2380 | 0.092 | 0.075 | 306 of 1344 |
-| AOI22xp5_ASAP7_75t_R | ss | 2380 | 0.143 | 0.076 | 554 of 1344 |
-| AOI22xp5_ASAP7_75t_R | ff | 2380 | 0.114 | 0.082 | 53 of 1344 |
+| NAND3xp33_ASAP7_75t_R | tt | 712 | 0.068 | 0.062 | 72 of 336 |
+| NAND3xp33_ASAP7_75t_R | ss | 712 | 0.089 | 0.052 | 145 of 336 |
+| NAND3xp33_ASAP7_75t_R | ff | 712 | 0.074 | 0.045 | 18 of 336 |
+| BUFx8_ASAP7_75t_R | tt | 140 | 0.145 | 0.121 | 0 of 112 |
+| BUFx8_ASAP7_75t_R | ss | 140 | 0.234 | 0.128 | 27 of 112 |
+| BUFx8_ASAP7_75t_R | ff | 140 | 0.207 | 0.105 | 0 of 112 |
+| XOR2xp5_ASAP7_75t_R | tt | 648 | 0.120 | 0.077 | 103 of 504 |
+| XOR2xp5_ASAP7_75t_R | ss | 648 | 0.156 | 0.088 | 207 of 504 |
+| XOR2xp5_ASAP7_75t_R | ff | 648 | 0.113 | 0.070 | 30 of 504 |
+| MAJIxp5_ASAP7_75t_R | tt | 1060 | 0.132 | 0.088 | 179 of 672 |
+| MAJIxp5_ASAP7_75t_R | ss | 1060 | 0.188 | 0.093 | 292 of 672 |
+| MAJIxp5_ASAP7_75t_R | ff | 1060 | 0.189 | 0.082 | 47 of 672 |
+| AOI22xp5_ASAP7_75t_R | tt | 2380 | 0.092 | 0.063 | 306 of 1344 |
+| AOI22xp5_ASAP7_75t_R | ss | 2380 | 0.143 | 0.068 | 554 of 1344 |
+| AOI22xp5_ASAP7_75t_R | ff | 2380 | 0.114 | 0.060 | 53 of 1344 |
 
-Over the three corners that is 123 CPU-s for NAND3xp33, 59 for BUFx8, 168 for XOR2xp5, 320 for MAJIxp5 and
-555 for AOI22xp5, 1,224 CPU-s in all against 1,867 before. The settle figures of these cells are the first
+Over the three corners that is 113 CPU-s for NAND3xp33, 50 for BUFx8, 152 for XOR2xp5, 278 for MAJIxp5 and
+454 for AOI22xp5, 1,047 CPU-s in all against 1,867 before. The settle figures of these cells are the first
 estimates of the cell list, and at ss a third to two fifths of their timing points still grow their window
 once. Decks run one ngspice each under make's job server, so the two cores stay busy while the sample
 builds.
@@ -122,13 +121,16 @@ lower ones.
 The CI sample holds the five cells. `.ci/run` on a clean clone, run as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times on two cores:
 
-| part | commit 7368617 | commit e83def3 | commit 277c22c, other runs on six cores |
-|---|---|---|---|
-| tests | 57 s | 74 s | 130 s |
-| sample build, own checks and the second build from the cache | 1,427 s | 1,737 s | 1,161 s |
-| Liberty invariants | 248 s | 265 s | 215 s |
-| `signoff run`, of which the five planted faults | 408 s, 388 s | 394 s, 378 s | 330 s, 303 s |
-| whole | 2,141 s | 2,470 s | 1,836 s |
+| part | commit 7368617 | commit e83def3 | commit 277c22c | commit d7a5c3e |
+|---|---|---|---|---|
+| tests | 57 s | 74 s | 130 s | 108 s |
+| sample build, own checks and the second build from the cache | 1,427 s | 1,737 s | 1,161 s | 992 s |
+| Liberty invariants | 248 s | 265 s | 215 s | 234 s |
+| `signoff run`, of which the five planted faults | 408 s, 388 s | 394 s, 378 s | 330 s, 303 s | 312 s, 288 s |
+| whole | 2,141 s | 2,470 s | 1,836 s | 1,647 s |
+
+The run of commit 277c22c shared the machine with builds on the other six cores, and that of d7a5c3e, for
+its last ten minutes, with a second CI run on two other cores.
 
 The tests now include three state solves of FAx1 at ff with both references and their proof decks, which
 take about a minute. AOI22xp5, the costliest of the five, stays the cell to move out of the sample if a run

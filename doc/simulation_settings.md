@@ -819,6 +819,14 @@ steps is adopted (`deck.TRANSITION_STEPS`). The window growths are the same unde
 settle does not change. The subset leans to the large loads and slews, where the rule changes the step, so
 its CPU figures are not those of a whole grid, which `doc/results.md` gives for the builds.
 
+After the adoption the settings check of DR11 ran on every timing deck of the six R cells at tt, ss and ff,
+at the four corners and the centre of each grid, with the flow's planned steps and its own fine reference (a
+tenth of our step): `python3 -m poplin.spice.settings --cells NAND3xp33_ASAP7_75t_R BUFx8_ASAP7_75t_R
+AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R FAx1_ASAP7_75t_R --corners tt ss ff --jobs 4`,
+1,950 CPU-s on four cores. All 1,320 points pass. The worst is again the BUFx8 rising delay at ff, 320 ps and
+368.64 fF (0.59 of the bound), then XOR2xp5 at ff (0.59) and tt (0.46). FAx1's worst is 0.34 (ff), and the
+five cells' first points, where the ceiling branch lost its ramp/20 term, pass as well.
+
 The L and SL flavours were not measured. Their transitions per fF lie 13 to 21 % below R at ff, within the
 20 % margin that `transition_ps_per_ff` keeps below SL. Step 4a, which characterises them, measures them.
 

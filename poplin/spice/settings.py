@@ -130,13 +130,14 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(spec, variant, options=FINE_OPTIONS):
+def run_deck(spec, variant, options=FINE_OPTIONS, folder=None, transform=None):
     """Runs the chosen points of one deck as rendered or as the fine reference, growing the
-    window of a point that did not cross the way the runner does."""
-    folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / variant
+    window of a point that did not cross the way the runner does. A transform (a study's extra
+    echo lines) rewrites each text last, and a value named steps is summed over the windows."""
+    folder = folder or OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / variant
     netlist = str(Path(spec["netlist"]).resolve())
     model_card = str(asap7.model_card(spec["corner"]))
-    values, growths, error = {}, {}, None
+    values, growths, steps, error = {}, {}, {}, None
     pending = spec["points"]
     before = children_cpu()
     try:
@@ -146,17 +147,22 @@ def run_deck(spec, variant, options=FINE_OPTIONS):
             text = deck.render(runner.grown(spec, pending, attempt), netlist, model_card)
             if variant == "fine":
                 text = fine(text, options)
+            if transform is not None:
+                text = transform(text)
             found = runner.run_ngspice(text, folder / f"window{attempt}", spec["name"])
             for point in pending:
-                if not runner.missing(found.get(point["id"]), MEASURES):
-                    values[point["id"]] = found[point["id"]]
+                result = found.get(point["id"]) or {}
+                if "steps" in result:
+                    steps[point["id"]] = steps.get(point["id"], 0) + int(result["steps"] or 0)
+                if not runner.missing(result, MEASURES):
+                    values[point["id"]] = {name: result[name] for name in MEASURES}
                     growths[point["id"]] = attempt
             pending = [p for p in pending if p["id"] not in values]
     except (runner.SimulationError, ValueError) as failure:
         lines = str(failure).splitlines()
         causes = [line.strip() for line in lines[1:] if re.search(r"too small|op failed|aborted", line, re.I)]
         error = "; ".join(lines[:1] + causes[:1])
-    return {"spec": spec["name"], "variant": variant, "values": values, "growths": growths,
+    return {"spec": spec["name"], "variant": variant, "values": values, "growths": growths, "steps": steps,
             "error": error, "cpu": children_cpu() - before}
 
 

@@ -137,43 +137,26 @@ def run_rule(rule, spec):
     kept = OUT / "runs" / f"{runner.deck_key(settings.fine(text) if rule == 'fine' else text)}.json"
     if kept.is_file():
         return json.loads(kept.read_text())
-    record = measured(rule, spec, netlist, model_card)
+    record = measured(rule, spec)
     kept.parent.mkdir(parents=True, exist_ok=True)
     kept.write_text(json.dumps(record, indent=1) + "\n")
     return record
 
 
-def measured(rule, spec, netlist, model_card):
+def measured(rule, spec):
     folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / rule
-    values, growths, steps, error = {}, {}, {}, None
-    pending = spec["points"]
-    before = settings.children_cpu()
-    try:
-        for attempt in range(runner.RETRIES + 1):
-            if not pending:
-                break
-            text = deck.render(runner.grown(spec, pending, attempt), netlist, model_card)
-            if rule == "fine":
-                text = settings.fine(text)
-            found = runner.run_ngspice(step_echoes(counted(text)), folder / f"window{attempt}", spec["name"])
-            for point in pending:
-                result = found.get(point["id"]) or {}
-                steps[point["id"]] = steps.get(point["id"], 0) + int(result.get("steps") or 0)
-                if not runner.missing(result, MEASURES):
-                    values[point["id"]] = {name: result[name] for name in MEASURES}
-                    growths[point["id"]] = attempt
-            pending = [point for point in pending if point["id"] not in values]
-        if pending:
-            error = f"not measured at points {', '.join(str(point['id']) for point in pending)}"
-    except (runner.SimulationError, ValueError) as failure:
-        error = str(failure).splitlines()[0]
+    run = settings.run_deck(spec, rule, folder=folder, transform=lambda text: step_echoes(counted(text)))
+    error = run["error"]
+    missed = [str(point["id"]) for point in spec["points"] if point["id"] not in run["values"]]
+    if missed and not error:
+        error = f"not measured at points {', '.join(missed)}"
     return {"rule": rule, "cell": spec["cell"]["name"], "corner": spec["corner"], "deck": spec["name"],
             "points": {str(point["id"]): {"slew": point["slew"], "load": point["load"],
                                           "step": point.get("step")} for point in spec["points"]},
-            "values": {str(key): value for key, value in values.items()},
-            "growths": {str(key): value for key, value in growths.items()},
-            "steps": {str(key): value for key, value in steps.items()},
-            "cpu_s": settings.children_cpu() - before, "error": error}
+            "values": {str(key): value for key, value in run["values"].items()},
+            "growths": {str(key): value for key, value in run["growths"].items()},
+            "steps": {str(key): value for key, value in run["steps"].items()},
+            "cpu_s": run["cpu"], "error": error}
 
 
 # COMPARISON

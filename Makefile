@@ -121,7 +121,7 @@ tolerance: | $(SETUP)
 	$(PYTHON) -m poplin.study.tolerance --jobs $(JOBS)
 
 # GRID
-# Every timing deck of AOI22xp5, XOR2xp5 and MAJIxp5 R at three corners at the slew and load midpoints
+# Every timing deck of AOI22xp5, XOR2xp5, MAJIxp5 and FAx1 R at three corners at the slew and load midpoints
 # of its grid, against the bilinear lookup of the tables built in build/cells. It reads the built plan
 # and cells and changes neither.
 grid-study: | $(SETUP)

@@ -5,7 +5,7 @@ import sys
 
 from poplin import config, pending
 from poplin.char import assemble, checks, function, nodes, paths, plan as planning, states
-from poplin.char.prepare import (BUILD, WANTED, WriteError, cache, function_of, plan_folder, prepare,
+from poplin.char.prepare import (BUILD, WriteError, cache, function_of, plan_folder, prepare,
                                   write_all, write_if_changed)
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, parse_file, write
@@ -142,7 +142,7 @@ def command_plan(arguments):
 def command_run(arguments):
     spec = deck_spec.read(arguments.spec)
     folder = BUILD / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"]
-    points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]])
+    points = runner.simulate(spec, ".", folder, cache(), deck.measures(spec))
     write_if_changed(arguments.out, json.dumps({"spec": spec_digest(spec), "deck": deck_key(spec),
                                                 "points": {str(k): v for k, v in points.items()}},
                                                indent=1, sort_keys=True) + "\n")
@@ -159,7 +159,7 @@ def load_results(corner, cell_name, specs):
         if not path.is_file():
             raise runner.SimulationError(f"{path} is missing; run the decks of {corner}/{cell_name} first")
         record = read_result(path, spec)
-        problem = runner.incomplete(record.get("points"), spec, WANTED[spec["kind"]])
+        problem = runner.incomplete(record.get("points"), spec, deck.measures(spec))
         if problem is not None:
             raise runner.SimulationError(f"{path} {problem}")
         results[spec["name"]] = {int(k): v for k, v in record["points"].items()}
@@ -281,15 +281,16 @@ def command_pending(arguments):
 def command_budget(arguments):
     data = config.load(arguments.list)
     names = config.cells(data, arguments.which)
-    print("| cell | corner | decks | points | CPU s | s per point | timing points grown | window growths |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| cell | corner | decks | points | CPU s | s per point | timing points | s per timing point | "
+          "timing points grown | window growths |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for cell_name in names:
         for corner in data["corners"]:
             specs = planned_specs(corner, cell_name)
             if not specs:
                 raise runner.SimulationError(f"{corner}/{cell_name} has no planned decks; plan it first")
-            decks = points = grown = growths = 0
-            cpu = 0.0
+            decks = points = timing_points = grown = growths = 0
+            cpu = timing_cpu = 0.0
             for spec in specs:
                 record = runner.cached_record(spec, ".", cache())
                 if record is None or "cpu_s" not in record or not isinstance(record.get("growths"), dict):
@@ -299,10 +300,13 @@ def command_budget(arguments):
                 points += len(record["points"])
                 cpu += record["cpu_s"]
                 if spec["kind"] == "timing":
+                    timing_points += len(record["points"])
+                    timing_cpu += record["cpu_s"]
                     grown += len(record["growths"])
                     growths += sum(record["growths"].values())
-            print(f"| {cell_name} | {corner} | {decks} | {points} | {cpu:.1f} | {cpu / points:.3f} | {grown} | "
-                  f"{growths} |")
+            per_timing = f"{timing_cpu / timing_points:.3f}" if timing_points else "-"
+            print(f"| {cell_name} | {corner} | {decks} | {points} | {cpu:.1f} | {cpu / points:.3f} | {timing_points} | "
+                  f"{per_timing} | {grown} | {growths} |")
 
 
 def command_list(arguments):

@@ -67,10 +67,10 @@ def timing_results(delays_b0, delays_b1):
     specs, results = {}, {}
     for tag, delays in (("B0", delays_b0), ("B1", delays_b1)):
         for edge in ("rise", "fall"):
-            name = f"timing_Y_A_{edge}_{tag}"
-            specs[name] = {"name": name, "thresholds": THRESHOLDS,
+            name = f"timing_A_{edge}_{tag}"
+            specs[name] = {"name": name, "thresholds": THRESHOLDS, "outputs": {"Y": "rise"},
                            "points": [{"id": index} for index in range(4)]}
-            results[name] = {index: {"delay": value * 1e-12, "transition": 2 * value * 1e-12}
+            results[name] = {index: {"delay_Y": value * 1e-12, "transition_Y": 2 * value * 1e-12}
                              for index, value in enumerate(delays)}
     return specs, results
 
@@ -89,7 +89,7 @@ def test_slowest_state_point_by_point_in_both_orders():
 def test_missing_delay_fails():
     arc = function.arcs(XOR2, XOR2_TABLE)[0]
     specs, results = timing_results([10, 20, 30, 40], [11, 19, 31, 39])
-    results["timing_Y_A_rise_B0"][2]["delay"] = None
+    results["timing_A_rise_B0"][2]["delay_Y"] = None
     with pytest.raises(ValueError):
         assemble.timing_tables(plan(), arc, specs, results, 1.0)
 
@@ -98,10 +98,10 @@ def test_non_unate_arc_takes_both_output_edges_from_each_input_edge():
     arc = function.arcs(XOR2, XOR2_TABLE)[0]
     specs, results = timing_results([10, 20, 30, 40], [11, 19, 31, 39])
     # Output edges of B0 follow the input; B1 inverts it, so its rising input gives the output fall.
-    results["timing_Y_A_rise_B0"] = {i: {"delay": v * 1e-12, "transition": 2e-12}
-                                     for i, v in enumerate([1, 2, 3, 4])}
-    results["timing_Y_A_fall_B1"] = {i: {"delay": v * 1e-12, "transition": 3e-12}
-                                     for i, v in enumerate([5, 1, 7, 1])}
+    results["timing_A_rise_B0"] = {i: {"delay_Y": v * 1e-12, "transition_Y": 2e-12}
+                                   for i, v in enumerate([1, 2, 3, 4])}
+    results["timing_A_fall_B1"] = {i: {"delay_Y": v * 1e-12, "transition_Y": 3e-12}
+                                   for i, v in enumerate([5, 1, 7, 1])}
     per_state, whole = assemble.timing_tables(plan(), arc, specs, results, 1.0)
     assert set(per_state["B0"]) == set(per_state["B1"]) == {"rise", "fall"}
     assert sum(whole["rise"][0], []) == pytest.approx([5, 2, 7, 4])
@@ -112,6 +112,68 @@ def test_non_unate_arc_takes_both_output_edges_from_each_input_edge():
     assert group.value("timing_sense").text == "non_unate"
     assert [item.kind for item in group.items if hasattr(item, "kind")] == [
         "cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+FULL_ADDER = {"name": "FAx1", "ports": ["VSS", "VDD", "A", "B", "CI", "CON", "SN"],
+              "inputs": ["A", "B", "CI"], "outputs": ["CON", "SN"]}
+VECTORS = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+FULL_ADDER_TABLE = {"CON": {bits: int(sum(bits) < 2) for bits in VECTORS},
+                    "SN": {bits: int(sum(bits) % 2 == 0) for bits in VECTORS}}
+
+
+def shared_results(sn_b1ci0, sn_b0ci1):
+    """Decks of pin A shared by both outputs: CON at 100 ps and more wherever it toggles, SN as given
+    in two states and at 1 ps in the others."""
+    specs, results = {}, {}
+    for tag in ("B0CI0", "B0CI1", "B1CI0", "B1CI1"):
+        for edge in ("rise", "fall"):
+            name = f"timing_A_{edge}_{tag}"
+            outputs = {"SN": "fall" if edge == "rise" else "rise"}
+            sn = {"B1CI0": sn_b1ci0, "B0CI1": sn_b0ci1}.get(tag, [1, 1, 1, 1])
+            if tag in ("B0CI1", "B1CI0"):
+                outputs = {"CON": outputs["SN"], "SN": edge}
+                sn = [value + 0.5 for value in sn] if edge == "fall" else sn
+            specs[name] = {"name": name, "thresholds": THRESHOLDS, "outputs": outputs,
+                           "points": [{"id": index} for index in range(4)]}
+            results[name] = {}
+            for index in range(4):
+                record = {"delay_SN": sn[index] * 1e-12, "transition_SN": 3e-12}
+                if "CON" in outputs:
+                    record.update(delay_CON=(100 + index) * 1e-12, transition_CON=50e-12)
+                results[name][index] = record
+    return specs, results
+
+
+def test_two_outputs_read_their_own_figures_from_shared_decks_in_both_orders():
+    arcs = {(arc.output, arc.pin): arc for arc in function.arcs(FULL_ADDER, FULL_ADDER_TABLE)}
+    assert len(arcs[("SN", "A")].states) == 4 and len(arcs[("CON", "A")].states) == 2
+    for first, second in (([10, 20, 30, 40], [11, 19, 31, 39]), ([11, 19, 31, 39], [10, 20, 30, 40])):
+        specs, results = shared_results(first, second)
+        per_state, whole = assemble.timing_tables(plan(), arcs[("SN", "A")], specs, results, 1.0)
+        # B1CI0 and B0CI1 give a rising SN from a rising A; the default takes the slower state
+        assert sum(whole["rise"][0], []) == pytest.approx([11, 20, 31, 40])
+        assert sum(whole["fall"][0], []) == pytest.approx([11.5, 20.5, 31.5, 40.5])
+        assert sum(per_state["B1CI0"]["rise"][0], []) == pytest.approx(first)
+        assert sum(per_state["B1CI0"]["fall"][0], []) == pytest.approx([v + 0.5 for v in first])
+        carry_states, carry = assemble.timing_tables(plan(), arcs[("CON", "A")], specs, results, 1.0)
+        assert set(carry_states) == {"B0CI1", "B1CI0"}
+        assert sum(carry["fall"][0], []) == pytest.approx([100, 101, 102, 103])
+        assert sum(carry["fall"][1], []) == pytest.approx([50, 50, 50, 50])
+
+
+def test_deck_without_the_output_fails_by_name():
+    arcs = {(arc.output, arc.pin): arc for arc in function.arcs(FULL_ADDER, FULL_ADDER_TABLE)}
+    specs, results = shared_results([10, 20, 30, 40], [11, 19, 31, 39])
+    specs["timing_A_rise_B1CI0"]["outputs"] = {"SN": "rise"}
+    with pytest.raises(assemble.AssemblyError, match="deck timing_A_rise_B1CI0 does not measure CON"):
+        assemble.timing_tables(plan(), arcs[("CON", "A")], specs, results, 1.0)
+
+
+def test_when_strings_of_a_three_input_cell():
+    arcs = {(arc.output, arc.pin): arc for arc in function.arcs(FULL_ADDER, FULL_ADDER_TABLE)}
+    assert [function.when_string(side) for side, _ in arcs[("SN", "B")].states] == [
+        "!A * !CI", "!A * CI", "A * !CI", "A * CI"]
+    assert [function.when_string(side) for side, _ in arcs[("CON", "CI")].states] == ["!A * B", "A * !B"]
 
 
 def test_template_name_carries_loads_off_the_doubling_grid():

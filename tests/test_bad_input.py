@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -360,5 +361,22 @@ def test_state_spec_takes_a_zero_settle():
 def test_every_render_checks_its_spec():
     spec = good_spec()
     spec["points"][1]["settle"] = 0
-    with pytest.raises(deck_spec.SpecError, match="^deck spec timing_Y_A_fall_none: point 1 has settle 0, "):
+    with pytest.raises(deck_spec.SpecError, match="^deck spec timing_A_fall_none: point 1 has settle 0, "):
         deck.render(spec, "netlist.sp", "model.pm")
+
+
+@pytest.mark.parametrize("outputs, words", [
+    (None, "no outputs to measure"),
+    ({}, "no outputs to measure"),
+    (["Y"], "no outputs to measure"),
+    ({"CON": "fall"}, "output 'CON' is not an output of BUFx8_ASAP7_75t_R"),
+    ({"Y": "falling"}, 'output Y has edge "falling", not rise or fall'),
+])
+def test_timing_spec_names_the_outputs_it_measures(outputs, words):
+    spec = good_spec()
+    if outputs is None:
+        del spec["outputs"]
+    else:
+        spec["outputs"] = outputs
+    with pytest.raises(deck_spec.SpecError, match=f"^case: {re.escape(words)}$"):
+        deck_spec.check(spec, "case")

@@ -65,7 +65,7 @@ def test_kit_without_model_cards(project, monkeypatch, capsys):
 # DECK RESULTS
 
 def specs():
-    return [{"name": name, "kind": "timing", "corner": "tt", "cell": {"name": CELL},
+    return [{"name": name, "kind": "timing", "corner": "tt", "cell": {"name": CELL}, "outputs": {"Y": "fall"},
              "points": [{"id": 0}, {"id": 1}]}
             for name in ("timing_one", "timing_two")]
 
@@ -85,14 +85,14 @@ def write_result(spec, points, digest=None, deck=None):
 
 
 def measured(*ids):
-    return {str(index): {"delay": 1e-11, "transition": 2e-12} for index in ids}
+    return {str(index): {"delay_Y": 1e-11, "transition_Y": 2e-12} for index in ids}
 
 
 def test_results_of_the_plan(project, rendered):
     for spec in specs():
         write_result(spec, measured(0, 1))
     results = cli.load_results("tt", CELL, specs())
-    assert results["timing_two"][1] == {"delay": 1e-11, "transition": 2e-12}
+    assert results["timing_two"][1] == {"delay_Y": 1e-11, "transition_Y": 2e-12}
 
 
 @pytest.mark.parametrize("damage, words", [
@@ -170,7 +170,7 @@ def budget_records(growths):
     timing = {"name": "timing_one", "kind": "timing"}
     capacitance = {"name": "cap_one", "kind": "capacitance"}
     records = {"timing_one": {"cpu_s": 3.0, "growths": growths, "points": {"0": {}, "1": {}, "2": {}}},
-               "cap_one": {"cpu_s": 1.0, "growths": {"0": 1}, "points": {"0": {}}}}
+               "cap_one": {"cpu_s": 2.0, "growths": {"0": 1}, "points": {"0": {}}}}
     return [timing, capacitance], records
 
 
@@ -182,7 +182,7 @@ def test_budget_counts_window_growths_of_timing_points(project, monkeypatch, cap
     monkeypatch.setattr(runner, "cached_record", lambda spec, root, store: records[spec["name"]])
     assert cli.main(["--list", str(LISTS / "good.toml"), "budget", "sample"]) == 0
     rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith(f"| {CELL} |")]
-    assert rows[0] == f"| {CELL} | tt | 2 | 4 | 4.0 | 1.000 | {grown} | {total} |"
+    assert rows[0] == f"| {CELL} | tt | 2 | 4 | 5.0 | 1.250 | 3 | 1.000 | {grown} | {total} |"
     assert len(rows) == 3
 
 

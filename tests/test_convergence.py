@@ -24,7 +24,7 @@ def control_lines(text):
 
 
 @pytest.mark.parametrize("kind, extra", [
-    ("timing", {"output": "Y", "output_edge": "fall"}),
+    ("timing", {"outputs": {"Y": "fall"}}),
     ("capacitance", {"role": "switching"}),
     ("series", {}),
 ])
@@ -62,7 +62,7 @@ def test_tolerance_in_state_and_hold_decks():
 
 
 def test_a_later_tolerance_replaces_the_adopted_one_on_the_same_line():
-    text = deck.render(make_spec("timing", output="Y", output_edge="fall", options="abstol=1e-12 reltol=1e-4"),
+    text = deck.render(make_spec("timing", outputs={"Y": "fall"}, options="abstol=1e-12 reltol=1e-4"),
                        NETLIST, MODEL)
     assert ".options itl1=100 itl2=50 itl4=10 abstol=1e-12 reltol=1e-4" in text.splitlines()
 
@@ -79,7 +79,7 @@ def test_ngspice_takes_the_tolerance_of_the_options_line(tmp_path):
 
 
 def test_recipe_in_fine_reference():
-    text = settings.fine(deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL))
+    text = settings.fine(deck.render(make_spec("timing", outputs={"Y": "fall"}), NETLIST, MODEL))
     assert control_lines(text)[0] == ADOPTED_LINE
     line = next(line for line in text.splitlines() if line.startswith(".options"))
     assert line.count("abstol=") == 1 and line.endswith("reltol=1e-5 abstol=1e-12 vntol=1e-8 chgtol=1e-18")
@@ -104,7 +104,7 @@ def test_point_limit_follows_the_longest_transient():
 
 
 def test_point_limit_interrupts_by_name(tmp_path):
-    text = deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL)
+    text = deck.render(make_spec("timing", outputs={"Y": "fall"}), NETLIST, MODEL)
     limited = text.replace("stop after 2000", "stop after 3")
     assert limited != text
     with pytest.raises(SimulationError, match="interrupted"):
@@ -114,19 +114,19 @@ def test_point_limit_interrupts_by_name(tmp_path):
 
 
 def test_no_recipe_deselects_transient_op():
-    text = deck.render(make_spec("timing", output="Y", output_edge="fall", recipe="none"), NETLIST, MODEL)
+    text = deck.render(make_spec("timing", outputs={"Y": "fall"}, recipe="none"), NETLIST, MODEL)
     assert control_lines(text)[0] == "optran 1 1 1 0 1e-09 0"
 
 
 def test_unknown_recipe_fails():
     with pytest.raises(ValueError, match="unknown recipe 'nokit'"):
-        deck.render(make_spec("timing", output="Y", output_edge="fall", recipe="nokit"), NETLIST, MODEL)
+        deck.render(make_spec("timing", outputs={"Y": "fall"}, recipe="nokit"), NETLIST, MODEL)
 
 
 # PREROLL
 
 def test_preroll_moves_every_input_from_its_first_vector():
-    spec = make_spec("timing", output="Y", output_edge="fall",
+    spec = make_spec("timing", outputs={"Y": "fall"},
                      preroll={"from": {"A": 1, "B": 0, "C": 1}, "hold_ps": 500.0})
     text = deck.render(spec, NETLIST, MODEL)
     sources = {line.split()[0]: line for line in text.splitlines() if line[:2] in ("va", "vb", "vc")}
@@ -163,17 +163,18 @@ def test_bound(value, reference, unit_bound, passed):
 
 
 def test_moves_in_picoseconds_and_femtofarads():
-    found = bound.moves("timing", {"0": {"delay": 10.11e-12, "transition": 20e-12}},
-                              {"0": {"delay": 10e-12, "transition": 20e-12}})
-    assert [(name, passed) for _, name, _, _, _, passed in found] == [("delay", False), ("transition", True)]
+    found = bound.moves({"kind": "timing", "outputs": {"Y": "fall"}},
+                        {"0": {"delay_Y": 10.11e-12, "transition_Y": 20e-12}},
+                        {"0": {"delay_Y": 10e-12, "transition_Y": 20e-12}})
+    assert [(name, passed) for _, name, _, _, _, passed in found] == [("delay_Y", False), ("transition_Y", True)]
     assert found[0][2] == pytest.approx(0.11)
     # 0.8 of a 0.7 V swing: a charge of 0.56 fC is 1 fF
     shares = {"whole": 0.8, "first": 0.4, "second": 0.4}
-    found = bound.moves("capacitance", {"0": {"whole": 0.5611e-15, "first": 0.28e-15, "second": 0.28e-15}},
+    found = bound.moves({"kind": "capacitance"}, {"0": {"whole": 0.5611e-15, "first": 0.28e-15, "second": 0.28e-15}},
                               {"0": {"whole": 0.56e-15, "first": 0.28e-15, "second": 0.28e-15}}, shares, 0.7)
     assert found[0][2] == pytest.approx(0.001964, rel=1e-3)
     assert [passed for *_, passed in found] == [True, True, True]
-    found = bound.moves("capacitance", {"0": {"whole": 0.5613e-15, "first": None, "second": 0.28e-15}},
+    found = bound.moves({"kind": "capacitance"}, {"0": {"whole": 0.5613e-15, "first": None, "second": 0.28e-15}},
                               {"0": {"whole": 0.56e-15, "first": 0.28e-15, "second": 0.28e-15}}, shares, 0.7)
     assert [passed for *_, passed in found] == [False, False, True]
 
@@ -193,7 +194,7 @@ def write_result(folder, name, record):
 
 
 def deck_case():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     return {"kind": "timing", "cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "deck": spec["name"],
             "spec": spec, "jobs": {deck.ADOPTED: "adopted", "none": "none"}}
 
@@ -201,7 +202,7 @@ def deck_case():
 def test_row_without_reference_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(convergence, "OUT", tmp_path)
     write_result(tmp_path, "adopted", {"status": "converged", "cpu_s": 1.0,
-                                       "points": {"0": {"delay": 1e-11, "transition": 2e-11}}})
+                                       "points": {"0": {"delay_Y": 1e-11, "transition_Y": 2e-11}}})
     row = convergence.compare_case(deck_case(), None, "none")
     assert not row["passed"]
     assert row["note"] == "no reference: no input vector converges without the recipe"
@@ -212,12 +213,12 @@ def test_row_without_reference_fails(tmp_path, monkeypatch):
 def test_row_against_reference(tmp_path, monkeypatch):
     monkeypatch.setattr(convergence, "OUT", tmp_path)
     write_result(tmp_path, "adopted", {"status": "converged", "cpu_s": 1.0,
-                                       "points": {"0": {"delay": 10.05e-12, "transition": 20e-12}}})
-    reference = {"status": "converged", "points": {"0": {"delay": 10e-12, "transition": 20e-12}}}
+                                       "points": {"0": {"delay_Y": 10.05e-12, "transition_Y": 20e-12}}})
+    reference = {"status": "converged", "points": {"0": {"delay_Y": 10e-12, "transition_Y": 20e-12}}}
     assert convergence.compare_case(deck_case(), reference, "settled")["passed"]
-    reference["points"]["0"]["delay"] = 9.89e-12
+    reference["points"]["0"]["delay_Y"] = 9.89e-12
     row = convergence.compare_case(deck_case(), reference, "settled")
-    assert not row["passed"] and row["worst"][1] == "delay"
+    assert not row["passed"] and row["worst"][1] == "delay_Y"
 
 
 def test_missing_result_fails(tmp_path, monkeypatch):
@@ -256,16 +257,16 @@ def test_stalled_state_fails_by_name_without_recipe(tmp_path):
     # ngspice's own current tolerance of 1e-12 A its search runs out and fails by name; at the adopted
     # tolerance it converges without a recipe. With the floor it converges at 1e-12 A as well.
     _, cell, netlist = kit_cell("FAx1_ASAP7_75t_R", "tt", floor=None)
-    spec = {"kind": "timing", "name": "timing_CON_A_rise_B1CI0", "cell": cell, "corner": "tt",
+    spec = {"kind": "timing", "name": "timing_A_rise_B1CI0", "cell": cell, "corner": "tt",
             "netlist": write_netlist(tmp_path, netlist), "thresholds": make_spec("timing")["thresholds"],
-            "output": "CON", "pin": "A", "edge": "rise", "output_edge": "fall", "side": {"B": 1, "CI": 0},
-            "points": [{"id": 0, "slew": 5.0, "load": 0.72, "settle": 40.0}], "recipe": "none",
+            "outputs": {"CON": "fall", "SN": "rise"}, "pin": "A", "edge": "rise", "side": {"B": 1, "CI": 0},
+            "points": [{"id": 0, "slew": 5.0, "load": 0.72, "settle": 79.5}], "recipe": "none",
             "options": "abstol=1e-12"}
     text = deck.render(spec, spec["netlist"], str(asap7.model_card("tt")))
     with pytest.raises(SimulationError) as caught:
         runner.run_ngspice(text, tmp_path / "none", spec["name"], label="FAx1_ASAP7_75t_R at tt")
     first = str(caught.value).splitlines()[0]
-    assert first.startswith("FAx1_ASAP7_75t_R at tt: deck timing_CON_A_rise_B1CI0 failed in ngspice")
+    assert first.startswith("FAx1_ASAP7_75t_R at tt: deck timing_A_rise_B1CI0 failed in ngspice")
 
     floored = write_netlist(tmp_path / "floored", kit_cell("FAx1_ASAP7_75t_R", "tt")[2])
     for name, options, path in (("adopted", "abstol=1e-12", spec["netlist"]), ("tolerance", "", spec["netlist"]),
@@ -273,7 +274,7 @@ def test_stalled_state_fails_by_name_without_recipe(tmp_path):
         recipe = deck.ADOPTED if name == "adopted" else "none"
         text = deck.render(dict(spec, recipe=recipe, options=options), path, str(asap7.model_card("tt")))
         values = runner.run_ngspice(text, tmp_path / name, spec["name"])
-        assert values[0]["delay"] > 0 and values[0]["transition"] > 0
+        assert all(values[0][name] > 0 for name in deck.measures(spec))
 
 
 @pytest.mark.parametrize("target", ["tt/NAND3xp33_ASAP7_75t_L", "ff/AOI22xp5_ASAP7_75t_R",
@@ -290,7 +291,7 @@ def test_failing_walks_converge_with_recipe(tmp_path, target):
 
 def test_row_of_failed_recipe_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(convergence, "OUT", tmp_path)
-    reference = {"status": "converged", "points": {"0": {"delay": 10e-12, "transition": 20e-12}}}
+    reference = {"status": "converged", "points": {"0": {"delay_Y": 10e-12, "transition_Y": 20e-12}}}
     record = {"status": "failed", "error": "deck y failed in ngspice: tran simulation interrupted", "points": {}}
     row = convergence.compare_case(deck_case(), reference, "settled", record)
     assert not row["passed"] and row["note"] == "recipe failed: deck y failed in ngspice: tran simulation interrupted"

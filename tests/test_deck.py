@@ -104,35 +104,64 @@ def test_charge_window_shares(edge, first, second):
 # TIMING DECK
 
 def test_timing_deck():
-    text = deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL)
+    text = deck.render(make_spec("timing", outputs={"Y": "fall"}), NETLIST, MODEL)
     assert f'.include "{MODEL}"' in text and f'.include "{NETLIST}"' in text
     assert "xdut vss vdd a b c y NAND3xp33_ASAP7_75t_R" in text
     assert len(lines_of(text, "tran ")) == 2
     assert source_lines(text, "a") == ["va a 0 pwl(0 0 1e-11 0 3.5e-11 0.7 1 0.7)"]
     assert source_lines(text, "b") == ["vb b 0 pwl(0 0.7 1 0.7)"]
     assert source_lines(text, "c") == ["vc c 0 pwl(0 0.7 1 0.7)"]
-    assert [line.split()[2] for line in lines_of(text, "meas ")] == ["d0", "t0", "d1", "t1"]
+    assert [line.split()[2] for line in lines_of(text, "meas ")] == ["d0_y", "t0_y", "d1_y", "t1_y"]
     assert "alter @va[pwl] = [ 0 0 1e-11 0 6e-11 0.7 1 0.7 ]" in text  # 40 / 0.8 = 50 ps
     assert "alter cload_y = 2.88e-15" in text
 
 
 def test_timing_deck_thresholds():
-    text = deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL)
+    text = deck.render(make_spec("timing", outputs={"Y": "fall"}), NETLIST, MODEL)
     delay, transition = lines_of(text, "meas ")[:2]
-    assert delay == "meas tran d0 trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=last"
+    assert delay == "meas tran d0_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=last"
     # a falling output crosses 90 % (0.63 V) before 10 % (0.07 V)
-    assert transition == "meas tran t0 trig v(y) val=0.63 fall=last targ v(y) val=0.07 fall=last"
-    assert 'echo "poplin 0 delay $&d0 transition $&t0"' in text
+    assert transition == "meas tran t0_y trig v(y) val=0.63 fall=last targ v(y) val=0.07 fall=last"
+    assert 'echo "poplin 0 delay_Y $&d0_y transition_Y $&t0_y"' in text
+    assert deck.measures(make_spec("timing", outputs={"Y": "fall"})) == ["delay_Y", "transition_Y"]
+
+
+FULL_ADDER = {"name": "FAx1_ASAP7_75t_R", "ports": ["VSS", "VDD", "A", "B", "CI", "CON", "SN"],
+              "inputs": ["A", "B", "CI"], "outputs": ["CON", "SN"]}
+
+
+def test_two_output_deck_loads_both_and_measures_each_toggling_output():
+    shared = make_spec("timing", cell=FULL_ADDER, side={"B": 1, "CI": 0}, outputs={"CON": "fall", "SN": "rise"})
+    text = deck.render(shared, NETLIST, MODEL)
+    assert lines_of(text, "cload_") == ["cload_con con 0 1.44e-15", "cload_sn sn 0 1.44e-15"]
+    assert lines_of(text, "alter cload_") == ["alter cload_con = 1.44e-15", "alter cload_sn = 1.44e-15",
+                                              "alter cload_con = 2.88e-15", "alter cload_sn = 2.88e-15"]
+    assert "meas tran d0_con trig v(a) val=0.35 rise=1 targ v(con) val=0.35 fall=last" in text
+    assert "meas tran t0_sn trig v(sn) val=0.07 rise=last targ v(sn) val=0.63 rise=last" in text
+    assert 'echo "poplin 1 delay_CON $&d1_con transition_CON $&t1_con delay_SN $&d1_sn transition_SN $&t1_sn"' in text
+    assert deck.measures(shared) == ["delay_CON", "transition_CON", "delay_SN", "transition_SN"]
+
+    # CON holds when B and CI differ, and is loaded but not measured
+    alone = deck.render(dict(shared, side={"B": 0, "CI": 0}, outputs={"SN": "fall"}), NETLIST, MODEL)
+    assert lines_of(alone, "cload_") == ["cload_con con 0 1.44e-15", "cload_sn sn 0 1.44e-15"]
+    assert [line.split()[2] for line in lines_of(alone, "meas ")] == ["d0_sn", "t0_sn", "d1_sn", "t1_sn"]
+
+
+def test_split_measure():
+    assert deck.split_measure("transition_CON") == ("transition", "CON")
+    for name in ("transition", "slew_Y", "delay_"):
+        with pytest.raises(ValueError, match="is not a timing measure"):
+            deck.split_measure(name)
 
 
 def test_timing_deck_window():
-    text = deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL)
+    text = deck.render(make_spec("timing", outputs={"Y": "fall"}), NETLIST, MODEL)
     stops = [float(line.split()[2]) for line in lines_of(text, "tran ")]
     assert stops == [pytest.approx(95e-12), pytest.approx(150e-12)]  # 10 + 25 + 60, 10 + 50 + 90
 
 
 def test_options_hold_search_limits():
-    text = deck.render(make_spec("timing", output="Y", output_edge="fall", options="gmin=1e-15"),
+    text = deck.render(make_spec("timing", outputs={"Y": "fall"}, options="gmin=1e-15"),
                        NETLIST, MODEL)
     assert lines_of(text, ".options") == [f".options itl1=100 itl2=50 itl4=10 abstol={deck.ABSTOL} gmin=1e-15"]
 

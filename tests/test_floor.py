@@ -7,14 +7,15 @@ from test_deck import CELL, THRESHOLDS
 
 def spec(name, kind="timing"):
     return {"kind": kind, "name": name, "cell": CELL, "corner": "tt", "thresholds": THRESHOLDS, "edge": "rise",
+            "outputs": {"Y": "fall"},
             "points": [{"id": 0, "slew": 5.0, "load": 0.36, "settle": 40.0},
                        {"id": 55, "slew": 320.0, "load": 46.08, "settle": 900.0}]}
 
 
 def finished(first, last):
     return {"status": "finished", "error": None, "cpu_s": 1.0,
-            "points": {"0": {"delay": first * 1e-12, "transition": 10e-12},
-                       "55": {"delay": last * 1e-12, "transition": 400e-12}}}
+            "points": {"0": {"delay_Y": first * 1e-12, "transition_Y": 10e-12},
+                       "55": {"delay_Y": last * 1e-12, "transition_Y": 400e-12}}}
 
 
 def results(moves):
@@ -58,7 +59,7 @@ def test_failed_run_is_a_miss(tmp_path, monkeypatch, capsys):
 
 def test_missing_figure_fails():
     jobs, found = results({"timing_a": (0.0, 0.0)})
-    del found[("floored", "tt", CELL["name"], "timing_a")]["points"]["55"]["delay"]
+    del found[("floored", "tt", CELL["name"], "timing_a")]["points"]["55"]["delay_Y"]
     with pytest.raises(ValueError, match="missing"):
         floor.rows_of(jobs, found)
 

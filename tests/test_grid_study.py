@@ -49,13 +49,13 @@ def library(groups, time_unit="1ps", scale=1.0):
 
 
 def spec(side, edge, output_edge):
-    return {"name": f"timing_Y_A_{edge}_{planning.state_tag(side)}", "kind": "timing", "output": "Y", "pin": "A",
-            "side": side, "edge": edge, "output_edge": output_edge, "thresholds": THRESHOLDS,
+    return {"name": f"timing_A_{edge}_{planning.state_tag(side)}", "kind": "timing", "pin": "A",
+            "side": side, "edge": edge, "outputs": {"Y": output_edge}, "thresholds": THRESHOLDS,
             "cell": {"name": CELL}, "corner": "tt"}
 
 
 def result(points, delay_ps, transition_ps=20.0):
-    return {"error": None, "points": {str(p["id"]): {"delay": delay_ps * PS, "transition": transition_ps * PS}
+    return {"error": None, "points": {str(p["id"]): {"delay_Y": delay_ps * PS, "transition_Y": transition_ps * PS}
                                       for p in points}}
 
 
@@ -170,7 +170,7 @@ def test_table_in_nanoseconds_is_compared_in_picoseconds():
 def test_missing_liberty_group_names_it():
     specs = [spec({"B": 0}, "rise", "rise"), spec({"B": 1}, "fall", "rise")]
     with pytest.raises(grid.GridError, match=r"test.lib: no timing group related_pin A of pin Y when 'B' "
-                                             r"for deck timing_Y_A_fall_B1"):
+                                             r"for deck timing_A_fall_B1"):
         compare(library([group("!B"), group(None)]), specs, {})
     with pytest.raises(grid.GridError, match="without when"):
         compare(library([group("!B"), group("B")]), specs, {})
@@ -186,7 +186,7 @@ def test_missing_table_names_it():
 def test_missing_deck_spec_names_it():
     specs = [spec({"B": 0}, "rise", "rise"), spec({"B": 1}, "fall", "rise")]
     falls = group("!B", kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
-    with pytest.raises(grid.GridError, match=r"when '!B' has fall tables and no deck spec timing_Y_A_\*\.json"):
+    with pytest.raises(grid.GridError, match=r"when '!B' has fall tables and no deck spec timing_A_\*\.json"):
         compare(library([falls, group("B"), group(None)]), specs, {})
 
 
@@ -199,13 +199,13 @@ def test_missing_files_are_named(tmp_path):
 
 def test_a_planned_deck_off_the_cell_list_grid_is_refused():
     planned = dict(spec({}, "rise", "rise"), points=[{"id": 0, "slew": 10.0, "load": 1.0}])
-    with pytest.raises(grid.GridError, match="deck timing_Y_A_rise_none does not run the 2 x 3 grid"):
+    with pytest.raises(grid.GridError, match="deck timing_A_rise_none does not run the 2 x 3 grid"):
         grid.check_grid(planned, cell_plan(), "x.json")
 
 
 def test_a_failed_direct_run_is_a_failed_row(monkeypatch, tmp_path):
     def fail(*_, **__):
-        raise runner.SimulationError("XOR2xp5_ASAP7_75t_R at tt: deck timing_Y_A_rise_none failed in ngspice\nlog")
+        raise runner.SimulationError("XOR2xp5_ASAP7_75t_R at tt: deck timing_A_rise_none failed in ngspice\nlog")
 
     monkeypatch.setattr(grid, "OUT", tmp_path)
     monkeypatch.setattr(runner, "cached_record", lambda *_: None)
@@ -219,7 +219,7 @@ def test_a_failed_direct_run_is_a_failed_row(monkeypatch, tmp_path):
     summary = grid.summarise(rows)[(CELL, "tt")]
     assert summary["failed"] == len(rows) and summary["worst"] is None
     assert grid.report(rows, [deck]) == 1
-    assert "FAILED tt/XOR2xp5_ASAP7_75t_R/timing_Y_A_rise_none" in (tmp_path / "report.md").read_text()
+    assert "FAILED tt/XOR2xp5_ASAP7_75t_R/timing_A_rise_none" in (tmp_path / "report.md").read_text()
 
 
 def test_a_share_past_the_bound_is_a_figure_not_a_failure(monkeypatch, tmp_path):

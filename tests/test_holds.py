@@ -55,7 +55,7 @@ def test_rail_start_holds_every_listed_node_at_the_rail():
 # HOLD DECK
 
 def hold_spec():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     start = holds.vector_start(spec["cell"], found_states(), "01")
     return holds.hold_spec(spec, spec["points"][-1], found_states()["11"], start, (20 * NS, 100 * NS))
 
@@ -90,7 +90,7 @@ def test_hold_voltages_map_back_to_nodes_and_refuse_a_missing_one():
 
 def timing(delay, transition=20e-12, point="1"):
     return {"status": "converged", "error": None, "cpu_s": 0.1,
-            "points": {point: {"delay": delay, "transition": transition}}}
+            "points": {point: {"delay_Y": delay, "transition_Y": transition}}}
 
 
 def start_result(delays):
@@ -101,7 +101,7 @@ def start_result(delays):
 
 
 def verdict(delays, static=10e-12):
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     return holds.start_verdict(spec, spec["points"][-1], timing(static), start_result(delays))
 
 
@@ -119,7 +119,7 @@ def test_settled_hold_just_past_the_bound_is_a_miss():
 
 
 def test_failed_or_missing_hold_run_fails_the_check():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     point = spec["points"][-1]
     failed = start_result((10e-12,) * 4)
     failed["hold"] = {"status": "failed", "error": "deck hold_11 failed in ngspice", "cpu_s": 0.1}
@@ -147,7 +147,7 @@ def test_check_that_could_not_run_is_counted_as_failed():
 # HISTORY
 
 def history(name, share):
-    move = ("1", "delay", share * 0.1, 0.1, 0.1, share, "from01")
+    move = ("1", "delay_Y", share * 0.1, 0.1, 0.1, share, "from01")
     return {"cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "deck": name, "kind": "timing", "vector": "100",
             "listed": ["N_8_1"], "pair": ["101", "110"], "problem": None, "worst": move,
             "between": move[:6], "cpu_s": 1.0}
@@ -182,7 +182,7 @@ def test_history_summary_keeps_timing_and_charge_apart():
 
 
 def test_history_row_with_a_failed_hold_has_a_problem_and_no_figure():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     point = spec["points"][-1]
     row = {"cell": "c", "corner": "tt", "deck": spec["name"], "kind": "timing", "vector": "11", "listed": ["M"],
            "pair": ["00", "01"], "problem": None,
@@ -233,7 +233,7 @@ def test_two_decks_agree_with_one_deck_that_holds(tmp_path, monkeypatch):
     cell = planning.cell_dict(view)
     found = {key: states.vector_state(cell, circuit, "tt", str(netlist), 0.36, [int(b) for b in key], tmp_path, None)
              for key in ("100", "110")}
-    spec = dict(make_spec("timing", output="Y", output_edge="fall"), cell=cell, pin="B", side={"A": 1, "C": 0},
+    spec = dict(make_spec("timing", outputs={"Y": "fall"}), cell=cell, pin="B", side={"A": 1, "C": 0},
                 name="timing_Y_B_rise_A1C0", netlist=str(netlist),
                 points=[{"id": 0, "slew": 20.0, "load": 1.44, "settle": 60.0}])
     # B rising with C low leaves Y high: the charge deck measures the same edge without a delay.
@@ -288,15 +288,15 @@ def test_cached_report_counts_a_run_missing_from_the_cache_as_not_run(tmp_path, 
     monkeypatch.setattr(holds, "CACHED_ONLY", True)
     netlist = tmp_path / "cell.sp"
     netlist.write_text(".subckt NAND3xp33_ASAP7_75t_R VSS VDD A B C Y\n.ends\n")
-    spec = make_spec("timing", output="Y", output_edge="fall", netlist=str(netlist))
-    record = holds.run(spec, ["delay", "transition"], "test")
+    spec = make_spec("timing", outputs={"Y": "fall"}, netlist=str(netlist))
+    record = holds.run(spec, ["delay_Y", "transition_Y"], "test")
     assert record["status"] == "not run" and record["error"] == "no result in the cache"
     with pytest.raises(HoldError, match="the run was not run: no result in the cache"):
         holds.figure_moves(spec, spec["points"][0], timing(10e-12, point="0"), record)
 
 
 def test_failed_start_is_a_failed_row_beside_the_others():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     point = spec["points"][-1]
     record = found_states()["11"]
     starts = [{"start": {"name": "from00"}}, {"start": {"name": "low"}}]
@@ -316,7 +316,7 @@ def test_failed_start_is_a_failed_row_beside_the_others():
 
 
 def test_second_simulation_takes_the_largest_move(monkeypatch):
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     point = spec["points"][-1]
 
     def planned_row():
@@ -328,7 +328,7 @@ def test_second_simulation_takes_the_largest_move(monkeypatch):
                                                      for delay in delays]}]
 
     small, large = history("small", 0.3), history("large", 2.5)
-    large["worst"] = ("1", "delay", 0.25, 2.5, 0.1, 2.5, "from01")
+    large["worst"] = ("1", "delay_Y", 0.25, 2.5, 0.1, 2.5, "from01")
     ran = []
     monkeypatch.setattr(holds, "run_direct", lambda job: ran.append(job["start"]["name"]) or timing(10.26e-12))
     second = holds.second_simulation([planned_row(), planned_row()], [small, large],

@@ -102,10 +102,10 @@ def test_timing_specs(cell_plan):
     arcs = function.arcs(cell, table)
     specs = plan.timing_specs(cell_plan, cell, "tt", "build/netlist/cell.sp", THRESHOLDS, arcs)
     assert [spec["name"] for spec in specs] == [
-        f"timing_Y_{pin}_{edge}_{tag}"
+        f"timing_{pin}_{edge}_{tag}"
         for pin, tag in (("A", "B1C1"), ("B", "A1C1"), ("C", "A1B1")) for edge in ("rise", "fall")]
     first = specs[0]
-    assert (first["edge"], first["output_edge"], first["side"]) == ("rise", "fall", {"B": 1, "C": 1})
+    assert (first["edge"], first["outputs"], first["side"]) == ("rise", {"Y": "fall"}, {"B": 1, "C": 1})
     assert len(first["points"]) == 6
 
 
@@ -113,9 +113,33 @@ def test_timing_specs_non_unate():
     cell, table = xor2()
     cell_plan = CellPlan(cell["name"], "XOR2xp5", "R", "SIMPLE", (20.0,), (1.44,), 10.0, (20.0,), 5.9)
     specs = plan.timing_specs(cell_plan, cell, "tt", "x.sp", THRESHOLDS, function.arcs(cell, table))
-    edges = {spec["name"]: spec["output_edge"] for spec in specs if spec["pin"] == "A"}
-    assert edges == {"timing_Y_A_rise_B0": "rise", "timing_Y_A_fall_B0": "fall",
-                     "timing_Y_A_rise_B1": "fall", "timing_Y_A_fall_B1": "rise"}
+    edges = {spec["name"]: spec["outputs"] for spec in specs if spec["pin"] == "A"}
+    assert edges == {"timing_A_rise_B0": {"Y": "rise"}, "timing_A_fall_B0": {"Y": "fall"},
+                     "timing_A_rise_B1": {"Y": "fall"}, "timing_A_fall_B1": {"Y": "rise"}}
+
+
+def full_adder():
+    inputs = ["A", "B", "CI"]
+    cell = {"name": "FAx1_ASAP7_75t_R", "ports": ["VSS", "VDD", *inputs, "CON", "SN"],
+            "inputs": inputs, "outputs": ["CON", "SN"]}
+    vectors = list(itertools.product((0, 1), repeat=3))
+    table = {"CON": {bits: int(sum(bits) < 2) for bits in vectors},
+             "SN": {bits: int(sum(bits) % 2 == 0) for bits in vectors}}
+    return cell, table
+
+
+def test_full_adder_plans_24_shared_timing_decks():
+    cell, table = full_adder()
+    cell_plan = CellPlan(cell["name"], "FAx1", "R", "SIMPLE", (20.0, 40.0), (0.72, 1.44), 60.0, (20.0,), 5.9)
+    specs = plan.timing_specs(cell_plan, cell, "tt", "x.sp", THRESHOLDS, function.arcs(cell, table))
+    assert len(specs) == 24
+    assert len({spec["name"] for spec in specs}) == 24
+    assert all("SN" in spec["outputs"] for spec in specs)
+    assert sum("CON" in spec["outputs"] for spec in specs) == 12
+    both = next(spec for spec in specs if spec["name"] == "timing_A_rise_B1CI0")
+    assert both["outputs"] == {"CON": "fall", "SN": "rise"}
+    alone = next(spec for spec in specs if spec["name"] == "timing_A_rise_B0CI0")
+    assert alone["outputs"] == {"SN": "fall"}
 
 
 def test_capacitance_specs(cell_plan):

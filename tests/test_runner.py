@@ -114,8 +114,8 @@ def timing_spec():
     cell = {"name": "NAND3xp33_ASAP7_75t_R", "ports": ["VSS", "VDD", "A", "B", "C", "Y"],
             "inputs": ["A", "B", "C"], "outputs": ["Y"]}
     return {"kind": "timing", "name": "timing_Y_A_rise_B1C1", "cell": cell, "corner": "tt",
-            "netlist": "cell.sp", "thresholds": THRESHOLDS, "output": "Y", "pin": "A",
-            "edge": "rise", "side": {"B": 1, "C": 1}, "output_edge": "fall",
+            "netlist": "cell.sp", "thresholds": THRESHOLDS, "outputs": {"Y": "fall"}, "pin": "A",
+            "edge": "rise", "side": {"B": 1, "C": 1},
             "points": [{"id": index, "slew": 20.0, "load": 1.44, "settle": 40.0} for index in range(3)]}
 
 

@@ -34,10 +34,10 @@ def test_missing_measurement_fails(ours, fine):
 
 
 def test_missing_measurement_fails_the_point():
-    spec = {"name": "timing_Y_A_rise_none", "points": [{"id": 0, "slew": 5.0, "load": 1.0}]}
-    ours = {"variant": "ours", "values": {0: {"delay": 10 * PS, "transition": None}},
+    spec = {"name": "timing_A_rise_none", "outputs": {"Y": "fall"}, "points": [{"id": 0, "slew": 5.0, "load": 1.0}]}
+    ours = {"variant": "ours", "values": {0: {"delay_Y": 10 * PS, "transition_Y": None}},
             "growths": {0: 0}, "error": None, "cpu": 1.0}
-    fine = {"variant": "fine", "values": {0: {"delay": 10 * PS, "transition": 12 * PS}},
+    fine = {"variant": "fine", "values": {0: {"delay_Y": 10 * PS, "transition_Y": 12 * PS}},
             "growths": {0: 0}, "error": None, "cpu": 2.0}
     row, = settings.compare("CELL", "tt", spec, ours, fine)
     assert row["result"] == "FAIL"
@@ -45,10 +45,10 @@ def test_missing_measurement_fails_the_point():
 
 
 def test_failed_run_fails_the_point():
-    spec = {"name": "timing_Y_A_rise_none", "points": [{"id": 0, "slew": 5.0, "load": 1.0}]}
-    ours = {"variant": "ours", "values": {0: {"delay": 10 * PS, "transition": 12 * PS}},
+    spec = {"name": "timing_A_rise_none", "outputs": {"Y": "fall"}, "points": [{"id": 0, "slew": 5.0, "load": 1.0}]}
+    ours = {"variant": "ours", "values": {0: {"delay_Y": 10 * PS, "transition_Y": 12 * PS}},
             "growths": {0: 0}, "error": None, "cpu": 1.0}
-    fine = {"variant": "fine", "values": {0: {"delay": 10 * PS, "transition": 12 * PS}},
+    fine = {"variant": "fine", "values": {0: {"delay_Y": 10 * PS, "transition_Y": 12 * PS}},
             "growths": {0: 0}, "error": "timestep too small", "cpu": 2.0}
     row, = settings.compare("CELL", "tt", spec, ours, fine)
     assert row["result"] == "FAIL"

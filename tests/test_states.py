@@ -169,7 +169,7 @@ def test_reference_at_vdd_moves_every_source_and_node_set():
 
 def test_only_an_operating_point_takes_the_reference_at_vdd():
     with pytest.raises(ValueError, match="only an operating point"):
-        deck.render(make_spec("timing", output="Y", output_edge="fall", reference="vdd"), NETLIST, MODEL)
+        deck.render(make_spec("timing", outputs={"Y": "fall"}, reference="vdd"), NETLIST, MODEL)
     with pytest.raises(ValueError, match="unknown reference 'vss'"):
         deck.render(dict(states.state_spec(CELL, "tt", NETLIST, 0.36, [1, 0, 1], "free", {}), reference="vss"),
                     NETLIST, MODEL)
@@ -280,7 +280,7 @@ def test_deck_state_holds_listed_nodes_and_starts_the_rest():
 
 @pytest.mark.parametrize("edge, vector", [("rise", "011"), ("fall", "111")])
 def test_deck_takes_the_vector_before_its_edge(edge, vector):
-    spec = make_spec("timing", edge=edge, output="Y", output_edge="fall")
+    spec = make_spec("timing", edge=edge, outputs={"Y": "fall"})
     assert states.initial_vector(spec) == vector
     attached = states.attach(spec, {"011": RECORD, "111": BARE})
     assert attached["state"]["vector"] == vector
@@ -289,54 +289,54 @@ def test_deck_takes_the_vector_before_its_edge(edge, vector):
 
 
 def test_state_lines_in_rendered_deck():
-    spec = dict(make_spec("timing", output="Y", output_edge="fall"), state=states.deck_state(RECORD))
+    spec = dict(make_spec("timing", outputs={"Y": "fall"}), state=states.deck_state(RECORD))
     lines = deck.render(spec, NETLIST, MODEL).splitlines()
     assert ".ic v(xdut.m)=0.026" in lines and ".ic v(xdut.x_pm%m.1)=0.0261" in lines
     assert ".nodeset v(xdut.n_y)=0.7" in lines
     assert lines.index(".ic v(xdut.m)=0.026") < lines.index(".control")
-    plain = deck.render(make_spec("timing", output="Y", output_edge="fall"), NETLIST, MODEL)
+    plain = deck.render(make_spec("timing", outputs={"Y": "fall"}), NETLIST, MODEL)
     assert ".ic" not in plain and ".nodeset" not in plain
 
 
 # PROOF
 
 def test_proof_run_takes_first_and_last_point_from_the_alternate():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     proof = states.proof_spec(spec, {"011": RECORD})
     assert proof["name"] == "proof_" + spec["name"]
     assert proof["points"] == [spec["points"][0], spec["points"][-1]]
     assert proof["state"]["held"]["xdut.m"] == 0.0262
-    assert states.proof_spec(make_spec("timing", edge="fall", output="Y", output_edge="rise"), {"111": BARE}) is None
+    assert states.proof_spec(make_spec("timing", edge="fall", outputs={"Y": "rise"}), {"111": BARE}) is None
 
 
 def timing_points(spec, first, last):
     ids = [spec["points"][0]["id"], spec["points"][-1]["id"]]
-    return {ids[0]: {"delay": first[0], "transition": first[1]}, ids[1]: {"delay": last[0], "transition": last[1]}}
+    return {ids[0]: {"delay_Y": first[0], "transition_Y": first[1]}, ids[1]: {"delay_Y": last[0], "transition_Y": last[1]}}
 
 
 def test_proof_share_just_past_a_tenth_fails():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     # Both figures are small, so the bound is the 0.1 ps floor and a tenth of it is 0.01 ps.
     deck_points = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
     inside = timing_points(spec, (10.0099e-12, 12e-12), (20e-12, 24e-12))
     outside = timing_points(spec, (10.0101e-12, 12e-12), (20e-12, 24e-12))
     assert states.proof_failures({"deck": states.proof_moves(spec, deck_points, inside)}) == []
     failed = states.proof_failures({"deck": states.proof_moves(spec, deck_points, outside)})
-    assert len(failed) == 1 and "delay at point 0" in failed[0] and "0.10 of the bound" in failed[0]
+    assert len(failed) == 1 and "delay_Y at point 0" in failed[0] and "0.10 of the bound" in failed[0]
 
 
 @pytest.mark.parametrize("first, last", [(0.03e-12, 0.05e-12), (0.05e-12, 0.03e-12)])
 def test_proof_takes_the_largest_move_in_either_order(first, last):
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     deck_points = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
     proof = timing_points(spec, (10e-12 + first, 12e-12), (20e-12, 24e-12 + last))
     worst = states.proof_moves(spec, deck_points, proof)[0]
-    assert worst[1] == ("delay" if first > last else "transition")
+    assert worst[1] == ("delay_Y" if first > last else "transition_Y")
     assert worst[5] == pytest.approx(0.5)
 
 
 def test_proof_with_a_missing_figure_fails():
-    spec = make_spec("timing", output="Y", output_edge="fall")
+    spec = make_spec("timing", outputs={"Y": "fall"})
     deck_points = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
     proof = timing_points(spec, (10e-12, 12e-12), (20e-12, 24e-12))
     del proof[spec["points"][-1]["id"]]
@@ -371,7 +371,7 @@ def test_deck_holds_the_saved_state_up_to_its_edge(tmp_path):
     netlist.write_text(view.netlist)
     cell = planning.cell_dict(view)
     record = states.vector_state(cell, circuit, "tt", str(netlist), 0.36, [1, 0, 1], tmp_path, None)
-    spec = dict(make_spec("timing", output="Y", output_edge="fall"), cell=cell, pin="B", side={"A": 1, "C": 1},
+    spec = dict(make_spec("timing", outputs={"Y": "fall"}), cell=cell, pin="B", side={"A": 1, "C": 1},
                 netlist=str(netlist), points=[{"id": 0, "slew": 20.0, "load": 0.36, "settle": 60.0}])
     spec = states.attach(spec, {"101": record})
     text = deck.render(spec, str(netlist), str(asap7.model_card("tt")))
@@ -391,7 +391,7 @@ def study_rows(first_share, second_share):
     from poplin.study import states as study
 
     def deck_row(name, share):
-        move = ("55", "delay", share * 0.9, 0.2, 0.9, share)
+        move = ("55", "delay_Y", share * 0.9, 0.2, 0.9, share)
         return {"cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "deck": name, "kind": "timing",
                 "vector": "100", "listed": ["N_8_1"], "moves": [move], "proof": [move], "problems": [],
                 "cpu_s": 1.0}

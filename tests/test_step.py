@@ -124,7 +124,7 @@ def test_subset_brackets_every_switch_over():
 def run(rule, values, cpu=1.0, error=None):
     return {"rule": rule, "cell": "X", "corner": "ff", "deck": "timing_y", "error": error, "cpu_s": cpu,
             "points": {"0": {"slew": 5.0, "load": 1.0, "step": 1.0}},
-            "values": {"0": {"delay": values[0] * 1e-12, "transition": values[1] * 1e-12}} if values else {},
+            "values": {"0": {"delay_Y": values[0] * 1e-12, "transition_Y": values[1] * 1e-12}} if values else {},
             "growths": {"0": 0} if values else {}, "steps": {"0": 100}}
 
 
@@ -145,15 +145,15 @@ def test_study_adopts_the_cheapest_rule_within_the_bound():
 def test_study_takes_the_worse_measure_in_either_order():
     delay_worse = step.shares(run("x", (50.3, 40.05)), run("fine", (50.0, 40.0)))["0"]
     transition_worse = step.shares(run("x", (50.05, 40.3)), run("fine", (50.0, 40.0)))["0"]
-    assert delay_worse[1] == "delay" and delay_worse[0] == pytest.approx(3.0)
-    assert transition_worse[1] == "transition" and transition_worse[0] == pytest.approx(3.0)
+    assert delay_worse[1] == "delay_Y" and delay_worse[0] == pytest.approx(3.0)
+    assert transition_worse[1] == "transition_Y" and transition_worse[0] == pytest.approx(3.0)
 
 
 def test_study_adopts_nothing_when_a_run_fails(tmp_path, monkeypatch, capsys):
     found = runs((50.0, 40.0), (50.0, 40.0), (50.0, 40.0))
     found[2] = run("transition10", None, error="deck timing_y failed in ngspice")
     found[3] = run("transition20", None, error="deck timing_y failed in ngspice")
-    found[4]["values"]["0"]["transition"] = 41e-12
+    found[4]["values"]["0"]["transition_Y"] = 41e-12
     monkeypatch.setattr(step, "OUT", tmp_path)
     assert step.report(found) == 1
     text = capsys.readouterr().out

@@ -13,12 +13,12 @@ def summary(abstol, share, complete=True):
 
 
 def timing_spec():
-    return dict(make_spec("timing", output="Y", output_edge="fall"), name="timing_Y_A_rise_B1C1")
+    return dict(make_spec("timing", outputs={"Y": "fall"}), name="timing_Y_A_rise_B1C1")
 
 
 def figures(delay_ps, transition_ps):
-    return {"0": {"delay": delay_ps * 1e-12, "transition": transition_ps * 1e-12},
-            "1": {"delay": 20e-12, "transition": 15e-12}}
+    return {"0": {"delay_Y": delay_ps * 1e-12, "transition_Y": transition_ps * 1e-12},
+            "1": {"delay_Y": 20e-12, "transition_Y": 15e-12}}
 
 
 # PICK
@@ -48,9 +48,9 @@ def test_pick_refuses_a_candidate_with_an_unfinished_run():
 @pytest.mark.parametrize("first, last", [(10.05, 20.15), (10.15, 20.05)])
 def test_worst_move_takes_the_largest_share_in_either_order(first, last):
     spec = timing_spec()
-    ours = {"0": {"delay": first * 1e-12, "transition": 15e-12}, "1": {"delay": last * 1e-12, "transition": 15e-12}}
+    ours = {"0": {"delay_Y": first * 1e-12, "transition_Y": 15e-12}, "1": {"delay_Y": last * 1e-12, "transition_Y": 15e-12}}
     share, point, measure, move, _, limit = tolerance.worst_move(spec, ours, figures(10.0, 15.0))
-    assert measure == "delay"
+    assert measure == "delay_Y"
     assert point == ("1" if last > 20.1 else "0")
     assert limit == pytest.approx(0.1)
     assert move == pytest.approx(0.15)
@@ -59,7 +59,7 @@ def test_worst_move_takes_the_largest_share_in_either_order(first, last):
 
 def test_worst_move_with_a_missing_figure_fails():
     ours = figures(10.0, 15.0)
-    del ours["1"]["transition"]
+    del ours["1"]["transition_Y"]
     with pytest.raises(ValueError, match="missing"):
         tolerance.worst_move(timing_spec(), ours, figures(10.0, 15.0))
 
@@ -142,12 +142,12 @@ def test_fine_reference_of_fax1_timing_runs_the_first_point_alone():
 def test_last_point_without_a_fine_reference_is_compared_with_the_tightest_finished_candidate():
     spec = dict(timing_spec(), cell=dict(timing_spec()["cell"], name="FAx1_ASAP7_75t_R"))
     finished = lambda delay: {"status": "finished", "error": None, "cpu_s": 1.0,
-                              "points": {"0": {"delay": 10e-12, "transition": 15e-12},
-                                         "1": {"delay": delay * 1e-12, "transition": 15e-12}}}
+                              "points": {"0": {"delay_Y": 10e-12, "transition_Y": 15e-12},
+                                         "1": {"delay_Y": delay * 1e-12, "transition_Y": 15e-12}}}
     coarse = {"1e-12": {"status": "crawled", "error": "interrupted", "cpu_s": 9.0, "points": {}},
               "1e-11": finished(20.0), "1e-10": finished(20.15), "1e-9": finished(20.05)}
     fine = {"status": "finished", "ran_at": "1e-11", "notes": [], "cpu_s": 5.0,
-            "points": {"0": {"delay": 10e-12, "transition": 15e-12}}}
+            "points": {"0": {"delay_Y": 10e-12, "transition_Y": 15e-12}}}
     row = tolerance.deck_row(spec, coarse, fine)
     assert row["first_point_only"]
     assert row["candidates"]["1e-10"]["share"] == pytest.approx(0.0)
@@ -164,7 +164,7 @@ def deck_row(statuses, shares, fine_at="1e-12"):
     for abstol, status, share in zip(tolerance.CANDIDATES, statuses, shares):
         candidates[abstol] = {"status": status, "error": None if status == "finished" else "interrupted",
                               "cpu_s": 2.0, "share": share, "spread": None, "spread_worst": None,
-                              "worst": ["0", "delay", share * 0.1, share * 0.1, 0.1] if share is not None else None}
+                              "worst": ["0", "delay_Y", share * 0.1, share * 0.1, 0.1] if share is not None else None}
     return {"cell": "NAND3xp33_ASAP7_75t_R", "corner": "tt", "deck": "timing_Y_A_rise_B1C1", "kind": "timing",
             "fine_at": fine_at, "fine_notes": [], "fine_cpu_s": 20.0, "first_point_only": False,
             "candidates": candidates}

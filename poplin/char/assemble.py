@@ -1,9 +1,9 @@
 from poplin import config
 from poplin.char import function, measure
-from poplin.char.plan import EDGES, nearest_holding, output_edge, side_states, state_tag
+from poplin.char.plan import EDGES, nearest_holding, output_edge, side_states, state_tag, timing_name
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import Attr, Group, number_text
-from poplin.spice.deck import Thresholds, charge_shares
+from poplin.spice.deck import Thresholds, charge_shares, measure_name
 
 CHARGE = ("whole", "first", "second")
 
@@ -135,16 +135,19 @@ def timing_tables(plan, arc, specs, results, time_factor):
     for side, sense in arc.states:
         tables = {}
         for edge in EDGES:
-            name = f"timing_{arc.output}_{arc.pin}_{edge}_{state_tag(side)}"
+            name = timing_name(arc.pin, edge, side)
             spec = specs[name]
             points = results[name]
+            if arc.output not in spec["outputs"]:
+                raise AssemblyError(f"deck {name} does not measure {arc.output}")
+            delay_key, transition_key = (measure_name(measure, arc.output) for measure in ("delay", "transition"))
             delay = [[0.0] * len(plan.loads) for _ in plan.slews]
             transition = [[0.0] * len(plan.loads) for _ in plan.slews]
             for point in spec["points"]:
                 row, column = divmod(point["id"], len(plan.loads))
                 record = points[point["id"]]
-                delay[row][column] = measure.picoseconds(record["delay"]) * time_factor
-                transition[row][column] = (measure.picoseconds(record["transition"]) * time_factor
+                delay[row][column] = measure.picoseconds(record.get(delay_key)) * time_factor
+                transition[row][column] = (measure.picoseconds(record.get(transition_key)) * time_factor
                                            / spec["thresholds"]["derate"])
             tables[output_edge(edge, sense)] = (delay, transition)
         per_state[state_tag(side)] = tables

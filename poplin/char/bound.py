@@ -1,15 +1,12 @@
 import math
 
-from poplin.spice.deck import FF, PS
+from poplin.spice.deck import FF, PS, measures
 
 # The study bound: two runs of one deck agree when every delay and slew differs by no more than
 # 0.2 % or 0.1 ps, and every charge by no more than 0.2 % or 0.001 fF, whichever is larger.
 RELATIVE_BOUND = 0.002
 TIME_BOUND_PS = 0.1
 CHARGE_BOUND_FF = 0.001
-
-WANTED = {"timing": ["delay", "transition"], "capacitance": ["whole", "first", "second"]}
-
 
 def bound(reference, unit_bound):
     return max(RELATIVE_BOUND * abs(reference), unit_bound)
@@ -22,11 +19,12 @@ def within(value, reference, unit_bound):
     return abs(value - reference) <= bound(reference, unit_bound)
 
 
-def moves(kind, recipe_points, reference_points, shares=None, vdd=None):
+def moves(spec, recipe_points, reference_points, shares=None, vdd=None):
     """Per measure and point (move in ps or fF, move in % of the reference, bound, passed)."""
+    kind = spec["kind"]
     found = []
     for index in sorted(reference_points, key=int):
-        for name in WANTED[kind]:
+        for name in measures(spec):
             mine = (recipe_points.get(index) or {}).get(name)
             base = (reference_points.get(index) or {}).get(name)
             if kind == "timing":

@@ -42,19 +42,41 @@ def state_tag(side):
     return "".join(f"{name}{value}" for name, value in sorted(side.items())) or "none"
 
 
-def timing_specs(plan, cell, corner, netlist, thresholds, arcs):
-    specs = []
+def toggling_outputs(arcs, pin, side, edge):
+    """{output: output edge} of every output that follows the pin in one side state."""
+    found = {}
     for arc in arcs:
-        for side, sense in arc.states:
-            for edge in EDGES:
-                specs.append({
-                    "kind": "timing",
-                    "name": f"timing_{arc.output}_{arc.pin}_{edge}_{state_tag(side)}",
-                    "cell": cell, "corner": corner, "netlist": netlist, "thresholds": thresholds,
-                    "output": arc.output, "pin": arc.pin, "edge": edge, "side": side,
-                    "output_edge": output_edge(edge, sense),
-                    "points": grid_points(plan, thresholds),
-                })
+        if arc.pin != pin:
+            continue
+        for state, sense in arc.states:
+            if state == side:
+                found[arc.output] = output_edge(edge, sense)
+    return found
+
+
+def timing_name(pin, edge, side):
+    return f"timing_{pin}_{edge}_{state_tag(side)}"
+
+
+def timing_specs(plan, cell, corner, netlist, thresholds, arcs):
+    """One deck per input pin, side state and input edge, measuring every output that toggles in it."""
+    keys = []
+    for arc in arcs:
+        for side, _ in arc.states:
+            if (arc.pin, side) not in keys:
+                keys.append((arc.pin, side))
+    keys.sort(key=lambda key: (cell["inputs"].index(key[0]), state_tag(key[1])))
+    specs = []
+    for pin, side in keys:
+        for edge in EDGES:
+            specs.append({
+                "kind": "timing",
+                "name": timing_name(pin, edge, side),
+                "cell": cell, "corner": corner, "netlist": netlist, "thresholds": thresholds,
+                "pin": pin, "edge": edge, "side": side,
+                "outputs": toggling_outputs(arcs, pin, side, edge),
+                "points": grid_points(plan, thresholds),
+            })
     return specs
 
 

@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 from poplin import config
-from poplin.char import assemble, function, plan as planning
+from poplin.char import function, plan as planning
 from poplin.kit import asap7, header as kit_header
 from poplin.spice import runner
 
@@ -10,11 +10,6 @@ from poplin.spice import runner
 # cell's netlist, view and header, the run cache and the function walk.
 
 BUILD = Path("build")
-WANTED = {
-    "timing": ["delay", "transition"],
-    "capacitance": list(assemble.CHARGE),
-    "series": ["ret_first", "ret_last"],
-}
 
 
 class WriteError(RuntimeError):

@@ -323,7 +323,7 @@ def proof_moves(spec, points, proof_points):
     proof_points = {str(key): value for key, value in proof_points.items()}
     if any(key not in points or key not in proof_points for key in wanted):
         raise StateError(f"{spec['name']}: the deck or its proof run lacks point {' or '.join(wanted)}")
-    found = moves(spec["kind"], proof_points, {key: points[key] for key in wanted}, shares,
+    found = moves(spec, proof_points, {key: points[key] for key in wanted}, shares,
                               asap7.CORNERS[spec["corner"]].vdd)
     if any(item[2] is None for item in found):
         raise StateError(f"{spec['name']}: a figure of the deck or of its proof run is missing")

@@ -313,17 +313,12 @@ def render_timing(spec, netlist_path, model_card):
     vdd = asap7.CORNERS[spec["corner"]].vdd
     thresholds = Thresholds(**spec["thresholds"])
     pin = spec["pin"].lower()
-    out = spec["output"].lower()
-    edge, out_edge = spec["edge"], spec["output_edge"]
+    edge = spec["edge"]
     firsts, start = preroll(spec)
     segments = edge_segments(spec)
     sources = input_sources(spec, Ramp(spec["points"][0]["slew"], edge, thresholds, vdd, start), vdd, segments)
 
     in_level = thresholds.input(edge) / 100 * vdd
-    out_level = thresholds.output(out_edge) / 100 * vdd
-    lower = thresholds.lower(out_edge) / 100 * vdd
-    upper = thresholds.upper(out_edge) / 100 * vdd
-    slew_from, slew_to = (lower, upper) if out_edge == "rise" else (upper, lower)
     lines = []
     for point in spec["points"]:
         ramp = Ramp(point["slew"], edge, thresholds, vdd, start)
@@ -332,18 +327,52 @@ def render_timing(spec, netlist_path, model_card):
             f"alter @v{pin}[pwl] = [ {ramp.pwl(firsts.get(spec['pin']), segments)} ]",
             *(f"alter cload_{o.lower()} = {farads(point['load'])}" for o in cell["outputs"]),
             transient(point, ramp),
-            # The last crossing is taken so that a glitch ahead of the real edge is passed over.
-            f"meas tran d{index} trig v({pin}) val={in_level:g} {edge}=1 "
-            f"targ v({out}) val={out_level:g} {out_edge}=last",
-            f"meas tran t{index} trig v({out}) val={slew_from:g} {out_edge}=last "
-            f"targ v({out}) val={slew_to:g} {out_edge}=last",
-            f'echo "poplin {index} delay $&d{index} transition $&t{index}"',
-            "destroy all",
         ]
+        echo = [f"poplin {index}"]
+        for output, out_edge in sorted(spec["outputs"].items()):
+            out = output.lower()
+            out_level = thresholds.output(out_edge) / 100 * vdd
+            lower = thresholds.lower(out_edge) / 100 * vdd
+            upper = thresholds.upper(out_edge) / 100 * vdd
+            slew_from, slew_to = (lower, upper) if out_edge == "rise" else (upper, lower)
+            lines += [
+                # The last crossing is taken so that a glitch ahead of the real edge is passed over.
+                f"meas tran d{index}_{out} trig v({pin}) val={in_level:g} {edge}=1 "
+                f"targ v({out}) val={out_level:g} {out_edge}=last",
+                f"meas tran t{index}_{out} trig v({out}) val={slew_from:g} {out_edge}=last "
+                f"targ v({out}) val={slew_to:g} {out_edge}=last",
+            ]
+            echo.append(f"delay_{output} $&d{index}_{out} transition_{output} $&t{index}_{out}")
+        lines += [f'echo "{" ".join(echo)}"', "destroy all"]
     fields = common(spec, netlist_path, model_card)
     fields.update(sources="\n".join(sources), loads=loads(cell, spec["points"][0]["load"]),
                   points="\n".join(lines))
     return substitute("cell.sp", fields)
+
+
+def measure_name(measure, output):
+    """Key of one output's delay or transition in a timing deck's results."""
+    return f"{measure}_{output}"
+
+
+def split_measure(name):
+    """(delay or transition, output) of a timing result key."""
+    measure, _, output = name.partition("_")
+    if measure not in TIMING_MEASURES or not output:
+        raise ValueError(f"{name!r} is not a timing measure")
+    return measure, output
+
+
+TIMING_MEASURES = ("delay", "transition")
+CHARGE_PARTS = ("whole", "first", "second")
+MEASURES = {"capacitance": list(CHARGE_PARTS), "series": ["ret_first", "ret_last"]}
+
+
+def measures(spec):
+    """Names of the values a timing, capacitance or series deck echoes at each point."""
+    if spec["kind"] == "timing":
+        return [measure_name(measure, output) for output in sorted(spec["outputs"]) for measure in TIMING_MEASURES]
+    return list(MEASURES[spec["kind"]])
 
 
 # CAPACITANCE

@@ -154,8 +154,8 @@ def run_deck(spec, variant, options=FINE_OPTIONS, folder=None, transform=None):
                 result = found.get(point["id"]) or {}
                 if "steps" in result:
                     steps[point["id"]] = steps.get(point["id"], 0) + int(result["steps"] or 0)
-                if not runner.missing(result, MEASURES):
-                    values[point["id"]] = {name: result[name] for name in MEASURES}
+                if not runner.missing(result, deck.measures(spec)):
+                    values[point["id"]] = {name: result[name] for name in deck.measures(spec)}
                     growths[point["id"]] = attempt
             pending = [p for p in pending if p["id"] not in values]
     except (runner.SimulationError, ValueError) as failure:
@@ -171,15 +171,15 @@ def run_deck(spec, variant, options=FINE_OPTIONS, folder=None, transform=None):
 def compare(cell, corner, spec, ours, reference):
     rows = []
     count = len(spec["points"])
-    for point in spec["points"]:
+    for point, output in ((point, output) for point in spec["points"] for output in sorted(spec["outputs"])):
         index = point["id"]
-        row = {"cell": cell, "corner": corner, "deck": spec["name"], "point": index,
+        row = {"cell": cell, "corner": corner, "deck": spec["name"], "output": output, "point": index,
                "slew_ps": point["slew"], "load_ff": point["load"]}
         notes = [f"{run['variant']} run failed: {run['error']}" for run in (ours, reference) if run["error"]]
         good = not notes
         for name in MEASURES:
-            mine = ours["values"].get(index, {}).get(name)
-            best = reference["values"].get(index, {}).get(name)
+            mine = ours["values"].get(index, {}).get(deck.measure_name(name, output))
+            best = reference["values"].get(index, {}).get(deck.measure_name(name, output))
             row[f"{name}_ours_ps"] = mine / PS if measured(mine) else None
             row[f"{name}_fine_ps"] = best / PS if measured(best) else None
             if measured(mine) and measured(best):
@@ -237,7 +237,7 @@ def table(rows, columns):
     return "\n".join(lines)
 
 
-POINT_COLUMNS = ["cell", "corner", "deck", "point", "slew_ps", "load_ff",
+POINT_COLUMNS = ["cell", "corner", "deck", "output", "point", "slew_ps", "load_ff",
                  "delay_ours_ps", "delay_fine_ps", "delay_diff_ps", "delay_diff_pct",
                  "transition_ours_ps", "transition_fine_ps", "transition_diff_ps", "transition_diff_pct",
                  "growths_ours", "growths_fine", "cpu_ours_s", "cpu_fine_s", "result", "note"]

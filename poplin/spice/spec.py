@@ -40,6 +40,19 @@ def _field(owner, name, where, positive, source):
         raise SpecError(f"{source}: {where} has {name} {json.dumps(value)}, not {wanted}")
 
 
+def _outputs(spec, cell, source):
+    """A timing deck measures at least one of the cell's outputs, each with its edge."""
+    outputs = spec.get("outputs")
+    if not isinstance(outputs, dict) or not outputs:
+        raise SpecError(f"{source}: no outputs to measure")
+    known = cell.get("outputs")
+    for output, edge in outputs.items():
+        if isinstance(known, list) and output not in known:
+            raise SpecError(f"{source}: output {output!r} is not an output of {cell['name']}")
+        if edge not in ("rise", "fall"):
+            raise SpecError(f"{source}: output {output} has edge {json.dumps(edge)}, not rise or fall")
+
+
 def check(spec, source):
     """The spec itself when its shape serves a deck; SpecError names the source and the point."""
     if not isinstance(spec, dict):
@@ -57,6 +70,8 @@ def check(spec, source):
         raise SpecError(f"{source}: no cell with a name")
     if "load" not in POSITIVE[kind]:
         _field(spec, "load", "the deck", True, source)
+    if kind == "timing":
+        _outputs(spec, cell, source)
 
     points = spec.get("points")
     if not isinstance(points, list) or not points:

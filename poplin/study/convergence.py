@@ -8,7 +8,7 @@ from pathlib import Path
 
 from poplin import config
 from poplin.char import function, plan as planning
-from poplin.char.bound import WANTED, first_and_last, moves
+from poplin.char.bound import first_and_last, moves
 from poplin.char.prepare import prepare
 from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner, spec as deck_spec
@@ -45,7 +45,7 @@ def job_name(spec):
 def run_job(spec_path, out_path):
     spec = deck_spec.read(spec_path)
     folder = OUT / "run" / Path(spec_path).stem
-    wanted = spec["cell"]["outputs"] if spec["kind"] in ("walk", "op") else WANTED[spec["kind"]]
+    wanted = spec["cell"]["outputs"] if spec["kind"] in ("walk", "op") else deck.measures(spec)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     record = {"status": "converged", "error": None, "points": {}}
     try:
@@ -233,7 +233,7 @@ def compare_case(case, reference_record, reference_name, record=None):
         return row
     shares = dict(zip(("whole", "first", "second"), deck.charge_shares(deck.Thresholds(**spec["thresholds"]),
                                                                        spec.get("edge", "rise"))))
-    found = moves(case["kind"], adopted["points"], reference_record["points"], shares,
+    found = moves(spec, adopted["points"], reference_record["points"], shares,
                   asap7.CORNERS[case["corner"]].vdd)
     row["passed"] = bool(found) and all(item[5] for item in found)
     measured = [item for item in found if item[2] is not None]

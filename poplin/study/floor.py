@@ -18,7 +18,8 @@ OUT = Path("build") / "study" / "floor"
 VARIANTS = {"kit": None, "floored": asap7.RESISTOR_FLOOR_OHM}
 # The deck and point where the fine reference missed at every current tolerance (DR37), run on both
 # netlists at ngspice's own 1e-12 A.
-PAIR = ("ss", "FAx1_ASAP7_75t_R", "timing_CON_B_rise_A0CI1")
+PAIR = ("ss", "FAx1_ASAP7_75t_R", "timing_B_rise_A0CI1")
+PAIR_DELAY = "delay_CON"
 PAIR_ABSTOL = "1e-12"
 
 
@@ -104,7 +105,7 @@ def report(rows, pair):
     for row in sorted(over, key=lambda row: -row["share"]):
         lines.append(f"- {row['corner']}/{row['cell']}/{row['deck']}: {describe(row['worst'], row['kind'])}, "
                      f"{row['share']:.3f} of the bound")
-    lines += ["", f"{PAIR[0]}/{PAIR[1]}/{PAIR[2]}, delay at the first point (ps)", "",
+    lines += ["", f"{PAIR[0]}/{PAIR[1]}/{PAIR[2]}, CON delay at the first point (ps)", "",
               f"| netlist | ours, adopted settings | fine reference at {PAIR_ABSTOL} A | share of the bound |",
               "|---|---|---|---|"]
     for variant, entry in pair.items():
@@ -124,9 +125,9 @@ def pair_rows(jobs, results, fine):
         ours, best = results[(variant, *PAIR)], fine[variant]
         entry = {"ours": "-", "fine": "-", "share": "-"}
         if ours["status"] == "finished":
-            entry["ours"] = f"{ours['points'][str(spec['points'][0]['id'])]['delay'] * 1e12:.4f}"
+            entry["ours"] = f"{ours['points'][str(spec['points'][0]['id'])][PAIR_DELAY] * 1e12:.4f}"
         if best["status"] == "finished":
-            entry["fine"] = f"{best['points'][str(spec['points'][0]['id'])]['delay'] * 1e12:.4f}"
+            entry["fine"] = f"{best['points'][str(spec['points'][0]['id'])][PAIR_DELAY] * 1e12:.4f}"
         else:
             entry["fine"] = f"{best['status']}: {best['error']}"
         if ours["status"] == best["status"] == "finished":

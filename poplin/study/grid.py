@@ -10,13 +10,12 @@ from poplin.char.checks import midpoints
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import LibertyError, TableError, lookup, parse_file, read_table
 from poplin.liberty.table import templates_by_name
-from poplin.spice import runner, settings, spec as deck_spec
+from poplin.spice import deck as spice_deck, runner, settings, spec as deck_spec
 from poplin.study import run_study, study_parser, write_report
 
 OUT = Path("build") / "study" / "grid"
 BUILD = Path("build")
-CELLS = ("AOI22xp5_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R")
-WANTED = ["delay", "transition"]
+CELLS = ("AOI22xp5_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R")
 # The specification's bound for points the tables never saw: 5 % of the direct value or 2 ps.
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
@@ -180,20 +179,21 @@ def targets(cell_name, corner, specs, groups, library_name):
     without its group raises, naming it."""
     arcs = {}
     for spec in specs:
-        arcs.setdefault((spec["output"], spec["pin"]), []).append(spec)
+        for output in spec["outputs"]:
+            arcs.setdefault((output, spec["pin"]), []).append(spec)
     found, used = [], set()
     for (output, pin), members in sorted(arcs.items()):
         sides = {planning.state_tag(spec["side"]) for spec in members}
         for edge in ("rise", "fall"):
             if len(sides) > 1:
-                for spec in (s for s in members if s["output_edge"] == edge):
+                for spec in (s for s in members if s["outputs"][output] == edge):
                     key = (output, pin, function.when_string(spec["side"]))
                     if key not in groups:
                         raise GridError(f"{library_name}: no timing group {describe_group(key)} for deck "
                                         f"{spec['name']}")
                     found.append((key, edge, [spec]))
                     used.add(key)
-            states = [s for s in members if s["output_edge"] == edge]
+            states = [s for s in members if s["outputs"][output] == edge]
             if states:
                 key = (output, pin, None)
                 if key not in groups:
@@ -208,7 +208,7 @@ def targets(cell_name, corner, specs, groups, library_name):
         for edge in edges:
             if edge not in covered:
                 raise GridError(f"{library_name}: timing group {describe_group(key)} has {edge} tables and no "
-                                f"deck spec timing_{key[0]}_{key[1]}_*.json under {folder} with a {edge} output")
+                                f"deck spec timing_{key[1]}_*.json under {folder} with a {edge} edge on {key[0]}")
     return found
 
 
@@ -216,7 +216,7 @@ def direct_ps(record, name, derate):
     """A deck's measurement at one point in ps, the transition divided by the derate as the tables
     are written; MeasureError when it was not measured."""
     value = measure.picoseconds(None if record is None else record.get(name))
-    return value / derate if name == "transition" else value
+    return value / derate if spice_deck.split_measure(name)[0] == "transition" else value
 
 
 def compare(cell_name, corner, library, cell, specs, results, plan, library_name):
@@ -248,7 +248,7 @@ def compare(cell_name, corner, library, cell, specs, results, plan, library_name
                         continue
                     try:
                         values[spec["name"]] = direct_ps(result["points"].get(str(point["id"])),
-                                                          MEASURE_OF[kind], derate)
+                                                          spice_deck.measure_name(MEASURE_OF[kind], output), derate)
                     except measure.MeasureError as error:
                         errors.append(f"{spec['name']} point {point['id']}: {error}")
                 if errors:
@@ -272,13 +272,14 @@ def run_deck(spec):
     counts the CPU of its own attempt."""
     store = cache()
     record = runner.cached_record(spec, ".", store)
-    cached = record is not None and runner.incomplete(record["points"], spec, WANTED) is None
+    wanted = spice_deck.measures(spec)
+    cached = record is not None and runner.incomplete(record["points"], spec, wanted) is None
     folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"]
     before = settings.children_cpu()
     entry = {"deck": spec["name"], "cell": spec["cell"]["name"], "corner": spec["corner"],
              "points_run": len(spec["points"]), "cached": cached, "error": None, "points": {}}
     try:
-        points = runner.simulate(spec, ".", folder, store, WANTED)
+        points = runner.simulate(spec, ".", folder, store, wanted)
     except runner.SimulationError as error:
         return dict(entry, error=str(error).splitlines()[0], cpu_s=settings.children_cpu() - before)
     record = runner.cached_record(spec, ".", store) or {}

@@ -7,9 +7,9 @@ from pathlib import Path
 
 from poplin.char import states
 from poplin.char.bound import first_and_last
-from poplin.char.prepare import WANTED, cache
+from poplin.char.prepare import cache
 from poplin.kit import asap7
-from poplin.spice import runner, settings
+from poplin.spice import deck, runner, settings
 from poplin.study import CELLS, run_study
 from poplin.study.states import cell_decks
 
@@ -35,9 +35,9 @@ HISTORY_HOLD_PS = 1 * NS
 # nodes leak back from below ground.
 HOLD_RUNGS = (("", "", None), ("fine", "", 0.01), ("gear", "method=gear", 0.01))
 # FAx1 in DR18's state at each corner, and every deck of the NAND3xp33 state of DR19 at tt.
-CHECKS = (("FAx1_ASAP7_75t_R", "ff", "timing_SN_A_rise_B0CI0"),
-          ("FAx1_ASAP7_75t_R", "tt", "timing_SN_A_rise_B0CI0"),
-          ("FAx1_ASAP7_75t_R", "ss", "timing_SN_A_rise_B0CI0"),
+CHECKS = (("FAx1_ASAP7_75t_R", "ff", "timing_A_rise_B0CI0"),
+          ("FAx1_ASAP7_75t_R", "tt", "timing_A_rise_B0CI0"),
+          ("FAx1_ASAP7_75t_R", "ss", "timing_A_rise_B0CI0"),
           ("NAND3xp33_ASAP7_75t_R", "tt", "cap_A_fall_holding_B0C0"),
           ("NAND3xp33_ASAP7_75t_R", "tt", "cap_B_rise_holding_A1C0"),
           ("NAND3xp33_ASAP7_75t_R", "tt", "cap_C_rise_holding_A1B0"))
@@ -189,13 +189,13 @@ def run_start(job):
     for hold_ps, found in voltages.items():
         spec = point_deck(job["spec"], job["point"], held_state(job["record"], found),
                           f"{job['start']['name']}_{hold_ps / NS:g}ns")
-        result["decks"][str(hold_ps)] = run(spec, WANTED[spec["kind"]], job["study"])
+        result["decks"][str(hold_ps)] = run(spec, deck.measures(spec), job["study"])
     return result
 
 
 def run_static(job):
     spec = point_deck(job["spec"], job["point"], states.deck_state(job["record"]), "static")
-    return run(spec, WANTED[spec["kind"]], job["study"])
+    return run(spec, deck.measures(spec), job["study"])
 
 
 def run_direct(job):
@@ -204,7 +204,7 @@ def run_direct(job):
     start = job["start"]
     spec = dict(point_deck(job["spec"], job["point"], start["state"], f"{start['name']}_direct"),
                 preroll={"from": start["from"], "hold_ps": job["hold_ps"]})
-    return run(spec, WANTED[spec["kind"]], job["study"])
+    return run(spec, deck.measures(spec), job["study"])
 
 
 # PLANS

@@ -6,9 +6,9 @@ from pathlib import Path
 from poplin import config
 from poplin.char import nodes, plan as planning, states
 from poplin.char.bound import first_and_last
-from poplin.char.prepare import WANTED, cache, function_of, prepare
+from poplin.char.prepare import cache, function_of, prepare
 from poplin.kit import header as kit_header
-from poplin.spice import runner, settings
+from poplin.spice import deck, runner, settings
 from poplin.study import run_study, study_parser, write_report
 
 OUT = Path("build") / "study" / "states"
@@ -60,7 +60,7 @@ def run_variant(spec, variant):
     folder = OUT / "run" / spec["corner"] / spec["cell"]["name"] / spec["name"] / variant
     before = settings.children_cpu()
     try:
-        points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]])
+        points = runner.simulate(spec, ".", folder, cache(), deck.measures(spec))
         record = {"status": "converged", "error": None, "points": {str(k): v for k, v in points.items()}}
     except runner.SimulationError as error:
         record = {"status": "failed", "error": str(error).splitlines()[0], "points": {}}

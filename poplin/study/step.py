@@ -13,7 +13,6 @@ from poplin.spice import deck, runner, settings
 from poplin.study import run_study, study_parser, write_report
 
 OUT = Path("build") / "study" / "step"
-MEASURES = ("delay", "transition")
 
 # Rules compared: the step ceiling as it was (no planned step) and the transition rule at three
 # counts of steps per expected output transition. The fine reference is the ceiling deck with a
@@ -21,8 +20,8 @@ MEASURES = ("delay", "transition")
 RULES = {"ceiling": None, "transition10": 10, "transition20": 20, "transition40": 40}
 SWITCH_RULE = 20         # the rule whose switch-over load brackets the subset from below
 
-# FAx1's fine runs at its large loads cost hundreds of CPU-s each, so FAx1 takes one deck for each
-# output and output edge, the first in name order; every other cell takes all of its timing decks.
+# FAx1's fine runs at its large loads cost hundreds of CPU-s each, so FAx1 takes for each output and
+# output edge the first deck in name order that measures it; every other cell takes all of its timing decks.
 ONE_DECK_PER_EDGE = ("FAx1",)
 # The five signed-off cells are measured at ff, where their transitions lie nearest the lower bound
 # of the step rule and where the settings check found their worst shares. FAx1 at every corner.
@@ -80,8 +79,10 @@ def chosen_decks(cell_name, specs):
         return timing
     first = {}
     for spec in timing:
-        first.setdefault((spec["output"], spec["output_edge"]), spec)
-    return [first[key] for key in sorted(first)]
+        for output, edge in spec["outputs"].items():
+            first.setdefault((output, edge), spec)
+    chosen = {spec["name"]: spec for spec in first.values()}
+    return [chosen[name] for name in sorted(chosen)]
 
 
 def cell_jobs(cell_name, corner):
@@ -170,7 +171,7 @@ def shares(run, fine):
         if reference is None:
             continue
         worst = None
-        for name in MEASURES:
+        for name in sorted(values):
             share = abs(values[name] - reference[name]) / settings.bound(reference[name])
             if worst is None or share > worst[0]:
                 worst = (share, name, values[name], reference[name])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from poplin import config
 from poplin.char import function, nodes, plan as planning, states
-from poplin.char.bound import WANTED, first_and_last, moves
+from poplin.char.bound import first_and_last, moves
 from poplin.char.prepare import cache, function_of, prepare
 from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner, settings
@@ -44,10 +44,10 @@ def run(spec, folder, transform=None):
         return json.loads(failed.read_text())
     if CACHED_ONLY:
         record = cache().get(key)
-        if record is None or runner.incomplete(record["points"], spec, WANTED[spec["kind"]]):
+        if record is None or runner.incomplete(record["points"], spec, deck.measures(spec)):
             return {"status": "not run", "error": "no result in the cache", "points": {}, "cpu_s": 0.0}
     try:
-        points = runner.simulate(spec, ".", folder, cache(), WANTED[spec["kind"]], transform=transform)
+        points = runner.simulate(spec, ".", folder, cache(), deck.measures(spec), transform=transform)
     except runner.SimulationError as error:
         message = str(error)
         status = "crawled" if "interrupted" in message.lower() else "failed"
@@ -156,7 +156,7 @@ def worst_move(spec, points, reference):
     is an error."""
     shares = dict(zip(("whole", "first", "second"),
                       deck.charge_shares(deck.Thresholds(**spec["thresholds"]), spec["edge"])))
-    found = moves(spec["kind"], points, reference, shares, asap7.CORNERS[spec["corner"]].vdd)
+    found = moves(spec, points, reference, shares, asap7.CORNERS[spec["corner"]].vdd)
     if not found or any(item[2] is None for item in found):
         raise ValueError(f"{spec['name']}: a figure of the deck or of its reference is missing")
     worst = max(found, key=lambda item: abs(item[2]) / item[4])

@@ -87,8 +87,10 @@ matrix entries exceed the leakage currents that hold FAx1's floating nets. One n
 inputs through every vector to give the truth table, the Liberty `function` and the arcs with their side
 states and senses.
 
-Each timing deck covers one arc, side state and input edge, and steps through the grid with one `.tran`
-per point after one model load. Inputs are straight ramps whose lower-to-upper threshold time is the index
+Each timing deck covers one input pin, side state and input edge, measures every output that toggles
+there in the same run (`delay_CON`, `transition_SN` and so on in its results), and steps through the grid
+with one `.tran` per point after one model load. Every output carries the point's load. FAx1 gets 24 timing
+decks a corner this way, where one deck per output would give 36. Inputs are straight ramps whose lower-to-upper threshold time is the index
 slew, each input on its own source. Each timing point carries its own step limit, planned from its settle
 time and a lower bound of its output transition (`transition_ps_per_ff` times the load in the cell list):
 0.75 ps or settle/100, whichever is less, until the expected transition spans more than 20 such steps, and

@@ -1,6 +1,6 @@
 # Deck spec cases
 
-`good.json` is the first two points of the BUFx8 R tt deck `timing_Y_A_fall_none` from `poplin plan`, with
+`good.json` is the first two points of the BUFx8 R tt deck `timing_A_fall_none` from `poplin plan`, with
 its `settings` line dropped and its start state cut to three nodes. Each other file changes one thing:
 
 | file | change |

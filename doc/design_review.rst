@@ -32,8 +32,13 @@ name the step of the plan's order of work that will cover them.
      - The run-time budget was taken from NAND3xp33. FAx1 costs 10 to 25 times as much per point.
      - high
      - Make runs one target per deck, one single-threaded ngspice each, under one job server. FAx1 joins
-       the CI sample only when its measured cost fits.
-     - ``Makefile``; the CI time on two cores is measured on every change of the sample.
+       the CI sample only when its measured cost fits. With the numerics of DR36 to DR40 and its shared
+       decks it took 0.199 to 0.220 CPU-s a timing point and 1,325 ngspice CPU-s at three corners, half of
+       the six cells' 2,623, and ``make`` of the six R cells at three corners took 412 s on 8 cores. On
+       two cores that adds about 14 minutes to a CI run of 30, so FAx1 is built by ``make`` and signed off
+       by ``signoff/poplin-full.toml`` but stays out of the CI sample.
+     - ``Makefile``; ``poplin budget``; the CI time on two cores is measured on every change of the
+       sample (``doc/results.md``).
    * - DR3
      - The round trip of 106 shipped files (558 MB) was missing from the CI budget.
      - medium
@@ -83,8 +88,10 @@ name the step of the plan's order of work that will cover them.
      - FAx1 at tt, SN at 5.76 fF: 129.6 ps with CON at 5.76 fF, 78.2 ps with CON at 0.72 fF.
      - medium
      - Every output carries the index load in every timing point, and the timed path loads every output
-       by the same rule. The README states the limit.
-     - ``tests/test_deck.py`` (every output loaded); FAx1 itself: step 3.
+       by the same rule. The README states the limit. FAx1's decks load CON and SN alike and measure
+       both in the same run wherever both toggle.
+     - ``tests/test_deck.py`` (both outputs of a two-output deck loaded at every point, each toggling
+       output measured); the FAx1 libraries of ``make``, signed off by ``signoff/poplin-full.toml``.
    * - DR10
      - XOR2xp5 B at tt: rise and fall 12 % apart with 0.72 fF on Y, 5.7 % apart with 1.44 fF.
      - medium
@@ -143,6 +150,17 @@ name the step of the plan's order of work that will cover them.
        within the 2,700 s budget but with 230 s to spare at the slowest. FAx1 does not fit.
      - ``[[fault]]`` dropped_when in ``signoff/poplin.toml``; the budget table and CI times in
        ``doc/results.md``.
+   * - DR16
+     - Timing decks were made per output, arc, state and edge, so FAx1 would plan 12 CON and 24 SN decks
+       a corner, 2,016 timing points instead of 1,344, and the CON decks repeat stimuli of the SN decks.
+     - medium
+     - A timing deck is keyed by input pin, side state and input edge and measures every output that
+       toggles there, with each output's delay and transition kept under its own name
+       (``delay_CON``, ``transition_SN``). FAx1 plans 24 timing decks a corner, 12 of them measuring
+       both outputs. The default arcs and the grid study take each output's figures from the decks that
+       measure it.
+     - ``tests/test_plan.py`` (24 shared decks, 12 with CON); ``tests/test_assemble.py`` (each output's
+       tables from shared decks, the slower of two unequal states in both orders).
    * - DR17
      - Six of the 54 function walks failed in ngspice: NAND3xp33 L at tt, AOI22xp5 R and SL, FAx1 R and SL,
        and XOR2xp5 SL at ff.

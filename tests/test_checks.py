@@ -24,6 +24,25 @@ def test_series_bound_catches_factor_two_and_swap():
     assert not checks.within_relative(2 * rise, rise, checks.SERIES_BOUND)
 
 
+SERIES_BASE = {"kind": "capacitance", "name": "cap_A_rise_switching_none", "cell": {"name": "FAx1_ASAP7_75t_R"},
+               "corner": "ss", "thresholds": {"lower_rise": 10, "upper_rise": 90}, "points": [{"id": 0, "settle": 20.0}]}
+
+
+@pytest.mark.parametrize("lift, fails", [(0.00099, False), (-0.00099, False), (0.00101, True), (-0.00101, True),
+                                         (0.0701, True)])
+def test_series_return_lifted_by_leakage_fails(monkeypatch, lift, fails):
+    monkeypatch.setattr(checks, "with_state", lambda spec, build: spec)
+    # 0.8 of 0.63 V on 100 fF: a step of 5.04 mV is 1 fF
+    found = {0: {"ret_start": lift, "ret_first": lift, "ret_last": lift - 0.00504}}
+    monkeypatch.setattr(checks.runner, "simulate", lambda *args, **kwargs: found)
+    run = lambda: checks.series_capacitance(SERIES_BASE, "CI", "rise", {"A": 0, "B": 0}, 240.0, "series_CI_rise")
+    if fails:
+        with pytest.raises(checks.CheckError, match="deck series_CI_rise: the pin's leakage holds the series return at"):
+            run()
+    else:
+        assert run() == pytest.approx(1.0)
+
+
 def test_relative_needs_a_reference():
     with pytest.raises(checks.CheckError):
         checks.relative(1.0, 0.0)

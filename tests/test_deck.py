@@ -195,6 +195,9 @@ def test_series_deck(edge, first, last):
     assert len(source_lines(text, "a")) == 1 and source_lines(text, "a")[0].startswith("va a ret pwl(")
     assert source_lines(text, "b") == ["vb b 0 pwl(0 0.7 1 0.7)"]
     assert "cseries ret 0 1e-13" in text
+    assert "rseries ret 0 1e+08" in text
+    assert "meas tran r0 find v(ret) at=0" in text
+    assert 'echo "poplin 0 ret_start $&r0 ret_first $&ra ret_last $&rb"' in text
     assert f"meas tran ra find v(ret) when v(a)={first} {edge}=1" in text
     assert f"meas tran rb find v(ret) when v(a)={last} {edge}=1" in text
     assert "itl1=100 itl2=50 itl4=10" in lines_of(text, ".options")[0]

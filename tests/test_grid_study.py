@@ -233,3 +233,4 @@ def test_a_share_past_the_bound_is_a_figure_not_a_failure(monkeypatch, tmp_path)
     text = (tmp_path / "report.md").read_text()
     # 60 ps against at most 13 ps: every row past the bound, none failed
     assert "| XOR2xp5_ASAP7_75t_R | tt | 18 | 0 | 18 |" in text
+    assert f"| {specs[0]['name']} Y cell_rise (default arc of 1) |" in text

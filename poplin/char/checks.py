@@ -10,12 +10,13 @@ from poplin.char.plan import EDGES, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import TableError, lookup, parse_file, read_table
 from poplin.liberty.table import templates_by_name
-from poplin.spice import runner, spec as deck_spec
+from poplin.spice import deck, runner, spec as deck_spec
 from poplin.spice.deck import Thresholds, charge_shares
 
 SCALAR_BOUND = 0.005          # written scalar against its own rerun
 SERIES_BOUND = 0.02           # written scalar against the series-capacitor transient
 MILLER_FF = 0.005            # floor on the Miller part against the series-capacitor pair
+SERIES_LIFT_V = 0.001        # return node at the operating point, against a 10 % threshold of 63 to 77 mV
 UNSEEN_PCT = 5.0              # receiver tables against direct runs at unseen slews
 UNSEEN_FF = 0.02
 KIT_MEDIAN_PCT = 25.0         # pin capacitance against the shipped tables
@@ -167,7 +168,11 @@ def series_capacitance(base, pin, edge, side, slew, name, build="build"):
                 points=[{"id": 0, "slew": slew, "settle": base["points"][0]["settle"]}])
     spec = with_state(spec, build)
     folder = Path(build, "run", spec["corner"], spec["cell"]["name"], "checks", name)
-    points = runner.simulate(spec, ".", folder, None, ["ret_first", "ret_last"], use_cache=False)
+    points = runner.simulate(spec, ".", folder, None, deck.measures(spec), use_cache=False)
+    lift = points[0]["ret_start"]
+    if abs(lift) > SERIES_LIFT_V:
+        raise CheckError(f"{spec['cell']['name']} at {spec['corner']}: deck {name}: the pin's leakage holds the "
+                         f"series return at {lift * 1e3:.3g} mV before the edge, past {SERIES_LIFT_V * 1e3:g} mV")
     thresholds = spec["thresholds"]
     share = (thresholds["upper_" + edge] - thresholds["lower_" + edge]) / 100
     return measure.series_capacitance_ff(points[0]["ret_first"], points[0]["ret_last"], share,

@@ -12,7 +12,11 @@ FF = 1e-15
 START_PS = 10.0          # input held at its first level before the edge
 PREROLL_EDGE_PS = 10.0   # input edges that carry a reference deck from its first vector
 SERIES_C_FF = 100.0
-SERIES_R = 1e10
+# The return resistor carries the pin's leakage at the operating point. At 1e10 Ohm the 7 nA into
+# FAx1 CI at ss lifted the pin by 70 mV, past the 10 % threshold, and on the other cells a smaller
+# lift put the read charge 0.1 to 0.65 % above the integrated one. At 1e8 Ohm the time constant is
+# still 10 us against a window of at most 430 ps.
+SERIES_R = 1e8
 
 
 # SEARCH SETTINGS AND RECIPES
@@ -365,7 +369,7 @@ def split_measure(name):
 
 TIMING_MEASURES = ("delay", "transition")
 CHARGE_PARTS = ("whole", "first", "second")
-MEASURES = {"capacitance": list(CHARGE_PARTS), "series": ["ret_first", "ret_last"]}
+MEASURES = {"capacitance": list(CHARGE_PARTS), "series": ["ret_start", "ret_first", "ret_last"]}
 
 
 def measures(spec):
@@ -461,9 +465,10 @@ def render_series(spec, netlist_path, model_card):
     direction = edge
     lines = [
         transient(point, ramp),
+        f"meas tran r0 find v(ret) at=0",
         f"meas tran ra find v(ret) when v({pin})={first / 100 * vdd:g} {direction}=1",
         f"meas tran rb find v(ret) when v({pin})={last / 100 * vdd:g} {direction}=1",
-        f'echo "poplin 0 ret_first $&ra ret_last $&rb"',
+        f'echo "poplin 0 ret_start $&r0 ret_first $&ra ret_last $&rb"',
     ]
     fields = common(spec, netlist_path, model_card)
     fields.update(

@@ -303,10 +303,10 @@ def prepare_cell(cell_name, corner, data, build=BUILD):
 # REPORT
 
 def label(row):
-    """The deck, the table kind and the group: a state's own or the default arc, whose direct value
-    is the slowest state's and names that state's deck."""
+    """The deck, the output pin and table kind, and the group: a state's own or the default arc, whose
+    direct value is the slowest state's and names that state's deck."""
     group = f"when {row['when']}" if row["when"] else f"default arc of {row['states']}"
-    return f"{row['deck']} {row['quantity']} ({group})"
+    return f"{row['deck']} {row['output']} {row['quantity']} ({group})"
 
 
 def figure(row):
@@ -341,7 +341,7 @@ def report(rows, decks):
     cells = list(dict.fromkeys(row["cell"] for row in rows))
     corners = list(asap7.CORNERS)
     keys = sorted(summaries, key=order(cells, corners))
-    head = "| share | deck, quantity (table group) | slew (ps) | load (fF) | table (ps) | direct (ps) |"
+    head = "| share | deck, output and quantity (table group) | slew (ps) | load (fF) | table (ps) | direct (ps) |"
     lines = ["# Grid study", "",
              f"Share = |table - direct| / max({BOUND_PCT:g} % of direct, {BOUND_PS:g} ps), at every off-grid point "
              "(slew and load midpoints) of every timing deck.", "",

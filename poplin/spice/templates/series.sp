@@ -15,7 +15,7 @@ ${sources}
 * SERIES CAPACITOR
 * The capacitor sits in the source's ground return, so its node stays within a few
 * millivolts of ground and its voltage step is read to the absolute tolerance.
-* The resistor only sets the operating point (time constant ${series_tau}).
+* The resistor carries the pin's leakage at the operating point (time constant ${series_tau}).
 ${drive}
 cseries ret 0 ${series_c}
 rseries ret 0 ${series_r}

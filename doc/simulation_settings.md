@@ -830,6 +830,14 @@ five cells' first points, where the ceiling branch lost its ramp/20 term, pass a
 The L and SL flavours were not measured. Their transitions per fF lie 13 to 21 % below R at ff, within the
 20 % margin that `transition_ps_per_ff` keeps below SL. Step 4a, which characterises them, measures them.
 
+## Deck names
+
+The studies of this note ran while a timing deck measured one output, and they name the decks as they
+were then, with the output first (`timing_SN_A_rise_B0CI0`, `timing_Y_C_rise_A1B1`). A timing deck is now
+keyed by input pin, side state and edge and measures every output that toggles there, so the same stimulus
+is the deck `timing_A_rise_B0CI0` or `timing_C_rise_A1B1`. Its sources, loads and `tran` lines are those
+of the deck it replaces, and only its `meas` and `echo` lines differ.
+
 ## Commands
 
 The figures without the ceiling come from these runs at commit 6463197, with ngspice-45

@@ -138,6 +138,21 @@ def test_preroll_moves_every_input_from_its_first_vector():
     assert stops == [pytest.approx(605e-12), pytest.approx(660e-12)]  # 520 + 25 + 60, 520 + 50 + 90
 
 
+def test_preroll_move_takes_the_pieces_of_a_planned_edge():
+    spec = make_spec("timing", outputs={"Y": "fall"},
+                     preroll={"from": {"A": 1, "B": 0, "C": 1}, "hold_ps": 500.0})
+    spec["points"] = [dict(point, step=27.0) for point in spec["points"]]
+    text = deck.render(spec, NETLIST, MODEL)
+    sources = {line.split()[0]: line for line in text.splitlines() if line[:2] in ("va", "vb", "vc")}
+    # B rises from 10 to 20 ps in ten pieces of 1 ps and 0.07 V, as the edge of A does from 520 ps
+    assert sources["vb"].startswith("vb b 0 pwl(0 0 1e-11 0 1.1e-11 0.07 1.2e-11 0.14 ")
+    assert sources["vb"].endswith(" 1.9e-11 0.63 2e-11 0.7 1 0.7)")
+    assert len(sources["vb"].split()) - 3 == 2 * (2 + 10 + 1)
+    assert sources["va"].startswith("va a 0 pwl(0 0.7 1e-11 0.7 1.1e-11 0.63 ")
+    assert len(sources["va"].split()) - 3 == 2 * (2 + 10 + 1 + 10 + 1)
+    assert len(sources["vc"].split()) - 3 == 2 * (2 + 10 + 1)
+
+
 def test_capacitance_windows_follow_the_preroll():
     spec = make_spec("capacitance", role="switching", preroll={"from": {"A": 0, "B": 1, "C": 1}, "hold_ps": 500.0})
     text = deck.render(spec, NETLIST, MODEL)

@@ -165,21 +165,25 @@ class Ramp:
         low, high = (0.0, self.vdd) if self.edge == "rise" else (self.vdd, 0.0)
         corners = "".join(f"{seconds(self.start + self.full * k / segments)} {low + (high - low) * k / segments:.6g} "
                           for k in range(1, segments))
-        return (f"{lead(first, low / self.vdd, self.vdd)}{seconds(self.start)} {low:g} {corners}"
+        return (f"{lead(first, low / self.vdd, self.vdd, segments)}{seconds(self.start)} {low:g} {corners}"
                 f"{seconds(self.end)} {high:g} 1 {high:g}")
 
 
-def lead(first, level, vdd):
+def lead(first, level, vdd, segments=1):
+    """The preroll's move from the level `first` to `level` (shares of VDD), in as many pieces as the
+    deck writes its edge: a planned step can pass over a move in one piece as it can over the edge."""
     if first is None:
         return f"0 {level * vdd:g} "
-    return (f"0 {first * vdd:g} {seconds(START_PS)} {first * vdd:g} "
+    corners = "".join(f"{seconds(START_PS + PREROLL_EDGE_PS * k / segments)} "
+                      f"{(first + (level - first) * k / segments) * vdd:.6g} " for k in range(1, segments))
+    return (f"0 {first * vdd:g} {seconds(START_PS)} {first * vdd:g} {corners}"
             f"{seconds(START_PS + PREROLL_EDGE_PS)} {level * vdd:g} ")
 
 
-def level_source(pin, value, vdd, first=None, shift=0.0):
+def level_source(pin, value, vdd, first=None, shift=0.0, segments=1):
     if shift:
         return f"v{pin.lower()} {pin.lower()} 0 {value * vdd + shift:g}"
-    return f"v{pin.lower()} {pin.lower()} 0 pwl({lead(first, value, vdd)}1 {value * vdd:g})"
+    return f"v{pin.lower()} {pin.lower()} 0 pwl({lead(first, value, vdd, segments)}1 {value * vdd:g})"
 
 
 # A reference deck starts at another input vector, whose operating point converges without
@@ -197,7 +201,7 @@ def input_sources(spec, first_ramp, vdd, segments=1):
     firsts, _ = preroll(spec)
     pin = spec["pin"].lower()
     sources = [f"v{pin} {pin} 0 pwl({first_ramp.pwl(firsts.get(spec['pin']), segments)})"]
-    sources += [level_source(name, value, vdd, firsts.get(name))
+    sources += [level_source(name, value, vdd, firsts.get(name), segments=segments)
                 for name, value in sorted(spec["side"].items())]
     return sources
 

@@ -284,9 +284,9 @@ name the step of the plan's order of work that will cover them.
        carry it, so the ramp/20 term is gone. FAx1's settle is 60 ps/fF, sized from its own delays at ss,
        and the cache records and ``poplin budget`` count window growths. On the study's subset FAx1 takes
        501 steps and 0.26 to 0.36 CPU-s a point against 3,508 steps and 1.6 to 1.8 CPU-s with the ceiling.
-       Over its whole timing grid it took 0.193 to 0.231 CPU-s a point at the three corners with no window
-       growth, against 1.95 CPU-s and 1,406 of 2,016 points grown at ss before, so it meets the goal of
-       0.3 CPU-s a point.
+       Over its whole timing grid, in its 24 shared decks, it took 0.199 to 0.220 CPU-s a timing point at the
+       three corners with no window growth, against 1.95 CPU-s and 1,406 of 2,016 points grown at ss
+       before, so it meets the goal of 0.3 CPU-s a point.
      - ``make step-study``; ``poplin budget``; ``doc/simulation_settings.md`` (Step rule);
        ``doc/results.md``.
    * - DR39

@@ -90,8 +90,8 @@ states and senses.
 Each timing deck covers one input pin, side state and input edge, measures every output that toggles
 there in the same run (`delay_CON`, `transition_SN` and so on in its results), and steps through the grid
 with one `.tran` per point after one model load. Every output carries the point's load. FAx1 gets 24 timing
-decks a corner this way, where one deck per output would give 36. Inputs are straight ramps whose lower-to-upper threshold time is the index
-slew, each input on its own source. Each timing point carries its own step limit, planned from its settle
+decks a corner this way, where one deck per output would give 36. Inputs are straight ramps whose
+lower-to-upper threshold time is the index slew, each input on its own source. Each timing point carries its own step limit, planned from its settle
 time and a lower bound of its output transition (`transition_ps_per_ff` times the load in the cell list):
 0.75 ps or settle/100, whichever is less, until the expected transition spans more than 20 such steps, and
 the transition over 20 above that (`deck.step_limit`). The input edge of a timing deck is written as ten

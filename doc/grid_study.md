@@ -18,11 +18,14 @@ check. `signoff`'s arcs check judges a point between grid points on every built 
 |---|---|---|---|---|---|
 | first | AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff | b4dfc2f | 132 | 18,348 | 1,965 s |
 | after the extra load | XOR2xp5 R at tt, ss and ff | 95bf658 | 24 | 3,792 | 507 s |
+| FAx1 | FAx1 R at tt, ss and ff | 120983f | 72 | 10,008 | 2,311 s |
 
 The first ran as `make grid-study JOBS=3` on a `make` build of the five R cells with eight loads a
 deck on XOR2xp5. The second ran as `python3 -m poplin.study.grid --cells XOR2xp5_ASAP7_75t_R --jobs 3`,
 the command of the same target, on XOR2xp5 built again with nine loads. Both had three jobs on a machine
-of eight cores shared with other runs. Every deck finished. In
+of eight cores shared with other runs. The FAx1 run was `python3 -m poplin.study.grid --cells
+FAx1_ASAP7_75t_R --jobs 5` on a `make` build of the six R cells, beside a `signoff` run and our own checks.
+Its 24 decks a corner are the shared decks, so one run gives the rows of CON and SN. Every deck finished. In
 the first run 104 decks grew their window once for some points and none twice, as the build's own decks
 did. Before the first run the study's comparison was put through the build's own results at the grid
 points, in a one-off script, and every table value came back within 2.3e-13 ps.
@@ -35,11 +38,17 @@ points, in a one-off script, and every table value came back within 2.3e-13 ps.
 | MAJIxp5 | 0.576 | ff | A `cell_fall` when `B * !C` | 240 ps, 8.64 fF | 94.295, 97.090 |
 | XOR2xp5, first run | 1.178 | ss | B default `cell_fall` | 5 ps, 4.32 fF | 53.497, 50.520 |
 | XOR2xp5, with 4.32 fF | 0.780 | ff | A default `cell_fall` | 320 ps, 2.16 fF | 46.337, 44.598 |
+| FAx1 | 0.559 | ff | CI to SN `cell_fall` when `!A * !B` | 240 ps, 2.16 fF | 37.713, 38.830 |
 
 The worst corner of AOI22xp5 and MAJIxp5 is ff, with tt and ss within 0.05 of it. Their worst row at
 every corner lies in the last slew interval, where the table reads 2.5 to 3.3 ps under the direct delay.
 In the last load interval the worst shares are 0.174 (AOI22xp5), 0.248 (MAJIxp5) and 0.166 (XOR2xp5),
 all on a transition at 240 ps and 34.56 fF, at ff.
+
+FAx1 has no row past the bound and needs no extra point. Its worst share is 0.540 at tt (the rising
+transition of CON from CI when `!A * B`, 120 ps and 0.72 fF) and 0.457 at ss. The worst share of a
+CON row is 0.540 and of an SN row 0.559, and of its default arcs 0.532 (CON) and 0.477 (SN). In the last
+load interval the worst share is 0.113 (a CON transition at ff).
 
 In the first run three rows of XOR2xp5 at ss were past the bound, all in the `cell_fall` table of B's
 default arc at 4.32 fF, at 5, 7.5 and 10 ps (shares 1.178, 1.125 and 1.066). Each state's own table met
@@ -65,6 +74,9 @@ ngspice CPU per deck as the run cache records it. No result of these runs came f
 | MAJIxp5 | tt | 12 | 217.6 | 0.130 |
 | MAJIxp5 | ss | 12 | 257.8 | 0.155 |
 | MAJIxp5 | ff | 12 | 183.9 | 0.110 |
+| FAx1 | tt | 24 | 760.5 | 0.228 |
+| FAx1 | ss | 24 | 791.5 | 0.237 |
+| FAx1 | ff | 24 | 759.5 | 0.228 |
 
 The first run took 11 min 12 s of wall time. CPU time on the shared machine is not steady: in a trial
 beside a build, the eight XOR2xp5 decks at tt took 207.5 CPU-s instead of 136.3.

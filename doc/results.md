@@ -1,22 +1,24 @@
 # Results of the R cells
 
-We characterised NAND3xp33, BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 R at tt, ss and ff and held the
+We characterised NAND3xp33, BUFx8, AOI22xp5, XOR2xp5, MAJIxp5 and FAx1 R at tt, ss and ff and held the
 libraries to `signoff` and to our own checks. The figures of this section come from one `make` build of
-the default list with the resistor floor, the reference per vector and the step rule, with the code of
-commit d7a5c3e, on 6 of 8 cores while CI ran on the other two. These commands made the figures:
+the default list with the code of commit 120983f, alone on the 8 cores of the machine, and the own checks
+with the series return of commit eee1293. These commands made the figures:
 
 ```
-make JOBS=6
+make JOBS=8                                   # 412 s wall, 3,258 CPU-s
 python3 -m poplin.cli check default
 signoff run signoff/poplin-full.toml
-python3 -m poplin.char.slowest build/cells/*/AOI22xp5_ASAP7_75t_R.lib
+python3 -m poplin.char.slowest build/cells/*/AOI22xp5_ASAP7_75t_R.lib build/cells/*/FAx1_ASAP7_75t_R.lib
 ```
 
-`signoff run signoff/poplin-full.toml` ended in `SIGNOFF PASS`, with 57 liberty, 15 logic and 879 arcs
-items passed. Its arcs check reran one grid point and one point between grid points of every arc and edge,
-and the worst came to 0.26 of its bound (5 % or 2 ps) on the grid (the rising transition of AOI22xp5 A2 at
-tt, 160 ps and 0.72 fF) and 0.60 between grid points (the rising transition of NAND3xp33 C at ss, 240 ps and
-0.54 fF, 69.19 against 71.32 ps), as before these changes.
+`signoff run signoff/poplin-full.toml` ended in `SIGNOFF PASS`, with 66 liberty, 21 logic and 1,464 arcs
+items passed. Its arcs check reran one grid point and one point between grid points of every arc and edge.
+The worst came to 0.26 of its bound (5 % or 2 ps) on the grid, the rising transition of AOI22xp5 A2 at tt
+(160 ps, 0.72 fF) and on FAx1 the falling transition of SN from A when `B * !CI` at ss (160 ps, 0.72 fF,
+36.62 against 37.14 ps). Between grid points the worst was 0.60 (the rising transition of NAND3xp33 C at
+ss, 240 ps and 0.54 fF, 69.19 against 71.32 ps) and on FAx1 0.50 (the falling transition of CON from B when
+`A * !CI` at ss, 240 ps and 1.08 fF, 82.53 against 84.64 ps).
 
 ## Against the kit's tables
 
@@ -24,20 +26,24 @@ tt, 160 ps and 0.72 fF) and 0.60 between grid points (the rising transition of N
 bound for ASAP7 is 25 %, and our `[[goal]]` holds it to 10 %, the bound for netlists with parasitics. The
 median per cell comes from the same comparison (`models/reference.CORNER.csv` of the run).
 
-| corner | entries | median error | NAND3xp33 | BUFx8 | AOI22xp5 | XOR2xp5 | MAJIxp5 |
-|---|---|---|---|---|---|---|---|
-| tt | 7,028 | 2.53 % | 3.10 % | 2.70 % | 2.40 % | 2.65 % | 2.45 % |
-| ss | 7,028 | 3.67 % | 3.86 % | 4.08 % | 3.61 % | 4.02 % | 3.64 % |
-| ff | 7,028 | 1.87 % | 2.42 % | 1.74 % | 1.88 % | 1.76 % | 1.86 % |
+| corner | entries | median error | NAND3xp33 | BUFx8 | AOI22xp5 | XOR2xp5 | MAJIxp5 | FAx1 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11,732 | 2.69 % | 3.10 % | 2.70 % | 2.40 % | 2.65 % | 2.45 % | 2.90 % |
+| ss | 11,732 | 3.85 % | 3.86 % | 4.08 % | 3.61 % | 4.02 % | 3.64 % | 4.34 % |
+| ff | 11,732 | 1.87 % | 2.42 % | 1.74 % | 1.88 % | 1.76 % | 1.86 % | 1.87 % |
+
+FAx1 gives 4,704 entries a corner, 24 arcs of four tables. The other five cells gave the same medians as
+before FAx1 joined, to the figures shown.
 
 The median error of our `rise_capacitance` and `fall_capacitance` against the shipped values is held to
-25 % for each shipped library.
+25 % for each shipped library. FAx1's six values a corner lie between -0.7 % (A falling at tt) and +3.1 %
+(CI rising at ss) of the kit's.
 
-| corner | SIMPLE RVT (16 values) | AO RVT (8 values) | INVBUF RVT (2 values) |
+| corner | SIMPLE RVT (22 values) | AO RVT (8 values) | INVBUF RVT (2 values) |
 |---|---|---|---|
-| tt | 3.21 % | 3.09 % | 4.20 % |
-| ss | 3.88 % | 3.40 % | 3.66 % |
-| ff | 3.37 % | 3.08 % | 3.86 % |
+| tt | 2.51 % | 3.09 % | 4.20 % |
+| ss | 2.71 % | 3.40 % | 3.66 % |
+| ff | 2.51 % | 3.08 % | 3.86 % |
 
 ## Side states
 
@@ -54,69 +60,90 @@ is up to 11.5 % (1.10 ps, at ff) longer than that of the state with the slowest 
 MAJIxp5 B and C and on both XOR2xp5 pins the slowest state changes across the grid in some tables (for
 example, the rising delay of MAJIxp5 B at ss: `A * !C` at 50 points and `!A * C` at 6).
 
+FAx1 shows the split most. Its SN delay is slowest in the states where CON switches too (A to SN rising
+when `!B * CI`, at all 56 points at ss), but its SN transition in the states where CON holds (`!B * !CI`),
+by 30 to 52 % over the next state. So the default SN arcs of A, B and CI pair the delay of one state with
+the transition of another at every grid point. For CON at ss the slowest state changes across the grid in
+six of the eight tables from A and CI, and is one state at every point of the four tables from B.
+
 ## Own checks
+
+`python3 -m poplin.cli check default` passed 2,634 of 2,634 rows, in 384 CPU-s.
 
 | check | rows | worst row | share of its bound |
 |---|---|---|---|
-| scalar rerun, 0.5 % | 78 | every rerun gave the written value within 0.0003 % | 0.001 |
-| series capacitor, 2 % | 15 | XOR2xp5 B rise at ss, 0.8951 against 0.8921 fF | 0.17 |
-| Miller part against the series pair, 2 % or 0.005 fF | 9 | MAJIxp5 B fall at ff, 0.4032 against 0.4006 fF | 0.32 |
-| receiver tables at unseen slews, 5 % or 0.02 fF | 2,028 | BUFx8 A `receiver_capacitance2_fall` at ss and 200 ps, 0.9103 against 0.8858 fF | 0.55 |
+| scalar rerun, 0.5 % | 96 | every rerun gave the written value within 0.0004 % | 0.001 |
+| series capacitor, 2 % | 18 | XOR2xp5 B rise at ff, 1.0526 against 1.0540 fF | 0.065 |
+| Miller part against the series pair, 2 % or 0.005 fF | 9 | MAJIxp5 B fall at ff, 0.40312 against 0.40310 fF | 0.003 |
+| receiver tables at unseen slews, 5 % or 0.02 fF | 2,496 | BUFx8 A `receiver_capacitance2_fall` at ss and 200 ps, 0.9103 against 0.8858 fF | 0.55 |
 | pin capacitance against the kit, median per library, 25 % | 9 | INVBUF RVT at tt, 4.20 % | 0.17 |
 | timed path, 10 % | 6 | `sta/chain.v` falling at ff, 112.3 against 111.3 ps | 0.09 |
 
-XOR2xp5 A and B have no side state that holds the output, so they have no Miller figure and stand in
-`signoff/pending`, as BUFx8 A does. Before the capacitance grid gained 100 ps, XOR2xp5 B
-`receiver_capacitance2_rise` at ss missed the direct run at 100 ps by 1.01 of its bound
-(`doc/design_review.rst`). The grid study of the three new cells is in `doc/grid_study.md`.
+On FAx1 the worst rows are 0.0003 % (scalar), 0.009 % (series, CI rising at ss) and 0.39 of the bound at an
+unseen slew (`receiver_capacitance2_fall` of CI at ff and 50 ps, 1.7086 against 1.6760 fF).
+
+The series capacitor sits in the source's return, and its resistor to ground carries the pin's leakage.
+With 1e10 Ohm the series run of FAx1 CI at ss measured nothing: 7 nA from the pin held the return node, and
+so the pin, 70 mV above ground, past the 10 % threshold of 63 mV that starts the measurement. On the other
+cells the same lift put the series value 0.1 to 0.65 % above the integrated charge. With 1e8 Ohm (a time
+constant of 10 us) the lift is under 1 mV, the series rows of the five cells moved to within 0.04 % of the
+written value but XOR2xp5 B at 20 ps (0.13 %), and the check now fails a run whose return node sits more
+than 1 mV from ground before the edge.
+
+XOR2xp5 A and B and FAx1 A, B and CI have no side state that holds every output (SN follows each FAx1
+input in all four side states), so they have no Miller figure and stand in `signoff/pending`, as BUFx8 A
+does. Before the capacitance grid gained 100 ps, XOR2xp5 B `receiver_capacitance2_rise` at ss missed the
+direct run at 100 ps by 1.01 of its bound (`doc/design_review.rst`). The grid study of AOI22xp5, XOR2xp5,
+MAJIxp5 and FAx1 is in `doc/grid_study.md`.
+
+## Shared decks
+
+Every per-cell library of the build above is byte for byte the one of a build of the same cells made at
+commit 277c22c, FAx1's included, although FAx1 then ran 36 timing decks a corner, one per output, and now
+24. A shared deck renders the sources, loads and steps of the decks it replaces and adds only the `meas`
+lines of the second output, so its transient is the same.
 
 ## Run time and the CI budget
 
-CPU time of the ngspice runs per cell and corner, from the cache records of a CI run on two cores
-(`poplin budget sample`), before and after the resistor floor, the reference per vector and the step rule.
-The column before is the CI run of commit 7368617, and the column after the CI run of commit d7a5c3e. A
-point is one slew and load of a timing deck or one slew of a capacitance or proof deck. Window growths are
-counted over the timing points, and the run before did not record them.
+CPU time of the ngspice runs per cell and corner, from the cache records of the build above
+(`poplin budget default`). A point is one slew and load of a timing deck or one slew of a capacitance or
+proof deck, and the timing points include those of the proof runs. Window growths are counted over the
+timing points.
 
-| cell | corner | points | s per point, before | s per point, after | timing points grown, after |
-|---|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | tt | 712 | 0.068 | 0.062 | 72 of 336 |
-| NAND3xp33_ASAP7_75t_R | ss | 712 | 0.089 | 0.052 | 145 of 336 |
-| NAND3xp33_ASAP7_75t_R | ff | 712 | 0.074 | 0.045 | 18 of 336 |
-| BUFx8_ASAP7_75t_R | tt | 140 | 0.145 | 0.121 | 0 of 112 |
-| BUFx8_ASAP7_75t_R | ss | 140 | 0.234 | 0.128 | 27 of 112 |
-| BUFx8_ASAP7_75t_R | ff | 140 | 0.207 | 0.105 | 0 of 112 |
-| XOR2xp5_ASAP7_75t_R | tt | 648 | 0.120 | 0.077 | 103 of 504 |
-| XOR2xp5_ASAP7_75t_R | ss | 648 | 0.156 | 0.088 | 207 of 504 |
-| XOR2xp5_ASAP7_75t_R | ff | 648 | 0.113 | 0.070 | 30 of 504 |
-| MAJIxp5_ASAP7_75t_R | tt | 1060 | 0.132 | 0.088 | 179 of 672 |
-| MAJIxp5_ASAP7_75t_R | ss | 1060 | 0.188 | 0.093 | 292 of 672 |
-| MAJIxp5_ASAP7_75t_R | ff | 1060 | 0.189 | 0.082 | 47 of 672 |
-| AOI22xp5_ASAP7_75t_R | tt | 2380 | 0.092 | 0.063 | 306 of 1344 |
-| AOI22xp5_ASAP7_75t_R | ss | 2380 | 0.143 | 0.068 | 554 of 1344 |
-| AOI22xp5_ASAP7_75t_R | ff | 2380 | 0.114 | 0.060 | 53 of 1344 |
+| cell | corner | points | CPU s | s per point | timing points | s per timing point | timing points grown |
+|---|---|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | tt | 712 | 52.4 | 0.074 | 340 | 0.055 | 72 |
+| NAND3xp33_ASAP7_75t_R | ss | 712 | 54.0 | 0.076 | 340 | 0.073 | 145 |
+| NAND3xp33_ASAP7_75t_R | ff | 712 | 39.4 | 0.055 | 340 | 0.034 | 18 |
+| BUFx8_ASAP7_75t_R | tt | 140 | 22.9 | 0.164 | 112 | 0.143 | 0 |
+| BUFx8_ASAP7_75t_R | ss | 140 | 31.3 | 0.224 | 112 | 0.216 | 27 |
+| BUFx8_ASAP7_75t_R | ff | 140 | 20.0 | 0.143 | 112 | 0.102 | 0 |
+| XOR2xp5_ASAP7_75t_R | tt | 648 | 63.3 | 0.098 | 520 | 0.091 | 103 |
+| XOR2xp5_ASAP7_75t_R | ss | 648 | 71.9 | 0.111 | 520 | 0.105 | 207 |
+| XOR2xp5_ASAP7_75t_R | ff | 648 | 50.7 | 0.078 | 520 | 0.068 | 30 |
+| MAJIxp5_ASAP7_75t_R | tt | 1,060 | 118.5 | 0.112 | 688 | 0.090 | 179 |
+| MAJIxp5_ASAP7_75t_R | ss | 1,060 | 123.9 | 0.117 | 688 | 0.103 | 292 |
+| MAJIxp5_ASAP7_75t_R | ff | 1,060 | 92.2 | 0.087 | 688 | 0.059 | 47 |
+| AOI22xp5_ASAP7_75t_R | tt | 2,380 | 193.1 | 0.081 | 1,380 | 0.064 | 306 |
+| AOI22xp5_ASAP7_75t_R | ss | 2,380 | 199.2 | 0.084 | 1,380 | 0.070 | 554 |
+| AOI22xp5_ASAP7_75t_R | ff | 2,380 | 166.0 | 0.070 | 1,380 | 0.043 | 53 |
+| FAx1_ASAP7_75t_R | tt | 1,776 | 457.6 | 0.258 | 1,392 | 0.220 | 0 |
+| FAx1_ASAP7_75t_R | ss | 1,776 | 435.9 | 0.245 | 1,392 | 0.205 | 0 |
+| FAx1_ASAP7_75t_R | ff | 1,776 | 431.1 | 0.243 | 1,392 | 0.199 | 0 |
 
-Over the three corners that is 113 CPU-s for NAND3xp33, 50 for BUFx8, 152 for XOR2xp5, 278 for MAJIxp5 and
-454 for AOI22xp5, 1,047 CPU-s in all against 1,867 before. The settle figures of these cells are the first
-estimates of the cell list, and at ss a third to two fifths of their timing points still grow their window
-once. Decks run one ngspice each under make's job server, so the two cores stay busy while the sample
-builds.
+Over the three corners that is 146 CPU-s for NAND3xp33, 74 for BUFx8, 186 for XOR2xp5, 335 for MAJIxp5, 558
+for AOI22xp5 and 1,325 for FAx1, 2,623 CPU-s in all. `make JOBS=8` took 412 s of wall time and 3,258 CPU-s
+with Python and process start-up. With every core busy a point costs more than on the two cores of CI: the
+five smaller cells took 1,047 CPU-s in the CI run of commit d7a5c3e and 1,299 CPU-s here.
 
-FAx1 R was planned and run at every corner with the same commands (`poplin plan`, its `decks.mk` and
-`poplin cell`) on six cores, and its cache records give its cost. Every deck state was proven, the largest
-share 0.011 at ff. Its settle of 60 ps/fF leaves no timing point to grow. The column before is the same
-run at commit e677550, at ss only, with the settle of 8 ps/fF, on seven cores shared with other runs.
+FAx1 meets the goal of 0.3 CPU-s a point at every corner, with 0.199 to 0.220 CPU-s a timing point and no
+window growth. With one timing deck per output it had taken 1,743 CPU-s at three corners, in a run on six
+cores shared with other work. Every FAx1 deck state was proven, the largest share 0.011 at ff.
 
-| corner | timing points | s per timing point, before | after | timing points grown, before | after | s per point of every deck, after |
-|---|---|---|---|---|---|---|
-| tt | 2,016 | | 0.193 | | 0 | 0.218 |
-| ss | 2,016 | 1.948 | 0.214 | 1,406 | 0 | 0.230 |
-| ff | 2,016 | | 0.231 | | 0 | 0.257 |
-
-That is 1,743 CPU-s for FAx1 at three corners, within the goal of 0.3 CPU-s a point at every corner. It
-has 36 timing decks a corner today, since the shared decks of its two outputs come with its
-characterisation. The figures after were taken with other runs on the machine, and a quiet machine gives
-lower ones.
+FAx1 is not in the CI sample. Its build takes about 1,650 CPU-s with Python and start-up (its ngspice CPU
+times the ratio of the whole build), about 14 minutes on two cores, and its own checks and the `signoff`
+reruns of its 585 arcs items come on top. CI with the five cells took the times below, so FAx1 would take a
+run to the 45 minutes with nothing to spare, before the L and SL flavours of the next step.
 
 The CI sample holds the five cells. `.ci/run` on a clean clone, run as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times on two cores:
@@ -132,21 +159,20 @@ The CI sample holds the five cells. `.ci/run` on a clean clone, run as
 The run of commit 277c22c shared the machine with builds on the other six cores, and that of d7a5c3e, for
 its last ten minutes, with a second CI run on two other cores.
 
-The tests now include three state solves of FAx1 at ff with both references and their proof decks, which
-take about a minute. AOI22xp5, the costliest of the five, stays the cell to move out of the sample if a run
+The tests include three state solves of FAx1 at ff with both references and their proof decks, which take
+about a minute. AOI22xp5, the costliest of the five, stays the cell to move out of the sample if a run
 passes 45 minutes.
 
 ## The five cells with the floor, the reference per vector and the step rule
 
-Every value of the per-cell libraries of the build above was compared with a `make` build of the default
-list at commit e677550, before these changes, from a script outside the repository. The delay and
-transition tables moved by at most 0.28 % (the rising transition of BUFx8 at ff, 9.804 to 9.832 ps) and by
-at most 0.22 ps (the rising delay of XOR2xp5 at tt, 381.98 to 382.20 ps), within the settings rule of 0.2 %
-or 0.1 ps. `rise_capacitance`, `fall_capacitance` and their ranges moved by at most 0.0085 % (AOI22xp5 B1 at
-ff), the receiver tables by at most 0.0057 % and the Miller parts by at most 0.018 % (MAJIxp5 C at ff). The
-`signoff` kit medians went from 2.527, 3.667 and 1.872 % to 2.526, 3.667 and 1.873 % at tt, ss and ff, the
-pin-capacitance medians of our own check by at most 0.0008 of a point (SIMPLE RVT at tt). The own checks
-passed 2,145 of 2,145 rows after, as they did at commit 7368617, with the same worst share for every check.
+Every value of the per-cell libraries of the `make` build of commit d7a5c3e was compared with a `make` build
+of the default list at commit e677550, before these changes, from a script outside the repository. The
+delay and transition tables moved by at most 0.28 % (the rising transition of BUFx8 at ff, 9.804 to
+9.832 ps) and by at most 0.22 ps (the rising delay of XOR2xp5 at tt, 381.98 to 382.20 ps), within the
+settings rule of 0.2 % or 0.1 ps. `rise_capacitance`, `fall_capacitance` and their ranges moved by at most
+0.0085 % (AOI22xp5 B1 at ff), the receiver tables by at most 0.0057 % and the Miller parts by at most
+0.018 % (MAJIxp5 C at ff). The `signoff` kit medians went from 2.527, 3.667 and 1.872 % to 2.526, 3.667 and
+1.873 % at tt, ss and ff.
 
 # Liberty invariants
 

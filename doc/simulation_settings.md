@@ -466,62 +466,63 @@ at its first and last grid point after holds of 20, 25, 50 and 100 ns from four 
 are the largest over delay and slew, or over the three charges, against the figures from the static
 state. A start counts as settled when the last doubling (50 to 100 ns) moves no figure by more than the
 bound. It passes when it is settled and lies within the bound after 20 and after 100 ns, and a settled
-start that lies outside is a miss. The figures come from `python3 -m poplin.study.holds check --jobs 2` at
-commit adec79b, at the adopted current tolerance of 1e-11 A, on 8 cores shared with the static-state study.
-Every hold run and deck finished in the first rung. The checks took 66 (FAx1 ff), 60 (tt) and 156 (ss)
-CPU-s and 23 to 24 CPU-s each on NAND3xp33. At 1e-12 A the same checks had taken 1,186 to 3,858 CPU-s each
-on FAx1, counting only the runs that finished, with one hold run and one deck that crawled in every rung.
+start that lies outside is a miss. The figures come from `python3 -m poplin.study.holds check --jobs 6`
+at commit a22bc6e (resistor floor, step rule, FAx1's settle of 60 ps/fF and its shared decks), at the
+adopted current tolerance of 1e-11 A, on six cores beside a CI run. Every hold run and deck finished in
+the first rung. The checks took 41 (FAx1 ff), 36 (tt) and 37 (ss) CPU-s and 16 CPU-s each on NAND3xp33. At
+1e-12 A the same checks had taken 1,186 to 3,858 CPU-s each on FAx1, counting only the runs that finished,
+with one hold run and one deck that crawled in every rung.
 
 | cell, corner, deck | start | point | 20 ns | 100 ns | last doubling | listed nodes off at 100 ns (mV) | verdict |
 |---|---|---|---|---|---|---|---|
-| FAx1 ff, timing_SN_A_rise_B0CI0 | from 101 | 0 | 0.79 | 0.15 | 0.22 | 320 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | from 110 | 0 | 0.78 | 0.14 | 0.22 | 60 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | 0 V | 0 | 0.74 | 0.13 | 0.21 | 30 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 0 | 2.02 | 1.29 | 0.44 | 715 | miss |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.11 | 0.02 | 0.03 | 320 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.11 | 0.02 | 0.03 | 60 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.10 | 0.02 | 0.03 | 30 | pass |
-| FAx1 ff, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.25 | 0.15 | 0.06 | 715 | pass |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | from 101 | 0 | 1.16 | 0.19 | 0.32 | 282 | miss |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | from 110 | 0 | 1.15 | 0.18 | 0.32 | 42 | miss |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 0 | 1.10 | 0.16 | 0.31 | 23 | miss |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | VDD | 0 | 2.57 | 1.53 | 0.59 | 647 | miss |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.13 | 0.02 | 0.04 | 282 | pass |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.13 | 0.02 | 0.04 | 42 | pass |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.13 | 0.02 | 0.04 | 23 | pass |
-| FAx1 tt, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.24 | 0.13 | 0.06 | 647 | pass |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | from 101 | 0 | 0.13 | 0.00 | 0.01 | 29 | pass |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | from 110 | 0 | 0.13 | 0.00 | 0.01 | 1 | pass |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | 0 V | 0 | 0.11 | 0.00 | 0.00 | 1 | pass |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | VDD | 0 | 1.82 | 0.91 | 0.34 | 563 | miss |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | from 101 | 55 | 0.01 | 0.00 | 0.00 | 29 | pass |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | from 110 | 55 | 0.01 | 0.00 | 0.00 | 1 | pass |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | 0 V | 55 | 0.02 | 0.00 | 0.00 | 1 | pass |
-| FAx1 ss, timing_SN_A_rise_B0CI0 | VDD | 55 | 0.11 | 0.05 | 0.02 | 563 | pass |
+| FAx1 ff, timing_A_rise_B0CI0 | from 101 | 0 | 0.80 | 0.15 | 0.23 | 320 | pass |
+| FAx1 ff, timing_A_rise_B0CI0 | from 110 | 0 | 0.79 | 0.15 | 0.22 | 60 | pass |
+| FAx1 ff, timing_A_rise_B0CI0 | 0 V | 0 | 0.76 | 0.13 | 0.21 | 30 | pass |
+| FAx1 ff, timing_A_rise_B0CI0 | VDD | 0 | 2.03 | 1.30 | 0.44 | 714 | miss |
+| FAx1 ff, timing_A_rise_B0CI0 | from 101 | 55 | 0.11 | 0.02 | 0.03 | 320 | pass |
+| FAx1 ff, timing_A_rise_B0CI0 | from 110 | 55 | 0.11 | 0.02 | 0.03 | 60 | pass |
+| FAx1 ff, timing_A_rise_B0CI0 | 0 V | 55 | 0.10 | 0.02 | 0.03 | 30 | pass |
+| FAx1 ff, timing_A_rise_B0CI0 | VDD | 55 | 0.24 | 0.15 | 0.06 | 714 | pass |
+| FAx1 tt, timing_A_rise_B0CI0 | from 101 | 0 | 1.16 | 0.18 | 0.33 | 282 | miss |
+| FAx1 tt, timing_A_rise_B0CI0 | from 110 | 0 | 1.15 | 0.18 | 0.32 | 42 | miss |
+| FAx1 tt, timing_A_rise_B0CI0 | 0 V | 0 | 1.10 | 0.16 | 0.31 | 23 | miss |
+| FAx1 tt, timing_A_rise_B0CI0 | VDD | 0 | 2.56 | 1.52 | 0.59 | 646 | miss |
+| FAx1 tt, timing_A_rise_B0CI0 | from 101 | 55 | 0.13 | 0.02 | 0.04 | 282 | pass |
+| FAx1 tt, timing_A_rise_B0CI0 | from 110 | 55 | 0.13 | 0.02 | 0.04 | 42 | pass |
+| FAx1 tt, timing_A_rise_B0CI0 | 0 V | 55 | 0.13 | 0.02 | 0.04 | 23 | pass |
+| FAx1 tt, timing_A_rise_B0CI0 | VDD | 55 | 0.25 | 0.13 | 0.06 | 646 | pass |
+| FAx1 ss, timing_A_rise_B0CI0 | from 101 | 0 | 0.13 | 0.00 | 0.01 | 29 | pass |
+| FAx1 ss, timing_A_rise_B0CI0 | from 110 | 0 | 0.13 | 0.00 | 0.01 | 1 | pass |
+| FAx1 ss, timing_A_rise_B0CI0 | 0 V | 0 | 0.11 | 0.00 | 0.00 | 1 | pass |
+| FAx1 ss, timing_A_rise_B0CI0 | VDD | 0 | 1.81 | 0.90 | 0.33 | 563 | miss |
+| FAx1 ss, timing_A_rise_B0CI0 | from 101 | 55 | 0.01 | 0.00 | 0.00 | 29 | pass |
+| FAx1 ss, timing_A_rise_B0CI0 | from 110 | 55 | 0.01 | 0.00 | 0.00 | 1 | pass |
+| FAx1 ss, timing_A_rise_B0CI0 | 0 V | 55 | 0.02 | 0.00 | 0.00 | 1 | pass |
+| FAx1 ss, timing_A_rise_B0CI0 | VDD | 55 | 0.11 | 0.05 | 0.02 | 563 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 011 | 0 | 0.00 | 0.00 | 0.00 | 20 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 110 | 0 | 0.00 | 0.00 | 0.00 | 255 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | 0 V | 0 | 0.00 | 0.00 | 0.00 | 11 | pass |
 | NAND3xp33 tt, cap_A_fall_holding_B0C0 | VDD | 0 | 0.00 | 0.00 | 0.00 | 612 | pass |
-| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 011 | 12 | 0.02 | 0.00 | 0.00 | 20 | pass |
-| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 110 | 12 | 0.01 | 0.00 | 0.00 | 255 | pass |
-| NAND3xp33 tt, cap_A_fall_holding_B0C0 | 0 V | 12 | 0.00 | 0.00 | 0.00 | 11 | pass |
-| NAND3xp33 tt, cap_A_fall_holding_B0C0 | VDD | 12 | 0.00 | 0.00 | 0.00 | 612 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 011 | 13 | 0.02 | 0.00 | 0.00 | 20 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | from 110 | 13 | 0.01 | 0.00 | 0.00 | 255 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | 0 V | 13 | 0.00 | 0.00 | 0.00 | 11 | pass |
+| NAND3xp33 tt, cap_A_fall_holding_B0C0 | VDD | 13 | 0.00 | 0.00 | 0.00 | 612 | pass |
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 011 | 0 | 0.98 | 0.33 | 0.26 | 20 | pass |
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 110 | 0 | 0.59 | 0.59 | 0.00 | 255 | pass |
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | 0 V | 0 | 0.36 | 0.17 | 0.09 | 11 | pass |
 | NAND3xp33 tt, cap_B_rise_holding_A1C0 | VDD | 0 | 0.59 | 0.59 | 0.00 | 612 | pass |
-| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 011 | 12 | 0.02 | 0.00 | 0.00 | 20 | pass |
-| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 110 | 12 | 0.05 | 0.05 | 0.00 | 255 | pass |
-| NAND3xp33 tt, cap_B_rise_holding_A1C0 | 0 V | 12 | 0.00 | 0.00 | 0.00 | 11 | pass |
-| NAND3xp33 tt, cap_B_rise_holding_A1C0 | VDD | 12 | 0.03 | 0.04 | 0.00 | 612 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 011 | 13 | 0.02 | 0.00 | 0.00 | 20 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | from 110 | 13 | 0.05 | 0.05 | 0.00 | 255 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | 0 V | 13 | 0.00 | 0.00 | 0.00 | 11 | pass |
+| NAND3xp33 tt, cap_B_rise_holding_A1C0 | VDD | 13 | 0.03 | 0.04 | 0.00 | 612 | pass |
 | NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 0 | 9.54 | 3.35 | 2.46 | 20 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 0 | 41.59 | 39.10 | 1.55 | 255 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 0 | 41.58 | 39.10 | 1.55 | 255 | not settled |
 | NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 0 | 3.65 | 1.82 | 0.94 | 11 | miss |
 | NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 0 | 73.85 | 71.46 | 1.49 | 612 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 12 | 10.14 | 3.59 | 2.61 | 20 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 12 | 49.37 | 46.05 | 2.06 | 255 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 12 | 3.91 | 1.96 | 1.01 | 11 | not settled |
-| NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 12 | 119.41 | 110.64 | 5.35 | 612 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 011 | 13 | 10.14 | 3.59 | 2.61 | 20 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | from 110 | 13 | 49.37 | 46.05 | 2.06 | 255 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | 0 V | 13 | 3.91 | 1.96 | 1.01 | 11 | not settled |
+| NAND3xp33 tt, cap_C_rise_holding_A1B0 | VDD | 13 | 119.41 | 110.64 | 5.35 | 612 | not settled |
 
 On FAx1 at all three corners, every start at the last point lies within 0.25 of the bound after every hold.
 The SN delay that single holds had put 19.5 to 32 ps (4.3 to 5.0 %) short at 1e-12 A, at ff after 100 ns
@@ -529,8 +530,8 @@ from 101, at tt after 20 to 50 ns from 0 V and at ss after 50 ns from 101, does 
 the current tolerance. At the first point, the starts from the two predecessors and from 0 V come within
 the bound after 100 ns at every corner, although the listed nodes are still 1 to 320 mV from their static
 voltages, and at tt they lie 1.10 to 1.16 of the bound away after 20 ns. The starts from VDD miss at the
-first point at every corner (1.29 of the bound at ff after 100 ns, 1.53 at tt, 0.91 at ss but 1.82 after
-20 ns), with the listed nodes still 563 to 715 mV from the static state and moving by about 30 mV a
+first point at every corner (1.30 of the bound at ff after 100 ns, 1.52 at tt, 0.90 at ss but 1.81 after
+20 ns), with the listed nodes still 563 to 714 mV from the static state and moving by about 30 mV a
 doubling. These misses stand in `signoff/pending`. The holds have not reached the static state in them, and
 the study does not show whether they would.
 
@@ -543,46 +544,53 @@ state pass from every start, so most figures of this state depend little on the 
 
 A second simulation checks the two-deck hold. One deck that holds 20 ns from the first predecessor,
 with every node carried by the transient, gives the last-point figures of the two decks within 0.001 of
-the bound on FAx1 at each corner and within 0.004 on NAND3xp33.
+the bound on FAx1 at each corner and within 0.004 on NAND3xp33. With the step rule that deck's planned step
+at the last point is 27 ps, and at tt and ff it stopped with "timestep too small" at 14.9 ps, inside the
+10 ps move of the preroll, until the preroll's moves took the ten pieces of the deck's edge.
 
 ### History sensitivity
 
-`make history` (`python3 -m poplin.study.holds history --jobs 7`) runs every deck state with a listed node
-of the six R cells at tt, ss and ff after a 1 ns hold from each of the two predecessors, against the static
-state, at the first and the last grid point. The figures below come from that run at commit adec79b with
-the fix of this change for two workers that share one hold run (each takes a run folder of its own), at
-1e-11 A, on 8 cores. Of 576 deck states, 523 have figures, in 3,341 CPU-s. The others are 10 AOI22xp5 deck
-states at tt whose hold runs from 0000 and 1100 stop with "timestep too small" during the input move in
-every rung, 14 FAx1 deck states at ff whose hold runs from 101 and 010 stop the same way at 14.6 ps, and 29
-FAx1 deck states at tt (12), ss (13) and ff (4) whose decks after the hold do not measure their output
-transition at the last point (320 ps, 92.16 fF) within three window growths. At 1e-12 A, FAx1 at ss and ff
-had run at the first point only, because their decks after holds crawled at the last point for 20 to 40
-CPU-min each, and 32 deck states had no static state.
+`make history` (`python3 -m poplin.study.holds history`) runs every deck state with a listed node of the
+six R cells at tt, ss and ff after a 1 ns hold from each of the two predecessors, against the static state,
+at the first and the last grid point. The figures below come from `python3 -m poplin.study.holds history
+--jobs 6` at commit a22bc6e, at 1e-11 A, on six cores beside a CI run. Of 540 deck states, 493 have
+figures, in 882 CPU-s of ngspice. There are fewer deck states than the 576 of the run before the shared
+decks, because FAx1 has 24 timing decks a corner, not 36. The others are 10 AOI22xp5 deck states at tt
+whose hold runs from 0000 and 1100 stop with "timestep too small" during the input move in every rung,
+12 FAx1 deck states at ff whose hold runs from 101 and 001 stop the same way at 14.6 ps, and 25 FAx1 deck
+states at tt (12), ss (11) and ff (2) whose decks after the hold do not measure an output at the last point
+(320 ps, 92.16 fF) within three window growths. A shared deck gives no figure when either output goes
+unmeasured, and in the one log read (ss, A rising with B=0 and CI=1, from 101) CON's delay was measured
+and its transition was not. At 1e-12 A, FAx1 at ss and ff had run at the first point only, because their
+decks after holds crawled at the last point for 20 to 40 CPU-min each, and 32 deck states had no static
+state.
 
 | cell | corner | largest delay or slew move | share of the bound | deck, from | largest charge move | share of the bound | deck, from |
 |---|---|---|---|---|---|---|---|
-| NAND3xp33_ASAP7_75t_R | ff | delay -0.2212 ps (-2.709 %) at point 0 | 2.2 | timing_Y_C_rise_A1B1, from 011 | second -0.1687 fF (-34.908 %) at point 12 | 168.7 | cap_B_fall_holding_A0C0, from 100 |
-| NAND3xp33_ASAP7_75t_R | tt | delay -0.3287 ps (-2.941 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.1191 fF (-29.650 %) at point 12 | 119.1 | cap_B_fall_holding_A0C0, from 100 |
-| NAND3xp33_ASAP7_75t_R | ss | delay -0.3332 ps (-2.017 %) at point 0 | 3.3 | timing_Y_C_rise_A1B1, from 011 | second -0.0878 fF (-25.151 %) at point 12 | 87.8 | cap_B_fall_holding_A0C0, from 100 |
-| FAx1_ASAP7_75t_R | ff | transition +34.8490 ps (+3.489 %) at point 55 | 17.4 | timing_SN_A_fall_B0CI1, from 001 | second +0.1842 fF (+8.167 %) at point 12 | 40.8 | cap_A_rise_switching_B1CI1, from 010 |
-| AOI22xp5_ASAP7_75t_R | tt | delay +0.2202 ps (+2.396 %) at point 0 | 2.2 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0398 fF (-12.625 %) at point 12 | 39.8 | cap_B1_rise_holding_A11A21B20, from 0010 |
-| AOI22xp5_ASAP7_75t_R | ff | delay +0.1642 ps (+2.581 %) at point 0 | 1.6 | timing_Y_A2_fall_A11B10B20, from 1101 | first -0.0393 fF (-7.863 %) at point 12 | 39.3 | cap_A2_rise_holding_A10B11B21, from 0100 |
-| AOI22xp5_ASAP7_75t_R | ss | delay +0.2492 ps (+1.877 %) at point 0 | 2.5 | timing_Y_A1_fall_A21B10B20, from 1101 | first -0.0351 fF (-11.534 %) at point 12 | 35.1 | cap_B1_rise_holding_A11A21B20, from 0010 |
-| FAx1_ASAP7_75t_R | ss | delay -67.9600 ps (-6.973 %) at point 55 | 34.9 | timing_SN_A_rise_B0CI0, from 110 | second -0.0906 fF (-5.090 %) at point 12 | 25.4 | cap_A_fall_switching_B0CI0, from 101 |
-| FAx1_ASAP7_75t_R | tt | transition +0.6507 ps (+1.913 %) at point 0 | 6.5 | timing_CON_B_fall_A1CI0, from 101 | second +0.1378 fF (+6.969 %) at point 12 | 34.8 | cap_A_rise_switching_B1CI1, from 010 |
-| MAJIxp5_ASAP7_75t_R | tt | transition +0.6937 ps (+4.353 %) at point 0 | 6.9 | timing_Y_B_fall_A0C1, from 011 | first +0.0589 fF (+6.902 %) at point 12 | 34.5 | cap_C_rise_holding_A0B0, from 011 |
-| MAJIxp5_ASAP7_75t_R | ff | transition +0.4788 ps (+4.191 %) at point 0 | 4.8 | timing_Y_B_fall_A0C1, from 011 | first -0.0314 fF (-6.954 %) at point 12 | 31.4 | cap_A_fall_holding_B1C1, from 100 |
-| XOR2xp5_ASAP7_75t_R | ss | delay -0.1223 ps (-0.746 %) at point 0 | 1.2 | timing_Y_B_fall_A1, from 10 | first +0.0457 fF (+5.505 %) at point 12 | 27.5 | cap_A_fall_switching_B1, from 10 |
-| MAJIxp5_ASAP7_75t_R | ss | transition +0.8512 ps (+3.338 %) at point 0 | 8.5 | timing_Y_B_fall_A0C1, from 011 | first +0.0404 fF (+5.168 %) at point 12 | 25.8 | cap_C_rise_holding_A0B0, from 011 |
-| XOR2xp5_ASAP7_75t_R | tt | delay -0.1611 ps (-1.480 %) at point 0 | 1.6 | timing_Y_B_fall_A1, from 10 | first +0.0439 fF (+4.916 %) at point 12 | 24.6 | cap_A_fall_switching_B1, from 10 |
-| XOR2xp5_ASAP7_75t_R | ff | delay -0.1284 ps (-1.659 %) at point 0 | 1.3 | timing_Y_B_fall_A1, from 10 | first +0.0443 fF (+4.423 %) at point 12 | 22.1 | cap_A_fall_switching_B1, from 10 |
+| NAND3xp33_ASAP7_75t_R | ff | delay_Y -0.2174 ps (-2.663 %) at point 0 | 2.2 | timing_C_rise_A1B1, from 011 | second -0.1687 fF (-34.909 %) at point 13 | 168.7 | cap_B_fall_holding_A0C0, from 100 |
+| NAND3xp33_ASAP7_75t_R | tt | delay_Y -0.3284 ps (-2.938 %) at point 0 | 3.3 | timing_C_rise_A1B1, from 011 | second -0.1191 fF (-29.650 %) at point 13 | 119.1 | cap_B_fall_holding_A0C0, from 100 |
+| NAND3xp33_ASAP7_75t_R | ss | delay_Y -0.3343 ps (-2.023 %) at point 0 | 3.3 | timing_C_rise_A1B1, from 011 | second -0.0878 fF (-25.151 %) at point 13 | 87.8 | cap_B_fall_holding_A0C0, from 100 |
+| FAx1_ASAP7_75t_R | ff | transition_SN +34.7130 ps (+3.473 %) at point 55 | 17.4 | timing_A_fall_B0CI1, from 001 | second +0.1842 fF (+8.164 %) at point 13 | 40.8 | cap_A_rise_switching_B1CI1, from 010 |
+| AOI22xp5_ASAP7_75t_R | tt | delay_Y +0.2201 ps (+2.395 %) at point 0 | 2.2 | timing_A1_fall_A21B10B20, from 1101 | first -0.0398 fF (-12.625 %) at point 13 | 39.8 | cap_B1_rise_holding_A11A21B20, from 0010 |
+| AOI22xp5_ASAP7_75t_R | ff | delay_Y +0.1647 ps (+2.407 %) at point 0 | 1.6 | timing_A1_fall_A21B10B20, from 1101 | first -0.0393 fF (-7.863 %) at point 13 | 39.3 | cap_A2_rise_holding_A10B11B21, from 0100 |
+| AOI22xp5_ASAP7_75t_R | ss | delay_Y +0.2496 ps (+1.934 %) at point 0 | 2.5 | timing_A2_fall_A11B10B20, from 1101 | first -0.0351 fF (-11.534 %) at point 13 | 35.1 | cap_B1_rise_holding_A11A21B20, from 0010 |
+| FAx1_ASAP7_75t_R | ss | delay_SN -67.5930 ps (-6.972 %) at point 55 | 34.9 | timing_CI_rise_A0B0, from 110 | second -0.0906 fF (-5.090 %) at point 13 | 25.4 | cap_A_fall_switching_B0CI0, from 101 |
+| FAx1_ASAP7_75t_R | tt | transition_CON +0.6523 ps (+1.918 %) at point 0 | 6.5 | timing_B_fall_A1CI0, from 101 | second +0.1378 fF (+6.971 %) at point 13 | 34.9 | cap_A_rise_switching_B1CI1, from 010 |
+| MAJIxp5_ASAP7_75t_R | tt | transition_Y +0.6937 ps (+4.353 %) at point 0 | 6.9 | timing_B_fall_A0C1, from 011 | first +0.0589 fF (+6.902 %) at point 13 | 34.5 | cap_C_rise_holding_A0B0, from 011 |
+| MAJIxp5_ASAP7_75t_R | ff | transition_Y +0.4808 ps (+4.210 %) at point 0 | 4.8 | timing_B_fall_A0C1, from 011 | first +0.0314 fF (+6.888 %) at point 13 | 31.4 | cap_A_rise_holding_B0C0, from 011 |
+| XOR2xp5_ASAP7_75t_R | ss | delay_Y -0.1229 ps (-0.749 %) at point 0 | 1.2 | timing_B_fall_A1, from 10 | first +0.0457 fF (+5.505 %) at point 13 | 27.5 | cap_A_fall_switching_B1, from 10 |
+| MAJIxp5_ASAP7_75t_R | ss | transition_Y +0.8521 ps (+3.341 %) at point 0 | 8.5 | timing_B_fall_A0C1, from 011 | first +0.0404 fF (+5.168 %) at point 13 | 25.8 | cap_C_rise_holding_A0B0, from 011 |
+| XOR2xp5_ASAP7_75t_R | tt | delay_Y -0.1597 ps (-1.467 %) at point 0 | 1.6 | timing_B_fall_A1, from 10 | first +0.0439 fF (+4.912 %) at point 13 | 24.6 | cap_A_fall_switching_B1, from 10 |
+| XOR2xp5_ASAP7_75t_R | ff | delay_Y -0.1266 ps (-1.636 %) at point 0 | 1.3 | timing_B_fall_A1, from 10 | first +0.0443 fF (+4.422 %) at point 13 | 22.1 | cap_A_fall_switching_B1, from 10 |
 
 The largest charge moves are NAND3xp33 input charges at the 320 ps point, as at 1e-12 A: B falling with
 A=C=0, second half, 34.9 % at ff after a hold from 100. The largest delay and slew moves are now FAx1's SN
-delays at the last point at ss, 67.6 to 68.0 ps (7.0 %) short after a hold from 110 with A, B or CI rising
-from 000, and 175 to 177 ps (6.3 %) short from 101 with A or B rising and CI=1. At the first point the
-largest is 1.17 ps (4.2 %) on the SN delay of FAx1 at ss with A rising and B=CI=1 after a hold from 101, and
-on the other cells 0.85 ps (3.3 %) on the slew of MAJIxp5 B falling at ss. So a table that assumes the static state leaves out up to 35 % of an input charge on NAND3xp33, and up
+delays at the last point at ss, 67.6 to 67.9 ps (7.0 %) short after a hold from 110 with A, B or CI rising
+from 000. The decks from 101 with A or B rising and CI=1, which had given SN 175 to 177 ps (6.3 %) short
+when each output had its own deck, are among those without a figure. At the first point the largest is
+1.16 ps (4.2 %) on the SN delay of FAx1 at ss with A rising and B=CI=1 after a hold from 101, and on the
+other cells 0.85 ps (3.3 %) on the slew of MAJIxp5 B falling at ss. So a table that assumes the static
+state leaves out up to 35 % of an input charge on NAND3xp33, and up
 to 7 % of a FAx1 SN delay at the last point, 1 ns after the inputs last moved. One deck that holds 1 ns and
 carries every node gives the largest move within 0.00 of the bound of the two decks.
 

@@ -160,3 +160,23 @@ def test_walk_spec(cell_plan):
     cell, _ = nand3()
     spec = plan.walk_spec(cell_plan, cell, "tt", "x.sp")
     assert (spec["kind"], spec["load"], len(spec["vectors"])) == ("walk", 1.44, 8)
+
+
+def test_full_adder_of_the_kit_plans_24_timing_decks_a_corner(tmp_path):
+    # The truth table from the transient walk of FAx1_ASAP7_75t_R at tt, as the plan step takes it.
+    from poplin import config
+    from poplin.kit import asap7
+    from poplin.spice import runner
+    data = config.load()
+    cell_plan = config.cell_plan(data, "FAx1_ASAP7_75t_R")
+    view = asap7.load_cell("FAx1_ASAP7_75t_R")
+    cell = plan.cell_dict(view)
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(view.netlist)
+    spec = function.walk_spec(cell, "tt", str(netlist), cell_plan.loads[0])
+    values = runner.simulate(spec, ".", tmp_path / "walk", None, cell["outputs"], use_cache=False)
+    table = function.truth_table(cell, values, asap7.CORNERS["tt"].vdd)
+    specs = plan.timing_specs(cell_plan, cell, "tt", str(netlist), THRESHOLDS, function.arcs(cell, table))
+    assert len(specs) == 24
+    assert sum("CON" in spec["outputs"] for spec in specs) == 12
+    assert all(len(spec["points"]) == 56 for spec in specs)

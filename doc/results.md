@@ -142,22 +142,24 @@ cores shared with other work. Every FAx1 deck state was proven, the largest shar
 
 FAx1 is not in the CI sample. Its build takes about 1,650 CPU-s with Python and start-up (its ngspice CPU
 times the ratio of the whole build), about 14 minutes on two cores, and its own checks and the `signoff`
-reruns of its 585 arcs items come on top. CI with the five cells took the times below, so FAx1 would take a
-run to the 45 minutes with nothing to spare, before the L and SL flavours of the next step.
+reruns of its 585 arcs items come on top. CI with the five cells took 1,761 s at commit eee1293 and up to
+2,470 s before (below), so FAx1 would take a run to the 45 minutes or past them, before the L and SL
+flavours of the next step.
 
 The CI sample holds the five cells. `.ci/run` on a clean clone, run as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times on two cores:
 
-| part | commit 7368617 | commit e83def3 | commit 277c22c | commit d7a5c3e |
-|---|---|---|---|---|
-| tests | 57 s | 74 s | 130 s | 108 s |
-| sample build, own checks and the second build from the cache | 1,427 s | 1,737 s | 1,161 s | 992 s |
-| Liberty invariants | 248 s | 265 s | 215 s | 234 s |
-| `signoff run`, of which the five planted faults | 408 s, 388 s | 394 s, 378 s | 330 s, 303 s | 312 s, 288 s |
-| whole | 2,141 s | 2,470 s | 1,836 s | 1,647 s |
+| part | commit 7368617 | commit e83def3 | commit 277c22c | commit d7a5c3e | commit eee1293 |
+|---|---|---|---|---|---|
+| tests | 57 s | 74 s | 130 s | 108 s | 134 s |
+| sample build, own checks and the second build from the cache | 1,427 s | 1,737 s | 1,161 s | 992 s | 1,073 s |
+| Liberty invariants | 248 s | 265 s | 215 s | 234 s | 194 s |
+| `signoff run`, of which the five planted faults | 408 s, 388 s | 394 s, 378 s | 330 s, 303 s | 312 s, 288 s | 359 s, 340 s |
+| whole | 2,141 s | 2,470 s | 1,836 s | 1,647 s | 1,761 s |
 
-The run of commit 277c22c shared the machine with builds on the other six cores, and that of d7a5c3e, for
-its last ten minutes, with a second CI run on two other cores.
+The run of commit 277c22c shared the machine with builds on the other six cores, that of d7a5c3e, for its
+last ten minutes, with a second CI run on two other cores, and that of eee1293 with our own checks and the
+hold studies on the other six.
 
 The tests include three state solves of FAx1 at ff with both references and their proof decks, which take
 about a minute. AOI22xp5, the costliest of the five, stays the cell to move out of the sample if a run

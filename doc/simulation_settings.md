@@ -560,9 +560,9 @@ whose hold runs from 0000 and 1100 stop with "timestep too small" during the inp
 12 FAx1 deck states at ff whose hold runs from 101 and 001 stop the same way at 14.6 ps, and 25 FAx1 deck
 states at tt (12), ss (11) and ff (2) whose decks after the hold do not measure an output at the last point
 (320 ps, 92.16 fF) within three window growths. A shared deck gives no figure when either output goes
-unmeasured. In the one log read (ss, A rising with B=0 and CI=1, from 101) CON, loaded with 92.16 fF, had
-risen only to 0.555 V of 0.63 V in the 1 ns hold, so it started the measured edge below the 90 % threshold
-of 0.567 V, peaked at 0.566 V and never crossed it. SN took 2.9 ns for its edge in the same run, so at the
+unmeasured. A rerun of one such deck (ss, A rising with B=0 and CI=1, from 101) with CON printed shows
+that CON, loaded with 92.16 fF, had risen only to 0.555 V of 0.63 V in the 1 ns hold, so it started the
+measured edge below the 90 % threshold of 0.567 V, peaked at 0.566 V and never crossed it. SN took 2.9 ns for its edge in the same run, so at the
 last point a 1 ns hold is shorter than the outputs' own edges and holds no state. At 1e-12 A, FAx1 at ss and ff had run at the first point only, because their
 decks after holds crawled at the last point for 20 to 40 CPU-min each, and 32 deck states had no static
 state.

@@ -35,8 +35,9 @@ name the step of the plan's order of work that will cover them.
        the CI sample only when its measured cost fits. With the numerics of DR36 to DR40 and its shared
        decks it took 0.199 to 0.220 CPU-s a timing point and 1,325 ngspice CPU-s at three corners, half of
        the six cells' 2,623, and ``make`` of the six R cells at three corners took 412 s on 8 cores. On
-       two cores that adds about 14 minutes to a CI run of 30, so FAx1 is built by ``make`` and signed off
-       by ``signoff/poplin-full.toml`` but stays out of the CI sample.
+       two cores its build alone took 764 s, and with its own checks and ``signoff`` reruns it would add
+       about 22 minutes to a CI run of 29, so FAx1 is built by ``make`` and signed off by
+       ``signoff/poplin-full.toml`` but stays out of the CI sample.
      - ``Makefile``; ``poplin budget``; the CI time on two cores is measured on every change of the
        sample (``doc/results.md``).
    * - DR3

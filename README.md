@@ -205,5 +205,5 @@ CI runs `make roundtrip`, `make stacompare` and `make peer-ci`. What the OpenSTA
   every output carries the index load in each run, the kit's convention, and a user who loads CON
   differently gets another delay. FAx1 R is built by `make` and signed off by
   `signoff/poplin-full.toml`, but it is not in the CI sample, whose two cores it would keep busy for
-  about a quarter of an hour more.
+  about 20 minutes more.
 - The cells in `signoff/pending` are not written. Each row there says why.

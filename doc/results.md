@@ -140,26 +140,27 @@ FAx1 meets the goal of 0.3 CPU-s a point at every corner, with 0.199 to 0.220 CP
 window growth. With one timing deck per output it had taken 1,743 CPU-s at three corners, in a run on six
 cores shared with other work. Every FAx1 deck state was proven, the largest share 0.011 at ff.
 
-FAx1 is not in the CI sample. Its build takes about 1,650 CPU-s with Python and start-up (its ngspice CPU
-times the ratio of the whole build), about 14 minutes on two cores, and its own checks and the `signoff`
-reruns of its 585 arcs items come on top. CI with the five cells took 1,761 s at commit eee1293 and up to
-2,470 s before (below), so FAx1 would take a run to the 45 minutes or past them, before the L and SL
-flavours of the next step.
+FAx1 is not in the CI sample. With FAx1 as the only sample cell, `make sample JOBS=2` on two cores
+(`taskset -c 2,3`, beside a CI run on cores 0 and 1) took 764 s, and our own checks of FAx1 at tt took about
+100 s, one run at a time, so about 300 s for three corners. With the second build from the cache, the
+`signoff` reruns of its 585 arcs items and the faulted builds, FAx1 would add about 1,300 s to a CI run
+that took 1,761 s at commit eee1293 and up to 2,470 s before (below), past the 45 minutes before the L and
+SL flavours of the next step.
 
 The CI sample holds the five cells. `.ci/run` on a clean clone, run as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times on two cores:
 
-| part | commit 7368617 | commit e83def3 | commit 277c22c | commit d7a5c3e | commit eee1293 |
-|---|---|---|---|---|---|
-| tests | 57 s | 74 s | 130 s | 108 s | 134 s |
-| sample build, own checks and the second build from the cache | 1,427 s | 1,737 s | 1,161 s | 992 s | 1,073 s |
-| Liberty invariants | 248 s | 265 s | 215 s | 234 s | 194 s |
-| `signoff run`, of which the five planted faults | 408 s, 388 s | 394 s, 378 s | 330 s, 303 s | 312 s, 288 s | 359 s, 340 s |
-| whole | 2,141 s | 2,470 s | 1,836 s | 1,647 s | 1,761 s |
+| part | commit 7368617 | commit e83def3 | commit 277c22c | commit d7a5c3e | commit eee1293 | commit 25675b6 |
+|---|---|---|---|---|---|---|
+| tests | 57 s | 74 s | 130 s | 108 s | 134 s | 142 s |
+| sample build, own checks and the second build from the cache | 1,427 s | 1,737 s | 1,161 s | 992 s | 1,073 s | 1,098 s |
+| Liberty invariants | 248 s | 265 s | 215 s | 234 s | 194 s | 224 s |
+| `signoff run`, of which the five planted faults | 408 s, 388 s | 394 s, 378 s | 330 s, 303 s | 312 s, 288 s | 359 s, 340 s | 323 s, 304 s |
+| whole | 2,141 s | 2,470 s | 1,836 s | 1,647 s | 1,761 s | 1,787 s |
 
 The run of commit 277c22c shared the machine with builds on the other six cores, that of d7a5c3e, for its
-last ten minutes, with a second CI run on two other cores, and that of eee1293 with our own checks and the
-hold studies on the other six.
+last ten minutes, with a second CI run on two other cores, that of eee1293 with our own checks and the
+hold studies on the other six, and that of 25675b6 with a build of FAx1 on two of them.
 
 The tests include three state solves of FAx1 at ff with both references and their proof decks, which take
 about a minute. AOI22xp5, the costliest of the five, stays the cell to move out of the sample if a run

@@ -3,9 +3,7 @@ from poplin.char import function, measure
 from poplin.char.plan import EDGES, nearest_holding, output_edge, side_states, state_tag, timing_name
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import Attr, Group, number_text
-from poplin.spice.deck import Thresholds, charge_shares, measure_name
-
-CHARGE = ("whole", "first", "second")
+from poplin.spice.deck import CHARGE_PARTS, Thresholds, charge_shares, measure_name
 
 MILLER = ("miller_rise_capacitance", "miller_fall_capacitance")
 
@@ -93,7 +91,7 @@ def capacitance_results(cell, truth, specs, results, vdd, thresholds):
         for point in spec["points"]:
             record = points[point["id"]]
             values[point["slew"]] = tuple(measure.capacitance_ff(record[part], share, vdd, edge)
-                                          for part, share in zip(CHARGE, shares))
+                                          for part, share in zip(CHARGE_PARTS, shares))
         out.setdefault((spec["pin"], spec["edge"]), {})[(spec["role"], state_tag(spec["side"]))] = values
     return out
 

@@ -5,13 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from poplin.char import function, measure, states
-from poplin.char.assemble import CHARGE
 from poplin.char.plan import EDGES, side_states, state_tag
 from poplin.kit import asap7, header as kit_header
 from poplin.liberty import TableError, lookup, parse_file, read_table
 from poplin.liberty.table import templates_by_name
 from poplin.spice import deck, runner, spec as deck_spec
-from poplin.spice.deck import Thresholds, charge_shares
+from poplin.spice.deck import CHARGE_PARTS, Thresholds, charge_shares
 
 SCALAR_BOUND = 0.005          # written scalar against its own rerun
 SERIES_BOUND = 0.02           # written scalar against the series-capacitor transient
@@ -118,11 +117,11 @@ def capacitance_run(base, pin, edge, side, slews, name, cache, use_cache, build=
                         for index, slew in enumerate(slews)])
     spec = with_state(spec, build)
     folder = Path(build, "run", spec["corner"], spec["cell"]["name"], "checks", name)
-    points = runner.simulate(spec, ".", folder, cache, list(CHARGE), use_cache=use_cache)
+    points = runner.simulate(spec, ".", folder, cache, list(CHARGE_PARTS), use_cache=use_cache)
     vdd = asap7.CORNERS[spec["corner"]].vdd
     shares = charge_shares(Thresholds(**spec["thresholds"]), edge)
     return {slew: tuple(measure.capacitance_ff(points[index][part], share, vdd, edge)
-                        for part, share in zip(CHARGE, shares))
+                        for part, share in zip(CHARGE_PARTS, shares))
             for index, slew in enumerate(slews)}
 
 

@@ -316,8 +316,7 @@ def proof_spec(spec, states):
 def proof_moves(spec, points, proof_points):
     """(point, measure, move, move in %, bound, share of the bound) at the first and last point of a
     deck against its proof run, largest share first. A missing figure on either side is an error."""
-    shares = dict(zip(("whole", "first", "second"),
-                      deck.charge_shares(deck.Thresholds(**spec["thresholds"]), spec["edge"])))
+    shares = deck.charge_share_map(spec["thresholds"], spec["edge"])
     wanted = [str(spec["points"][0]["id"]), str(spec["points"][-1]["id"])]
     points = {str(key): value for key, value in points.items()}
     proof_points = {str(key): value for key, value in proof_points.items()}

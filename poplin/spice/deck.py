@@ -12,6 +12,9 @@ FF = 1e-15
 START_PS = 10.0          # input held at its first level before the edge
 PREROLL_EDGE_PS = 10.0   # input edges that carry a reference deck from its first vector
 SERIES_C_FF = 100.0
+TIMING_MEASURES = ("delay", "transition")
+CHARGE_PARTS = ("whole", "first", "second")
+MEASURES = {"capacitance": list(CHARGE_PARTS), "series": ["ret_start", "ret_first", "ret_last"]}
 # The return resistor carries the pin's leakage at the operating point. At 1e10 Ohm the 7 nA into
 # FAx1 CI at ss lifted the pin by 70 mV, past the 10 % threshold, and on the other cells a smaller
 # lift put the read charge 0.1 to 0.65 % above the integrated one. At 1e8 Ohm the time constant is
@@ -371,11 +374,6 @@ def split_measure(name):
     return measure, output
 
 
-TIMING_MEASURES = ("delay", "transition")
-CHARGE_PARTS = ("whole", "first", "second")
-MEASURES = {"capacitance": list(CHARGE_PARTS), "series": ["ret_start", "ret_first", "ret_last"]}
-
-
 def measures(spec):
     """Names of the values a timing, capacitance or series deck echoes at each point."""
     if spec["kind"] == "timing":
@@ -400,7 +398,12 @@ def charge_windows(ramp, thresholds, edge):
 def charge_shares(thresholds, edge):
     """Shares of the swing covered by the whole, first and second charge windows."""
     windows = charge_windows(Ramp(1.0, edge, thresholds, 1.0), thresholds, edge)
-    return tuple(windows[part][2] for part in ("whole", "first", "second"))
+    return tuple(windows[part][2] for part in CHARGE_PARTS)
+
+
+def charge_share_map(thresholds, edge):
+    """{charge part: share of the swing} for a deck's thresholds (a spec's dict) and edge."""
+    return dict(zip(CHARGE_PARTS, charge_shares(Thresholds(**thresholds), edge)))
 
 
 def edge_setup(spec):

@@ -14,7 +14,6 @@ from poplin.spice.numbers import spice_number
 
 BUILD = Path("build")
 OUT = BUILD / "settings"
-MEASURES = ("delay", "transition")
 PS = 1e-12
 
 RELATIVE_BOUND = 0.002
@@ -177,7 +176,7 @@ def compare(cell, corner, spec, ours, reference):
                "slew_ps": point["slew"], "load_ff": point["load"]}
         notes = [f"{run['variant']} run failed: {run['error']}" for run in (ours, reference) if run["error"]]
         good = not notes
-        for name in MEASURES:
+        for name in deck.TIMING_MEASURES:
             mine = ours["values"].get(index, {}).get(deck.measure_name(name, output))
             best = reference["values"].get(index, {}).get(deck.measure_name(name, output))
             row[f"{name}_ours_ps"] = mine / PS if measured(mine) else None
@@ -208,7 +207,7 @@ def summarise(rows):
     for (cell, corner), group in groups.items():
         entry = {"cell": cell, "corner": corner, "points": len(group),
                  "failed": sum(row["result"] != "pass" for row in group)}
-        for name in MEASURES:
+        for name in deck.TIMING_MEASURES:
             diffs = [abs(row[f"{name}_diff_ps"]) for row in group if row[f"{name}_diff_ps"] is not None]
             shares = [abs(row[f"{name}_diff_pct"]) for row in group if row[f"{name}_diff_pct"] is not None]
             entry[f"{name}_worst_ps"] = max(diffs, default=None)

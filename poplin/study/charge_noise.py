@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from poplin import config
-from poplin.char import assemble, function, plan as planning
+from poplin.char import function, plan as planning
 from poplin.char.prepare import prepare
 from poplin.kit import asap7, header as kit_header
 from poplin.spice import deck, runner
@@ -85,11 +85,11 @@ def charge_rows(case, found):
     spec = case["spec"]
     vdd = asap7.CORNERS[spec["corner"]].vdd
     thresholds = deck.Thresholds(**spec["thresholds"])
-    shares = dict(zip(assemble.CHARGE, deck.charge_shares(thresholds, spec["edge"])))
+    shares = dict(zip(deck.CHARGE_PARTS, deck.charge_shares(thresholds, spec["edge"])))
     rows = []
     for point in spec["points"]:
         values = found.get(point["id"], {})
-        for part in assemble.CHARGE:
+        for part in deck.CHARGE_PARTS:
             charge = values.get(part)
             rows.append({"corner": spec["corner"], "edge": spec["edge"], "rendering": case["rendering"],
                          "move_ps": case["move"], "slew_ps": point["slew"], "window": part,

@@ -231,8 +231,7 @@ def compare_case(case, reference_record, reference_name, record=None):
     if reference_record["status"] != "converged":
         row["note"] = f"reference failed: {reference_record['error']}"
         return row
-    shares = dict(zip(("whole", "first", "second"), deck.charge_shares(deck.Thresholds(**spec["thresholds"]),
-                                                                       spec.get("edge", "rise"))))
+    shares = deck.charge_share_map(spec["thresholds"], spec.get("edge", "rise"))
     found = moves(spec, adopted["points"], reference_record["points"], shares,
                   asap7.CORNERS[case["corner"]].vdd)
     row["passed"] = bool(found) and all(item[5] for item in found)

@@ -154,8 +154,7 @@ def worst_move(spec, points, reference):
     """(share of the bound, point, measure, move, move in %, bound) of the largest move of a deck's
     figures against its reference, at the points the reference has; a figure missing on either side
     is an error."""
-    shares = dict(zip(("whole", "first", "second"),
-                      deck.charge_shares(deck.Thresholds(**spec["thresholds"]), spec["edge"])))
+    shares = deck.charge_share_map(spec["thresholds"], spec["edge"])
     found = moves(spec, points, reference, shares, asap7.CORNERS[spec["corner"]].vdd)
     if not found or any(item[2] is None for item in found):
         raise ValueError(f"{spec['name']}: a figure of the deck or of its reference is missing")
